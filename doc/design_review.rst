@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and a second reading of the plan and the specification added cases 13 and 14. Each row gives the failing case, its severity, what we changed, and the test or run that covers it now. Where the part is not built yet, the case stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The published cell pulls P and PB up through NMOS followers. Writing a 0, QB reaches only vdd minus a threshold, PB cannot rise past N5's threshold against N6, and the backup pair keeps the old data at every corner.
+     - critical
+     - P is pulled up by the PMOS P4 (gate QB) and PB by P3 (gate Q) from the first cut.
+     - ``cellwrite`` at every corner and both temperature ends; the published cell's run in ``benches/published`` (design note); rows ``function`` and ``write_time``
+   * - 2
+     - Pull-up gates read in the wrong order (P4 gated by Q) leave the cell with no stable state.
+     - critical
+     - The gates are named in ``spice/nwise_cell.sp``: P4 pulls P with gate QB, P3 pulls PB with gate Q.
+     - ``cellwrite`` prints ``hold_ok`` on all four nodes at every corner; the planted fault ``tests/faults/p4_gate_q.patch`` must fail it
+   * - 3
+     - At fs and 125 C a PMOS of the same size as N6 leaves PB below N5's threshold and the write deadlocks.
+     - major
+     - P3 and P4 are 0.9 um against 0.4 um for N5 and N6.
+     - ``cellwrite`` at fs at both ends; ``qcrit`` at every corner. The write under 4-sigma mismatch at fs is not run yet and is listed.
+   * - 4
+     - A model that takes the slower of sense timing and bitline timing misses the transistors by 15 to 45% at ss.
+     - major
+     - Read access is t_se + t_sa + t_out; a read fails when t_wl + C_bl dV_s / I_read exceeds t_se.
+     - The model is not built yet (``model`` and ``model_agreement`` are listed).
+   * - 5
+     - A naive macro deck spends 600 to 1,000 Newton iterations a cycle and the checkerboard run can pass signoff's time-out.
+     - major
+     - Iterations were measured first. The decks start from preset nodes (``uic``), use ``reltol=1e-3``, a 1 ns ``tstep``, three input instants a cycle and few saved nodes.
+     - Measured iterations and run times in the README; ``minutes`` on the checkerboard and distinct benches
+   * - 6
+     - With the kit's mismatch, RSNM sigma is 20 to 25 mV, so a 150 mV mean leaves mean minus 4 sigma at the 60 mV limit.
+     - major
+     - RSNM mean is aimed at 180 mV at ss.
+     - ``rsnm`` rows and the two RSNM goals, 50 samples at -40 C and 125 C
+   * - 7
+     - A DC write margin gives the backup pair unlimited time and passes a cell that cannot flip in one wordline pulse.
+     - major
+     - The write margin is a transient bisection on the BL level with one 5 ns wordline pulse, judged on all four nodes.
+     - ``wm`` rows and the two write-margin goals
+   * - 8
+     - A plain delay chain also delays the fall of sense enable into precharge, and a latch enabled by sense enable takes the precharge level.
+     - major
+     - Sense enable is clk AND its delayed copy, the amplifier precharges only while sense enable is low, and the output is a set-reset latch.
+     - ``checkerboard`` (every word), ``access``
+   * - 9
+     - Read in address order, half of the checkerboard reads expect the data already on dout, so a dead read path scores 256.
+     - major
+     - Words are read in the order 0, 1, 3, 2, 4, 5, 7, 6 and so on, so every read flips all eight bits.
+     - rows ``function_typical`` and ``function``
+   * - 10
+     - The self-test controller launches addresses inside the macro's 0.3 ns hold window at ff.
+     - major
+     - Output delays of 1.0 ns and -0.3 ns on the controller's macro-facing outputs, and an unknown word from the model on a window violation.
+     - The controller and the model are not built yet (``bist``, ``flow`` and their rows are listed).
+   * - 11
+     - Under a layout fault signoff probes only nets labelled in the tile's top cell, so benches that read the corner cell's nodes crash.
+     - major
+     - Every storage net of the tile's cells will be labelled in the tile's top cell.
+     - The tile is not drawn yet (``tile`` and ``fault_layout`` are listed).
+   * - 12
+     - The 120 mV split at sense enable is printed only at ss, so cross corners where the delay chain outruns the cell are never seen.
+     - minor
+     - The checkerboard prints the split on every bit of word 31 at every corner.
+     - project row ``split`` (at least 120 mV) at every corner
+   * - 13
+     - A predecoder slip that opens row r and r+8 together, or crossed din bits, still passes the checkerboard because its words are 0x00 or 0xFF.
+     - major
+     - A typical-corner bench writes a different byte to every word, with no two bits following the same sequence, and reads all 32 back.
+     - ``distinct`` bench, project row ``function_distinct``
+   * - 14
+     - Sense amplifier offset is never simulated. A 4-sigma offset near 160 mV would misread a bit that the 120 mV split row passes.
+     - major
+     - The amplifier's offset and the cell's read current are drawn from the kit's mismatch.
+     - ``saoffset`` and ``iread`` benches with 50 samples, and a goal that holds the weak-cell split above the 4-sigma offset

@@ -1,0 +1,105 @@
+* Clock buffers, delayed clock, latch and precharge enables, wordline, sense and write enables, column selects
+
+.subckt timing_control clk csq weq weqb a0 a0b hold holdb pc_n wlen sae wen rs0_n rs1_n ws0 ws1 vdd vss
+
+* CLOCK BUFFER
+xc0n clkn clk vss vss sg13_lv_nmos w=0.50u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xc0p clkn clk vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+xc1n ci clkn vss vss sg13_lv_nmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+xc1p ci clkn vdd vdd sg13_lv_pmos w=2.00u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4.6u
+
+* DELAYED CLOCK
+* Long-channel inverters set about 1 ns at ss; both edges are delayed.
+xd0n d0 ci vss vss sg13_lv_nmos w=0.30u l=0.40u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ long gate for delay
+xd0p d0 ci vdd vdd sg13_lv_pmos w=0.60u l=0.40u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xd1n d1 d0 vss vss sg13_lv_nmos w=0.30u l=0.40u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xd1p d1 d0 vdd vdd sg13_lv_pmos w=0.60u l=0.40u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xd2n d2 d1 vss vss sg13_lv_nmos w=0.30u l=0.40u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xd2p d2 d1 vdd vdd sg13_lv_pmos w=0.60u l=0.40u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xd3n d3 d2 vss vss sg13_lv_nmos w=0.30u l=0.40u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xd3p d3 d2 vdd vdd sg13_lv_pmos w=0.60u l=0.40u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xd4n d4 d3 vss vss sg13_lv_nmos w=0.30u l=0.40u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xd4p d4 d3 vdd vdd sg13_lv_pmos w=0.60u l=0.40u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xd5n d5 d4 vss vss sg13_lv_nmos w=0.30u l=0.40u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xd5p d5 d4 vdd vdd sg13_lv_pmos w=0.60u l=0.40u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xd6n d6 d5 vss vss sg13_lv_nmos w=0.30u l=0.40u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xd6p d6 d5 vdd vdd sg13_lv_pmos w=0.60u l=0.40u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xd7n cd d6 vss vss sg13_lv_nmos w=0.50u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ sharp edge into the gates below
+xd7p cd d6 vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+
+* HOLD AND PRECHARGE, HIGH FROM THE RISING EDGE UNTIL THE DELAYED FALL
+xh0a holdn ci vss vss sg13_lv_nmos w=0.50u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xh0b holdn cd vss vss sg13_lv_nmos w=0.50u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xh0c holdn ci hs vdd sg13_lv_pmos w=2.00u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4.6u  $ NOR stack, doubled
+xh0d hs cd vdd vdd sg13_lv_pmos w=2.00u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4.6u
+xh1n hold holdn vss vss sg13_lv_nmos w=1.50u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u  $ 15 latch gates
+xh1p hold holdn vdd vdd sg13_lv_pmos w=3.00u l=0.13u as=0.90p ad=0.90p ps=6.6u pd=6.6u
+xh2n holdb hold vss vss sg13_lv_nmos w=1.50u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+xh2p holdb hold vdd vdd sg13_lv_pmos w=3.00u l=0.13u as=0.90p ad=0.90p ps=6.6u pd=6.6u
+xh3n pc_n holdn vss vss sg13_lv_nmos w=2.00u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4.6u  $ 40 um of precharge gates
+xh3p pc_n holdn vdd vdd sg13_lv_pmos w=4.00u l=0.13u as=1.20p ad=1.20p ps=8.6u pd=8.6u
+
+* WORDLINE ENABLE
+xw0a wlenn ci w0 vss sg13_lv_nmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+xw0b w0 csq vss vss sg13_lv_nmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+xw0c wlenn ci vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+xw0d wlenn csq vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+xw1n wlen wlenn vss vss sg13_lv_nmos w=1.50u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u  $ four predecoder stacks
+xw1p wlen wlenn vdd vdd sg13_lv_pmos w=3.00u l=0.13u as=0.90p ad=0.90p ps=6.6u pd=6.6u
+
+* READ AND WRITE CYCLE
+xr0a rdn csq r0 vss sg13_lv_nmos w=0.50u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xr0b r0 weqb vss vss sg13_lv_nmos w=0.50u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xr0c rdn csq vdd vdd sg13_lv_pmos w=0.50u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xr0d rdn weqb vdd vdd sg13_lv_pmos w=0.50u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xr1n rd rdn vss vss sg13_lv_nmos w=0.50u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xr1p rd rdn vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+xq0a wrn csq q0 vss sg13_lv_nmos w=0.50u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xq0b q0 weq vss vss sg13_lv_nmos w=0.50u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xq0c wrn csq vdd vdd sg13_lv_pmos w=0.50u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xq0d wrn weq vdd vdd sg13_lv_pmos w=0.50u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xq1n wr wrn vss vss sg13_lv_nmos w=0.50u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xq1p wr wrn vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+
+* SENSE ENABLE, CLK AND ITS DELAYED COPY, SO THAT IT FALLS WITH CLK
+xs0a saen ci s0 vss sg13_lv_nmos w=1.20u l=0.13u as=0.36p ad=0.36p ps=3.0u pd=3.0u
+xs0b s0 cd s1 vss sg13_lv_nmos w=1.20u l=0.13u as=0.36p ad=0.36p ps=3.0u pd=3.0u
+xs0c s1 rd vss vss sg13_lv_nmos w=1.20u l=0.13u as=0.36p ad=0.36p ps=3.0u pd=3.0u
+xs0d saen ci vdd vdd sg13_lv_pmos w=0.80u l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u
+xs0e saen cd vdd vdd sg13_lv_pmos w=0.80u l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u
+xs0f saen rd vdd vdd sg13_lv_pmos w=0.80u l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u
+xs1n sae saen vss vss sg13_lv_nmos w=2.00u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4.6u  $ eight sense amplifiers
+xs1p sae saen vdd vdd sg13_lv_pmos w=4.00u l=0.13u as=1.20p ad=1.20p ps=8.6u pd=8.6u
+
+* WRITE ENABLE
+xe0a wenn ci e0 vss sg13_lv_nmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+xe0b e0 wr vss vss sg13_lv_nmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+xe0c wenn ci vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+xe0d wenn wr vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+xe1n wen wenn vss vss sg13_lv_nmos w=3.00u l=0.13u as=0.90p ad=0.90p ps=6.6u pd=6.6u  $ 32 um of driver gates
+xe1p wen wenn vdd vdd sg13_lv_pmos w=6.00u l=0.13u as=1.80p ad=1.80p ps=12.6u pd=12.6u
+
+* READ COLUMN SELECTS, ACTIVE LOW
+xt0a rs0_n a0b t0 vss sg13_lv_nmos w=2.00u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4.6u  $ drives 16 mux gates directly
+xt0b t0 rd vss vss sg13_lv_nmos w=2.00u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4.6u
+xt0c rs0_n a0b vdd vdd sg13_lv_pmos w=2.00u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4.6u
+xt0d rs0_n rd vdd vdd sg13_lv_pmos w=2.00u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4.6u
+xt1a rs1_n a0 t1 vss sg13_lv_nmos w=2.00u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4.6u
+xt1b t1 rd vss vss sg13_lv_nmos w=2.00u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4.6u
+xt1c rs1_n a0 vdd vdd sg13_lv_pmos w=2.00u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4.6u
+xt1d rs1_n rd vdd vdd sg13_lv_pmos w=2.00u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4.6u
+
+* WRITE COLUMN SELECTS
+xu0a ws0n a0b u0 vss sg13_lv_nmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+xu0b u0 wr vss vss sg13_lv_nmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+xu0c ws0n a0b vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+xu0d ws0n wr vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+xu1n ws0 ws0n vss vss sg13_lv_nmos w=2.00u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4.6u  $ 24 um of mux gates
+xu1p ws0 ws0n vdd vdd sg13_lv_pmos w=4.00u l=0.13u as=1.20p ad=1.20p ps=8.6u pd=8.6u
+xu2a ws1n a0 u2 vss sg13_lv_nmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+xu2b u2 wr vss vss sg13_lv_nmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+xu2c ws1n a0 vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+xu2d ws1n wr vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+xu3n ws1 ws1n vss vss sg13_lv_nmos w=2.00u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4.6u
+xu3p ws1 ws1n vdd vdd sg13_lv_pmos w=4.00u l=0.13u as=1.20p ad=1.20p ps=8.6u pd=8.6u
+.ends
