@@ -20,27 +20,29 @@ xr3c2 bl2 blb2 wl3 vdd vss nwise_cell
 xr3c3 bl3 blb3 wl3 vdd vss nwise_cell
 
 * DUMMY RING
-* Dummies keep the edge cells' surroundings regular; wordline off, bitlines at vdd.
-xdb0 vdd vdd vss vdd vss nwise_cell
-xdt0 vdd vdd vss vdd vss nwise_cell
-xdb1 vdd vdd vss vdd vss nwise_cell
-xdt1 vdd vdd vss vdd vss nwise_cell
-xdb2 vdd vdd vss vdd vss nwise_cell
-xdt2 vdd vdd vss vdd vss nwise_cell
-xdb3 vdd vdd vss vdd vss nwise_cell
-xdt3 vdd vdd vss vdd vss nwise_cell
-xdb4 vdd vdd vss vdd vss nwise_cell
-xdt4 vdd vdd vss vdd vss nwise_cell
-xdb5 vdd vdd vss vdd vss nwise_cell
-xdt5 vdd vdd vss vdd vss nwise_cell
-xdl1 vdd vdd vss vdd vss nwise_cell
-xdr1 vdd vdd vss vdd vss nwise_cell
-xdl2 vdd vdd vss vdd vss nwise_cell
-xdr2 vdd vdd vss vdd vss nwise_cell
-xdl3 vdd vdd vss vdd vss nwise_cell
-xdr3 vdd vdd vss vdd vss nwise_cell
-xdl4 vdd vdd vss vdd vss nwise_cell
-xdr4 vdd vdd vss vdd vss nwise_cell
+* Dummies keep the edge cells' surroundings regular. Each is held in state 1 through its own access
+* devices (wordline high, BL at vdd, BLB at vss), because an unwritten cell can sit with Q and QB low
+* and P and PB high and draw a crowbar current through P4 and N5.
+xdb0 vdd vss vdd vdd vss nwise_cell
+xdt0 vdd vss vdd vdd vss nwise_cell
+xdb1 vdd vss vdd vdd vss nwise_cell
+xdt1 vdd vss vdd vdd vss nwise_cell
+xdb2 vdd vss vdd vdd vss nwise_cell
+xdt2 vdd vss vdd vdd vss nwise_cell
+xdb3 vdd vss vdd vdd vss nwise_cell
+xdt3 vdd vss vdd vdd vss nwise_cell
+xdb4 vdd vss vdd vdd vss nwise_cell
+xdt4 vdd vss vdd vdd vss nwise_cell
+xdb5 vdd vss vdd vdd vss nwise_cell
+xdt5 vdd vss vdd vdd vss nwise_cell
+xdl1 vdd vss vdd vdd vss nwise_cell
+xdr1 vdd vss vdd vdd vss nwise_cell
+xdl2 vdd vss vdd vdd vss nwise_cell
+xdr2 vdd vss vdd vdd vss nwise_cell
+xdl3 vdd vss vdd vdd vss nwise_cell
+xdr3 vdd vss vdd vdd vss nwise_cell
+xdl4 vdd vss vdd vdd vss nwise_cell
+xdr4 vdd vss vdd vdd vss nwise_cell
 
 * WIRE ESTIMATES, 4.0 UM BY 3.0 UM PITCH AT 0.2 FF/UM
 cwl0 wl0 vss 3.2f
