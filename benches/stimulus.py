@@ -54,17 +54,20 @@ def distinct_bytes():
 
 # WAVEFORMS
 
-def level(value):
+def level(value, patterned=False):
+    """Voltage text of a bit; a patterned bit is inverted by the deck parameter pattern."""
+    if patterned:
+        return f"{{vdd*abs({int(value)}-pattern)}}"
     return "{vdd}" if value else "0"
 
 
-def pwl(values, name):
+def pwl(values, name, patterned=False):
     """Piecewise-linear source text that takes values[k] from cycle k's launch instant."""
-    points = [("0", level(values[0]))]
+    points = [("0", level(values[0], patterned))]
     for cycle in range(1, len(values)):
         if values[cycle] != values[cycle - 1]:
             start = cycle * PERIOD_NS + LAUNCH_NS
-            points += [(f"{start:g}n", level(values[cycle - 1])), (f"{start + EDGE_NS:g}n", level(values[cycle]))]
+            points += [(f"{start:g}n", level(values[cycle - 1], patterned)), (f"{start + EDGE_NS:g}n", level(values[cycle], patterned))]
     return wrap(f"{name} 0 pwl(", [f"{time} {value}" for time, value in points], ")")
 
 
@@ -119,7 +122,7 @@ def power_schedule():
 
 # DECK PARTS
 
-def sources(schedule):
+def sources(schedule, patterned=False):
     cycles = len(schedule)
     active = [kind != "idle" for kind, _, _ in schedule]
     writing = [kind == "write" for kind, _, _ in schedule]
@@ -134,7 +137,7 @@ def sources(schedule):
         held = value if kind == "write" else held
         data.append(held)
     for bit in range(BITS):
-        lines += [pwl([(value >> bit) & 1 for value in data], f"vd{bit} din{bit}_s"),
+        lines += [pwl([(value >> bit) & 1 for value in data], f"vd{bit} din{bit}_s", patterned),
                   f"xbd{bit} din{bit} din{bit}_s vdrv 0 sg13g2_buf_2"]
     return lines
 
@@ -145,7 +148,7 @@ def common(title, schedule, presets, saved, tstep="1n", pattern=None):
     if pattern is not None:
         lines.append(f".param pattern={pattern}")
     lines += ["", "* SUPPLIES", "vdd vdd 0 {vdd}", "vdrv vdrv 0 {vdd}", ""]
-    lines += sources(schedule)
+    lines += sources(schedule, patterned=pattern is not None)
     lines += ["", "* MACRO AND DOUT LOADS",
               "xmem clk cs we addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7",
               "+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd 0 lazel_sram32x8"]

@@ -1,0 +1,106 @@
+Lazel write margin of the Nwise cell, one 5 ns wordline pulse
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param level=0 side=1
+
+* SUPPLY
+vsupply vdd 0 {vdd}
+
+* WORDLINE PULSE
+vwordline wordline_in 0 pwl(0 0 1n 0 1.1n {vdd} 6n {vdd} 6.1n 0)
+xwordline wl wordline_in vdd 0 sg13g2_buf_2
+cwordline wl 0 13f
+
+* BITLINES
+* With side = 1 the cell stores 1 and BL is lowered to the trial level. With side = -1 the
+* cell stores 0 and BLB is lowered. The other line stays at vdd.
+vbl bl_source 0 pwl(0 {vdd} 0.5n {vdd} 0.6n {side > 0 ? level : vdd})
+vblb blb_source 0 pwl(0 {vdd} 0.5n {vdd} 0.6n {side > 0 ? vdd : level})
+rbl bl_source bl 200
+rblb blb_source blb 200
+cbl bl 0 10f
+cblb blb 0 10f
+
+* CELL
+xc bl blb wl vdd 0 nwise_cell
+.nodeset v(xc.q)={vdd*(1+side)/2} v(xc.p)={vdd*(1+side)/2} v(xc.qb)={vdd*(1-side)/2} v(xc.pb)={vdd*(1-side)/2}
+
+.control
+let supply = @vsupply[dc]
+let half = supply / 2
+let steps = 10
+let margin = vector(2)
+let sign = vector(2)
+let sign[0] = 1
+let sign[1] = -1
+
+let k = 0
+while k lt 2
+  let side = sign[k]
+  alterparam side = $&side
+  let stored = (1 + side) / 2
+  let low = 0
+  let high = supply
+  let count = -2
+  while count lt steps
+    if count eq -2
+      let trial = low
+    else
+      if count eq -1
+        let trial = high
+      else
+        let trial = (low + high) / 2
+      end
+    end
+    alterparam level = $&trial
+    reset
+    tran 50p 11.2n
+
+    * Hold before the wordline rises, every node within 10% of its rail
+    let window = time lt 0.9n
+    let outside = supply * (1 - window)
+    let worst_q = vecmin(side * (v(xc.q) - half) * window + outside)
+    let worst_p = vecmin(side * (v(xc.p) - half) * window + outside)
+    let worst_qb = vecmin(side * (half - v(xc.qb)) * window + outside)
+    let worst_pb = vecmin(side * (half - v(xc.pb)) * window + outside)
+    let hold = (worst_q gt 0.4 * supply) * (worst_p gt 0.4 * supply)
+    let hold = hold * (worst_qb gt 0.4 * supply) * (worst_pb gt 0.4 * supply)
+    let e = length(time) - 1
+    if hold eq 0
+      echo "wm: the cell does not hold $&stored before the write"
+      quit 1
+    end
+    let flipped = (side * (v(xc.q)[e] - half) lt 0) * (side * (v(xc.p)[e] - half) lt 0)
+    let flipped = flipped * (side * (v(xc.qb)[e] - half) gt 0) * (side * (v(xc.pb)[e] - half) gt 0)
+    if count eq -2
+      if flipped eq 0
+        echo "wm: the stored $&stored is not overwritten with its bitline at 0 V"
+        let high = 0
+        let count = steps
+      end
+    else
+      if count eq -1
+        if flipped eq 1
+          echo "wm: the stored $&stored flips with both bitlines at vdd, search range broken"
+          quit 1
+        end
+      else
+        if flipped eq 1
+          let low = trial
+        else
+          let high = trial
+        end
+      end
+    end
+    let count = count + 1
+  end
+  let margin[k] = low
+  let k = k + 1
+end
+
+let wm_bl_mv = 1000 * margin[0]
+let wm_blb_mv = 1000 * margin[1]
+let wm_mv = 1000 * vecmin(margin)
+print wm_bl_mv wm_blb_mv wm_mv
+.endc
+.end

@@ -1,0 +1,198 @@
+import os
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import deck
+from .search import SearchError, bisect, check_held, flipped, lowest
+from .session import NgspiceError, Session
+
+KIT = "ihp-sg13g2"
+CELLS = ("nwise_cell", "cell_6t")
+
+
+class InputError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Inputs:
+    header: Path
+    netlist: Path
+    folder: Path
+    spiceinit: Path
+    stdcells: Path
+    vdd: float
+    temperature: float
+
+
+def _file(environment, name):
+    value = environment.get(name)
+    if not value:
+        raise InputError(f"{name} is not set")
+    path = Path(value)
+    if not path.is_file():
+        raise InputError(f"{name} names {path}, which is not a file")
+    return path
+
+
+def kit_root(header_text):
+    """The kit folder of the header's low-voltage MOS models, after checking every file that it loads."""
+    models = None
+    for line in header_text.splitlines():
+        words = line.split()
+        if not words or words[0].lower() not in (".lib", ".include", ".inc"):
+            continue
+        if len(words) < 2:
+            raise InputError(f"the header line '{line.strip()}' names no file")
+        path = Path(words[1].strip("\"'"))
+        if not path.is_file():
+            raise InputError(f"the header loads {path}, which is not a file")
+        if path.name == "cornerMOSlv.lib":
+            models = path
+    if models is None:
+        raise InputError("the header loads no cornerMOSlv.lib, so it has no sg13_lv models")
+    root = models.parents[3]
+    if root.name != KIT:
+        raise InputError(f"the header loads the models of kit {root.name}, and this bench needs {KIT}")
+    return root
+
+
+def read_inputs(environment):
+    header = _file(environment, "SIGNOFF_HEADER")
+    netlist = _file(environment, "SIGNOFF_NETLIST")
+    folder = Path(environment.get("SIGNOFF_DIR") or "")
+    if not environment.get("SIGNOFF_DIR") or not folder.is_dir():
+        raise InputError("SIGNOFF_DIR is not set to a folder")
+    if not environment.get("SPICE_USERINIT_DIR"):
+        raise InputError("SPICE_USERINIT_DIR is not set")
+    spiceinit = Path(environment["SPICE_USERINIT_DIR"]) / ".spiceinit"
+    if not spiceinit.is_file():
+        raise InputError(f"there is no {spiceinit}")
+    if not re.search(r"(?m)^\s*osdi\s+\S*psp103\.osdi", spiceinit.read_text()):
+        raise InputError(f"{spiceinit} loads no PSP 103 OSDI model")
+
+    text = header.read_text()
+    root = kit_root(text)
+    stdcells = root / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not stdcells.is_file():
+        raise InputError(f"the kit has no standard-cell netlist at {stdcells}")
+    found = re.findall(r"(?im)^\s*\.param\s+vdd\s*=\s*(\S+)", text)
+    if len(found) != 1:
+        raise InputError(f"the header sets vdd {len(found)} times, not once")
+    try:
+        vdd = float(found[0])
+    except ValueError:
+        raise InputError(f"the header's vdd is {found[0]!r}, not a number") from None
+    told = environment.get("SIGNOFF_VDD")
+    if told is not None and abs(float(told) - vdd) > 1e-9:
+        raise InputError(f"the header's vdd of {vdd:g} V differs from SIGNOFF_VDD of {told} V")
+    if not 0.5 < vdd < 2.0:
+        raise InputError(f"vdd of {vdd:g} V is outside the range of sg13_lv devices")
+
+    try:
+        temperature = float(environment["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise InputError(f"SIGNOFF_TEMP is {environment.get('SIGNOFF_TEMP')!r}, not a temperature") from None
+
+    cells = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist.read_text())}
+    for cell in CELLS:
+        if cell not in cells:
+            raise InputError(f"the netlist {netlist} defines no subcircuit {cell}")
+    return Inputs(header, netlist, folder, spiceinit, stdcells, vdd, temperature)
+
+
+class Bench:
+    """Runs of the hold deck, each judged on every cell in it."""
+
+    def __init__(self, session, vdd, temperature):
+        self.session = session
+        self.vdd = vdd
+        self.temperature = temperature
+        self.parameters = [instance.parameter(node) for instance in deck.INSTANCES for node in instance.struck]
+
+    def upsets(self, struck, charges):
+        unknown = set(charges) - set(self.parameters)
+        if unknown:
+            raise SearchError(f"no strike source for {sorted(unknown)}")
+        values = {name: charges.get(name, 0.0) for name in self.parameters}
+        waves = self.session.run(values, deck.ANALYSIS, deck.saved(), deck.STOP)
+        found = re.findall(r"Doing analysis at TEMP = (\S+)", self.session.output)
+        if len(found) != 1 or abs(float(found[0]) - self.temperature) > 0.01:
+            raise SearchError(f"the run reported analysis temperatures {found}, not {self.temperature:g} C")
+        upset = False
+        for instance in deck.INSTANCES:
+            nodes = {instance.net(node): instance.stored(node) for node in instance.storage}
+            check_held(waves, nodes, self.vdd, 0.0)
+            check_held(waves, nodes, self.vdd, deck.STRIKE_START)
+            wrong = flipped(waves, nodes, self.vdd, deck.STOP)
+            if instance is struck:
+                upset = bool(wrong)
+            elif wrong:
+                raise SearchError(f"{instance.name} upset with no strike on it ({', '.join(wrong)})")
+        return upset
+
+
+def measure(inputs, session_class=Session):
+    lines, notes = [], []
+    path = inputs.folder / "qcrit.sp"
+    path.write_text(deck.text(inputs.header, inputs.netlist, inputs.stdcells))
+    with session_class(inputs.folder / "ngspice.log") as session:
+        session.initialise(inputs.spiceinit)
+        session.load(path)
+        bench = Bench(session, inputs.vdd, inputs.temperature)
+
+        # SINGLE-NODE STRIKES
+        thresholds = {"nwise": {}, "cell6t": {}}
+        for instance in deck.INSTANCES:
+            for node in instance.struck:
+                found = bisect(lambda charge: bench.upsets(instance, {instance.parameter(node): charge}))
+                thresholds[instance.label][(instance, node)] = found
+                lines.append(f"{instance.figure(node)} = {found.charge:.2f}")
+                if found.survived:
+                    notes.append(f"{instance.label} {node} in state {instance.state} survives {found.charge:g} fC, "
+                                 f"reported as at least {found.charge:g} fC")
+
+        nwise, nwise_min = lowest(thresholds["nwise"])
+        cell6t, cell6t_min = lowest(thresholds["cell6t"])
+        lines.append(f"nwise_min_fc = {nwise_min.charge:.2f}")
+        lines.append(f"cell6t_min_fc = {cell6t_min.charge:.2f}")
+        lines.append(f"ratio = {nwise_min.charge / cell6t_min.charge:.3f}")
+        notes.append(f"lowest nodes: nwise {nwise[1]} in state {nwise[0].state}, cell6t {cell6t[1]} in state {cell6t[0].state}")
+        if nwise_min.survived or cell6t_min.survived:
+            notes.append("a lowest charge is a survivor of the full range, so the ratio is a bound and not a value")
+
+        # DOUBLE-NODE STRIKES
+        half = nwise_min.charge / 2
+        upsets = 0
+        for instance in deck.INSTANCES:
+            if instance.label != "nwise":
+                continue
+            for first, second in deck.PAIRS:
+                upset = bench.upsets(instance, {instance.parameter(first): half, instance.parameter(second): half})
+                upsets += upset
+                notes.append(f"double-node {first}+{second} in state {instance.state}, {half:.2f} fC on each: "
+                             + ("upset" if upset else "recovered"))
+        lines.append(f"double_node_upsets = {upsets}")
+        runs = session.runs
+    return lines, notes, runs
+
+
+def main(environment=None):
+    started = time.process_time()
+    try:
+        inputs = read_inputs(os.environ if environment is None else environment)
+        lines, notes, runs = measure(inputs)
+    except (InputError, NgspiceError, SearchError, OSError) as error:
+        print(f"qcrit failed: {error}", file=sys.stderr)
+        return 1
+    for line in [*lines, *notes]:
+        print(line)
+    print(f"{runs} ngspice runs in {time.process_time() - started:.1f} s of CPU time")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,82 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from lazel import deck
+from lazel.qcrit import Bench, read_inputs
+from lazel.search import bisect
+from lazel.session import LIBRARY, NgspiceError, Session
+
+# These tests need ngspice's shared library and the IHP SG13G2 kit, and fail without them.
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+
+
+def kit():
+    root = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
+    assert (root / "libs.tech/ngspice/models/cornerMOSlv.lib").is_file(), f"no IHP SG13G2 kit under PDK_ROOT ({root})"
+    assert Path(LIBRARY).is_file(), f"no ngspice shared library at {LIBRARY}"
+    return root
+
+
+def typical(tmp_path, cells=None):
+    root = kit()
+    (tmp_path / "header.spice").write_text(
+        f".lib {root}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
+        ".option seed=1 reltol=1e-4 method=gear\n.temp 27\n.param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text(cells or (ROOT / "spice/nwise_cell.sp").read_text() + (ROOT / "spice/cell_6t.sp").read_text())
+    (tmp_path / "init").mkdir()
+    osdi = sorted((root / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    (tmp_path / "init/.spiceinit").write_text("\n".join(["set num_threads=1", *(f"osdi {path}" for path in osdi)]) + "\n")
+    return {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+            "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27", "SPICE_USERINIT_DIR": str(tmp_path / "init")}
+
+
+def test_session_reports_a_broken_deck(tmp_path):
+    kit()
+    (tmp_path / "broken.sp").write_text("broken\nv1 a 0 1\nr1 a b 1k\nx1 b 0 nosuch\n.end\n")
+    with Session(tmp_path / "ngspice.log") as session, pytest.raises(NgspiceError, match="nosuch"):
+        session.load(tmp_path / "broken.sp")
+
+
+def test_session_reports_a_missing_vector_and_parameter(tmp_path):
+    kit()
+    (tmp_path / "divider.sp").write_text("divider\n.param top=1\nv1 a 0 {top}\nr1 a b 1k\nr2 b 0 1k\n.end\n")
+    with Session(tmp_path / "ngspice.log") as session:
+        session.load(tmp_path / "divider.sp")
+        waves = session.run({"top": 2.0}, "tran 1n 10n", ["v(b)"], 10e-9)
+        assert waves["v(b)"][-1] == pytest.approx(1.0, rel=1e-6)
+        with pytest.raises(NgspiceError, match="no vector v.c."):
+            session.run({"top": 2.0}, "tran 1n 10n", ["v(c)"], 10e-9)
+        with pytest.raises(NgspiceError, match="not found"):
+            session.run({"bottom": 2.0}, "tran 1n 10n", ["v(b)"], 10e-9)
+
+
+def test_command_fails_on_a_garbled_cell(tmp_path):
+    cells = (ROOT / "spice/nwise_cell.sp").read_text() + (CASES / "netlist_garbled_6t.spice").read_text()
+    setting = typical(tmp_path, cells)
+    done = subprocess.run([sys.executable, "-m", "lazel.qcrit"], cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, **setting})
+    assert done.returncode == 1
+    assert "qcrit failed" in done.stderr
+    assert " = " not in done.stdout
+
+
+def test_lowest_nodes_at_typical(tmp_path):
+    # The lowest node of each cell at tt, about 10.5 fC for the 6T cell and 11.6 fC for the Nwise cell.
+    inputs = read_inputs(typical(tmp_path))
+    (tmp_path / "qcrit.sp").write_text(deck.text(inputs.header, inputs.netlist, inputs.stdcells))
+    with Session(tmp_path / "ngspice.log") as session:
+        session.initialise(inputs.spiceinit)
+        session.load(tmp_path / "qcrit.sp")
+        bench = Bench(session, inputs.vdd, inputs.temperature)
+        found = {}
+        for instance in (deck.INSTANCES[0], deck.INSTANCES[2]):
+            found[instance.label] = bisect(lambda charge: bench.upsets(instance, {instance.parameter("q"): charge}))
+    assert 8 < found["cell6t"].charge < 13
+    assert 8 < found["nwise"].charge < 100
+    assert not found["cell6t"].survived

@@ -1,0 +1,140 @@
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import stimulus  # noqa: E402
+
+NGSPICE = shutil.which("ngspice")
+
+
+def run_ngspice(folder, text):
+    if NGSPICE is None:
+        pytest.fail("ngspice is not on PATH")
+    deck = folder / "standin.sp"
+    deck.write_text(text)
+    done = subprocess.run([NGSPICE, "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=120)
+    values = {}
+    for line in done.stdout.splitlines():
+        match = re.match(r"^(\w+)\s+=\s+(\S+)", line)
+        if match:
+            values[match[1].lower()] = float(match[2])
+    return values, done.stdout + done.stderr
+
+
+def standin(schedule, dout_of_read, extra_lines, sources=()):
+    """A deck with no macro: dout and the sense nodes are ideal sources holding given levels per cycle."""
+    lines = ["stand-in", ".param vdd=1.2 pattern=0"]
+    for bit in range(stimulus.BITS):
+        levels = []
+        for cycle, (kind, word, value) in enumerate(schedule):
+            levels.append(dout_of_read(cycle, word, value, bit) if kind == "read" else 0)
+        lines.append(stimulus.pwl(levels, f"vdout{bit} dout{bit}"))
+    lines += list(sources)
+    lines += [f".tran 1n {len(schedule) * stimulus.PERIOD_NS:g}n"] + extra_lines + [".end"]
+    return "\n".join(lines)
+
+
+# ADDRESS MAP AND DATA
+
+def test_read_order_flips_every_bit():
+    order = stimulus.checkerboard_read_order()
+    assert sorted(order) == list(range(32))
+    values = [stimulus.checkerboard(word) for word in order]
+    assert all(first != second for first, second in zip(values, values[1:]))
+
+
+def test_word_31_holds_the_far_corner_cell():
+    assert stimulus.row_of(31) == 15
+    assert stimulus.column_of(31, 7) == 15
+    assert stimulus.cell_path(15, 15) == "xmem.xarray.xtile.xr3c3"
+    assert stimulus.cell_path(0, 5) == "xmem.xarray.xq01.xr0c1"
+
+
+def test_distinct_bytes_separate_words_and_bits():
+    data = stimulus.distinct_bytes()
+    assert len(set(data)) == 32
+    assert len({tuple((byte >> bit) & 1 for byte in data) for bit in range(8)}) == 8
+    assert all(data[word] != data[word + 16] for word in range(16))
+
+
+def test_committed_decks_are_current(tmp_path):
+    subprocess.run([sys.executable, str(ROOT / "benches/stimulus.py"), "--folder", str(tmp_path)], check=True)
+    for name in stimulus.DECKS:
+        assert (tmp_path / f"{name}.sp").read_text() == (ROOT / "benches" / f"{name}.sp").read_text(), name
+
+
+def test_unknown_deck_is_refused(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches/stimulus.py"), "--folder", str(tmp_path), "nodeck"],
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "no deck nodeck" in done.stderr
+
+
+# MEASURES, EVALUATED BY NGSPICE ON STAND-IN WAVEFORMS
+
+def test_bits_correct_counts_right_and_wrong_bits(tmp_path):
+    schedule = stimulus.distinct_schedule()
+    checks = stimulus.read_checks(schedule, lambda word, bit, value: str((value >> bit) & 1))
+    right = standin(schedule, lambda cycle, word, value, bit: (value >> bit) & 1, checks)
+    values, log = run_ngspice(tmp_path, right)
+    assert values.get("bits_correct") == 256, log
+
+    flipped = (3, 0)  # third read, bit 0
+    reads = [cycle for cycle, access in enumerate(schedule) if access[0] == "read"]
+    wrong = standin(schedule, lambda cycle, word, value, bit: ((value >> bit) & 1) ^ ((cycle, bit) == (reads[flipped[0]], flipped[1])), checks)
+    values, log = run_ngspice(tmp_path, wrong)
+    assert values.get("bits_correct") == 255, log
+
+
+def test_checkerboard_expectation_follows_the_pattern(tmp_path):
+    schedule = stimulus.checkerboard_schedule()
+    checks = stimulus.read_checks(schedule, lambda word, bit, value: f"abs({stimulus.checkerboard(word)}-pattern)")
+    inverse = standin(schedule, lambda cycle, word, value, bit: 1 - stimulus.checkerboard(word), checks)
+    values, log = run_ngspice(tmp_path, inverse)
+    assert values.get("bits_correct") == 0, log
+    values, log = run_ngspice(tmp_path, inverse.replace("pattern=0", "pattern=1"))
+    assert values.get("bits_correct") == 256, log
+
+
+def test_split_is_signed_by_the_data_and_takes_the_worst_bit(tmp_path):
+    schedule = stimulus.access_schedule()
+    checks = stimulus.split_checks(schedule, 31, stimulus.sae_rises(schedule), lambda word, bit, value: "1" if (value >> bit) & 1 else "-1")
+    sae = stimulus.pwl([1 if access[0] == "read" else 0 for access in schedule], "vsae xmem.sae")
+    # dl - dlb is 0.3 V on every bit, 0.2 V on bit 5; the second read of word 31 expects 0x00.
+    sources = [sae] + [f"vdl{bit} xmem.dl{bit} 0 {0.5 if bit == 5 else 0.6}" for bit in range(8)] + \
+              [f"vdlb{bit} xmem.dlb{bit} 0 0.3" for bit in range(8)]
+    values, log = run_ngspice(tmp_path, standin(schedule, lambda *_: 0, checks, sources))
+    assert values.get("split_mv") == pytest.approx(-300, abs=1), log  # the 0x00 read sees the wrong sign
+
+    sources = [sae] + [f"vdl{bit} xmem.dl{bit} 0 0.3" for bit in range(8)] + [f"vdlb{bit} xmem.dlb{bit} 0 0.3" for bit in range(8)]
+    values, log = run_ngspice(tmp_path, standin(schedule, lambda *_: 0, checks, sources))
+    assert values.get("split_mv") == pytest.approx(0, abs=1), log
+
+
+def test_power_measure_scales_a_known_current(tmp_path):
+    schedule = stimulus.power_schedule()
+    lines = stimulus.power_deck()
+    measures = [line for line in lines if line.startswith(".meas")]
+    deck = "\n".join(["stand-in", ".param vdd=1.2", "vdd vdd 0 1.2", "rload vdd 0 12k", ".tran 1n 130n"] + measures + [".end"])
+    values, log = run_ngspice(tmp_path, deck)
+    assert len(schedule) == 13
+    assert values.get("power_mw") == pytest.approx(0.12, rel=1e-3), log  # 1.2 V across 12 kOhm
+
+
+def test_checkerboard_writes_follow_the_pattern(tmp_path):
+    schedule = stimulus.checkerboard_schedule()
+    writes = [cycle for cycle, access in enumerate(schedule) if access[0] == "write"][:4]
+    text = "\n".join(stimulus.sources(schedule, patterned=True))
+    source = re.search(r"(?ms)^vd0 .*?(?=^x)", text)[0]
+    probes = [f".meas tran d{cycle} find v(din0_s) at={cycle * stimulus.PERIOD_NS + stimulus.RISE_NS:g}n" for cycle in writes]
+    for pattern in (0, 1):
+        deck = "\n".join(["stand-in", f".param vdd=1.2 pattern={pattern}", source, f".tran 1n {len(schedule) * 10}n"] + probes + [".end"])
+        values, log = run_ngspice(tmp_path, deck)
+        expected = [abs(stimulus.checkerboard(schedule[cycle][1]) - pattern) * 1.2 for cycle in writes]
+        assert [values.get(f"d{cycle}") for cycle in writes] == pytest.approx(expected, abs=1e-6), log
