@@ -10,11 +10,11 @@ xp2 dout son vdd vdd sg13_lv_pmos w=1.6u l=0.13u as=0.48p ad=0.48p ps=3.8u pd=3.
 xn2 dout sob vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.24p ad=0.24p ps=2.2u pd=2.2u    $ discharges the same load as fast as xp2 charges it
 
 * KEEPER
-* Each keeper branch is opened by the driver that opposes it, so a set or a reset never fights it.
+* Each keeper branch is turned off by the input that opposes it, so a set or a reset never fights it.
 xn3 doutb dout vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ feedback inverter, small load on dout
 xp3 doutb dout vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ feedback inverter, small load on dout
 xp4 hold doutb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ holds a 1, only leakage to supply
-xp5 dout sob hold vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u   $ opened by a reset
-xn4 dout son keep vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u   $ opened by a set
+xp5 dout sob hold vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u   $ off during a reset
+xn4 dout son keep vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u   $ off during a set
 xn5 keep doutb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ holds a 0, only leakage to ground
 .ends

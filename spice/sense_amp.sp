@@ -10,8 +10,8 @@ xn2 xb dlb tail vss sg13_lv_nmos w=3.0u l=0.20u as=0.90p ad=0.90p ps=6.6u pd=6.6
 * The input pair gives little gain before the latch fires, so the latch NMOS are as large as the inputs.
 xn3 outa outb x vss sg13_lv_nmos w=3.0u l=0.30u as=0.90p ad=0.90p ps=6.6u pd=6.6u     $ its offset reaches the input about doubled
 xn4 outb outa xb vss sg13_lv_nmos w=3.0u l=0.30u as=0.90p ad=0.90p ps=6.6u pd=6.6u    $ matches xn3
-xp3 outa outb vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u   $ catches the losing side early, so its output stays under 0.2 V at ff
-xp4 outb outa vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u   $ matches xp3
+xp3 outa outb vdd vdd sg13_lv_pmos w=2.0u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4.6u   $ catches the losing side early, so its output peaks below 0.25 V at ff
+xp4 outb outa vdd vdd sg13_lv_pmos w=2.0u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4.6u   $ matches xp3
 
 * PRECHARGE
 xp5 outa sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u    $ resets outa well within the low phase

@@ -8,8 +8,8 @@ import pytest
 # These tests run the sense, saoffset and iread decks at tt, 1.2 V, 27 C with plain ngspice and the
 # IHP SG13G2 kit, and fail without them.
 
-ROOT = Path(__file__).parents[2]
-CASES = Path(__file__).parent
+ROOT = Path(__file__).parents[1]
+CASES = Path(__file__).parent / "cases"
 VALUE = re.compile(r"^([a-z_]\w*)\s*=\s*(\S+)", re.I | re.M)
 
 

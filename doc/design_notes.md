@@ -32,3 +32,23 @@ Attempts, each run on the schematic with a one-cell deck (scratch runs at tt, sf
 - P3/P4 0.5/0.13 um and 0.3/0.13 um, N5/N6 0.6 um: the Q-node charge rises to 26 to 33 fC and to the 100 fC bound at most corners, but the backup pair is never written, so the cell fails the write at every corner run.
 
 No sizing of this topology was found that meets both. A fix needs more than sizes, for example a column write assist that weakens P4 while the column is written (a lowered cell supply for the selected column), which changes the array and must go through the design review first. The row stays on the pending list with its best figure.
+
+## Checkerboard inverse read back as zero
+
+The first tt run of the checkerboard gave 256 bits for pattern 0 and 0 bits for pattern 1. The generator inverted the presets and the expected data with `pattern` but wrote the pattern-0 data in both runs, so the inverse pattern was never written. The din sources of the checkerboard deck now carry `{vdd*abs(D-pattern)}`, and `tests/test_stimulus.py` checks the written levels of both patterns in ngspice.
+
+## Write margin short at ss, -40 C
+
+With the first-cut sizes (P3 and P4 at 0.9 um, access at 0.3 um) the write margin at ss, -40 C was 104 mV nominal, against a 100 mV limit at mean minus 4 sigma. P3 could not lift PB past N5's threshold against N6. Widening P3 and P4 alone levelled off near 200 mV, because P1 then held Q near 0.68 V. The fix was P3 and P4 at 2.0 um, the access devices at 0.40 um, P1 and P2 at 0.15/0.30 um, and N1 and N2 at 0.80 um to keep twice the access width. With 50 samples at ss the write margin's mean minus 4 sigma is 210 mV at -40 C and 305 mV at 125 C.
+
+## Published cell
+
+The published cell, with NMOS pull-ups on P and PB, was run through the same one-cell write (`benches/published`). At ss, 1.08 V, -40 C it does not write: after writing 0, Q is 0.005 V and QB 0.846 V, but P stays at 0.551 V and PB at 0.355 V, QB less a threshold, and the backup pair is left between states. Its P node also sags to 0.885 V in hold. At tt, with the present sizes, it writes in 4.81 ns of the 5 ns pulse, so the failure is at the slow, cold end rather than at every corner.
+
+## Sense amplifier offset
+
+The first sense amplifier had 21.6 mV of offset sigma at tt (20 samples). The input pair gives little gain before the latch fires, so the latch NMOS mismatch reached the input about doubled. The latch NMOS are now 3.0/0.30 um and the input pair 3.0/0.20 um, for 13.4 mV. With weak latch PMOS (0.8/0.20 um) the losing output rose to 806 mV at ff, -40 C, which the output latch could take as a set; the latch PMOS are now 2.0 um and the losing output peaks at 232 mV at ff, 125 C, 1.32 V.
+
+## Offset bisection stalled at ss
+
+A trial split within microvolts of the threshold held the latch near balance for about 0.9 ns, so the offset bench saw no clean decision. Sense enable is now held for 6 ns and the run is 5 ns long.
