@@ -52,3 +52,7 @@ The first sense amplifier had 21.6 mV of offset sigma at tt (20 samples). The in
 ## Offset bisection stalled at ss
 
 A trial split within microvolts of the threshold held the latch near balance for about 0.9 ns, so the offset bench saw no clean decision. Sense enable is now held for 6 ns and the run is 5 ns long.
+
+## Timestep too small in the sf checkerboard
+
+In the first full run, the checkerboard at sf, pattern 0, stopped at 336 ns with "timestep too small" at the clock buffer's inner node, 1.3 ns after a rising edge. The other nine checkerboard runs passed. The run is deterministic: the same deck cut at 345 ns failed at the same instant after 37,094 iterations. With the same deck, a 0.5 ns `tstep` ran through in 483 s and 18,187 iterations, `reltol=5e-4` in 575 s, and trapezoidal integration in 345 s. The macro decks now use a 0.5 ns `tstep` with gear integration and `reltol=1e-3`.
