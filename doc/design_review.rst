@@ -81,4 +81,4 @@ The plan was reviewed before design work began, and a second reading of the plan
      - Sense amplifier offset is never simulated. A 4-sigma offset near 160 mV would misread a bit that the 120 mV split row passes.
      - major
      - The amplifier's offset and the cell's read current are drawn from the kit's mismatch.
-     - ``saoffset`` and ``iread`` benches with 50 samples, and a goal that holds the weak-cell split above the 4-sigma offset
+     - ``saoffset`` and ``iread`` rows with 50 samples at tt, ss at both ends, ff, sf and fs, and the ``read_margin_*_mv`` goals, which hold the split scaled to a mean minus 4 sigma cell above the amplifier's mean plus 4 sigma offset
