@@ -31,6 +31,8 @@ Attempts, each run on the schematic with a one-cell deck (scratch runs at tt, sf
 - P3/P4 2.0/0.13 um, N5/N6 0.4 um (the sizes that meet the write margin goals): the write completes, ratio 1.08 to 1.14 from the qcrit bench at all five corners.
 - P3/P4 0.5/0.13 um and 0.3/0.13 um, N5/N6 0.6 um: the Q-node charge rises to 26 to 33 fC and to the 100 fC bound at most corners, but the backup pair is never written, so the cell fails the write at every corner run.
 
+- P3/P4 2.0/0.13 um with N5/N6 at 0.8, 1.2 and 1.6 um: at 0.8 um the write completes and the Q-node charge is 9 to 12 fC; at 1.2 and 1.6 um the write fails at most corners and the Q-node charge rises only to 10 to 14 fC, because N5, now driven by the lifted PB, pulls P down against P4 during the strike.
+
 No sizing of this topology was found that meets both. A fix needs more than sizes, for example a column write assist that weakens P4 while the column is written (a lowered cell supply for the selected column), which changes the array and must go through the design review first. The row stays on the pending list with its best figure.
 
 ## Checkerboard inverse read back as zero
