@@ -41,6 +41,7 @@ def main():
     axes.bar([x + 0.2 for x in positions], baseline, width=0.4, label="6T baseline")
     for x, (ours, theirs) in enumerate(zip(nwise, baseline)):
         axes.text(x, max(ours, theirs) + 0.3, f"{ours / theirs:.2f}", ha="center", fontsize=8)
+    axes.set_ylim(0, 1.15 * max(nwise + baseline))
     axes.set_xticks(list(positions), CORNERS)
     axes.set_ylabel("lowest single-node Qcrit (fC)")
     axes.set_title(f"Critical charge, schematic ({arguments.run}); ratio above", fontsize=9)
