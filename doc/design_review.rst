@@ -16,7 +16,7 @@ The plan was reviewed before design work began, and a second reading of the plan
      - The published cell pulls P and PB up through NMOS followers. Writing a 0, QB reaches only vdd minus a threshold, PB cannot rise past N5's threshold against N6, and the backup pair keeps the old data at every corner.
      - critical
      - P is pulled up by the PMOS P4 (gate QB) and PB by P3 (gate Q) from the first cut.
-     - ``cellwrite`` at every corner and both temperature ends; the published cell's run in ``benches/published`` (design note); rows ``function`` and ``write_time``
+     - ``cellwrite`` at every corner and both temperature ends; rows ``function`` and ``write_time``. The published cell's run in ``benches/published`` fails at ss, -40 C but writes at tt in 4.81 ns of the 5 ns pulse, so the case holds at the slow, cold end rather than at every corner (design note).
    * - 2
      - Pull-up gates read in the wrong order (P4 gated by Q) leave the cell with no stable state.
      - critical
@@ -25,7 +25,7 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - 3
      - At fs and 125 C a PMOS of the same size as N6 leaves PB below N5's threshold and the write deadlocks.
      - major
-     - P3 and P4 are 0.9 um against 0.4 um for N5 and N6.
+     - P3 and P4 are 2.0 um against 0.4 um for N5 and N6.
      - ``cellwrite`` at fs at both ends; ``qcrit`` at every corner. The write under 4-sigma mismatch at fs is not run yet and is listed.
    * - 4
      - A model that takes the slower of sense timing and bitline timing misses the transistors by 15 to 45% at ss.

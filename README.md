@@ -113,4 +113,4 @@ The macro decks (`checkerboard`, `distinct`, `access`, `power`) are written by `
 
 - `doc/design_review.rst`: the faults found in the plan, each with its fix and the test or run that covers it.
 - `doc/design_notes.md`: each design failure met so far, with cause and fix.
-- The cell is adapted from "Nwise and Pwise: 10T Radiation Hardened SRAM Cells for Space Applications With High Reliability Requirements" (A. Seyedi, S. Aunet, P. G. Kjeldsberg, IEEE Access, vol. 10, 2022), Section III. The published cell pulls P and PB up with NMOS devices, which cannot be written in bulk SG13G2 at 1.08 V; Lazel pulls them up with PMOS P4 (gate QB) and P3 (gate Q).
+- The cell is adapted from "Nwise and Pwise: 10T Radiation Hardened SRAM Cells for Space Applications With High Reliability Requirements" (A. Seyedi, S. Aunet, P. G. Kjeldsberg, IEEE Access, vol. 10, 2022), Section III. The published cell pulls P and PB up with NMOS devices. In bulk SG13G2 its backup pair is not written at ss, 1.08 V, -40 C, and at tt the write takes 4.81 ns of a 5 ns pulse (`benches/published`), so Lazel pulls P and PB up with PMOS P4 (gate QB) and P3 (gate Q). That change costs the hardening at Q, as `doc/design_notes.md` explains.
