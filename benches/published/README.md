@@ -6,7 +6,7 @@
 
 ## Running it
 
-The deck is not a bench of `signoff/lazel.toml` and no row gates on it. We run it through a configuration of our own that includes the project's:
+The deck is not a bench of `signoff/lazel.toml` and no row gates on it. `make published` runs it through a configuration of its own that includes the project's:
 
 ```sh
 mkdir -p build/published
