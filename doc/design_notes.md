@@ -58,3 +58,7 @@ A trial split within microvolts of the threshold held the latch near balance for
 ## Timestep too small in the sf checkerboard
 
 In the first full run, the checkerboard at sf, pattern 0, stopped at 336 ns with "timestep too small" at the clock buffer's inner node, 1.3 ns after a rising edge. The other nine checkerboard runs passed. The run is deterministic: the same deck cut at 345 ns failed at the same instant after 37,094 iterations. With the same deck, a 0.5 ns `tstep` ran through in 483 s and 18,187 iterations, `reltol=5e-4` in 575 s, and trapezoidal integration in 345 s. The macro decks now use a 0.5 ns `tstep` with gear integration and `reltol=1e-3`.
+
+## Sense bench timed the wrong cycle
+
+With the sense amplifier's outputs swapped as a test case, the sense bench reported a delay of about 10 ns, because its measures found the edge of the next cycle. A broken amplifier then looked slow rather than wrong. Each measure of the sense bench is now limited to its own cycle, and the swapped case gives `dout_ok = 0` and no delay.
