@@ -1,23 +1,23 @@
 * 4 by 4 Nwise cells with estimated wire loads
 .include nwise_cell.sp
 
-.subckt nwise_quad bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 wl0 wl1 wl2 wl3 vdd vss
-xr0c0 bl0 blb0 wl0 vdd vss nwise_cell
-xr0c1 bl1 blb1 wl0 vdd vss nwise_cell
-xr0c2 bl2 blb2 wl0 vdd vss nwise_cell
-xr0c3 bl3 blb3 wl0 vdd vss nwise_cell
-xr1c0 bl0 blb0 wl1 vdd vss nwise_cell
-xr1c1 bl1 blb1 wl1 vdd vss nwise_cell
-xr1c2 bl2 blb2 wl1 vdd vss nwise_cell
-xr1c3 bl3 blb3 wl1 vdd vss nwise_cell
-xr2c0 bl0 blb0 wl2 vdd vss nwise_cell
-xr2c1 bl1 blb1 wl2 vdd vss nwise_cell
-xr2c2 bl2 blb2 wl2 vdd vss nwise_cell
-xr2c3 bl3 blb3 wl2 vdd vss nwise_cell
-xr3c0 bl0 blb0 wl3 vdd vss nwise_cell
-xr3c1 bl1 blb1 wl3 vdd vss nwise_cell
-xr3c2 bl2 blb2 wl3 vdd vss nwise_cell
-xr3c3 bl3 blb3 wl3 vdd vss nwise_cell
+.subckt nwise_quad bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vsb0 vsb1 vsb2 vsb3 wl0 wl1 wl2 wl3 vdd vss
+xr0c0 bl0 blb0 wl0 vsb0 vdd vss nwise_cell
+xr0c1 bl1 blb1 wl0 vsb1 vdd vss nwise_cell
+xr0c2 bl2 blb2 wl0 vsb2 vdd vss nwise_cell
+xr0c3 bl3 blb3 wl0 vsb3 vdd vss nwise_cell
+xr1c0 bl0 blb0 wl1 vsb0 vdd vss nwise_cell
+xr1c1 bl1 blb1 wl1 vsb1 vdd vss nwise_cell
+xr1c2 bl2 blb2 wl1 vsb2 vdd vss nwise_cell
+xr1c3 bl3 blb3 wl1 vsb3 vdd vss nwise_cell
+xr2c0 bl0 blb0 wl2 vsb0 vdd vss nwise_cell
+xr2c1 bl1 blb1 wl2 vsb1 vdd vss nwise_cell
+xr2c2 bl2 blb2 wl2 vsb2 vdd vss nwise_cell
+xr2c3 bl3 blb3 wl2 vsb3 vdd vss nwise_cell
+xr3c0 bl0 blb0 wl3 vsb0 vdd vss nwise_cell
+xr3c1 bl1 blb1 wl3 vsb1 vdd vss nwise_cell
+xr3c2 bl2 blb2 wl3 vsb2 vdd vss nwise_cell
+xr3c3 bl3 blb3 wl3 vsb3 vdd vss nwise_cell
 
 * WIRE ESTIMATES, 4.0 UM BY 3.0 UM PITCH AT 0.2 FF/UM
 cwl0 wl0 vss 3.2f
@@ -26,10 +26,14 @@ cwl2 wl2 vss 3.2f
 cwl3 wl3 vss 3.2f
 cbl0 bl0 vss 2.4f
 cblb0 blb0 vss 2.4f
+cvsb0 vsb0 vss 2.4f
 cbl1 bl1 vss 2.4f
 cblb1 blb1 vss 2.4f
+cvsb1 vsb1 vss 2.4f
 cbl2 bl2 vss 2.4f
 cblb2 blb2 vss 2.4f
+cvsb2 vsb2 vss 2.4f
 cbl3 bl3 vss 2.4f
 cblb3 blb3 vss 2.4f
+cvsb3 vsb3 vss 2.4f
 .ends
