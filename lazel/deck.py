@@ -6,6 +6,9 @@ STRIKE_START = 1e-9  # s, after the precharge and wordline drivers settle
 SETTLE = 5e-9  # s, from the strike to the upset judgement
 STEP = 10e-12  # s, largest time step, a fifth of the rise time constant
 STOP = STRIKE_START + SETTLE
+VSB_LOAD = "50f"  # wire and the low backup nodes of the other 15 cells on the column
+NEIGHBOURS = 15
+NEIGHBOUR_CHARGE = 100.0  # fC, the top of the search range
 
 
 @dataclass(frozen=True)
@@ -16,6 +19,7 @@ class Instance:
     state: int  # value stored at q
     storage: tuple  # storage nets, true nets first
     struck: tuple  # nets that take single-node strikes
+    assisted: bool = False  # backup pair sourced on a vsb line
 
     def stored(self, node):
         if node not in self.storage:
@@ -33,7 +37,7 @@ class Instance:
         return f"{self.label}_{node}_state{self.state}_fc"
 
 
-NWISE = dict(cell="nwise_cell", label="nwise", storage=("q", "qb", "p", "pb"), struck=("q", "qb", "p"))
+NWISE = dict(cell="nwise_cell", label="nwise", storage=("q", "qb", "p", "pb"), struck=("q", "qb", "p"), assisted=True)
 CELL_6T = dict(cell="cell_6t", label="cell6t", storage=("q", "qb"), struck=("q", "qb"))
 
 INSTANCES = (
@@ -67,8 +71,16 @@ def column(instance):
         "  $ as the BL precharge",
         f"cbl_{name} bl_{name} 0 10f  $ bitline wire estimate",
         f"cblb_{name} blb_{name} 0 10f  $ bitline wire estimate",
-        f"{name} bl_{name} blb_{name} wl_{name} vdd 0 {instance.cell}",
     ]
+    if instance.assisted:
+        lines += [
+            f"xrel_{name} rel_{name} 0 vdd 0 sg13g2_buf_2  $ release held low, footer on",
+            f"xassist_{name} vsb_{name} vsbx_{name} rel_{name} rel_{name} vdd 0 backup_assist",
+            f"cvsb_{name} vsb_{name} 0 {VSB_LOAD}",
+            f"{name} bl_{name} blb_{name} wl_{name} vsb_{name} vdd 0 {instance.cell}",
+        ]
+    else:
+        lines.append(f"{name} bl_{name} blb_{name} wl_{name} vdd 0 {instance.cell}")
     lines += [strike.source(f"bstrike_{name}_{node}", instance.net(node), instance.parameter(node), instance.stored(node))
               for node in instance.struck]
     levels = {1: "{vdd}", 0: "0"}
@@ -91,4 +103,68 @@ def text(header, netlist, stdcells):
     for instance in INSTANCES:
         lines += ["", *column(instance)]
     lines += ["", ".save " + " ".join(saved()), ".end", ""]
+    return "\n".join(lines)
+
+
+# NEIGHBOURS ON ONE VSB LINE
+# The struck cell sits at the far end of a full column. Neighbours alternate between states so that
+# both backup nodes of a neighbour see the line move. The struck cell's state is a parameter, and a
+# negative charge pulls a node up.
+
+def neighbour_name(row):
+    return f"xc{row}"
+
+
+STRUCK_ROW = NEIGHBOURS
+
+
+def neighbour_state(row):
+    return row % 2
+
+
+def neighbour_parameter(node):
+    return f"charge_{node}"
+
+
+def neighbour_nets():
+    return [f"{neighbour_name(row)}.{node}" for row in range(NEIGHBOURS + 1) for node in NWISE["storage"]]
+
+
+def neighbour_text(header, netlist, stdcells):
+    struck = neighbour_name(STRUCK_ROW)
+    charges = " ".join(f"{neighbour_parameter(node)}=0" for node in NWISE["struck"])
+    lines = [
+        "Lazel neighbours of a struck Nwise cell on one vsb line",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{stdcells}"',
+        "",
+        f".param strike_start={STRIKE_START:g} strike_rise={strike.RISE:g} strike_fall={strike.FALL:g}",
+        f".param struck_state=1 {charges}",
+        "vdd vdd 0 {vdd}",
+        "",
+        "* COLUMN",
+        "xwl wl 0 vdd 0 sg13g2_buf_2  $ every wordline held low",
+        f"cwl wl 0 {13 * (NEIGHBOURS + 1)}f",
+        "xpre pre 0 vdd 0 sg13g2_buf_2",
+        "xpbl bl pre vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ column precharge",
+        "xpblb blb pre vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+        "cbl bl 0 10f",
+        "cblb blb 0 10f",
+        "xrel rel 0 vdd 0 sg13g2_buf_2  $ release held low, footer on",
+        "xassist vsb vsbx rel rel vdd 0 backup_assist",
+        "cvsb vsb 0 10f  $ wire estimate; the cells are all here",
+    ]
+    for row in range(NEIGHBOURS + 1):
+        lines.append(f"{neighbour_name(row)} bl blb wl vsb vdd 0 nwise_cell")
+    lines += ["", "* STRIKES"]
+    lines += [f"b{node} {struck}.{node} 0 i={strike.expression(neighbour_parameter(node))}" for node in NWISE["struck"]]
+    lines += ["", "* STATES"]
+    for row in range(NEIGHBOURS):
+        high, low = ("{vdd}", "0") if neighbour_state(row) else ("0", "{vdd}")
+        name = neighbour_name(row)
+        lines.append(f".ic v({name}.q)={high} v({name}.p)={high} v({name}.qb)={low} v({name}.pb)={low}")
+    lines.append(f".ic v({struck}.q)={{vdd*struck_state}} v({struck}.p)={{vdd*struck_state}} "
+                 f"v({struck}.qb)={{vdd*(1-struck_state)}} v({struck}.pb)={{vdd*(1-struck_state)}}")
+    lines += ["", ".save " + " ".join(f"v({net})" for net in neighbour_nets()), ".end", ""]
     return "\n".join(lines)

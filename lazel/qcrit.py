@@ -10,7 +10,7 @@ from .search import SearchError, bisect, check_held, flipped, lowest
 from .session import NgspiceError, Session
 
 KIT = "ihp-sg13g2"
-CELLS = ("nwise_cell", "cell_6t")
+CELLS = ("nwise_cell", "cell_6t", "backup_assist")
 
 
 class InputError(RuntimeError):
@@ -104,6 +104,12 @@ def read_inputs(environment):
     return Inputs(header, netlist, folder, spiceinit, stdcells, vdd, temperature)
 
 
+def check_temperature(output, temperature):
+    found = re.findall(r"Doing analysis at TEMP = (\S+)", output)
+    if len(found) != 1 or abs(float(found[0]) - temperature) > 0.01:
+        raise SearchError(f"the run reported analysis temperatures {found}, not {temperature:g} C")
+
+
 class Bench:
     """Runs of the hold deck, each judged on every cell in it."""
 
@@ -119,9 +125,7 @@ class Bench:
             raise SearchError(f"no strike source for {sorted(unknown)}")
         values = {name: charges.get(name, 0.0) for name in self.parameters}
         waves = self.session.run(values, deck.ANALYSIS, deck.saved(), deck.STOP)
-        found = re.findall(r"Doing analysis at TEMP = (\S+)", self.session.output)
-        if len(found) != 1 or abs(float(found[0]) - self.temperature) > 0.01:
-            raise SearchError(f"the run reported analysis temperatures {found}, not {self.temperature:g} C")
+        check_temperature(self.session.output, self.temperature)
         upset = False
         for instance in deck.INSTANCES:
             nodes = {instance.net(node): instance.stored(node) for node in instance.storage}
@@ -176,8 +180,47 @@ def measure(inputs, session_class=Session):
                 notes.append(f"double-node {first}+{second} in state {instance.state}, {half:.2f} fC on each: "
                              + ("upset" if upset else "recovered"))
         lines.append(f"double_node_upsets = {upsets}")
+
+        # NEIGHBOURS
+        path = inputs.folder / "neighbours.sp"
+        path.write_text(deck.neighbour_text(inputs.header, inputs.netlist, inputs.stdcells))
+        session.load(path)
+        upset_neighbours = 0
+        for state in (1, 0):
+            for node in deck.NWISE["struck"]:
+                wrong, struck_upset = neighbour_strike(session, inputs, state, node)
+                upset_neighbours += len(wrong)
+                notes.append(f"{deck.NEIGHBOUR_CHARGE:g} fC at {node} of a cell storing {state}: "
+                             f"{len(wrong)} of {deck.NEIGHBOURS} neighbours upset"
+                             + (f" ({', '.join(wrong)})" if wrong else "")
+                             + (", the struck cell upset" if struck_upset else ", the struck cell held"))
+        lines.append(f"neighbour_upsets = {upset_neighbours}")
         runs = session.runs
     return lines, notes, runs
+
+
+def neighbour_strike(session, inputs, state, node):
+    """The neighbours that a full-range strike at one node of the far cell upsets, and whether that cell upset."""
+    stored = deck.Instance("struck", state=state, **deck.NWISE).stored(node)
+    values = {"struck_state": state}
+    for name in deck.NWISE["struck"]:
+        values[deck.neighbour_parameter(name)] = 0.0
+    values[deck.neighbour_parameter(node)] = deck.NEIGHBOUR_CHARGE if stored else -deck.NEIGHBOUR_CHARGE
+    waves = session.run(values, deck.ANALYSIS, [f"v({net})" for net in deck.neighbour_nets()], deck.STOP)
+    check_temperature(session.output, inputs.temperature)
+    wrong, struck_upset = [], False
+    for row in range(deck.NEIGHBOURS + 1):
+        cell = deck.Instance(deck.neighbour_name(row), state=state if row == deck.STRUCK_ROW else deck.neighbour_state(row),
+                             **deck.NWISE)
+        nodes = {cell.net(name): cell.stored(name) for name in cell.storage}
+        check_held(waves, nodes, inputs.vdd, 0.0)
+        check_held(waves, nodes, inputs.vdd, deck.STRIKE_START)
+        flipped_nodes = flipped(waves, nodes, inputs.vdd, deck.STOP)
+        if row == deck.STRUCK_ROW:
+            struck_upset = bool(flipped_nodes)
+        elif flipped_nodes:
+            wrong.append(cell.name)
+    return wrong, struck_upset
 
 
 def main(environment=None):

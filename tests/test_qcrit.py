@@ -14,19 +14,23 @@ from lazel.search import SearchError
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 VDD = 1.2
+CELL_FILES = ("nwise_cell.sp", "cell_6t.sp", "backup_assist.sp")
 
 
 # FAKE SIMULATOR
 class FakeSession:
     """Upsets a cell when one node's charge reaches its threshold, or when two struck nodes together reach pair."""
 
-    def __init__(self, log, thresholds, pair=float("inf"), temperature=27.0, stray=None):
+    def __init__(self, log, thresholds, pair=float("inf"), temperature=27.0, stray=None, neighbours=None, struck_holds=True):
         self.thresholds = thresholds
         self.pair = pair
         self.stray = stray
+        self.neighbours = neighbours or {}  # (state, node) -> rows of the neighbours that it upsets
+        self.struck_holds = struck_holds
         self.output = f"Doing analysis at TEMP = {temperature:f} and TNOM = 27.000000"
         self.runs = 0
         self.asked = []
+        self.loaded = None
 
     def __enter__(self):
         return self
@@ -38,7 +42,9 @@ class FakeSession:
         pass
 
     def load(self, path):
-        assert Path(path).read_text().startswith("Lazel critical charge")
+        self.loaded = Path(path).read_text().splitlines()[0]
+        assert self.loaded in ("Lazel critical charge in hold, Nwise and 6T cells",
+                               "Lazel neighbours of a struck Nwise cell on one vsb line")
 
     def upset(self, instance, values):
         charges = {node: values[instance.parameter(node)] for node in instance.struck}
@@ -47,6 +53,8 @@ class FakeSession:
         return single or len(struck) > 1 and sum(struck) >= self.pair or instance.name == self.stray
 
     def run(self, values, analysis, names, stop):
+        if self.loaded.startswith("Lazel neighbours"):
+            return self.run_column(values, names, stop)
         assert set(values) == {instance.parameter(node) for instance in deck.INSTANCES for node in instance.struck}
         self.asked.append(dict(values))
         self.runs += 1
@@ -56,6 +64,30 @@ class FakeSession:
             for node in instance.storage:
                 stored = instance.stored(node)
                 waves[f"v({instance.net(node)})"] = VDD * np.array([stored, stored, 1 - stored if upset else stored])
+        assert set(waves) == {"time", *names}
+        return waves
+
+    def run_column(self, values, names, stop):
+        state = values["struck_state"]
+        struck = [node for node in deck.NWISE["struck"] if values[deck.neighbour_parameter(node)] != 0]
+        assert len(struck) == 1
+        node = struck[0]
+        # a node storing 1 is pulled down by a positive charge, one storing 0 up by a negative one
+        stored = deck.Instance("x", state=state, **deck.NWISE).stored(node)
+        assert values[deck.neighbour_parameter(node)] == (100.0 if stored else -100.0)
+        self.asked.append(dict(values))
+        self.runs += 1
+        upset_rows = set(self.neighbours.get((state, node), ()))
+        if not self.struck_holds:
+            upset_rows.add(deck.STRUCK_ROW)
+        waves = {"time": np.array([0.0, deck.STRIKE_START, stop])}
+        for row in range(deck.NEIGHBOURS + 1):
+            held = state if row == deck.STRUCK_ROW else deck.neighbour_state(row)
+            cell = deck.Instance(deck.neighbour_name(row), state=held, **deck.NWISE)
+            for name in cell.storage:
+                level = cell.stored(name)
+                end = 1 - level if row in upset_rows else level
+                waves[f"v({cell.net(name)})"] = VDD * np.array([level, level, end])
         assert set(waves) == {"time", *names}
         return waves
 
@@ -93,11 +125,12 @@ def test_figures_from_known_thresholds(tmp_path):
     assert found["cell6t_min_fc"] == pytest.approx(10.0, abs=0.05)
     assert found["ratio"] == pytest.approx(3.0, abs=0.02)
     assert found["double_node_upsets"] == 0
-    assert len(found) == 14
+    assert found["neighbour_upsets"] == 0
+    assert len(found) == 15
     assert any("nwise p in state 1 survives 100 fC, reported as at least 100 fC" in note for note in notes)
     assert all(" = " not in note for note in notes)
-    # two runs for the survivor, twelve for each other node, six pairs
-    assert runs == 2 + 9 * 12 + 6
+    # two runs for the survivor, twelve for each other node, six pairs, six neighbour strikes
+    assert runs == 2 + 9 * 12 + 6 + 6
 
 
 def test_lowest_node_in_the_other_order(tmp_path):
@@ -128,10 +161,38 @@ def test_double_node_strikes_hit_both_nodes(tmp_path):
 
     measure(inputs(tmp_path), session)
     strikes = [(instance, pair) for instance in deck.INSTANCES[:2] for pair in deck.PAIRS]
-    for values, (instance, (first, second)) in zip(made[0].asked[-6:], strikes, strict=True):
+    pairs = [values for values in made[0].asked if "struck_state" not in values][-6:]
+    for values, (instance, (first, second)) in zip(pairs, strikes, strict=True):
         struck = {name for name, charge in values.items() if charge > 0}
         assert struck == {instance.parameter(first), instance.parameter(second)}
         assert values[instance.parameter(first)] == pytest.approx(15.0, abs=0.03)
+
+
+def test_neighbour_upsets_are_counted(tmp_path):
+    lines, notes, runs = run_fake(tmp_path, neighbours={(1, "qb"): [3], (0, "p"): [0, 14]})
+    assert figures(lines)["neighbour_upsets"] == 3
+    assert any("at qb of a cell storing 1: 1 of 15 neighbours upset (xc3)" in note for note in notes)
+    assert any("at p of a cell storing 0: 2 of 15 neighbours upset (xc0, xc14)" in note for note in notes)
+
+
+def test_struck_cell_upset_is_no_neighbour_upset(tmp_path):
+    lines, notes, runs = run_fake(tmp_path, struck_holds=False)
+    assert figures(lines)["neighbour_upsets"] == 0
+    assert sum("the struck cell upset" in note for note in notes) == 6
+
+
+def test_neighbour_strikes_cover_every_node_in_both_states(tmp_path):
+    made = []
+
+    def session(log):
+        made.append(FakeSession(log, THRESHOLDS))
+        return made[-1]
+
+    measure(inputs(tmp_path), session)
+    column = [values for values in made[0].asked if "struck_state" in values]
+    struck = {(values["struck_state"], node) for values in column for node in deck.NWISE["struck"]
+              if values[deck.neighbour_parameter(node)] != 0}
+    assert struck == {(state, node) for state in (0, 1) for node in ("q", "qb", "p")}
 
 
 def test_stray_upset_fails(tmp_path):
@@ -152,6 +213,7 @@ def test_unknown_strike_fails(tmp_path):
 
 # INPUTS
 def environment(tmp_path, **changes):
+    tmp_path.mkdir(exist_ok=True)
     kit = tmp_path / "ihp-sg13g2"
     models = kit / "libs.tech/ngspice/models"
     models.mkdir(parents=True)
@@ -160,7 +222,7 @@ def environment(tmp_path, **changes):
     stdcells.mkdir(parents=True)
     (stdcells / "sg13g2_stdcell.spice").write_text("")
     (tmp_path / "header.spice").write_text(f"* tt\n.lib {models}/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
-    (tmp_path / "cells.spice").write_text((ROOT / "spice/nwise_cell.sp").read_text() + (ROOT / "spice/cell_6t.sp").read_text())
+    (tmp_path / "cells.spice").write_text("".join((ROOT / "spice" / name).read_text() for name in CELL_FILES))
     (tmp_path / "init").mkdir()
     (tmp_path / "init/.spiceinit").write_text("set num_threads=1\nosdi /somewhere/psp103.osdi\n")
     names = {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
@@ -217,7 +279,10 @@ def test_header_without_models_or_vdd_fails(tmp_path):
 
 def test_netlist_without_a_cell_fails(tmp_path):
     with pytest.raises(InputError, match="no subcircuit cell_6t"):
-        read_inputs(environment(tmp_path, SIGNOFF_NETLIST=CASES / "netlist_no_6t.spice"))
+        read_inputs(environment(tmp_path / "first", SIGNOFF_NETLIST=CASES / "netlist_no_6t.spice"))
+    (tmp_path / "no_assist.spice").write_text((ROOT / "spice/nwise_cell.sp").read_text() + (ROOT / "spice/cell_6t.sp").read_text())
+    with pytest.raises(InputError, match="no subcircuit backup_assist"):
+        read_inputs(environment(tmp_path, SIGNOFF_NETLIST=tmp_path / "no_assist.spice"))
 
 
 def test_spiceinit_without_models_fails(tmp_path):

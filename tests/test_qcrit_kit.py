@@ -14,6 +14,7 @@ from lazel.session import LIBRARY, NgspiceError, Session
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
+CELL_FILES = ("nwise_cell.sp", "cell_6t.sp", "backup_assist.sp")
 
 
 def kit():
@@ -28,7 +29,7 @@ def typical(tmp_path, cells=None):
     (tmp_path / "header.spice").write_text(
         f".lib {root}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
         ".option seed=1 reltol=1e-4 method=gear\n.temp 27\n.param vdd=1.2\n")
-    (tmp_path / "cells.spice").write_text(cells or (ROOT / "spice/nwise_cell.sp").read_text() + (ROOT / "spice/cell_6t.sp").read_text())
+    (tmp_path / "cells.spice").write_text(cells or "".join((ROOT / "spice" / name).read_text() for name in CELL_FILES))
     (tmp_path / "init").mkdir()
     osdi = sorted((root / "libs.tech/ngspice/osdi").glob("*.osdi"))
     (tmp_path / "init/.spiceinit").write_text("\n".join(["set num_threads=1", *(f"osdi {path}" for path in osdi)]) + "\n")
@@ -57,7 +58,8 @@ def test_session_reports_a_missing_vector_and_parameter(tmp_path):
 
 
 def test_command_fails_on_a_garbled_cell(tmp_path):
-    cells = (ROOT / "spice/nwise_cell.sp").read_text() + (CASES / "netlist_garbled_6t.spice").read_text()
+    cells = (ROOT / "spice/nwise_cell.sp").read_text() + (CASES / "netlist_garbled_6t.spice").read_text() + \
+        (ROOT / "spice/backup_assist.sp").read_text()
     setting = typical(tmp_path, cells)
     done = subprocess.run([sys.executable, "-m", "lazel.qcrit"], cwd=ROOT, capture_output=True, text=True,
                           env={**os.environ, **setting})
@@ -67,7 +69,7 @@ def test_command_fails_on_a_garbled_cell(tmp_path):
 
 
 def test_lowest_nodes_at_typical(tmp_path):
-    # The lowest node of each cell at tt, about 10.5 fC for the 6T cell and 11.6 fC for the Nwise cell.
+    # Q storing 1, struck low, at tt: about 9.2 fC for the 6T cell, while the Nwise cell survives the full range.
     inputs = read_inputs(typical(tmp_path))
     (tmp_path / "qcrit.sp").write_text(deck.text(inputs.header, inputs.netlist, inputs.stdcells))
     with Session(tmp_path / "ngspice.log") as session:
@@ -78,5 +80,5 @@ def test_lowest_nodes_at_typical(tmp_path):
         for instance in (deck.INSTANCES[0], deck.INSTANCES[2]):
             found[instance.label] = bisect(lambda charge: bench.upsets(instance, {instance.parameter("q"): charge}))
     assert 8 < found["cell6t"].charge < 13
-    assert 8 < found["nwise"].charge < 100
     assert not found["cell6t"].survived
+    assert found["nwise"].survived
