@@ -53,8 +53,8 @@ PAIRS = (("q", "p"), ("qb", "p"), ("q", "qb"))
 ANALYSIS = f"tran {STEP:g} {STOP:g}"
 
 
-def saved():
-    return [f"v({instance.net(node)})" for instance in INSTANCES for node in instance.storage]
+def saved(instances=INSTANCES):
+    return [f"v({instance.net(node)})" for instance in instances for node in instance.storage]
 
 
 def column(instance):
@@ -88,8 +88,8 @@ def column(instance):
     return lines
 
 
-def text(header, netlist, stdcells):
-    charges = " ".join(f"{instance.parameter(node)}=0" for instance in INSTANCES for node in instance.struck)
+def text(header, netlist, stdcells, instances=INSTANCES):
+    charges = " ".join(f"{instance.parameter(node)}=0" for instance in instances for node in instance.struck)
     lines = [
         "Lazel critical charge in hold, Nwise and 6T cells",
         f'.include "{header}"',
@@ -100,9 +100,9 @@ def text(header, netlist, stdcells):
         f".param {charges}",
         "vdd vdd 0 {vdd}",
     ]
-    for instance in INSTANCES:
+    for instance in instances:
         lines += ["", *column(instance)]
-    lines += ["", ".save " + " ".join(saved()), ".end", ""]
+    lines += ["", ".save " + " ".join(saved(instances)), ".end", ""]
     return "\n".join(lines)
 
 

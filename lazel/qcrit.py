@@ -5,12 +5,13 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import deck
+from . import deck, tile
 from .search import SearchError, bisect, check_held, flipped, lowest
 from .session import NgspiceError, Session
 
 KIT = "ihp-sg13g2"
 CELLS = ("nwise_cell", "cell_6t", "backup_assist")
+TILE_CELLS = ("nwise_tile", "cell_6t")
 
 
 class InputError(RuntimeError):
@@ -60,7 +61,7 @@ def kit_root(header_text):
     return root
 
 
-def read_inputs(environment):
+def read_inputs(environment, cells=CELLS):
     header = _file(environment, "SIGNOFF_HEADER")
     netlist = _file(environment, "SIGNOFF_NETLIST")
     folder = Path(environment.get("SIGNOFF_DIR") or "")
@@ -97,9 +98,9 @@ def read_inputs(environment):
     except (KeyError, ValueError):
         raise InputError(f"SIGNOFF_TEMP is {environment.get('SIGNOFF_TEMP')!r}, not a temperature") from None
 
-    cells = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist.read_text())}
-    for cell in CELLS:
-        if cell not in cells:
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist.read_text())}
+    for cell in cells:
+        if cell not in defined:
             raise InputError(f"the netlist {netlist} defines no subcircuit {cell}")
     return Inputs(header, netlist, folder, spiceinit, stdcells, vdd, temperature)
 
@@ -113,21 +114,22 @@ def check_temperature(output, temperature):
 class Bench:
     """Runs of the hold deck, each judged on every cell in it."""
 
-    def __init__(self, session, vdd, temperature):
+    def __init__(self, session, vdd, temperature, instances=deck.INSTANCES):
         self.session = session
         self.vdd = vdd
         self.temperature = temperature
-        self.parameters = [instance.parameter(node) for instance in deck.INSTANCES for node in instance.struck]
+        self.instances = instances
+        self.parameters = [instance.parameter(node) for instance in instances for node in instance.struck]
 
     def upsets(self, struck, charges):
         unknown = set(charges) - set(self.parameters)
         if unknown:
             raise SearchError(f"no strike source for {sorted(unknown)}")
         values = {name: charges.get(name, 0.0) for name in self.parameters}
-        waves = self.session.run(values, deck.ANALYSIS, deck.saved(), deck.STOP)
+        waves = self.session.run(values, deck.ANALYSIS, deck.saved(self.instances), deck.STOP)
         check_temperature(self.session.output, self.temperature)
         upset = False
-        for instance in deck.INSTANCES:
+        for instance in self.instances:
             nodes = {instance.net(node): instance.stored(node) for node in instance.storage}
             check_held(waves, nodes, self.vdd, 0.0)
             check_held(waves, nodes, self.vdd, deck.STRIKE_START)
@@ -223,12 +225,35 @@ def neighbour_strike(session, inputs, state, node):
     return wrong, struck_upset
 
 
-def main(environment=None):
+def measure_tile(inputs, session_class=Session):
+    references = deck.INSTANCES[2:]
+    with session_class(inputs.folder / "ngspice.log") as session:
+        session.initialise(inputs.spiceinit)
+        path = inputs.folder / "cell6t.sp"
+        path.write_text(deck.text(inputs.header, inputs.netlist, inputs.stdcells, references))
+        session.load(path)
+        bench = Bench(session, inputs.vdd, inputs.temperature, references)
+        thresholds = {}
+        for instance in references:
+            for node in instance.struck:
+                thresholds[(instance.state, node)] = bisect(lambda charge: bench.upsets(instance, {instance.parameter(node): charge}))
+        lines, notes = tile.measure(inputs, session, check_temperature, thresholds)
+        runs = session.runs
+    return lines, notes, runs
+
+
+def main(environment=None, arguments=()):
     started = time.process_time()
+    arguments = list(arguments)
     try:
-        inputs = read_inputs(os.environ if environment is None else environment)
-        lines, notes, runs = measure(inputs)
-    except (InputError, NgspiceError, SearchError, OSError) as error:
+        if arguments not in ([], ["--tile"]):
+            raise InputError(f"unknown arguments {' '.join(arguments)}; the only option is --tile")
+        environment = os.environ if environment is None else environment
+        if arguments:
+            lines, notes, runs = measure_tile(read_inputs(environment, TILE_CELLS))
+        else:
+            lines, notes, runs = measure(read_inputs(environment))
+    except (InputError, NgspiceError, SearchError, tile.NetlistError, OSError) as error:
         print(f"qcrit failed: {error}", file=sys.stderr)
         return 1
     for line in [*lines, *notes]:
@@ -238,4 +263,4 @@ def main(environment=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(arguments=sys.argv[1:]))

@@ -304,3 +304,8 @@ def test_command_fails_clearly_without_header(tmp_path):
 def test_main_returns_failure(tmp_path, capsys):
     assert main(environment(tmp_path, SIGNOFF_NETLIST=CASES / "netlist_no_6t.spice")) == 1
     assert "qcrit failed" in capsys.readouterr().err
+
+
+def test_unknown_argument_fails(tmp_path, capsys):
+    assert main(environment(tmp_path), ["--tiles"]) == 1
+    assert "unknown arguments --tiles" in capsys.readouterr().err
