@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all decks test check signoff published clean
+.PHONY: all decks test check signoff published crossings clean
 
 all: decks
 	$(SIGNOFF) sim signoff/lazel.toml checkerboard --corner tt --out build/signoff/main-checkerboard -j $(JOBS)
@@ -25,6 +25,9 @@ published:
 	printf 'include = "signoff/lazel.toml"\n\n[[bench]]\nname = "published_write"\ndeck = "benches/published/write.sp"\n' > build/published/published.toml
 	$(SIGNOFF) sim build/published/published.toml published_write --corner tt --out build/signoff/published-tt -j $(JOBS)
 	$(SIGNOFF) sim build/published/published.toml published_write --corner ss --at temp=-40 --out build/signoff/published-ss -j $(JOBS)
+
+crossings:
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

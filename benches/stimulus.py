@@ -109,7 +109,7 @@ def distinct_schedule():
 
 def access_schedule():
     return [("idle", 0, 0), ("read", 30, 0x00), ("write", 31, 0xFF), ("read", 31, 0xFF),
-            ("write", 31, 0x00), ("read", 31, 0x00)]
+            ("write", 31, 0x00), ("read", 31, 0x00), ("idle", 0, 0)]
 
 
 def power_schedule():
@@ -261,7 +261,8 @@ def distinct_deck():
 def access_deck():
     schedule = access_schedule()
     presets = preset_lines(lambda row, column: 0, lambda value: f"{{vdd*{value}}}")
-    saved = sample_saved() + [f"v({cell_path(15, column_of(31, bit))}.{node})" for bit in range(BITS) for node in ("q", "qb", "p", "pb")]
+    cells = [f"v({cell_path(15, column_of(31, bit))}.{node})" for bit in range(BITS) for node in ("q", "qb", "p", "pb")]
+    saved = sample_saved() + cells + ["i(vdd)"]
     lines = common("Lazel read access and write time on word 31", schedule, presets, saved)
     lines += read_checks(schedule, lambda word, bit, value: str((value >> bit) & 1))
     lines += split_checks(schedule, 31, sae_rises(schedule), lambda word, bit, value: "1" if (value >> bit) & 1 else "-1")
@@ -289,6 +290,10 @@ def access_deck():
                              f"{'rise' if rises else 'fall'}=1 td={cycle * PERIOD_NS + LAUNCH_NS:g}n")
                 writes.append(name)
     lines.append(f".meas tran write_ns param='1e9*{maximum(writes)}'")
+    last = (len(schedule) - 1) * PERIOD_NS
+    lines += ["", "* STANDBY CURRENT, CLK HIGH IN THE LAST, IDLE CYCLE",
+              f".meas tran standby_ua avg i(vdd) from={last + RISE_NS + 1.5:g}n to={last + PERIOD_NS - 0.5:g}n",
+              ".meas tran standby_current_ua param='-1e6*standby_ua'"]
     return lines + [".end"]
 
 
