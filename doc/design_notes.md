@@ -35,11 +35,11 @@ Attempts, each run on the schematic with a one-cell deck (scratch runs at tt, sf
 
 No sizing of this topology was found that meets both. A fix needs more than sizes, for example a column write assist that weakens P4 while the column is written (a lowered cell supply for the selected column), which changes the array and must go through the design review first. The row stays on the pending list with its best figure.
 
-The fix that went in separates the two conditions in time. N5 and N6 now take their sources from a column line `vsb`, which the `backup_assist` block grounds in hold and read and lifts to about vdd less an NMOS threshold while the column is written. The cell is sized for the strike alone: P3 and P4 at 0.40 um against N5 and N6 at 1.00 um. With the qcrit bench at both temperature ends of every corner (scratch `signoff sim` runs, schematic), the Q node storing 1 survives the full 100 fC everywhere, the lowest node is QB storing 0 struck up (mirrored: Q storing 0) at 55 to 99 fC, and the ratio is 7.7 to 10.0. The lowest ratio is at ss and sf, -40 C. A 100 fC strike at any node of either state upsets none of 15 neighbours on the same `vsb` line.
+The fix that went in separates the two conditions in time. N5 and N6 now take their sources from a column line `vsb`, which the `backup_assist` block grounds in hold and read and lifts to about vdd less an NMOS threshold while the column is written. The cell is sized for the strike alone: P3 and P4 at 0.40 um against N5 and N6 at 1.00 um. With the qcrit bench at both temperature ends of every corner (scratch `signoff sim` runs, schematic), the Q node storing 1 survives the full 100 fC everywhere, the lowest node is a main node storing 0 and struck up (QB in state 1, Q in state 0) at 55 to 99 fC, and the ratio is 7.7 to 10.0. The lowest ratio is at ss and sf, -40 C. A 100 fC strike at any node of either state upsets none of 15 neighbours on the same `vsb` line.
 
 ## Double-node strikes at half the lowest charge
 
-With the lowest single-node charge at 55 to 99 fC, half of it on each of two nodes is 28 to 50 fC. The double-node stretch row now counts 3 or 4 upsets of the six strikes at every corner, where the first cut, at half of 7 to 14 fC, counted none. Q-QB upsets in both states, and Q-P in state 1. Q-QB at that charge writes the main pair outright. The backup nodes can then restore Q and QB only through P1 and P2, which are minimum loads with long gates and lose to N1 and N2. The same mechanism sets the lowest single node (QB struck up in state 1 turns N1 on). The row is a stretch row and gates nothing. Raising it needs stronger P1 and P2, which the write and the read stability pay for, so we leave it printed as missed.
+With the lowest single-node charge at 55 to 99 fC, half of it on each of two nodes is 28 to 50 fC. The double-node stretch row now counts 3 or 4 upsets of the six strikes at every corner, where the first cut, at half of 7 to 14 fC, counted none. In the runs read, Q-QB upsets in both states and Q-P in state 1, and QB-P in state 0 at some corners. Q-QB at that charge writes the main pair outright. The backup nodes can then restore Q and QB only through P1 and P2, which are minimum loads with long gates and lose to N1 and N2. The same mechanism sets the lowest single node (QB struck up in state 1 turns N1 on). The row is a stretch row and gates nothing. Raising it needs stronger P1 and P2, which the write and the read stability pay for, so we leave it printed as missed.
 
 ## Checkerboard inverse read back as zero
 
