@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and a second reading of the plan and the specification added cases 13 and 14. Each row gives the failing case, its severity, what we changed, and the test or run that covers it now. Where the part is not built yet, the case stands on ``signoff/pending``.
+The plan was reviewed before design work began, and a second reading of the plan and the specification added cases 13 and 14. The backup write assist, which moved the backup pair's sources onto a column line ``vsb``, was reviewed the same way before it was designed and added cases 15 to 19. Each row gives the failing case, its severity, what we changed, and the test or run that covers it now. Where the part is not built yet, the case stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - 3
      - At fs and 125 C a PMOS of the same size as N6 leaves PB below N5's threshold and the write deadlocks.
      - major
-     - P3 and P4 are 2.0 um against 0.4 um for N5 and N6.
-     - ``cellwrite`` at fs at both ends; ``qcrit`` at every corner. The write under 4-sigma mismatch at fs is not run yet and is listed.
+     - The first cut widened P3 and P4 to 2.0 um against 0.4 um for N5 and N6, which cost the critical charge. The cell is now sized for the strike (P3 and P4 at 0.40 um, N5 and N6 at 1.00 um) and the write is helped by releasing the column's ``vsb`` (cases 15 to 17).
+     - ``cellwrite`` at every corner and both ends, and its 4-sigma run at fs, 125 C; ``qcrit`` at both ends of every corner
    * - 4
      - A model that takes the slower of sense timing and bitline timing misses the transistors by 15 to 45% at ss.
      - major
@@ -65,8 +65,8 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - 11
      - Under a layout fault signoff probes only nets labelled in the tile's top cell, so benches that read the corner cell's nodes crash.
      - major
-     - Every storage net of the tile's cells will be labelled in the tile's top cell.
-     - The tile is not drawn yet (``tile`` and ``fault_layout`` are listed).
+     - Every storage net of the tile's 16 cells is labelled in the tile's top cell by the layout script.
+     - ``signoff/nwise_tile.toml``: LVS of the tile and its ``qcrit`` bench, which strikes the labelled nets of cell xr3c3; the planted layout fault
    * - 12
      - The 120 mV split at sense enable is printed only at ss, so cross corners where the delay chain outruns the cell are never seen.
      - minor
@@ -82,3 +82,28 @@ The plan was reviewed before design work began, and a second reading of the plan
      - major
      - The amplifier's offset and the cell's read current are drawn from the kit's mismatch.
      - ``saoffset`` and ``iread`` rows with 50 samples at tt, ss at both ends, ff, sf and fs, and the ``read_margin_*_mv`` goals, which hold the split scaled to a mean minus 4 sigma cell above the amplifier's mean plus 4 sigma offset
+   * - 15
+     - The release was to last for the first nanosecond of the write. At ss the far-end wordline is at 0.6 ns and Q falls after about 1.1 ns, so ``vsb`` is grounded again before P3 lifts PB, and the backup pair is never written.
+     - critical
+     - The release rises with the column's write select and ends on its own delayed edge, after the far-end cell's backup flip at ss and fs, 125 C.
+     - ``cellwrite`` drives the far-end cell from the real ``row_decoder``, ``write_driver``, ``column_mux``, ``timing_control`` and ``backup_assist`` at every corner and both ends (rows ``cell_write`` and ``cell_write_time``), and with 4-sigma shifts against the write at fs, 125 C (row ``cell_write_4sigma``); ``write_time``; ``function``
+   * - 16
+     - A released ``vsb`` had no source. Only the written cell's weak P3 would lift the line's 50 fF, and a diode clamp only sinks current.
+     - major
+     - An NMOS follower from vdd lifts the released line to about vdd less a threshold, so the written N6 sits near its threshold at every corner and supply with no reference.
+     - ``cellwrite`` prints the released level and its 90% time at every corner (rows ``vsb_level`` and ``vsb_rise``)
+   * - 17
+     - With ``vsb`` at a fixed 0.4 V the written N6 keeps about 0.23 V of overdrive, its threshold dominates the write margin's spread, and a 4-sigma cell does not write.
+     - major
+     - N6 is driven to near its threshold by the follower, and N5 and N6 are 1.00 um wide to cut their mismatch.
+     - ``wm`` rows and the two write-margin goals, 50 samples at ss at both ends; ``cell_write_4sigma``
+   * - 18
+     - If the dummy ring tied ``vsb`` to ``vss`` in the dummy rows, columns 12 to 15 of the extracted tile would never be released and word 31 would be written with ``vsb`` grounded.
+     - minor
+     - Only the dummy columns tie their ``vsb``. The four column lines run through the dummy rows to tile ports, and the dummies there are held in state 0 so that a released line draws no current through them.
+     - LVS of the tile in ``signoff/nwise_tile.toml``; ``checkerboard``, ``distinct``, ``access`` and ``power`` with the extracted tile
+   * - 19
+     - A write-margin search with the whole column as transistors, and strike searches beside 15 neighbours in every step, would add 35 to 65 core-minutes to CI.
+     - minor
+     - The searches load ``vsb`` with a lumped 50 fF. The neighbour check runs once for each struck node and state at 100 fC with the whole column as transistors.
+     - ``qcrit`` prints ``neighbour_upsets`` (row ``neighbour_upsets``); CI's CPU time in the README
