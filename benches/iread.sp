@@ -12,7 +12,7 @@ vblb blb 0 {vdd}
 * WORDLINE
 xwl wl vdd vdd 0 sg13g2_buf_2
 
-xc bl blb wl vdd 0 nwise_cell
+xc bl blb wl 0 vdd 0 nwise_cell
 .nodeset v(xc.q)={vdd} v(xc.p)={vdd} v(xc.qb)=0 v(xc.pb)=0
 
 .control

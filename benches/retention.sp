@@ -21,8 +21,8 @@ cblb blb 0 20f
 
 * CELLS
 * x1 stores 1 and x0 stores 0, on the same column.
-x1 bl blb wl vdd 0 nwise_cell
-x0 bl blb wl vdd 0 nwise_cell
+x1 bl blb wl 0 vdd 0 nwise_cell
+x0 bl blb wl 0 vdd 0 nwise_cell
 .ic v(x1.q)={retention_supply} v(x1.p)={retention_supply} v(x1.qb)=0 v(x1.pb)=0
 .ic v(x0.q)=0 v(x0.p)=0 v(x0.qb)={retention_supply} v(x0.pb)={retention_supply}
 .ic v(wl)=0 v(xwordline.net1)={retention_supply} v(bl)={retention_supply} v(blb)={retention_supply}

@@ -20,8 +20,8 @@ cbl bl 0 10f
 cblb blb 0 10f
 
 * HALF-CELLS
-xa q p qb_link pb bl wl vdd 0 nwise_half
-xb qb pb q_link p blb wl vdd 0 nwise_half
+xa q p qb_link pb bl wl 0 vdd 0 nwise_half
+xb qb pb q_link p blb wl 0 vdd 0 nwise_half
 
 * NOISE SOURCES
 * With lobe = 1 the cell stores 1 and each half sees its input moved towards the other state.
