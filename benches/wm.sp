@@ -1,4 +1,5 @@
 Lazel write margin of the Nwise cell, one 5 ns wordline pulse
+.include ../spice/backup_assist.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param level=0 side=1
@@ -11,6 +12,15 @@ vwordline wordline_in 0 pwl(0 0 1n 0 1.1n {vdd} 6n {vdd} 6.1n 0)
 xwordline wl wordline_in vdd 0 sg13g2_buf_2
 cwordline wl 0 13f
 
+* RELEASE OF THE COLUMN'S VSB
+* timing_control raises rel about 0.2 ns ahead of the far-end wordline and drops it 0.64 ns after
+* the wordline at ss, -40 C, its shortest release at ss, so the same edges are used here.
+vrelease release_in 0 pwl(0 0 0.8n 0 0.9n {vdd} 1.64n {vdd} 1.74n 0)
+xrelease release release_in vdd 0 sg13g2_buf_2
+xassist vsb_other vsb 0 release vdd 0 backup_assist
+cvsb vsb 0 50f             $ wire and the column's other 15 cells, lumped
+cvsb_other vsb_other 0 50f
+
 * BITLINES
 * With side = 1 the cell stores 1 and BL is lowered to the trial level. With side = -1 the
 * cell stores 0 and BLB is lowered. The other line stays at vdd.
@@ -22,7 +32,7 @@ cbl bl 0 10f
 cblb blb 0 10f
 
 * CELL
-xc bl blb wl vdd 0 nwise_cell
+xc bl blb wl vsb vdd 0 nwise_cell
 .nodeset v(xc.q)={vdd*(1+side)/2} v(xc.p)={vdd*(1+side)/2} v(xc.qb)={vdd*(1-side)/2} v(xc.pb)={vdd*(1-side)/2}
 
 .control
