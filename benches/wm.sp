@@ -33,7 +33,7 @@ cblb blb 0 10f
 
 * CELL
 xc bl blb wl vsb vdd 0 nwise_cell
-.nodeset v(xc.q)={vdd*(1+side)/2} v(xc.p)={vdd*(1+side)/2} v(xc.qb)={vdd*(1-side)/2} v(xc.pb)={vdd*(1-side)/2}
+.ic v(xc.q)={vdd*(1+side)/2} v(xc.p)={vdd*(1+side)/2} v(xc.qb)={vdd*(1-side)/2} v(xc.pb)={vdd*(1-side)/2}
 
 .control
 let supply = @vsupply[dc]
