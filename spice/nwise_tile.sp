@@ -20,28 +20,50 @@ xr3c2 bl2 blb2 wl3 vsb2 vdd vss nwise_cell
 xr3c3 bl3 blb3 wl3 vsb3 vdd vss nwise_cell
 
 * DUMMY RING
-* Each dummy is held in state 0 through its own access devices (wordline high, BL at vss, BLB at vdd),
-* because an unwritten cell can settle with Q and QB low and P and PB high and draw crowbar current
-* through P4 and N5. State 0 keeps P low, so a dummy in a tile column draws nothing from its released
-* vsb line. Dummy columns tie their own vsb to vss; the tile columns' lines run on through the dummy rows.
-xdb0 vss vdd vdd vss vdd vss nwise_cell
-xdt0 vss vdd vdd vss vdd vss nwise_cell
-xdb1 vss vdd vdd vsb0 vdd vss nwise_cell
-xdt1 vss vdd vdd vsb0 vdd vss nwise_cell
-xdb2 vss vdd vdd vsb1 vdd vss nwise_cell
-xdt2 vss vdd vdd vsb1 vdd vss nwise_cell
-xdb3 vss vdd vdd vsb2 vdd vss nwise_cell
-xdt3 vss vdd vdd vsb2 vdd vss nwise_cell
-xdb4 vss vdd vdd vsb3 vdd vss nwise_cell
-xdt4 vss vdd vdd vsb3 vdd vss nwise_cell
-xdb5 vss vdd vdd vss vdd vss nwise_cell
-xdt5 vss vdd vdd vss vdd vss nwise_cell
-xdl1 vss vdd vdd vss vdd vss nwise_cell
-xdr1 vss vdd vdd vss vdd vss nwise_cell
-xdl2 vss vdd vdd vss vdd vss nwise_cell
-xdr2 vss vdd vdd vss vdd vss nwise_cell
-xdl3 vss vdd vdd vss vdd vss nwise_cell
-xdr3 vss vdd vdd vss vdd vss nwise_cell
-xdl4 vss vdd vdd vss vdd vss nwise_cell
-xdr4 vss vdd vdd vss vdd vss nwise_cell
+* Each dummy is an Nwise cell with its wordline at vss, Q tied to vss and P tied to its vsb line, so it
+* holds 0 (QB and PB high) whatever the power-up state. With Q low, P3 holds PB high, and N6 sees no gate
+* drive because P and vsb are one node, so a released vsb draws nothing through the backup pair. The
+* dummies in the tile's columns share their bit line contacts with the real cells next to them, so their
+* access devices sit on bl and blb. Dummy columns tie their own lines to vss and vdd; the tile columns'
+* vsb lines run on through the dummy rows.
+xdb0a vss vss xdb0_qb xdb0_pb vss vss vss vdd vss nwise_half
+xdb0b xdb0_qb xdb0_pb vss vss vdd vss vss vdd vss nwise_half
+xdt0a vss vss xdt0_qb xdt0_pb vss vss vss vdd vss nwise_half
+xdt0b xdt0_qb xdt0_pb vss vss vdd vss vss vdd vss nwise_half
+xdb1a vss vsb0 xdb1_qb xdb1_pb bl0 vss vsb0 vdd vss nwise_half
+xdb1b xdb1_qb xdb1_pb vss vsb0 blb0 vss vsb0 vdd vss nwise_half
+xdt1a vss vsb0 xdt1_qb xdt1_pb bl0 vss vsb0 vdd vss nwise_half
+xdt1b xdt1_qb xdt1_pb vss vsb0 blb0 vss vsb0 vdd vss nwise_half
+xdb2a vss vsb1 xdb2_qb xdb2_pb bl1 vss vsb1 vdd vss nwise_half
+xdb2b xdb2_qb xdb2_pb vss vsb1 blb1 vss vsb1 vdd vss nwise_half
+xdt2a vss vsb1 xdt2_qb xdt2_pb bl1 vss vsb1 vdd vss nwise_half
+xdt2b xdt2_qb xdt2_pb vss vsb1 blb1 vss vsb1 vdd vss nwise_half
+xdb3a vss vsb2 xdb3_qb xdb3_pb bl2 vss vsb2 vdd vss nwise_half
+xdb3b xdb3_qb xdb3_pb vss vsb2 blb2 vss vsb2 vdd vss nwise_half
+xdt3a vss vsb2 xdt3_qb xdt3_pb bl2 vss vsb2 vdd vss nwise_half
+xdt3b xdt3_qb xdt3_pb vss vsb2 blb2 vss vsb2 vdd vss nwise_half
+xdb4a vss vsb3 xdb4_qb xdb4_pb bl3 vss vsb3 vdd vss nwise_half
+xdb4b xdb4_qb xdb4_pb vss vsb3 blb3 vss vsb3 vdd vss nwise_half
+xdt4a vss vsb3 xdt4_qb xdt4_pb bl3 vss vsb3 vdd vss nwise_half
+xdt4b xdt4_qb xdt4_pb vss vsb3 blb3 vss vsb3 vdd vss nwise_half
+xdb5a vss vss xdb5_qb xdb5_pb vss vss vss vdd vss nwise_half
+xdb5b xdb5_qb xdb5_pb vss vss vdd vss vss vdd vss nwise_half
+xdt5a vss vss xdt5_qb xdt5_pb vss vss vss vdd vss nwise_half
+xdt5b xdt5_qb xdt5_pb vss vss vdd vss vss vdd vss nwise_half
+xdl1a vss vss xdl1_qb xdl1_pb vss vss vss vdd vss nwise_half
+xdl1b xdl1_qb xdl1_pb vss vss vdd vss vss vdd vss nwise_half
+xdr1a vss vss xdr1_qb xdr1_pb vss vss vss vdd vss nwise_half
+xdr1b xdr1_qb xdr1_pb vss vss vdd vss vss vdd vss nwise_half
+xdl2a vss vss xdl2_qb xdl2_pb vss vss vss vdd vss nwise_half
+xdl2b xdl2_qb xdl2_pb vss vss vdd vss vss vdd vss nwise_half
+xdr2a vss vss xdr2_qb xdr2_pb vss vss vss vdd vss nwise_half
+xdr2b xdr2_qb xdr2_pb vss vss vdd vss vss vdd vss nwise_half
+xdl3a vss vss xdl3_qb xdl3_pb vss vss vss vdd vss nwise_half
+xdl3b xdl3_qb xdl3_pb vss vss vdd vss vss vdd vss nwise_half
+xdr3a vss vss xdr3_qb xdr3_pb vss vss vss vdd vss nwise_half
+xdr3b xdr3_qb xdr3_pb vss vss vdd vss vss vdd vss nwise_half
+xdl4a vss vss xdl4_qb xdl4_pb vss vss vss vdd vss nwise_half
+xdl4b xdl4_qb xdl4_pb vss vss vdd vss vss vdd vss nwise_half
+xdr4a vss vss xdr4_qb xdr4_pb vss vss vss vdd vss nwise_half
+xdr4b xdr4_qb xdr4_pb vss vss vdd vss vss vdd vss nwise_half
 .ends

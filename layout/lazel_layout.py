@@ -1,0 +1,385 @@
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spacing import spacing  # noqa: E402
+
+# DEVICE SIZES (um), as in spice/nwise_cell.sp
+N1_W, N1_L = 0.80, 0.13  # main pull-down
+P1_W, P1_L = 0.15, 0.30  # load
+N7_W, N7_L = 0.40, 0.13  # access
+P4_W, P4_L = 0.40, 0.13  # backup pull-up
+N5_W, N5_L = 1.00, 0.13  # backup pull-down
+
+# LAYERS
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+
+# RULES USED BELOW (um)
+CUT, VIA = 0.16, 0.19
+END = 0.18          # poly end cap over active
+CUT_GATE = 0.11
+HEAD = 0.30         # narrowest active that holds a contact
+PITCH = 0.34        # contact pitch along a device
+
+# CELL FRAME
+# Half-cell A (Q and P) sits on the left, half-cell B is A turned by 180 degrees, so Q and QB end up
+# in opposite corners and P in a third one. Rows and columns of cells are mirrored.
+H = 4.4
+X_PMOS = 0.80
+Y_QB, Y_P = 1.43, 1.81            # band tracks of A's upper nets; B's are the rotation
+Y_PB, Y_Q = H - Y_P, H - Y_QB
+
+
+def up(value, step=0.005):
+    return round(-(-round(value / step, 6) // 1) * step, 3)
+
+
+PMOS_RIGHT = X_PMOS + max(P4_W, HEAD, P1_W) / 2
+X_GP1 = up(PMOS_RIGHT + 0.14 + CUT / 2)                       # P1 gate contact and its riser
+X_QB = up(max(X_GP1 + 0.15 + 0.18 + 0.065, X_GP1 + 0.365))     # QB poly spine, Q wire beside it
+X_N = up(max(PMOS_RIGHT + 0.62, X_QB + CUT / 2 + 0.14))        # left edge of the NMOS devices
+X_BL = X_N + N7_W / 2
+X_PR = X_BL + 0.45                                             # P riser
+X_GN5 = X_N + N5_W + 0.30
+X_TAP = X_N + N1_W + 0.50                                      # substrate tap and vss via stack
+X_VSB = up(max(X_GN5 + 0.45, X_TAP + 0.46, X_PR + 0.45))
+XC = up(max(X_VSB + 0.46, X_GN5 + 0.15 + 0.18 + 0.065), 0.05)
+W = 2 * XC
+assert X_GN5 - X_PR >= 0.41 and N7_W >= HEAD and N5_W >= HEAD and P1_L <= 0.30
+
+# NMOS rows of A: bit line at the top edge, backup source at the bottom edge
+G7 = (H - 0.08 - CUT_GATE - N7_L, H - 0.08 - CUT_GATE)
+QC = (G7[0] - CUT_GATE - CUT, G7[0] - CUT_GATE)
+G1 = (QC[0] - CUT_GATE - N1_L, QC[0] - CUT_GATE)
+VC = (G1[0] - CUT_GATE - CUT, G1[0] - CUT_GATE)
+G5 = (0.19, 0.19 + N5_L)
+PC = (G5[1] + CUT_GATE, G5[1] + CUT_GATE + CUT)
+
+# PMOS rows of A: P1 at the top, P4 at the bottom, the well tap between
+Q_HEAD = (H - 0.405, H - 0.105)
+GP1 = (Q_HEAD[0] - 0.07 - 0.30 + (0.30 - P1_L) / 2, Q_HEAD[0] - 0.07 - (0.30 - P1_L) / 2)
+V_HEAD = (Q_HEAD[0] - 0.07 - 0.30 - 0.07 - HEAD, Q_HEAD[0] - 0.07 - 0.30 - 0.07)
+PP = (0.175, 0.335)
+G4 = (max(0.445, PC[1] + 0.12 - P4_L), max(0.445, PC[1] + 0.12 - P4_L) + P4_L)
+V4 = (G4[1] + CUT_GATE, G4[1] + CUT_GATE + CUT)
+P4_TOP = V4[1] + 0.07
+NTAP = (P4_TOP + 0.21, V_HEAD[0] - 0.21)
+
+
+def centres(low, high):
+    """Contact centres spread over an active run from low to high."""
+    count = max(1, int((high - low - 0.14 + 0.18) / PITCH))
+    if count == 1:
+        return [(low + high) / 2]
+    step = (high - low - 0.14 - CUT) / (count - 1)
+    return [low + 0.07 + CUT / 2 + n * step for n in range(count)]
+
+
+class Shapes:
+    def __init__(self):
+        self.boxes, self.marks = [], {}
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.boxes.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def cut(self, layer, x, y, size=CUT):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def mark(self, node, x, y):
+        self.marks.setdefault(node, []).append((x, y))
+
+    def turned(self, names):
+        """A copy turned by 180 degrees about the cell centre, with the nodes renamed."""
+        other = Shapes()
+        other.boxes = [(layer, W - x2, H - y2, W - x1, H - y1) for layer, x1, y1, x2, y2 in self.boxes]
+        other.marks = {names.get(node, node): [(W - x, H - y) for x, y in points] for node, points in self.marks.items()}
+        return other
+
+    def add(self, other):
+        self.boxes += other.boxes
+        for node, points in other.marks.items():
+            self.marks.setdefault(node, []).extend(points)
+
+
+def half(nwise=True):
+    """Half-cell A: N1, P1, N7 and, for the Nwise cell, P4 and N5, with the wires that leave it."""
+    s = Shapes()
+    xq, yq = X_PMOS, (Q_HEAD[0] + Q_HEAD[1]) / 2
+    head = max(HEAD, P1_W)
+
+    # P1 with its contact heads, and its gate contact in the gap
+    s.rect(ACTIV, xq - P1_W / 2, V_HEAD[0], xq + P1_W / 2, Q_HEAD[1])
+    s.rect(ACTIV, xq - head / 2, Q_HEAD[0], xq + head / 2, Q_HEAD[1])
+    s.rect(ACTIV, xq - head / 2, V_HEAD[0], xq + head / 2, V_HEAD[1])
+    s.cut(CONT, xq, yq)
+    s.mark("q", xq, yq)
+    yv = (V_HEAD[0] + V_HEAD[1]) / 2
+    s.cut(CONT, xq, yv)
+    s.rect(GATPOLY, xq - P1_W / 2 - END, GP1[0], X_GP1 + 0.15, GP1[1])
+    s.rect(GATPOLY, X_GP1 - 0.15, 3.45, X_GP1 + 0.15, GP1[1])
+    y_gp1 = 3.60
+    s.cut(CONT, X_GP1, y_gp1)
+    s.rect(METAL1, X_GP1 - 0.105, 3.35, X_GP1 + 0.105, 3.78)
+    s.cut(VIA1, X_GP1, y_gp1, VIA)
+    s.rect(METAL2, X_GP1 - 0.10, Y_PB - 0.145, X_GP1 + 0.10, y_gp1 + 0.145)
+    s.cut(VIA1, X_GP1, Y_PB, VIA)
+    s.rect(PSD, min(xq - P1_W / 2 - 0.30, xq - head / 2 - 0.18), V_HEAD[0] - 0.18,
+           max(xq + P1_W / 2 + 0.30, xq + head / 2 + 0.18), Q_HEAD[1] + 0.18)
+
+    # well tap and supply: one strip down the PMOS column, one via to the vdd line at the column edge
+    s.rect(ACTIV, xq - 0.20, NTAP[0], xq + 0.20, NTAP[1])
+    taps = [NTAP[0] + 0.15 + 0.40 * n for n in range(int((NTAP[1] - NTAP[0] - 0.30) / 0.40) + 1)]
+    for y in taps:
+        s.cut(CONT, xq, y)
+    bottom = V4[0] - 0.05 if nwise else taps[0] - 0.13
+    s.rect(METAL1, xq - 0.08, bottom, xq + 0.08, yv + 0.13)
+    s.rect(METAL1, -0.105, H / 2 - 0.105, xq + 0.08, H / 2 + 0.105)
+    s.cut(VIA1, 0, H / 2, VIA)
+    s.rect(METAL2, -0.12, -0.2, 0.12, H + 0.2)
+    s.rect(NWELL, -(PMOS_RIGHT + 0.31), -0.31, PMOS_RIGHT + 0.31, H + 0.31)
+
+    # Q: P1 head, N7 and N1, and the track to the far gates of Q
+    s.rect(METAL1, xq - 0.08, yq - 0.13, xq + 0.08, yq + 0.13)
+    s.rect(METAL1, xq - 0.08, yq - 0.13, X_QB + 0.08, yq + 0.03)
+    s.rect(METAL1, X_QB - 0.08, Y_Q - 0.08, X_QB + 0.08, yq + 0.03)
+    s.rect(METAL1, X_QB - 0.08, QC[0], X_BL + 0.13, QC[1])
+    s.rect(METAL1, X_QB - 0.13, Y_Q - 0.08, W - X_QB + 0.13, Y_Q + 0.08)
+    s.cut(CONT, X_BL, (QC[0] + QC[1]) / 2)
+    s.mark("q", X_BL, (QC[0] + QC[1]) / 2)
+
+    # N7 and N1: bit line contact shared with the next row, vss contacts and the substrate tap
+    s.rect(ACTIV, X_N, VC[0] - 0.07, X_N + N7_W, H + 0.15)
+    s.rect(ACTIV, X_N, VC[0] - 0.07, X_N + N1_W, QC[1] + 0.04)
+    s.cut(CONT, X_BL, H)
+    s.rect(METAL1, X_BL - 0.15, H - 0.16, X_BL + 0.15, H + 0.16)
+    s.cut(VIA1, X_BL, H, VIA)
+    s.rect(METAL2, X_BL - 0.10, -0.2, X_BL + 0.10, H + 0.2)
+    yc = (VC[0] + VC[1]) / 2
+    sources = centres(X_N, X_N + N1_W)
+    for x in sources:
+        s.cut(CONT, x, yc)
+    s.rect(ACTIV, X_TAP - 0.17, yc - 0.17, X_TAP + 0.17, yc + 0.17)
+    s.rect(PSD, X_TAP - 0.20, yc - 0.32, X_TAP + 0.20, yc + 0.32)
+    s.cut(CONT, X_TAP, yc)
+    s.rect(METAL1, sources[0] - 0.08, yc - 0.13, X_TAP + 0.145, yc + 0.13)
+    s.cut(VIA1, X_TAP, yc, VIA)
+    s.rect(METAL2, X_TAP - 0.145, yc - 0.25, X_TAP + 0.145, yc + 0.25)
+    s.cut(VIA2, X_TAP, yc, VIA)
+    s.rect(METAL3, -0.15, yc - 0.12, W + 0.15, yc + 0.12)
+
+    # QB spine: N1 gate, down the gap, P4 gate; contacted where B's QB track ends
+    spine_bottom = G4[0] if nwise else Y_QB - 0.15
+    s.rect(GATPOLY, X_QB - 0.065, G1[0], X_N + N1_W + END, G1[1])
+    s.rect(GATPOLY, X_QB - 0.065, spine_bottom, X_QB + 0.065, G1[1])
+    s.rect(GATPOLY, X_QB - 0.15, Y_QB - 0.15, X_QB + 0.15, Y_QB + 0.15)
+    s.cut(CONT, X_QB, Y_QB)
+    if not nwise:
+        # 6T: P1's gate reaches the spine on the PB track's level
+        s.rect(GATPOLY, X_QB - 0.15, Y_PB - 0.15, X_QB + 0.15, Y_PB + 0.15)
+        s.cut(CONT, X_QB, Y_PB)
+        s.rect(METAL1, X_GP1 - 0.15, Y_PB - 0.08, X_QB + 0.13, Y_PB + 0.08)
+        s.rect(METAL1, X_GP1 - 0.15, Y_PB - 0.105, X_GP1 + 0.15, Y_PB + 0.105)
+        return s
+
+    # P4 and the P wire to N5
+    s.rect(ACTIV, xq - P4_W / 2, 0.105, xq + P4_W / 2, P4_TOP)
+    s.rect(PSD, xq - P4_W / 2 - 0.30, 0.105 - 0.18, xq + P4_W / 2 + 0.30, P4_TOP + 0.18)
+    s.rect(GATPOLY, xq - P4_W / 2 - END, G4[0], X_QB + 0.065, G4[1])
+    s.cut(CONT, xq, (PP[0] + PP[1]) / 2)
+    s.mark("p", xq, (PP[0] + PP[1]) / 2)
+    s.cut(CONT, xq, (V4[0] + V4[1]) / 2)
+    drains = centres(X_N, X_N + N5_W)
+    yp = (PC[0] + PC[1]) / 2
+    s.rect(METAL1, xq - 0.08, PP[0] - 0.05, xq + 0.08, PC[1])
+    s.rect(METAL1, xq - 0.08, PC[0], drains[-1] + 0.13, PC[1])
+    s.rect(METAL1, X_PR - 0.15, yp - 0.105, X_PR + 0.15, yp + 0.105)
+    s.cut(VIA1, X_PR, yp, VIA)
+    s.rect(METAL2, X_PR - 0.10, yp - 0.145, X_PR + 0.10, Y_P + 0.145)
+    s.cut(VIA1, X_PR, Y_P, VIA)
+
+    # N5: drains on P, sources on vsb at the bottom edge, gate contact towards the centre
+    s.rect(ACTIV, X_N, -0.15, X_N + N5_W, PC[1] + 0.07)
+    for x in drains:
+        s.cut(CONT, x, yp)
+        s.cut(CONT, x, 0)
+    s.mark("p", drains[0], yp)
+    s.rect(GATPOLY, X_N - END, G5[0], X_GN5, G5[1])
+    s.rect(GATPOLY, X_GN5 - 0.15, G5[0], X_GN5 + 0.15, 0.55)
+    s.cut(CONT, X_GN5, 0.40)
+    s.rect(METAL1, X_GN5 - 0.13, 0.32, X_GN5 + 0.13, 0.745)
+    s.cut(VIA1, X_GN5, 0.60, VIA)
+    s.rect(METAL2, X_GN5 - 0.10, 0.455, X_GN5 + 0.10, Y_PB + 0.145)
+    s.cut(VIA1, X_GN5, Y_PB, VIA)
+
+    # P track to B's P gates (the rotation gives the PB track)
+    s.rect(METAL1, X_PR - 0.15, Y_P - 0.08, W - X_GP1 + 0.15, Y_P + 0.08)
+    for x in (X_PR, W - X_GN5, W - X_GP1):
+        s.rect(METAL1, x - 0.15, Y_P - 0.105, x + 0.15, Y_P + 0.105)
+    return s
+
+
+def cell(kind):
+    """kind: 'nwise', 'dummy' (an Nwise cell held in state 0 by straps, wordline at vss) or '6t'."""
+    nwise = kind != "6t"
+    a = half(nwise)
+    s = Shapes()
+    s.add(a)
+    s.add(a.turned({"q": "qb", "p": "pb"}))
+
+    # wordline: N7 gate, down the middle, N8 gate, one contact in the middle
+    s.rect(GATPOLY, X_N - END, G7[0], XC + 0.065, G7[1])
+    s.rect(GATPOLY, W - XC - 0.065, H - G7[1], W - X_N + END, H - G7[0])
+    s.rect(GATPOLY, XC - 0.065, H - G7[1], XC + 0.065, G7[1])
+    s.rect(GATPOLY, XC - 0.15, H / 2 - 0.15, XC + 0.15, H / 2 + 0.15)
+    s.cut(CONT, XC, H / 2)
+    s.rect(METAL1, XC - 0.22, H / 2 - 0.105, XC + 0.22, H / 2 + 0.105)
+    s.cut(VIA1, XC, H / 2, VIA)
+    s.rect(METAL2, XC - 0.145, H / 2 - 0.25, XC + 0.145, H / 2 + 0.25)
+    if kind == "dummy":
+        y_vss = (VC[0] + VC[1]) / 2
+        s.rect(METAL2, XC - 0.10, H / 2, XC + 0.10, y_vss + 0.145)
+        s.cut(VIA2, XC, y_vss, VIA)
+    else:
+        s.cut(VIA2, XC, H / 2, VIA)
+        s.rect(METAL3, -0.15, H / 2 - 0.12, W + 0.15, H / 2 + 0.12)
+
+    # vdd line at the bottom edge, shared with the row below
+    s.rect(METAL3, -0.15, -0.15, W + 0.15, 0.15)
+    for x in (0, W):
+        s.cut(VIA2, x, 0, VIA)
+
+    if nwise:
+        # vsb: one column line, reached from N5 at the bottom edge and from N6 at the top edge
+        drains = centres(X_N, X_N + N5_W)
+        s.rect(METAL1, drains[0] - 0.13, -0.13, X_VSB + 0.145, 0.13)
+        s.rect(METAL1, X_VSB - 0.145, H - 0.13, W - drains[0] + 0.13, H + 0.13)
+        for y in (0, H):
+            s.cut(VIA1, X_VSB, y, VIA)
+        s.rect(METAL2, X_VSB - 0.10, -0.2, X_VSB + 0.10, H + 0.2)
+    if kind == "dummy":
+        # Q tied to vss and P to vsb, so the cell holds 0 with nothing flowing through its backup pair
+        s.rect(METAL1, X_BL - 0.08, VC[1], X_BL + 0.08, QC[0])
+        drains = centres(X_N, X_N + N5_W)
+        s.rect(METAL1, drains[0] - 0.08, 0.13, drains[0] + 0.08, PC[0])
+    return s
+
+
+def to_cell(layout, name, shapes):
+    target = layout.create_cell(name)
+    for layer, x1, y1, x2, y2 in shapes.boxes:
+        target.shapes(layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+    return target
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(cell.layout().layer(*TEXT[layer])).insert(db.DText(text, x, y))
+
+
+def placed(gi, gj):
+    """Transformation of the cell in grid row gi and column gj; odd rows and columns are mirrored."""
+    mirror_x, mirror_y = gj % 2 == 1, gi % 2 == 1
+    dx = (gj + 1) * W if mirror_x else gj * W
+    dy = (gi + 1) * H if mirror_y else gi * H
+    if mirror_x and mirror_y:
+        return db.DCplxTrans(1, 180, False, dx, dy)
+    if mirror_x:
+        return db.DCplxTrans(1, 180, True, dx, dy)
+    if mirror_y:
+        return db.DCplxTrans(1, 0, True, dx, dy)
+    return db.DCplxTrans(1, 0, False, dx, dy)
+
+
+# PORT AND NODE PLACES inside a cell (um)
+def node_places():
+    yq = (QC[0] + QC[1]) / 2
+    yp = (PC[0] + PC[1]) / 2
+    a = {"q": (X_BL - 0.04, yq), "p": (X_PR - 0.4, yp)}
+    return a | {"qb": (W - a["q"][0], H - a["q"][1]), "pb": (W - a["p"][0], H - a["p"][1])}
+
+
+def write_cells(folder):
+    os.makedirs(folder, exist_ok=True)
+    drawn = {kind: cell(kind) for kind in ("nwise", "dummy", "6t")}
+
+    # single cells, ports labelled in the top cell
+    for kind, name in (("nwise", "nwise_cell"), ("6t", "cell_6t")):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        top = to_cell(layout, name, drawn[kind])
+        label(top, METAL2, "bl", X_BL, H / 2)
+        label(top, METAL2, "blb", W - X_BL, H / 2)
+        label(top, METAL3, "wl", 0.5, H / 2)
+        label(top, METAL3, "vdd", 0.5, 0)
+        label(top, METAL3, "vss", 0.5, (VC[0] + VC[1]) / 2)
+        if kind == "nwise":
+            label(top, METAL2, "vsb", X_VSB, H / 2)
+        layout.write(os.path.join(folder, f"{name}.gds"))
+
+    # the tile: 4 by 4 cells in a ring of dummies
+    layout = db.Layout()
+    layout.dbu = 0.001
+    real, dummy = to_cell(layout, "nwise_cell", drawn["nwise"]), to_cell(layout, "nwise_dummy", drawn["dummy"])
+    tile = layout.create_cell("nwise_tile")
+    for gi in range(6):
+        for gj in range(6):
+            inner = 1 <= gi <= 4 and 1 <= gj <= 4
+            tile.insert(db.DCellInstArray((real if inner else dummy).cell_index(), placed(gi, gj)))
+
+    def at(gi, gj, x, y):
+        point = placed(gi, gj) * db.DPoint(x, y)
+        return point.x, point.y
+
+    # wordlines of the real rows; dummy columns tie bl and vsb to vss and blb to vdd
+    for row in range(4):
+        y = (row + 1) * H + H / 2
+        tile.shapes(layout.layer(*METAL3)).insert(db.DBox(-0.15, y - 0.12, 6 * W + 0.15, y + 0.12))
+        label(tile, METAL3, f"wl{row}", 0.5, y)
+    y_vss_low, y_vss_high = H - (VC[0] + VC[1]) / 2, (VC[0] + VC[1]) / 2
+    for gj in (0, 5):
+        for x, y in ((X_BL, y_vss_low), (X_VSB, y_vss_high), (W - X_BL, 0)):
+            cx, cy = at(0, gj, x, y)
+            tile.shapes(layout.layer(*VIA2)).insert(db.DBox(cx - VIA / 2, cy - VIA / 2, cx + VIA / 2, cy + VIA / 2))
+
+    # ports on the column lines at the top edge, supplies on the bottom rails
+    for column in range(4):
+        for name, x in (("bl", X_BL), ("blb", W - X_BL), ("vsb", X_VSB)):
+            cx, cy = at(5, column + 1, x, H / 2)
+            label(tile, METAL2, f"{name}{column}", cx, cy)
+    label(tile, METAL3, "vdd", 0.5, 0)
+    label(tile, METAL3, "vss", 0.5, y_vss_low)
+
+    # every storage net of the real cells, named as the extracted netlist names it
+    for row in range(4):
+        for column in range(4):
+            for node, (x, y) in node_places().items():
+                cx, cy = at(row + 1, column + 1, x, y)
+                label(tile, METAL1, f"xr{row}c{column}_{node}", cx, cy)
+    layout.write(os.path.join(folder, "nwise_tile.gds"))
+    return drawn["nwise"]
+
+
+def diffusion_spacing(shapes):
+    """Q's diffusion from P's and from QB's, in um, from the drawn cell's active less its gates."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    drawn = to_cell(layout, "cell", shapes)
+    active = db.Region(drawn.begin_shapes_rec(layout.layer(*ACTIV)))
+    poly = db.Region(drawn.begin_shapes_rec(layout.layer(*GATPOLY)))
+    pieces = []
+    for piece in (active - poly).each_merged():
+        parts = db.Region(piece).decompose_trapezoids_to_region()
+        pieces.append([(box.left * 0.001, box.bottom * 0.001, box.right * 0.001, box.top * 0.001)
+                       for box in (part.bbox() for part in parts.each())])
+    return {pair: spacing(pieces, shapes.marks, "q", pair) for pair in ("p", "qb")}
+
+
+nwise = write_cells(globals().get("out") or os.environ.get("LAYOUT_OUT") or "build/layout")
+found = diffusion_spacing(nwise)
+print(f"cell_width_um = {W:g}")
+print(f"cell_height_um = {H:g}")
+print(f"q_p_um = {found['p']:.3f}")
+print(f"q_qb_um = {found['qb']:.3f}")

@@ -1,0 +1,48 @@
+import math
+
+
+def gap(first, second):
+    """Edge-to-edge distance of two rectangles (x1, y1, x2, y2), 0 where they touch or overlap."""
+    dx = max(second[0] - first[2], first[0] - second[2], 0.0)
+    dy = max(second[1] - first[3], first[1] - second[3], 0.0)
+    return math.hypot(dx, dy)
+
+
+def _inside(point, rectangle):
+    x, y = point
+    return rectangle[0] <= x <= rectangle[2] and rectangle[1] <= y <= rectangle[3]
+
+
+def _checked(rectangle):
+    if len(rectangle) != 4 or not all(isinstance(value, (int, float)) for value in rectangle):
+        raise ValueError(f"not a rectangle: {rectangle!r}")
+    if rectangle[2] <= rectangle[0] or rectangle[3] <= rectangle[1]:
+        raise ValueError(f"empty or inverted rectangle: {rectangle!r}")
+    return tuple(float(value) for value in rectangle)
+
+
+def node_diffusions(pieces, marks):
+    """{node: rectangles} from the diffusion pieces (each a list of rectangles) that hold the node's marks.
+
+    Every mark must lie in exactly one piece, and no piece may belong to two nodes."""
+    pieces = [[_checked(rectangle) for rectangle in piece] for piece in pieces]
+    owner = {}
+    for node, points in marks.items():
+        if not points:
+            raise ValueError(f"node {node} has no mark")
+        for point in points:
+            holders = [index for index, piece in enumerate(pieces) if any(_inside(point, rectangle) for rectangle in piece)]
+            if len(holders) != 1:
+                raise ValueError(f"the mark {point} of {node} lies in {len(holders)} diffusion pieces")
+            if owner.setdefault(holders[0], node) != node:
+                raise ValueError(f"one diffusion piece holds both {owner[holders[0]]} and {node}")
+    return {node: [rectangle for index, held in sorted(owner.items()) if held == node for rectangle in pieces[index]] for node in marks}
+
+
+def spacing(pieces, marks, first, second):
+    """Smallest distance in um between the diffusions of two nodes."""
+    found = node_diffusions(pieces, marks)
+    for node in (first, second):
+        if node not in found:
+            raise ValueError(f"node {node} has no diffusion")
+    return min(gap(a, b) for a in found[first] for b in found[second])
