@@ -15,7 +15,7 @@ N5_W, N5_L = 1.00, 0.13  # backup pull-down
 
 # LAYERS
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
-METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
+METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
 TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 
 # RULES USED BELOW (um)
@@ -137,7 +137,7 @@ def half(nwise=True):
         s.cut(CONT, xq, y)
     bottom = V4[0] - 0.05 if nwise else taps[0] - 0.13
     s.rect(METAL1, xq - 0.08, bottom, xq + 0.08, yv + 0.13)
-    s.rect(METAL1, -0.105, H / 2 - 0.105, xq + 0.08, H / 2 + 0.105)
+    s.rect(METAL1, -0.105, H / 2 - 0.145, xq + 0.08, H / 2 + 0.145)
     s.cut(VIA1, 0, H / 2, VIA)
     s.rect(METAL2, -0.12, -0.2, 0.12, H + 0.2)
     s.rect(NWELL, -(PMOS_RIGHT + 0.31), -0.31, PMOS_RIGHT + 0.31, H + 0.31)
@@ -162,7 +162,7 @@ def half(nwise=True):
     sources = centres(X_N, X_N + N1_W)
     for x in sources:
         s.cut(CONT, x, yc)
-    s.rect(ACTIV, X_TAP - 0.17, yc - 0.17, X_TAP + 0.17, yc + 0.17)
+    s.rect(ACTIV, X_TAP - 0.17, yc - 0.20, X_TAP + 0.17, yc + 0.20)
     s.rect(PSD, X_TAP - 0.20, yc - 0.32, X_TAP + 0.20, yc + 0.32)
     s.cut(CONT, X_TAP, yc)
     s.rect(METAL1, sources[0] - 0.08, yc - 0.13, X_TAP + 0.145, yc + 0.13)
@@ -246,6 +246,12 @@ def cell(kind):
     else:
         s.cut(VIA2, XC, H / 2, VIA)
         s.rect(METAL3, -0.15, H / 2 - 0.12, W + 0.15, H / 2 + 0.12)
+
+    # the two vss lines of a cell meet on a Metal4 column line, which also joins the rows
+    y_vss = (VC[0] + VC[1]) / 2
+    s.rect(METAL4, XC + 0.5, 0, XC + 0.7, H)
+    for y in (y_vss, H - y_vss):
+        s.cut(VIA3, XC + 0.6, y, VIA)
 
     # vdd line at the bottom edge, shared with the row below
     s.rect(METAL3, -0.15, -0.15, W + 0.15, 0.15)
