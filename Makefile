@@ -2,8 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
+KLAYOUT ?= klayout
 
-.PHONY: all decks test check signoff published clean
+.PHONY: all decks layout test check signoff published clean
 
 all: decks
 	$(SIGNOFF) sim signoff/lazel.toml checkerboard --corner tt --out build/signoff/main-checkerboard -j $(JOBS)
@@ -12,10 +13,14 @@ all: decks
 decks:
 	$(PYTHON) benches/stimulus.py
 
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT) -zz -r layout/lazel_layout.py -rd out=build/layout
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS); done
 
 check: test signoff

@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from spacing import spacing  # noqa: E402
+from geometry import missing_nets, spacing  # noqa: E402
 
 # DEVICE SIZES (um), as in spice/nwise_cell.sp
 N1_W, N1_L = 0.80, 0.13  # main pull-down
@@ -307,6 +307,10 @@ def node_places():
     return a | {"qb": (W - a["q"][0], H - a["q"][1]), "pb": (W - a["p"][0], H - a["p"][1])}
 
 
+def storage_nets():
+    return [(row, column, node, f"xr{row}c{column}_{node}") for row in range(4) for column in range(4) for node in ("q", "qb", "p", "pb")]
+
+
 def write_cells(folder):
     os.makedirs(folder, exist_ok=True)
     drawn = {kind: cell(kind) for kind in ("nwise", "dummy", "6t")}
@@ -359,11 +363,9 @@ def write_cells(folder):
     label(tile, METAL3, "vss", 0.5, y_vss_low)
 
     # every storage net of the real cells, named as the extracted netlist names it
-    for row in range(4):
-        for column in range(4):
-            for node, (x, y) in node_places().items():
-                cx, cy = at(row + 1, column + 1, x, y)
-                label(tile, METAL1, f"xr{row}c{column}_{node}", cx, cy)
+    for row, column, node, name in storage_nets():
+        cx, cy = at(row + 1, column + 1, *node_places()[node])
+        label(tile, METAL1, name, cx, cy)
     layout.write(os.path.join(folder, "nwise_tile.gds"))
     return drawn["nwise"]
 
@@ -383,9 +385,17 @@ def diffusion_spacing(shapes):
     return {pair: spacing(pieces, shapes.marks, "q", pair) for pair in ("p", "qb")}
 
 
-nwise = write_cells(globals().get("out") or os.environ.get("LAYOUT_OUT") or "build/layout")
+nwise = write_cells(globals().get("out") or "build/layout")
 found = diffusion_spacing(nwise)
 print(f"cell_width_um = {W:g}")
 print(f"cell_height_um = {H:g}")
 print(f"q_p_um = {found['p']:.3f}")
 print(f"q_qb_um = {found['qb']:.3f}")
+
+# The geometry bench passes the extracted tile: every labelled storage net must be in it.
+if globals().get("netlist"):
+    with open(globals()["netlist"]) as file:
+        lost = missing_nets(file.read(), [name for *_, name in storage_nets()])
+    if lost:
+        print(f"storage nets missing from the extracted tile: {' '.join(lost[:8])}")
+        sys.exit(1)

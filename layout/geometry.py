@@ -46,3 +46,10 @@ def spacing(pieces, marks, first, second):
         if node not in found:
             raise ValueError(f"node {node} has no diffusion")
     return min(gap(a, b) for a in found[first] for b in found[second])
+
+
+def missing_nets(netlist, names):
+    """The names among names that no line of a SPICE netlist uses as a node, whatever their case."""
+    words = {word for line in netlist.lower().splitlines() if line[:1] not in ("*", ".", "+", "")
+             for word in line.split()[1:]}
+    return [name for name in names if name.lower() not in words]
