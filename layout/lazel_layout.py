@@ -28,10 +28,7 @@ PITCH = 0.34        # contact pitch along a device
 # CELL FRAME
 # Half-cell A (Q and P) sits on the left, half-cell B is A turned by 180 degrees, so Q and QB end up
 # in opposite corners and P in a third one. Rows and columns of cells are mirrored.
-H = 4.4
 X_PMOS = 0.80
-Y_QB, Y_P = 1.43, 1.81            # band tracks of A's upper nets; B's are the rotation
-Y_PB, Y_Q = H - Y_P, H - Y_QB
 
 
 def up(value, step=0.005):
@@ -39,7 +36,7 @@ def up(value, step=0.005):
 
 
 PMOS_RIGHT = X_PMOS + max(P4_W, HEAD, P1_W) / 2
-X_GP1 = up(PMOS_RIGHT + 0.14 + CUT / 2)                       # P1 gate contact and its riser
+X_GP1 = up(max(PMOS_RIGHT + 0.14 + CUT / 2, X_PMOS + 0.41))     # P1 gate contact and its riser, clear of the vdd strip
 X_QB = up(max(X_GP1 + 0.15 + 0.18 + 0.065, X_GP1 + 0.365))     # QB poly spine, Q wire beside it
 X_N = up(max(PMOS_RIGHT + 0.62, X_QB + CUT / 2 + 0.14))        # left edge of the NMOS devices
 X_BL = X_N + N7_W / 2
@@ -52,10 +49,16 @@ W = 2 * XC
 assert X_GN5 - X_PR >= 0.41 and N7_W >= HEAD and N5_W >= HEAD and P1_L <= 0.30
 
 # NMOS rows of A: bit line at the top edge, backup source at the bottom edge
+# The height leaves room for four tracks and the wordline contact between the vss contacts of A and B.
+TOP_TO_VSS = 0.76 + N7_L + N1_L
+H = up(2 * TOP_TO_VSS + 2.32, 0.05)
 G7 = (H - 0.08 - CUT_GATE - N7_L, H - 0.08 - CUT_GATE)
 QC = (G7[0] - CUT_GATE - CUT, G7[0] - CUT_GATE)
 G1 = (QC[0] - CUT_GATE - N1_L, QC[0] - CUT_GATE)
 VC = (G1[0] - CUT_GATE - CUT, G1[0] - CUT_GATE)
+Y_Q = (VC[0] + VC[1]) / 2 - 0.39   # band tracks of A's upper nets; B's are the rotation
+Y_PB = Y_Q - 0.38
+Y_QB, Y_P = H - Y_Q, H - Y_PB
 G5 = (0.19, 0.19 + N5_L)
 PC = (G5[1] + CUT_GATE, G5[1] + CUT_GATE + CUT)
 
@@ -74,9 +77,9 @@ def centres(low, high):
     """Contact centres spread over an active run from low to high."""
     count = max(1, int((high - low - 0.14 + 0.18) / PITCH))
     if count == 1:
-        return [(low + high) / 2]
-    step = (high - low - 0.14 - CUT) / (count - 1)
-    return [low + 0.07 + CUT / 2 + n * step for n in range(count)]
+        return [round((low + high) / 2, 3)]
+    step = int(round((high - low - 0.14 - CUT) / (count - 1), 6) / 0.005) * 0.005  # on the 5 nm grid
+    return [round(low + 0.07 + CUT / 2 + n * step, 3) for n in range(count)]
 
 
 class Shapes:
@@ -120,10 +123,10 @@ def half(nwise=True):
     yv = (V_HEAD[0] + V_HEAD[1]) / 2
     s.cut(CONT, xq, yv)
     s.rect(GATPOLY, xq - P1_W / 2 - END, GP1[0], X_GP1 + 0.15, GP1[1])
-    s.rect(GATPOLY, X_GP1 - 0.15, 3.45, X_GP1 + 0.15, GP1[1])
-    y_gp1 = 3.60
+    y_gp1 = yq - 0.545  # low enough that its Metal1 clears the Q wire above
+    s.rect(GATPOLY, X_GP1 - 0.15, y_gp1 - 0.15, X_GP1 + 0.15, GP1[1])
     s.cut(CONT, X_GP1, y_gp1)
-    s.rect(METAL1, X_GP1 - 0.105, 3.35, X_GP1 + 0.105, 3.78)
+    s.rect(METAL1, X_GP1 - 0.105, y_gp1 - 0.25, X_GP1 + 0.105, y_gp1 + 0.18)
     s.cut(VIA1, X_GP1, y_gp1, VIA)
     s.rect(METAL2, X_GP1 - 0.10, Y_PB - 0.145, X_GP1 + 0.10, y_gp1 + 0.145)
     s.cut(VIA1, X_GP1, Y_PB, VIA)
@@ -131,7 +134,7 @@ def half(nwise=True):
            max(xq + P1_W / 2 + 0.30, xq + head / 2 + 0.18), Q_HEAD[1] + 0.18)
 
     # well tap and supply: one strip down the PMOS column, one via to the vdd line at the column edge
-    s.rect(ACTIV, xq - 0.20, NTAP[0], xq + 0.20, NTAP[1])
+    s.rect(ACTIV, xq - max(P4_W, HEAD) / 2, NTAP[0], xq + max(P4_W, HEAD) / 2, NTAP[1])
     taps = [NTAP[0] + 0.15 + 0.40 * n for n in range(int((NTAP[1] - NTAP[0] - 0.30) / 0.40) + 1)]
     for y in taps:
         s.cut(CONT, xq, y)
@@ -155,7 +158,7 @@ def half(nwise=True):
     s.rect(ACTIV, X_N, VC[0] - 0.07, X_N + N7_W, H + 0.15)
     s.rect(ACTIV, X_N, VC[0] - 0.07, X_N + N1_W, QC[1] + 0.04)
     s.cut(CONT, X_BL, H)
-    s.rect(METAL1, X_BL - 0.15, H - 0.16, X_BL + 0.15, H + 0.16)
+    s.rect(METAL1, X_BL - 0.105, H - 0.25, X_BL + 0.105, H + 0.25)
     s.cut(VIA1, X_BL, H, VIA)
     s.rect(METAL2, X_BL - 0.10, -0.2, X_BL + 0.10, H + 0.2)
     yc = (VC[0] + VC[1]) / 2
@@ -165,7 +168,7 @@ def half(nwise=True):
     s.rect(ACTIV, X_TAP - 0.17, yc - 0.20, X_TAP + 0.17, yc + 0.20)
     s.rect(PSD, X_TAP - 0.20, yc - 0.32, X_TAP + 0.20, yc + 0.32)
     s.cut(CONT, X_TAP, yc)
-    s.rect(METAL1, sources[0] - 0.08, yc - 0.13, X_TAP + 0.145, yc + 0.13)
+    s.rect(METAL1, min(sources[0], X_BL) - 0.08, yc - 0.13, X_TAP + 0.145, yc + 0.13)
     s.cut(VIA1, X_TAP, yc, VIA)
     s.rect(METAL2, X_TAP - 0.145, yc - 0.25, X_TAP + 0.145, yc + 0.25)
     s.cut(VIA2, X_TAP, yc, VIA)
@@ -208,11 +211,12 @@ def half(nwise=True):
         s.cut(CONT, x, 0)
     s.mark("p", drains[0], yp)
     s.rect(GATPOLY, X_N - END, G5[0], X_GN5, G5[1])
-    s.rect(GATPOLY, X_GN5 - 0.15, G5[0], X_GN5 + 0.15, 0.55)
-    s.cut(CONT, X_GN5, 0.40)
-    s.rect(METAL1, X_GN5 - 0.13, 0.32, X_GN5 + 0.13, 0.745)
-    s.cut(VIA1, X_GN5, 0.60, VIA)
-    s.rect(METAL2, X_GN5 - 0.10, 0.455, X_GN5 + 0.10, Y_PB + 0.145)
+    y_gn5 = G5[1] + CUT / 2  # above the gate, so that its Metal1 clears the vsb wire below
+    s.rect(GATPOLY, X_GN5 - 0.15, G5[0], X_GN5 + 0.15, y_gn5 + 0.15)
+    s.cut(CONT, X_GN5, y_gn5)
+    s.rect(METAL1, X_GN5 - 0.13, y_gn5 - CUT / 2, X_GN5 + 0.13, y_gn5 + 0.345)
+    s.cut(VIA1, X_GN5, y_gn5 + 0.20, VIA)
+    s.rect(METAL2, X_GN5 - 0.10, y_gn5 + 0.055, X_GN5 + 0.10, Y_PB + 0.145)
     s.cut(VIA1, X_GN5, Y_PB, VIA)
 
     # P track to B's P gates (the rotation gives the PB track)
