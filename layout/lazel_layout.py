@@ -37,7 +37,7 @@ def up(value, step=0.005):
 
 PMOS_RIGHT = X_PMOS + max(P4_W, HEAD, P1_W) / 2
 X_GP1 = up(max(PMOS_RIGHT + 0.14 + CUT / 2, X_PMOS + 0.41))     # P1 gate contact and its riser, clear of the vdd strip
-X_QB = up(max(X_GP1 + 0.15 + 0.18 + 0.065, X_GP1 + 0.365))     # QB poly spine, Q wire beside it
+X_QB = up(X_GP1 + 0.15 + 0.18 + 0.065)                          # QB poly spine, the Q wire over it
 X_N = up(max(PMOS_RIGHT + 0.62, X_QB + CUT / 2 + 0.14))        # left edge of the NMOS devices
 X_BL = X_N + N7_W / 2
 X_PR = X_BL + 0.45                                             # P riser
@@ -46,7 +46,7 @@ X_TAP = X_N + N1_W + 0.50                                      # substrate tap a
 X_VSB = up(max(X_GN5 + 0.45, X_TAP + 0.46, X_PR + 0.45))
 XC = up(max(X_VSB + 0.46, X_GN5 + 0.15 + 0.18 + 0.065), 0.05)
 W = 2 * XC
-assert X_GN5 - X_PR >= 0.41 and N7_W >= HEAD and N5_W >= HEAD and P1_L <= 0.30
+assert X_GN5 - X_PR >= 0.41 and N7_W >= HEAD and N5_W >= HEAD and P1_L <= 0.30, "sizes outside what this frame draws"
 
 # NMOS rows of A: bit line at the top edge, backup source at the bottom edge
 # The height leaves room for four tracks and the wordline contact between the vss contacts of A and B.
@@ -111,18 +111,18 @@ class Shapes:
 def half(nwise=True):
     """Half-cell A: N1, P1, N7 and, for the Nwise cell, P4 and N5, with the wires that leave it."""
     s = Shapes()
-    xq, yq = X_PMOS, (Q_HEAD[0] + Q_HEAD[1]) / 2
+    xp, yq = X_PMOS, (Q_HEAD[0] + Q_HEAD[1]) / 2
     head = max(HEAD, P1_W)
 
     # P1 with its contact heads, and its gate contact in the gap
-    s.rect(ACTIV, xq - P1_W / 2, V_HEAD[0], xq + P1_W / 2, Q_HEAD[1])
-    s.rect(ACTIV, xq - head / 2, Q_HEAD[0], xq + head / 2, Q_HEAD[1])
-    s.rect(ACTIV, xq - head / 2, V_HEAD[0], xq + head / 2, V_HEAD[1])
-    s.cut(CONT, xq, yq)
-    s.mark("q", xq, yq)
+    s.rect(ACTIV, xp - P1_W / 2, V_HEAD[0], xp + P1_W / 2, Q_HEAD[1])
+    s.rect(ACTIV, xp - head / 2, Q_HEAD[0], xp + head / 2, Q_HEAD[1])
+    s.rect(ACTIV, xp - head / 2, V_HEAD[0], xp + head / 2, V_HEAD[1])
+    s.cut(CONT, xp, yq)
+    s.mark("q", xp, yq)
     yv = (V_HEAD[0] + V_HEAD[1]) / 2
-    s.cut(CONT, xq, yv)
-    s.rect(GATPOLY, xq - P1_W / 2 - END, GP1[0], X_GP1 + 0.15, GP1[1])
+    s.cut(CONT, xp, yv)
+    s.rect(GATPOLY, xp - P1_W / 2 - END, GP1[0], X_GP1 + 0.15, GP1[1])
     y_gp1 = yq - 0.545  # low enough that its Metal1 clears the Q wire above
     s.rect(GATPOLY, X_GP1 - 0.15, y_gp1 - 0.15, X_GP1 + 0.15, GP1[1])
     s.cut(CONT, X_GP1, y_gp1)
@@ -130,24 +130,24 @@ def half(nwise=True):
     s.cut(VIA1, X_GP1, y_gp1, VIA)
     s.rect(METAL2, X_GP1 - 0.10, Y_PB - 0.145, X_GP1 + 0.10, y_gp1 + 0.145)
     s.cut(VIA1, X_GP1, Y_PB, VIA)
-    s.rect(PSD, min(xq - P1_W / 2 - 0.30, xq - head / 2 - 0.18), V_HEAD[0] - 0.18,
-           max(xq + P1_W / 2 + 0.30, xq + head / 2 + 0.18), Q_HEAD[1] + 0.18)
+    s.rect(PSD, min(xp - P1_W / 2 - 0.30, xp - head / 2 - 0.18), V_HEAD[0] - 0.18,
+           max(xp + P1_W / 2 + 0.30, xp + head / 2 + 0.18), Q_HEAD[1] + 0.18)
 
     # well tap and supply: one strip down the PMOS column, one via to the vdd line at the column edge
-    s.rect(ACTIV, xq - max(P4_W, HEAD) / 2, NTAP[0], xq + max(P4_W, HEAD) / 2, NTAP[1])
+    s.rect(ACTIV, xp - max(P4_W, HEAD) / 2, NTAP[0], xp + max(P4_W, HEAD) / 2, NTAP[1])
     taps = [NTAP[0] + 0.15 + 0.40 * n for n in range(int((NTAP[1] - NTAP[0] - 0.30) / 0.40) + 1)]
     for y in taps:
-        s.cut(CONT, xq, y)
+        s.cut(CONT, xp, y)
     bottom = V4[0] - 0.05 if nwise else taps[0] - 0.13
-    s.rect(METAL1, xq - 0.08, bottom, xq + 0.08, yv + 0.13)
-    s.rect(METAL1, -0.105, H / 2 - 0.145, xq + 0.08, H / 2 + 0.145)
+    s.rect(METAL1, xp - 0.08, bottom, xp + 0.08, yv + 0.13)
+    s.rect(METAL1, -0.105, H / 2 - 0.145, xp + 0.08, H / 2 + 0.145)
     s.cut(VIA1, 0, H / 2, VIA)
     s.rect(METAL2, -0.12, -0.2, 0.12, H + 0.2)
     s.rect(NWELL, -(PMOS_RIGHT + 0.31), -0.31, PMOS_RIGHT + 0.31, H + 0.31)
 
     # Q: P1 head, N7 and N1, and the track to the far gates of Q
-    s.rect(METAL1, xq - 0.08, yq - 0.13, xq + 0.08, yq + 0.13)
-    s.rect(METAL1, xq - 0.08, yq - 0.13, X_QB + 0.08, yq + 0.03)
+    s.rect(METAL1, xp - 0.08, yq - 0.13, xp + 0.08, yq + 0.13)
+    s.rect(METAL1, xp - 0.08, yq - 0.13, X_QB + 0.08, yq + 0.03)
     s.rect(METAL1, X_QB - 0.08, Y_Q - 0.08, X_QB + 0.08, yq + 0.03)
     s.rect(METAL1, X_QB - 0.08, QC[0], X_BL + 0.13, QC[1])
     s.rect(METAL1, X_QB - 0.13, Y_Q - 0.08, W - X_QB + 0.13, Y_Q + 0.08)
@@ -189,16 +189,16 @@ def half(nwise=True):
         return s
 
     # P4 and the P wire to N5
-    s.rect(ACTIV, xq - P4_W / 2, 0.105, xq + P4_W / 2, P4_TOP)
-    s.rect(PSD, xq - P4_W / 2 - 0.30, 0.105 - 0.18, xq + P4_W / 2 + 0.30, P4_TOP + 0.18)
-    s.rect(GATPOLY, xq - P4_W / 2 - END, G4[0], X_QB + 0.065, G4[1])
-    s.cut(CONT, xq, (PP[0] + PP[1]) / 2)
-    s.mark("p", xq, (PP[0] + PP[1]) / 2)
-    s.cut(CONT, xq, (V4[0] + V4[1]) / 2)
+    s.rect(ACTIV, xp - P4_W / 2, 0.105, xp + P4_W / 2, P4_TOP)
+    s.rect(PSD, xp - P4_W / 2 - 0.30, 0.105 - 0.18, xp + P4_W / 2 + 0.30, P4_TOP + 0.18)
+    s.rect(GATPOLY, xp - P4_W / 2 - END, G4[0], X_QB + 0.065, G4[1])
+    s.cut(CONT, xp, (PP[0] + PP[1]) / 2)
+    s.mark("p", xp, (PP[0] + PP[1]) / 2)
+    s.cut(CONT, xp, (V4[0] + V4[1]) / 2)
     drains = centres(X_N, X_N + N5_W)
     yp = (PC[0] + PC[1]) / 2
-    s.rect(METAL1, xq - 0.08, PP[0] - 0.05, xq + 0.08, PC[1])
-    s.rect(METAL1, xq - 0.08, PC[0], drains[-1] + 0.13, PC[1])
+    s.rect(METAL1, xp - 0.08, PP[0] - 0.05, xp + 0.08, PC[1])
+    s.rect(METAL1, xp - 0.08, PC[0], drains[-1] + 0.13, PC[1])
     s.rect(METAL1, X_PR - 0.15, yp - 0.105, X_PR + 0.15, yp + 0.105)
     s.cut(VIA1, X_PR, yp, VIA)
     s.rect(METAL2, X_PR - 0.10, yp - 0.145, X_PR + 0.10, Y_P + 0.145)
@@ -243,8 +243,8 @@ def cell(kind):
     s.rect(METAL1, XC - 0.22, H / 2 - 0.105, XC + 0.22, H / 2 + 0.105)
     s.cut(VIA1, XC, H / 2, VIA)
     s.rect(METAL2, XC - 0.145, H / 2 - 0.25, XC + 0.145, H / 2 + 0.25)
+    y_vss = (VC[0] + VC[1]) / 2
     if kind == "dummy":
-        y_vss = (VC[0] + VC[1]) / 2
         s.rect(METAL2, XC - 0.10, H / 2, XC + 0.10, y_vss + 0.145)
         s.cut(VIA2, XC, y_vss, VIA)
     else:
@@ -252,7 +252,6 @@ def cell(kind):
         s.rect(METAL3, -0.15, H / 2 - 0.12, W + 0.15, H / 2 + 0.12)
 
     # the two vss lines of a cell meet on a Metal4 column line, which also joins the rows
-    y_vss = (VC[0] + VC[1]) / 2
     s.rect(METAL4, XC + 0.5, 0, XC + 0.7, H)
     for y in (y_vss, H - y_vss):
         s.cut(VIA3, XC + 0.6, y, VIA)
@@ -303,7 +302,7 @@ def placed(gi, gj):
     return db.DCplxTrans(1, 0, False, dx, dy)
 
 
-# PORT AND NODE PLACES inside a cell (um)
+# LABEL PLACES of the storage nets inside a cell (um)
 def node_places():
     yq = (QC[0] + QC[1]) / 2
     yp = (PC[0] + PC[1]) / 2
@@ -358,7 +357,7 @@ def write_cells(folder):
             cx, cy = at(0, gj, x, y)
             tile.shapes(layout.layer(*VIA2)).insert(db.DBox(cx - VIA / 2, cy - VIA / 2, cx + VIA / 2, cy + VIA / 2))
 
-    # ports on the column lines at the top edge, supplies on the bottom rails
+    # ports on the column lines in the top dummy row, supplies on the bottom rails
     for column in range(4):
         for name, x in (("bl", X_BL), ("blb", W - X_BL), ("vsb", X_VSB)):
             cx, cy = at(5, column + 1, x, H / 2)
