@@ -70,6 +70,28 @@ def test_committed_decks_are_current(tmp_path):
         assert (tmp_path / f"{name}.sp").read_text() == (ROOT / "benches" / f"{name}.sp").read_text(), name
 
 
+def pwl_times(text):
+    """Time points in ns of every PWL source in a block of deck text, by source name."""
+    times = {}
+    for name, body in re.findall(r"(?ms)^(v\w+) \S+ 0 pwl\((.*?)\)", text):
+        words = body.replace("\n+", " ").split()
+        times[name] = {round(float(word.rstrip("n")), 6) for word in words[0::2]}
+    return times
+
+
+@pytest.mark.parametrize("schedule", [stimulus.checkerboard_schedule(), stimulus.distinct_schedule(),
+                                      stimulus.access_schedule(), stimulus.power_schedule()])
+def test_inputs_share_the_clock_breakpoints_and_meet_setup_and_hold(schedule):
+    times = pwl_times("\n".join(stimulus.sources(schedule)))
+    clock = times.pop("vclk")
+    assert len(times) == 15
+    assert any(len(points) > 1 for points in times.values())
+    rises = [cycle * stimulus.PERIOD_NS + stimulus.RISE_NS for cycle in range(len(schedule))]
+    for name, points in times.items():
+        assert points <= clock, name
+        assert all(not rise - 1.0 <= point <= rise + 0.3 for point in points for rise in rises), name
+
+
 def test_unknown_deck_is_refused(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "benches/stimulus.py"), "--folder", str(tmp_path), "nodeck"],
                           capture_output=True, text=True)
