@@ -107,6 +107,7 @@ The macro decks (`checkerboard`, `distinct`, `access`, `power`) are written by `
 
 - A 6-cycle macro deck at tt took 526 Newton iterations a cycle (counted with `.options acct`) after the changes in `doc/design_notes.md`, against about 1,000 before. The initial operating point alone had cost 120 s, so the macro decks start from preset nodes.
 - In the CI run of 1fe16f3 each checkerboard run (65 cycles) took 12 to 14 minutes of wall time with eight runs in parallel, so the bench sets `minutes = 30`. The distinct-bytes bench is the same length.
+- Measured again on the array of 2b70e76, the full sf checkerboard (pattern 0) took 553 iterations a cycle and 965 s of one core. Launching the inputs with the falling clock edge, which leaves four source breakpoints a cycle instead of six, and `vntol=1e-4` brought it to 481 iterations a cycle and 848 s, with the same 256 bits and a split within 0.01 mV. On the access deck the same change took tt from 512 to 450 iterations a cycle and ss from 491 to 458, and moved read access and write time by less than 0.1%.
 - The whole of `.ci/run` took 1,903 s (32 minutes) on 8 cores: 57 s of our own tests and 1,828 s of signoff's spec check.
 
 ## Documents
