@@ -25,11 +25,17 @@ def column_of(word, bit):
     return 2 * bit + (word & 1)
 
 
-def cell_path(row, column):
-    """Hierarchical name of a cell instance in the macro instance xmem."""
+def cell_net(row, column, node):
+    """Name of a storage net of a cell in the macro instance xmem.
+
+    The tile's storage nets are its own nets (xr3c3_q), so that one name reaches its schematic and its
+    extraction; a quad's are inside each cell instance.
+    """
     quad_row, quad_column = row // 4, column // 4
-    block = "xtile" if (quad_row, quad_column) == (3, 3) else f"xq{quad_row}{quad_column}"
-    return f"xmem.xarray.{block}.xr{row % 4}c{column % 4}"
+    cell = f"xr{row % 4}c{column % 4}"
+    if (quad_row, quad_column) == (3, 3):
+        return f"xmem.xarray.xtile.{cell}_{node}"
+    return f"xmem.xarray.xq{quad_row}{quad_column}.{cell}.{node}"
 
 
 def checkerboard(word):
@@ -178,9 +184,9 @@ def preset_lines(value_of, expression):
     lines = []
     for row in range(16):
         for column in range(16):
-            path, value = cell_path(row, column), value_of(row, column)
-            high, low = expression(value), expression(1 - value)
-            lines.append(f".ic v({path}.q)={high} v({path}.p)={high} v({path}.qb)={low} v({path}.pb)={low}")
+            value = value_of(row, column)
+            levels = {"q": expression(value), "p": expression(value), "qb": expression(1 - value), "pb": expression(1 - value)}
+            lines.append(".ic " + " ".join(f"v({cell_net(row, column, node)})={level}" for node, level in levels.items()))
     return lines
 
 
@@ -264,7 +270,7 @@ def distinct_deck():
 def access_deck():
     schedule = access_schedule()
     presets = preset_lines(lambda row, column: 0, lambda value: f"{{vdd*{value}}}")
-    cells = [f"v({cell_path(15, column_of(31, bit))}.{node})" for bit in range(BITS) for node in ("q", "qb", "p", "pb")]
+    cells = [f"v({cell_net(15, column_of(31, bit), node)})" for bit in range(BITS) for node in ("q", "qb", "p", "pb")]
     saved = sample_saved() + cells + ["i(vdd)"]
     lines = common("Lazel read access and write time on word 31", schedule, presets, saved)
     lines += read_checks(schedule, lambda word, bit, value: str((value >> bit) & 1))
@@ -286,10 +292,9 @@ def access_deck():
         if kind != "write":
             continue
         for bit in range(BITS):
-            path = cell_path(15, column_of(31, bit))
             for node, rises in (("q", value), ("p", value), ("qb", not value), ("pb", not value)):
                 name = f"write{cycle}b{bit}{node}"
-                lines.append(f".meas tran {name} trig v(clk) val='vdd/2' rise={cycle + 1} targ v({path}.{node}) val='vdd/2' "
+                lines.append(f".meas tran {name} trig v(clk) val='vdd/2' rise={cycle + 1} targ v({cell_net(15, column_of(31, bit), node)}) val='vdd/2' "
                              f"{'rise' if rises else 'fall'}=1 td={cycle * PERIOD_NS + LAUNCH_NS:g}n")
                 writes.append(name)
     lines.append(f".meas tran write_ns param='1e9*{maximum(writes)}'")

@@ -31,16 +31,17 @@ def subcircuit(text, name):
 
 
 def storage_nets(text):
-    """A function (row, column, node) -> the tile's net, for the schematic or for a flat extraction."""
+    """A function (row, column, node) -> the tile's storage net, checked to be a net of the tile.
+
+    The schematic writes each cell as two half-cells on the tile's own nets (xr3c3_q), and the layout
+    labels them so, which makes the names the same in the schematic and in the extraction.
+    """
     body = subcircuit(text, "nwise_tile")
-    instances = {line.split()[0].lower() for line in body if line.strip()}
-    if cell_name(*STRUCK) in instances:
-        return lambda row, column, node: f"{TILE}.{cell_name(row, column)}.{node}"
     words = {word.lower() for line in body for word in line.split()}
     missing = [f"{cell_name(row, column)}_{node}" for row in range(ROWS) for column in range(COLUMNS)
                for node in deck.NWISE["storage"] if f"{cell_name(row, column)}_{node}" not in words]
     if missing:
-        raise NetlistError(f"the tile holds neither cell instances nor the flat nets {', '.join(missing[:4])}")
+        raise NetlistError(f"the tile has no storage nets {', '.join(missing[:4])}")
     return lambda row, column, node: f"{TILE}.{cell_name(row, column)}_{node}"
 
 

@@ -19,21 +19,22 @@ xr3c1 bl1 blb1 wl3 vsb1 vdd vss nwise_cell
 xr3c2 bl2 blb2 wl3 vsb2 vdd vss nwise_cell
 xr3c3 bl3 blb3 wl3 vsb3 vdd vss nwise_cell
 
-* WIRE ESTIMATES, 4.0 UM BY 3.0 UM PITCH AT 0.2 FF/UM
-cwl0 wl0 vss 3.2f
-cwl1 wl1 vss 3.2f
-cwl2 wl2 vss 3.2f
-cwl3 wl3 vss 3.2f
-cbl0 bl0 vss 2.4f
-cblb0 blb0 vss 2.4f
-cvsb0 vsb0 vss 2.4f
-cbl1 bl1 vss 2.4f
-cblb1 blb1 vss 2.4f
-cvsb1 vsb1 vss 2.4f
-cbl2 bl2 vss 2.4f
-cblb2 blb2 vss 2.4f
-cvsb2 vsb2 vss 2.4f
-cbl3 bl3 vss 2.4f
-cblb3 blb3 vss 2.4f
-cvsb3 vsb3 vss 2.4f
+* WIRE ESTIMATES
+* Four cells' share of the wire on each line of the extracted corner tile (8.2 um by 4.4 um pitch)
+cwl0 wl0 vss 7.6f
+cwl1 wl1 vss 7.6f
+cwl2 wl2 vss 7.6f
+cwl3 wl3 vss 7.6f
+cbl0 bl0 vss 3.7f
+cblb0 blb0 vss 3.7f
+cvsb0 vsb0 vss 10.5f
+cbl1 bl1 vss 3.7f
+cblb1 blb1 vss 3.7f
+cvsb1 vsb1 vss 10.5f
+cbl2 bl2 vss 3.7f
+cblb2 blb2 vss 3.7f
+cvsb2 vsb2 vss 10.5f
+cbl3 bl3 vss 3.7f
+cblb3 blb3 vss 3.7f
+cvsb3 vsb3 vss 10.5f
 .ends

@@ -1,23 +1,41 @@
 * Corner tile: 4 by 4 Nwise cells inside a ring of dummy cells, the drawn block
 .include nwise_cell.sp
 
+* Each cell is written as its two half-cells so that its storage nets are the tile's own nets, named as the
+* layout labels them (xr3c3_q), and a bench reaches them by one name in the schematic and the extraction.
 .subckt nwise_tile bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vsb0 vsb1 vsb2 vsb3 wl0 wl1 wl2 wl3 vdd vss
-xr0c0 bl0 blb0 wl0 vsb0 vdd vss nwise_cell
-xr0c1 bl1 blb1 wl0 vsb1 vdd vss nwise_cell
-xr0c2 bl2 blb2 wl0 vsb2 vdd vss nwise_cell
-xr0c3 bl3 blb3 wl0 vsb3 vdd vss nwise_cell
-xr1c0 bl0 blb0 wl1 vsb0 vdd vss nwise_cell
-xr1c1 bl1 blb1 wl1 vsb1 vdd vss nwise_cell
-xr1c2 bl2 blb2 wl1 vsb2 vdd vss nwise_cell
-xr1c3 bl3 blb3 wl1 vsb3 vdd vss nwise_cell
-xr2c0 bl0 blb0 wl2 vsb0 vdd vss nwise_cell
-xr2c1 bl1 blb1 wl2 vsb1 vdd vss nwise_cell
-xr2c2 bl2 blb2 wl2 vsb2 vdd vss nwise_cell
-xr2c3 bl3 blb3 wl2 vsb3 vdd vss nwise_cell
-xr3c0 bl0 blb0 wl3 vsb0 vdd vss nwise_cell
-xr3c1 bl1 blb1 wl3 vsb1 vdd vss nwise_cell
-xr3c2 bl2 blb2 wl3 vsb2 vdd vss nwise_cell
-xr3c3 bl3 blb3 wl3 vsb3 vdd vss nwise_cell
+xr0c0a xr0c0_q xr0c0_p xr0c0_qb xr0c0_pb bl0 wl0 vsb0 vdd vss nwise_half
+xr0c0b xr0c0_qb xr0c0_pb xr0c0_q xr0c0_p blb0 wl0 vsb0 vdd vss nwise_half
+xr0c1a xr0c1_q xr0c1_p xr0c1_qb xr0c1_pb bl1 wl0 vsb1 vdd vss nwise_half
+xr0c1b xr0c1_qb xr0c1_pb xr0c1_q xr0c1_p blb1 wl0 vsb1 vdd vss nwise_half
+xr0c2a xr0c2_q xr0c2_p xr0c2_qb xr0c2_pb bl2 wl0 vsb2 vdd vss nwise_half
+xr0c2b xr0c2_qb xr0c2_pb xr0c2_q xr0c2_p blb2 wl0 vsb2 vdd vss nwise_half
+xr0c3a xr0c3_q xr0c3_p xr0c3_qb xr0c3_pb bl3 wl0 vsb3 vdd vss nwise_half
+xr0c3b xr0c3_qb xr0c3_pb xr0c3_q xr0c3_p blb3 wl0 vsb3 vdd vss nwise_half
+xr1c0a xr1c0_q xr1c0_p xr1c0_qb xr1c0_pb bl0 wl1 vsb0 vdd vss nwise_half
+xr1c0b xr1c0_qb xr1c0_pb xr1c0_q xr1c0_p blb0 wl1 vsb0 vdd vss nwise_half
+xr1c1a xr1c1_q xr1c1_p xr1c1_qb xr1c1_pb bl1 wl1 vsb1 vdd vss nwise_half
+xr1c1b xr1c1_qb xr1c1_pb xr1c1_q xr1c1_p blb1 wl1 vsb1 vdd vss nwise_half
+xr1c2a xr1c2_q xr1c2_p xr1c2_qb xr1c2_pb bl2 wl1 vsb2 vdd vss nwise_half
+xr1c2b xr1c2_qb xr1c2_pb xr1c2_q xr1c2_p blb2 wl1 vsb2 vdd vss nwise_half
+xr1c3a xr1c3_q xr1c3_p xr1c3_qb xr1c3_pb bl3 wl1 vsb3 vdd vss nwise_half
+xr1c3b xr1c3_qb xr1c3_pb xr1c3_q xr1c3_p blb3 wl1 vsb3 vdd vss nwise_half
+xr2c0a xr2c0_q xr2c0_p xr2c0_qb xr2c0_pb bl0 wl2 vsb0 vdd vss nwise_half
+xr2c0b xr2c0_qb xr2c0_pb xr2c0_q xr2c0_p blb0 wl2 vsb0 vdd vss nwise_half
+xr2c1a xr2c1_q xr2c1_p xr2c1_qb xr2c1_pb bl1 wl2 vsb1 vdd vss nwise_half
+xr2c1b xr2c1_qb xr2c1_pb xr2c1_q xr2c1_p blb1 wl2 vsb1 vdd vss nwise_half
+xr2c2a xr2c2_q xr2c2_p xr2c2_qb xr2c2_pb bl2 wl2 vsb2 vdd vss nwise_half
+xr2c2b xr2c2_qb xr2c2_pb xr2c2_q xr2c2_p blb2 wl2 vsb2 vdd vss nwise_half
+xr2c3a xr2c3_q xr2c3_p xr2c3_qb xr2c3_pb bl3 wl2 vsb3 vdd vss nwise_half
+xr2c3b xr2c3_qb xr2c3_pb xr2c3_q xr2c3_p blb3 wl2 vsb3 vdd vss nwise_half
+xr3c0a xr3c0_q xr3c0_p xr3c0_qb xr3c0_pb bl0 wl3 vsb0 vdd vss nwise_half
+xr3c0b xr3c0_qb xr3c0_pb xr3c0_q xr3c0_p blb0 wl3 vsb0 vdd vss nwise_half
+xr3c1a xr3c1_q xr3c1_p xr3c1_qb xr3c1_pb bl1 wl3 vsb1 vdd vss nwise_half
+xr3c1b xr3c1_qb xr3c1_pb xr3c1_q xr3c1_p blb1 wl3 vsb1 vdd vss nwise_half
+xr3c2a xr3c2_q xr3c2_p xr3c2_qb xr3c2_pb bl2 wl3 vsb2 vdd vss nwise_half
+xr3c2b xr3c2_qb xr3c2_pb xr3c2_q xr3c2_p blb2 wl3 vsb2 vdd vss nwise_half
+xr3c3a xr3c3_q xr3c3_p xr3c3_qb xr3c3_pb bl3 wl3 vsb3 vdd vss nwise_half
+xr3c3b xr3c3_qb xr3c3_pb xr3c3_q xr3c3_p blb3 wl3 vsb3 vdd vss nwise_half
 
 * DUMMY RING
 * Each dummy is an Nwise cell with its wordline at vss, Q tied to vss and P tied to its vsb line, so it

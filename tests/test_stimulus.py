@@ -53,8 +53,10 @@ def test_read_order_flips_every_bit():
 def test_word_31_holds_the_far_corner_cell():
     assert stimulus.row_of(31) == 15
     assert stimulus.column_of(31, 7) == 15
-    assert stimulus.cell_path(15, 15) == "xmem.xarray.xtile.xr3c3"
-    assert stimulus.cell_path(0, 5) == "xmem.xarray.xq01.xr0c1"
+    assert stimulus.cell_net(15, 15, "q") == "xmem.xarray.xtile.xr3c3_q"
+    assert stimulus.cell_net(12, 13, "pb") == "xmem.xarray.xtile.xr0c1_pb"
+    assert stimulus.cell_net(0, 5, "qb") == "xmem.xarray.xq01.xr0c1.qb"
+    assert stimulus.cell_net(11, 15, "p") == "xmem.xarray.xq23.xr3c3.p"
 
 
 def test_distinct_bytes_separate_words_and_bits():

@@ -19,10 +19,10 @@ def flat_tile(missing=None):
     return "\n".join(lines + [".ends"]) + "\n"
 
 
-def test_schematic_nets_are_hierarchical():
+def test_schematic_nets_are_the_tiles_own():
     net = tile.storage_nets((ROOT / "spice/nwise_tile.sp").read_text())
-    assert net(3, 3, "q") == "xtile.xr3c3.q"
-    assert net(0, 2, "pb") == "xtile.xr0c2.pb"
+    assert net(3, 3, "q") == "xtile.xr3c3_q"
+    assert net(0, 2, "pb") == "xtile.xr0c2_pb"
 
 
 def test_flat_nets_are_found():
@@ -31,7 +31,7 @@ def test_flat_nets_are_found():
 
 
 def test_flat_netlist_missing_a_storage_net_fails():
-    with pytest.raises(tile.NetlistError, match="xr1c2_p"):
+    with pytest.raises(tile.NetlistError, match="no storage nets xr1c2_p$"):
         tile.storage_nets(flat_tile(missing="xr1c2_p"))
 
 
@@ -43,11 +43,11 @@ def test_netlist_without_the_tile_fails():
 def test_deck_strikes_the_slowest_cell_and_sets_its_state():
     net = tile.storage_nets((ROOT / "spice/nwise_tile.sp").read_text())
     text = tile.text("header", ROOT / "spice/nwise_tile.sp", "cells", net)
-    assert "bq xtile.xr3c3.q 0 i=charge_tile_q*" in text
-    assert "v(xtile.xr3c3.q)={vdd*tile_state}" in text
-    assert "v(xtile.xr3c3.qb)={vdd*(1-tile_state)}" in text
+    assert "bq xtile.xr3c3_q 0 i=charge_tile_q*" in text
+    assert "v(xtile.xr3c3_q)={vdd*tile_state}" in text
+    assert "v(xtile.xr3c3_qb)={vdd*(1-tile_state)}" in text
     # a neighbour on the checkerboard
-    assert "v(xtile.xr3c2.q)={vdd*1}" in text and "v(xtile.xr2c2.q)={vdd*0}" in text
+    assert "v(xtile.xr3c2_q)={vdd*1}" in text and "v(xtile.xr2c2_q)={vdd*0}" in text
     assert f'.include "{tile.ASSIST}"' in text
 
 
@@ -82,7 +82,7 @@ class FakeTile:
                 flips = upset and (row, column) == tile.STRUCK or (row, column) == self.stray and struck
                 for node in ("q", "qb", "p", "pb"):
                     level = tile.stored(held, node)
-                    waves[f"v(xtile.xr{row}c{column}.{node})"] = VDD * np.array([level, level, 1 - level if flips else level])
+                    waves[f"v(xtile.xr{row}c{column}_{node})"] = VDD * np.array([level, level, 1 - level if flips else level])
         assert set(waves) == {"time", *names}
         return waves
 
