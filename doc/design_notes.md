@@ -68,3 +68,37 @@ In the first full run, the checkerboard at sf, pattern 0, stopped at 336 ns with
 ## Sense bench timed the wrong cycle
 
 With the sense amplifier's outputs swapped as a test case, the sense bench reported a delay of about 10 ns, because its measures found the edge of the next cycle. A broken amplifier then looked slow rather than wrong. Each measure of the sense bench is now limited to its own cycle, and the swapped case gives `dout_ok = 0` and no delay.
+
+## Cellwrite settled between states
+
+The first far-end cellwrite bench set its cells with `.nodeset` only. At tt the written cell settled at Q = QB = 0.44 V and P = PB = 0.62 V, and its crowbar current held vsb15 at 33 mV. Every cell of the column is now set with `.ic`. At ss, -40 C the operating point then failed in gmin and source stepping, which `.nodeset` on the buffered inputs cured. The write margin bench lost the stored state in 4 of 50 samples at ss, -40 C for the same reason and now uses `.ic` as well.
+
+## Release enable never rose
+
+In the first cellwrite run the backup pair was not written (PB stayed at 0.065 V). The new delay nets of `timing_control` were called e0 to e5, and e0 was already the inner net of the write-enable stack, so the release NAND never saw its window. The nets are now late0 to late5.
+
+## Release window too long
+
+Taking the end of the release from the existing delayed clock (`cd`) kept vsb high until 1.8 ns after clk, so P fell about 2.0 ns after clk and the cell's write took 1.48 ns from the wordline at tt against the 1.4 ns row. The release now has its own chain. With two stages (release ending 0.66 to 0.79 ns after clk) the write was lost at ss, -40 C, fs, 125 C and sf, -40 C with the 4-sigma shifts; with four stages it wrote at every point tried. Six stages are used, ending the release 1.35 to 1.62 ns after clk at ss, for margin. The threshold between two and four stages was not searched.
+
+## Tile LVS and DRC
+
+- LVS first reported a device that reached its net only through the substrate. Each row's two vss lines on Metal3 met only through the substrate taps. A Metal4 strap in every cell now joins them and the rows.
+- DRC reported Act.d on the substrate tap (0.34 by 0.34 um, under the 0.122 um2 minimum area) and V1.c1 on the vdd via at the tile's edge. The tap is 0.34 by 0.40 um, and Metal1 ends 0.05 um past the via.
+- The dummy rows share their bitline contacts with the neighbouring real cells, so a dummy with its wordline at vdd would have tied a real bitline to its Q. Each dummy is now two half-cells with the wordline at vss, Q at vss and P on its vsb line. It holds 0 from any power-up state and draws under 6 nA with vsb at 0 or 0.6 V (one-off deck at tt, ff and fs).
+
+## Presets ignored on the extracted tile
+
+The first access run with the extracted tile stopped with ".ic syntax error", after "IC on non-existent node" for every cell of the tile. The presets named xtile.xr0c0.q, a net inside the schematic's cell instance, while the extraction is flat and names it xr0c0_q. The tile's schematic now writes each cell as its two half-cells on tile-level nets with exactly the layout's label names, so one name reaches the schematic and the extraction, and the generator writes the tile's nets that way.
+
+## Tile critical-charge bench too slow
+
+With the 6T cells in the same deck as the tile, each bisection step simulated 380 devices, and the bench took 4.5 minutes of one core at tt. The 6T cells now have their own small deck in the same session, and the tile's zero-charge check is made once a state, so the bench takes 97 s at tt.
+
+## Macro deck cost
+
+The ten checkerboard runs cost about 130 core-minutes in the first cut. Measured on a 6-cycle access deck with `.options acct`:
+- Launching every input with the falling clock edge removed two breakpoints a cycle, and vntol=1e-4 saved another 4%; the sf checkerboard went from 553 to 481 iterations a cycle with the same bits and split.
+- chgtol=1e-13 halved the time points but moved read access by 19% at tt, and trtol=14 by 5%. Looser gear tolerances (reltol 1.5e-3 and 2e-3) moved ss read access and write time by 2 to 3%. PWL inputs through B sources removed the breakpoints and stepped over the edges, losing a read. None of these is used.
+- KLU gave the same figures in 11% less time and is used in every macro deck.
+- Trapezoidal integration took 17% fewer iterations on the access deck but moved ss read access by 1 to 4%. The checkerboard and distinct decks, which judge bits and the split alone, use it, and the access and power decks keep gear.
