@@ -36,7 +36,7 @@ class TableError(RuntimeError):
 def read_table(text):
     """The rows of signoff's spec/table.md as dictionaries keyed by its header."""
     lines = [line for line in text.splitlines() if line.strip()]
-    if len(lines) < 2:
+    if len(lines) < 3:
         raise TableError("the table has no rows")
     cells = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in lines]
     if cells[0] != HEADER:

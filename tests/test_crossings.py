@@ -28,6 +28,7 @@ def test_report_keeps_a_miss():
 
 @pytest.mark.parametrize("text, message", [
     ("", "no rows"),
+    ("\n".join(TABLE.splitlines()[:2]), "no rows"),
     (TABLE.replace("| Row |", "| Name |"), "header"),
     (TABLE.replace("| 2 | 2 | met", "| 2 | met"), "line 3 of the table has 7 cells"),
 ])
