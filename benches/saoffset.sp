@@ -66,6 +66,7 @@ cdout dout 0 5f
 
 .control
 save v(so) v(sob) v(vdd)
+let supply = @vdd[dc]
 
 * BISECTION ON THE SPLIT
 * Both ends must read as the sign of the split before the search starts, and every decision must reach
@@ -86,8 +87,11 @@ while $count lt $steps + 2
     let middle = ($low + $high) / 2
     set trial = $&middle
   end
-  alterparam split = $trial
-  reset
+  let split = $trial
+  let dl_level = supply + (split lt 0) * split
+  let dlb_level = supply - (split gt 0) * split
+  alter vdl dc = $&dl_level
+  alter vdlb dc = $&dlb_level
   tran 5p 5n 0 25p
   let e = length(time) - 1
   let top = 0.8 * v(vdd)[e]
