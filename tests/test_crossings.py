@@ -22,7 +22,8 @@ def test_table_rows_are_read():
 
 
 def test_report_keeps_a_miss():
-    text = crossings.report([("sense amplifier", "sense", "slow, cold", crossings.read_table(TABLE))])
+    text = crossings.report([("sense amplifier", "sense", "slow, cold", crossings.read_table(TABLE))], "abc1234")
+    assert "The runs were made at commit abc1234." in text
     assert "| sense amplifier | sense | slow, cold | delay | 0.61 ns | at most 0.5 | missed on the schematic |" in text
 
 
