@@ -100,5 +100,6 @@ With the 6T cells in the same deck as the tile, each bisection step simulated 38
 The ten checkerboard runs cost about 130 core-minutes in the first cut. Measured on a 6-cycle access deck with `.options acct`:
 - Launching every input with the falling clock edge removed two breakpoints a cycle, and vntol=1e-4 saved another 4%; the sf checkerboard went from 553 to 481 iterations a cycle with the same bits and split.
 - chgtol=1e-13 halved the time points but moved read access by 19% at tt, and trtol=14 by 5%. Looser gear tolerances (reltol 1.5e-3 and 2e-3) moved ss read access and write time by 2 to 3%. PWL inputs through B sources removed the breakpoints and stepped over the edges, losing a read. None of these is used.
-- KLU gave the same figures in 11% less time and is used in every macro deck.
-- Trapezoidal integration took 17% fewer iterations on the access deck but moved ss read access by 1 to 4%. The checkerboard and distinct decks, which judge bits and the split alone, use it, and the access and power decks keep gear.
+- KLU gave the same figures in 11% less time on the access deck at ss, 125 C, and is used in every macro deck.
+- Trapezoidal integration took 17% fewer iterations on the access deck and moved ss read access by 1 to 4%, which the checkerboard, judging only bits and the split, could bear. It stopped both checkerboard runs tried with "timestep too small" at the bench's clock buffer (`xbclk.net1`), at ss pattern 0 (306.8 ns) and sf pattern 1 (466.3 ns), each about 1.5 ns after a rising clock edge. Gear at reltol=2e-3 stopped the same way at ss pattern 1 (296.9 ns). The macro decks keep gear at reltol=1e-3, which ran both cases through (256 bits, 754 and 774 s of one core).
+- The offset and noise-margin searches changed their trial level with `alterparam` and `reset`, which rebuilds the circuit for every trial. They now alter the DC sources directly: the same offsets and margins to the last digit over three samples, in 20% and 35% less time.
