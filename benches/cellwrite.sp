@@ -60,8 +60,8 @@ cdl7 dl7 0 5f          $ sense amplifier input
 cdlb7 dlb7 0 5f
 
 * COLUMN PERIPHERY OF BITS 0 TO 6, AS LOADS ON THE ENABLES
-* Their columns are lumped: 10 fF of wire and 16 access junctions on each bitline, and the
-* 50 fF of the plan on each vsb line.
+* Their columns are lumped: 15 fF of wire and 16 access junctions on each bitline, and 42 fF of
+* wire and 15 cells' backup nodes and sources on each vsb line (wire per cell from the extracted tile).
 xpre0 bl0 blb0 bl1 blb1 pc_n vdd 0 precharge
 xmux0 bl0 blb0 bl1 blb1 rs0_n rs1_n ws0 ws1 dl0 dlb0 wd0 wdb0 vdd 0 column_mux
 xwd0 din dinb wen wd0 wdb0 vdd 0 write_driver
@@ -90,51 +90,51 @@ xpre6 bl12 blb12 bl13 blb13 pc_n vdd 0 precharge
 xmux6 bl12 blb12 bl13 blb13 rs0_n rs1_n ws0 ws1 dl6 dlb6 wd6 wdb6 vdd 0 column_mux
 xwd6 din dinb wen wd6 wdb6 vdd 0 write_driver
 xba6 vsb12 vsb13 rel0 rel1 vdd 0 backup_assist
-cbl0 bl0 0 25f
-cblb0 blb0 0 25f
-cvsb0 vsb0 0 50f
-cbl1 bl1 0 25f
-cblb1 blb1 0 25f
-cvsb1 vsb1 0 50f
-cbl2 bl2 0 25f
-cblb2 blb2 0 25f
-cvsb2 vsb2 0 50f
-cbl3 bl3 0 25f
-cblb3 blb3 0 25f
-cvsb3 vsb3 0 50f
-cbl4 bl4 0 25f
-cblb4 blb4 0 25f
-cvsb4 vsb4 0 50f
-cbl5 bl5 0 25f
-cblb5 blb5 0 25f
-cvsb5 vsb5 0 50f
-cbl6 bl6 0 25f
-cblb6 blb6 0 25f
-cvsb6 vsb6 0 50f
-cbl7 bl7 0 25f
-cblb7 blb7 0 25f
-cvsb7 vsb7 0 50f
-cbl8 bl8 0 25f
-cblb8 blb8 0 25f
-cvsb8 vsb8 0 50f
-cbl9 bl9 0 25f
-cblb9 blb9 0 25f
-cvsb9 vsb9 0 50f
-cbl10 bl10 0 25f
-cblb10 blb10 0 25f
-cvsb10 vsb10 0 50f
-cbl11 bl11 0 25f
-cblb11 blb11 0 25f
-cvsb11 vsb11 0 50f
-cbl12 bl12 0 25f
-cblb12 blb12 0 25f
-cvsb12 vsb12 0 50f
-cbl13 bl13 0 25f
-cblb13 blb13 0 25f
-cvsb13 vsb13 0 50f
-cbl14 bl14 0 25f
-cblb14 blb14 0 25f
-cvsb14 vsb14 0 50f
+cbl0 bl0 0 30f
+cblb0 blb0 0 30f
+cvsb0 vsb0 0 65f
+cbl1 bl1 0 30f
+cblb1 blb1 0 30f
+cvsb1 vsb1 0 65f
+cbl2 bl2 0 30f
+cblb2 blb2 0 30f
+cvsb2 vsb2 0 65f
+cbl3 bl3 0 30f
+cblb3 blb3 0 30f
+cvsb3 vsb3 0 65f
+cbl4 bl4 0 30f
+cblb4 blb4 0 30f
+cvsb4 vsb4 0 65f
+cbl5 bl5 0 30f
+cblb5 blb5 0 30f
+cvsb5 vsb5 0 65f
+cbl6 bl6 0 30f
+cblb6 blb6 0 30f
+cvsb6 vsb6 0 65f
+cbl7 bl7 0 30f
+cblb7 blb7 0 30f
+cvsb7 vsb7 0 65f
+cbl8 bl8 0 30f
+cblb8 blb8 0 30f
+cvsb8 vsb8 0 65f
+cbl9 bl9 0 30f
+cblb9 blb9 0 30f
+cvsb9 vsb9 0 65f
+cbl10 bl10 0 30f
+cblb10 blb10 0 30f
+cvsb10 vsb10 0 65f
+cbl11 bl11 0 30f
+cblb11 blb11 0 30f
+cvsb11 vsb11 0 65f
+cbl12 bl12 0 30f
+cblb12 blb12 0 30f
+cvsb12 vsb12 0 65f
+cbl13 bl13 0 30f
+cblb13 blb13 0 30f
+cvsb13 vsb13 0 65f
+cbl14 bl14 0 30f
+cblb14 blb14 0 30f
+cvsb14 vsb14 0 65f
 cdl0 dl0 0 5f
 cdlb0 dlb0 0 5f
 cdl1 dl1 0 5f
@@ -169,28 +169,28 @@ xr11 bl15 blb15 wl11 vsb15 vdd 0 nwise_cell
 xr12 bl15 blb15 wl12 vsb15 vdd 0 nwise_cell
 xr13 bl15 blb15 wl13 vsb15 vdd 0 nwise_cell
 xr14 bl15 blb15 wl14 vsb15 vdd 0 nwise_cell
-cbl15 bl15 0 9.6f
-cblb15 blb15 0 9.6f
-cvsb15 vsb15 0 9.6f
+cbl15 bl15 0 15f
+cblb15 blb15 0 15f
+cvsb15 vsb15 0 42f
 
 * WORDLINES
-* Row 15 carries 12.8 fF of wire and the access gates of the row's other 15 cells, about 0.6 fF each.
-cwl15 wl15 0 31f
-cwl0 wl0 0 12.8f
-cwl1 wl1 0 12.8f
-cwl2 wl2 0 12.8f
-cwl3 wl3 0 12.8f
-cwl4 wl4 0 12.8f
-cwl5 wl5 0 12.8f
-cwl6 wl6 0 12.8f
-cwl7 wl7 0 12.8f
-cwl8 wl8 0 12.8f
-cwl9 wl9 0 12.8f
-cwl10 wl10 0 12.8f
-cwl11 wl11 0 12.8f
-cwl12 wl12 0 12.8f
-cwl13 wl13 0 12.8f
-cwl14 wl14 0 12.8f
+* Row 15 carries 30 fF of wire and the access gates of the row's other 15 cells, about 0.6 fF each.
+cwl15 wl15 0 48f
+cwl0 wl0 0 30f
+cwl1 wl1 0 30f
+cwl2 wl2 0 30f
+cwl3 wl3 0 30f
+cwl4 wl4 0 30f
+cwl5 wl5 0 30f
+cwl6 wl6 0 30f
+cwl7 wl7 0 30f
+cwl8 wl8 0 30f
+cwl9 wl9 0 30f
+cwl10 wl10 0 30f
+cwl11 wl11 0 30f
+cwl12 wl12 0 30f
+cwl13 wl13 0 30f
+cwl14 wl14 0 30f
 
 * STATES
 * The inputs are set as well, because the operating point fails at ss, -40 C without them.

@@ -10,7 +10,7 @@ vsupply vdd 0 {vdd}
 * WORDLINE PULSE
 vwordline wordline_in 0 pwl(0 0 1n 0 1.1n {vdd} 6n {vdd} 6.1n 0)
 xwordline wl wordline_in vdd 0 sg13g2_buf_2
-cwordline wl 0 13f
+cwordline wl 0 30f
 
 * RELEASE OF THE COLUMN'S VSB
 * timing_control raises rel about 0.2 ns ahead of the far-end wordline and drops it 0.64 ns after
@@ -18,8 +18,8 @@ cwordline wl 0 13f
 vrelease release_in 0 pwl(0 0 0.8n 0 0.9n {vdd} 1.64n {vdd} 1.74n 0)
 xrelease release release_in vdd 0 sg13g2_buf_2
 xassist vsb_other vsb 0 release vdd 0 backup_assist
-cvsb vsb 0 50f             $ wire and the column's other 15 cells, lumped
-cvsb_other vsb_other 0 50f
+cvsb vsb 0 65f             $ wire and the column's other 15 cells, lumped
+cvsb_other vsb_other 0 65f
 
 * BITLINES
 * With side = 1 the cell stores 1 and BL is lowered to the trial level. With side = -1 the
@@ -28,8 +28,8 @@ vbl bl_source 0 pwl(0 {vdd} 0.5n {vdd} 0.6n {side > 0 ? level : vdd})
 vblb blb_source 0 pwl(0 {vdd} 0.5n {vdd} 0.6n {side > 0 ? vdd : level})
 rbl bl_source bl 200
 rblb blb_source blb 200
-cbl bl 0 10f
-cblb blb 0 10f
+cbl bl 0 15f
+cblb blb 0 15f
 
 * CELL
 xc bl blb wl vsb vdd 0 nwise_cell

@@ -6,7 +6,11 @@ STRIKE_START = 1e-9  # s, after the precharge and wordline drivers settle
 SETTLE = 5e-9  # s, from the strike to the upset judgement
 STEP = 10e-12  # s, largest time step, a fifth of the rise time constant
 STOP = STRIKE_START + SETTLE
-VSB_LOAD = "50f"  # wire and the low backup nodes of the other 15 cells on the column
+# Wire per cell from the extracted corner tile: 1.9 fF of wordline, 0.92 fF of bitline, 2.6 fF of vsb
+WORDLINE_LOAD = "30f"  # 16 cells
+BITLINE_LOAD = "15f"  # 16 cells
+VSB_WIRE = "42f"  # 16 cells
+VSB_LOAD = "65f"  # the wire and the backup nodes and sources of the other 15 cells
 NEIGHBOURS = 15
 NEIGHBOUR_CHARGE = 100.0  # fC, the top of the search range
 
@@ -63,14 +67,14 @@ def column(instance):
     lines = [
         f"* {instance.cell.upper()} STORING {instance.state}",
         f"xwl_{name} wl_{name} 0 vdd 0 sg13g2_buf_2  $ wordline driver held low in hold",
-        f"cwl_{name} wl_{name} 0 13f  $ wordline wire estimate",
+        f"cwl_{name} wl_{name} 0 {WORDLINE_LOAD}",
         f"xpre_{name} pre_{name} 0 vdd 0 sg13g2_buf_2  $ precharge enable held low",
         f"xpbl_{name} bl_{name} pre_{name} vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u"
         "  $ column precharge, holds the bitline at vdd",
         f"xpblb_{name} blb_{name} pre_{name} vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u"
         "  $ as the BL precharge",
-        f"cbl_{name} bl_{name} 0 10f  $ bitline wire estimate",
-        f"cblb_{name} blb_{name} 0 10f  $ bitline wire estimate",
+        f"cbl_{name} bl_{name} 0 {BITLINE_LOAD}",
+        f"cblb_{name} blb_{name} 0 {BITLINE_LOAD}",
     ]
     if instance.assisted:
         lines += [
@@ -145,15 +149,15 @@ def neighbour_text(header, netlist, stdcells):
         "",
         "* COLUMN",
         "xwl wl 0 vdd 0 sg13g2_buf_2  $ every wordline held low",
-        f"cwl wl 0 {13 * (NEIGHBOURS + 1)}f",
+        f"cwl wl 0 {WORDLINE_LOAD}",
         "xpre pre 0 vdd 0 sg13g2_buf_2",
         "xpbl bl pre vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ column precharge",
         "xpblb blb pre vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
-        "cbl bl 0 10f",
-        "cblb blb 0 10f",
+        f"cbl bl 0 {BITLINE_LOAD}",
+        f"cblb blb 0 {BITLINE_LOAD}",
         "xrel rel 0 vdd 0 sg13g2_buf_2  $ release held low, footer on",
         "xassist vsb vsbx rel rel vdd 0 backup_assist",
-        "cvsb vsb 0 10f  $ wire estimate; the cells are all here",
+        f"cvsb vsb 0 {VSB_WIRE}  $ the cells are all here",
     ]
     for row in range(NEIGHBOURS + 1):
         lines.append(f"{neighbour_name(row)} bl blb wl vsb vdd 0 nwise_cell")

@@ -8,9 +8,10 @@ ROWS = COLUMNS = 4
 STRUCK = (3, 3)  # row and column of the array's slowest cell inside the tile
 TILE = "xtile"
 ASSIST = Path(__file__).resolve().parent.parent / "spice/backup_assist.sp"
-VSB_LOAD = "40f"  # the other 12 cells of the column and its wire
-LINE_LOAD = "7.2f"  # bitline wire past the tile, 12 cells at 3.0 um and 0.2 fF/um
-WORDLINE_LOAD = "9.6f"  # wordline wire past the tile, 12 cells at 4.0 um
+# Past the tile, 12 cells of wire at the drawn tile's extracted figures per cell
+VSB_LOAD = "50f"  # with the backup nodes and sources of those cells
+LINE_LOAD = "11f"
+WORDLINE_LOAD = "23f"
 
 
 class NetlistError(RuntimeError):
