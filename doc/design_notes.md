@@ -103,3 +103,7 @@ The ten checkerboard runs cost about 130 core-minutes in the first cut. Measured
 - KLU gave the same figures in 11% less time on the access deck at ss, 125 C, and is used in every macro deck.
 - Trapezoidal integration took 17% fewer iterations on the access deck and moved ss read access by 1 to 4%, which the checkerboard, judging only bits and the split, could bear. It stopped both checkerboard runs tried with "timestep too small" at the bench's clock buffer (`xbclk.net1`), at ss pattern 0 (306.8 ns) and sf pattern 1 (466.3 ns), each about 1.5 ns after a rising clock edge. Gear at reltol=2e-3 stopped the same way at ss pattern 1 (296.9 ns). The macro decks keep gear at reltol=1e-3, which ran both cases through (256 bits, 754 and 774 s of one core).
 - The offset and noise-margin searches changed their trial level with `alterparam` and `reset`, which rebuilds the circuit for every trial. They now alter the DC sources directly: the same offsets and margins to the last digit over three samples, in 20% and 35% less time.
+
+## Wire estimates short of the drawn cell
+
+The wire estimates assumed a 4.0 um by 3.0 um cell. The drawn Nwise cell is 8.2 um by 4.4 um, with its taps in every cell and the storage diffusions kept apart, and its extraction (`signoff extract`, schematic names) gives 1.9 fF of wordline, 0.92 fF of bitline and 2.6 fF of `vsb` wire per cell. The quads, the critical-charge decks, cellwrite and the write margin bench now take their wire from those figures, so a `vsb` line carries about 65 fF with its cells instead of the 50 fF planned. The follower still lifts the far-end line to 516 mV at ss, -40 C (scratch cellwrite run), and its 90% time there is 0.40 ns, which the stretch row `vsb_rise` prints as missed against 0.2 ns.
