@@ -43,7 +43,6 @@ let k = 0
 while k lt 2
   let side = sign[k]
   alterparam lobe = $&side
-  reset
   let stored = (1 + side) / 2
   let low = 0
   let high = supply / 2
@@ -58,10 +57,9 @@ while k lt 2
         let trial = (low + high) / 2
       end
     end
-    let noise = side * trial
-    alter vnoise_q dc = $&noise
-    alter vnoise_qb dc = $&noise
-    tran 200p 20n uic
+    alterparam vnoise = $&trial
+    reset
+    tran 200p 20n
     let e = length(time) - 1
     let held = (sign[k] * (v(q)[e] - v(qb)[e]) gt 0) * (sign[k] * (v(p)[e] - v(pb)[e]) gt 0)
     if count eq -2

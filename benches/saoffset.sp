@@ -71,9 +71,9 @@ let supply = @vdd[dc]
 * BISECTION ON THE SPLIT
 * Both ends must read as the sign of the split before the search starts, and every decision must reach
 * the rails, otherwise the run stops with an error and prints no offset.
-set low = -0.2
-set high = 0.2
-set steps = 12
+set low = -0.1
+set high = 0.1
+set steps = 10
 set failed = 0
 set count = 0
 while $count lt $steps + 2

@@ -120,25 +120,36 @@ class Bench:
         self.temperature = temperature
         self.instances = instances
         self.parameters = [instance.parameter(node) for instance in instances for node in instance.struck]
+        self.known = {}
 
     def upsets(self, struck, charges):
+        """Whether the struck instance upsets; an upset of any other is an error. Repeated runs are recalled."""
         unknown = set(charges) - set(self.parameters)
         if unknown:
             raise SearchError(f"no strike source for {sorted(unknown)}")
         values = {name: charges.get(name, 0.0) for name in self.parameters}
-        waves = self.session.run(values, deck.ANALYSIS, deck.saved(self.instances), deck.STOP)
-        check_temperature(self.session.output, self.temperature)
+        key = tuple(values.values())
+        if key not in self.known:
+            self.known[key] = self.flips(values)
         upset = False
-        for instance in self.instances:
-            nodes = {instance.net(node): instance.stored(node) for node in instance.storage}
-            check_held(waves, nodes, self.vdd, 0.0)
-            check_held(waves, nodes, self.vdd, deck.STRIKE_START)
-            wrong = flipped(waves, nodes, self.vdd, deck.STOP)
+        for instance, wrong in self.known[key].items():
             if instance is struck:
                 upset = bool(wrong)
             elif wrong:
                 raise SearchError(f"{instance.name} upset with no strike on it ({', '.join(wrong)})")
         return upset
+
+    def flips(self, values):
+        """The nodes of each instance that end on the wrong side after one run, all checked to hold first."""
+        waves = self.session.run(values, deck.ANALYSIS, deck.saved(self.instances), deck.STOP)
+        check_temperature(self.session.output, self.temperature)
+        found = {}
+        for instance in self.instances:
+            nodes = {instance.net(node): instance.stored(node) for node in instance.storage}
+            check_held(waves, nodes, self.vdd, 0.0)
+            check_held(waves, nodes, self.vdd, deck.STRIKE_START)
+            found[instance] = flipped(waves, nodes, self.vdd, deck.STOP)
+        return found
 
 
 def measure(inputs, session_class=Session):

@@ -129,8 +129,9 @@ def test_figures_from_known_thresholds(tmp_path):
     assert len(found) == 15
     assert any("nwise p in state 1 survives 100 fC, reported as at least 100 fC" in note for note in notes)
     assert all(" = " not in note for note in notes)
-    # two runs for the survivor, twelve for each other node, six pairs, six neighbour strikes
-    assert runs == 2 + 9 * 12 + 6 + 6
+    # one zero-charge run for all, one more for the survivor, eleven for each other node, six pairs,
+    # six neighbour strikes
+    assert runs == 1 + 1 + 9 * 11 + 6 + 6
 
 
 def test_lowest_node_in_the_other_order(tmp_path):

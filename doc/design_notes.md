@@ -102,8 +102,12 @@ The ten checkerboard runs cost about 130 core-minutes in the first cut. Measured
 - chgtol=1e-13 halved the time points but moved read access by 19% at tt, and trtol=14 by 5%. Looser gear tolerances (reltol 1.5e-3 and 2e-3) moved ss read access and write time by 2 to 3%. PWL inputs through B sources removed the breakpoints and stepped over the edges, losing a read. None of these is used.
 - KLU gave the same figures in 11% less time on the access deck at ss, 125 C, and is used in every macro deck.
 - Trapezoidal integration took 17% fewer iterations on the access deck and moved ss read access by 1 to 4%, which the checkerboard, judging only bits and the split, could bear. It stopped both checkerboard runs tried with "timestep too small" at the bench's clock buffer (`xbclk.net1`), at ss pattern 0 (306.8 ns) and sf pattern 1 (466.3 ns), each about 1.5 ns after a rising clock edge. Gear at reltol=2e-3 stopped the same way at ss pattern 1 (296.9 ns). The macro decks keep gear at reltol=1e-3, which ran both cases through (256 bits, 754 and 774 s of one core).
-- The offset and noise-margin searches changed their trial level with `alterparam` and `reset`, which rebuilds the circuit for every trial. They now alter the DC sources directly: the same offsets and margins to the last digit over three samples, in 20% and 35% less time.
+- The offset search changed its trial split with `alterparam` and `reset`, which rebuilds the circuit for every trial. It now alters the two DC sources directly, with the same offsets to the last digit over three samples in 20% less time, and searches +-100 mV in 10 steps (0.2 mV) where it searched +-200 mV in 12, since the offset sigma is 11 to 15 mV.
 
 ## Wire estimates short of the drawn cell
 
 The wire estimates assumed a 4.0 um by 3.0 um cell. The drawn Nwise cell is 8.2 um by 4.4 um, with its taps in every cell and the storage diffusions kept apart, and its extraction (`signoff extract`, schematic names) gives 1.9 fF of wordline, 0.92 fF of bitline and 2.6 fF of `vsb` wire per cell. The quads, the critical-charge decks, cellwrite and the write margin bench now take their wire from those figures, so a `vsb` line carries about 65 fF with its cells instead of the 50 fF planned. The follower still lifts the far-end line to 516 mV at ss, -40 C (scratch cellwrite run), and its 90% time there is 0.40 ns, which the stretch row `vsb_rise` prints as missed against 0.2 ns.
+
+## Noise margin runs stopped at their start
+
+In the first CI run with the assisted cell, one of 50 samples of the RSNM bench at each temperature end of ss stopped with "timestep too small" at the wordline buffer's inner node, 0.4 to 5.7 ns into a trial (samples 48 and 49; with the same deck run again, samples 4 and 48). Each trial started from the preset nodes with `uic`, so every node without a preset, and the links on either side of the noise sources, started at 0 V against its neighbours. The trials now start from an operating point held at the presets, and all 100 samples at ss run through (mean 289.9 and 227.4 mV, sigma 6.8 and 6.3 mV at -40 and 125 C, scratch `signoff sim` run).
