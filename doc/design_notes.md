@@ -111,3 +111,7 @@ The wire estimates assumed a 4.0 um by 3.0 um cell. The drawn Nwise cell is 8.2 
 ## Noise margin runs stopped at their start
 
 In the first CI run with the assisted cell, one of 50 samples of the RSNM bench at each temperature end of ss stopped with "timestep too small" at the wordline buffer's inner node, 0.4 to 5.7 ns into a trial (samples 48 and 49; with the same deck run again, samples 4 and 48). Each trial started from the preset nodes with `uic`, so every node without a preset, and the links on either side of the noise sources, started at 0 V against its neighbours. The trials now start from an operating point held at the presets, and all 100 samples at ss run through (mean 289.9 and 227.4 mV, sigma 6.8 and 6.3 mV at -40 and 125 C, scratch `signoff sim` run).
+
+## Checkerboard stopped at fs, pattern 1
+
+In the first CI run with the assisted cell and the extracted tile, the checkerboard at fs, pattern 1, stopped with "timestep too small" at 386.6 ns, 1.6 ns after a rising clock edge in a read, naming the bench's clock buffer (`xbclk.net1`); the other nine checkerboard runs passed. The stop is deterministic and did not move with itl4=40, a 0.25 ns tstep or gmin=1e-10 (each the same instant, scratch runs of the same deck). With `rshunt=1e9`, 1 Gohm from every node to ground, the run went through with 256 bits and a 702 mV split in 713 s of one core. The checkerboard and distinct decks take that option. It draws at most about 1 nA a node, which would show in the access deck's standby current and in the power deck, so those keep the plain options. The node that lost convergence was not found: a diagnostic run saving every node was started and ended before it reached the stop.
