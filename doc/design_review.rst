@@ -35,7 +35,7 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - 5
      - A naive macro deck spends 600 to 1,000 Newton iterations a cycle and the checkerboard run can pass signoff's time-out.
      - major
-     - Iterations were measured first. The decks start from preset nodes (``uic``), use ``reltol=1e-3``, a 1 ns ``tstep``, three input instants a cycle and few saved nodes.
+     - Iterations were measured first. The decks start from preset nodes (``uic``), use ``reltol=1e-3``, ``vntol=1e-4``, KLU, a 0.5 ns ``tstep``, inputs launched with the falling clock edge and few saved nodes.
      - Measured iterations and run times in the README; ``minutes`` on the checkerboard and distinct benches
    * - 6
      - With the kit's mismatch, RSNM sigma is 20 to 25 mV, so a 150 mV mean leaves mean minus 4 sigma at the 60 mV limit.
