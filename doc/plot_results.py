@@ -1,4 +1,4 @@
-"""Draws doc/qcrit.png from the values.csv of a signoff run: lowest critical charge of each cell at each corner."""
+"""Draws doc/qcrit.png from the values.csv of a signoff run: lowest critical charge of each cell at each corner and temperature end."""
 
 import argparse
 import csv
@@ -10,7 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+CORNERS = [f"{corner} temp={temperature}" for corner in ("tt", "ss", "ff", "sf", "fs") for temperature in (-40, 125)]
 
 
 def read_rows(path):
@@ -35,17 +35,17 @@ def main():
     except KeyError as missing:
         sys.exit(f"plot_results: {arguments.values} has no critical charge for {missing}")
 
-    figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(7.5, 3.4), dpi=100)
     positions = range(len(CORNERS))
     axes.bar([x - 0.2 for x in positions], nwise, width=0.4, label="Nwise 10T")
     axes.bar([x + 0.2 for x in positions], baseline, width=0.4, label="6T baseline")
     for x, (ours, theirs) in enumerate(zip(nwise, baseline)):
-        axes.text(x, max(ours, theirs) + 0.3, f"{ours / theirs:.2f}", ha="center", fontsize=8)
-    axes.set_ylim(0, 1.15 * max(nwise + baseline))
-    axes.set_xticks(list(positions), CORNERS)
+        axes.text(x, max(ours, theirs) + 1.5, f"{ours / theirs:.1f}", ha="center", fontsize=8)
+    axes.set_ylim(0, 1.3 * max(nwise + baseline))
+    axes.set_xticks(list(positions), [where.replace(" temp=", "\n") + " C" for where in CORNERS], fontsize=8)
     axes.set_ylabel("lowest single-node Qcrit (fC)")
     axes.set_title(f"Critical charge, schematic ({arguments.run}); ratio above", fontsize=9)
-    axes.legend(fontsize=8, loc="lower right")
+    axes.legend(fontsize=8, loc="upper right", ncol=2)
     figure.tight_layout()
     figure.savefig(arguments.out)
 

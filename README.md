@@ -2,7 +2,9 @@
 
 Lazel is a 32-word by 8-bit radiation-hardened SRAM macro for the register file of a space processor, on IHP SG13G2 with sg13_lv devices at 1.2 V. Its 256 cells are Nwise 10T cells adapted to bulk CMOS, in a 16 by 16 array with hand-written periphery. A plain 6T cell with the same main pair, loads and access devices stands beside it as the baseline for critical charge.
 
-This is a first cut on transistors. Every block is a SPICE subcircuit in `spice/`, simulated as a schematic with estimated wire loads. The tile is not drawn yet, and the real-number model, the March C- controller and the datasheet are not built yet. What is open stands in `signoff/pending`.
+The cell's backup pair N5 and N6 takes its sources from a line `vsb` that runs down each column. A `backup_assist` block at the foot of each column pair grounds the line in hold and read, and lifts it to about vdd less an NMOS threshold while its column is written. That lets the cell be sized for the strike alone: P3 and P4 are weak against N5 and N6, so a strike at a main node cannot lift a backup node, and the write flips the backup pair only while N6 sits near its threshold on the released line. The lowest single-node critical charge is 7.7 to 9.7 times the 6T cell's on the schematic, and 6.2 to 8.0 times on the drawn tile.
+
+Every block is a SPICE subcircuit in `spice/`. The 4 by 4 corner tile that holds the slowest cell (rows 12 to 15, columns 12 to 15) is drawn by `layout/lazel_layout.py` with its dummy ring, and its extraction replaces the tile's schematic in every macro bench. The rest of the array and the periphery are simulated as schematics with estimated wire loads. The real-number model, the March C- controller and the datasheet are not built yet; what is open stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -11,15 +13,17 @@ This is a first cut on transistors. Every block is a SPICE subcircuit in `spice/
   clk cs we  +--------------+  wlen   +-------------+     +-------------------------------+
  addr din -->| input_latch  |-------->| row_decoder |---->|  lazel_array 16 x 16 Nwise     |
              |   x15        |         +-------------+     |  15 nwise_quad + nwise_tile    |
-             +--------------+                             |  (tile: rows 12-15, cols 12-15)|
-                 |   hold                                 +-------------------------------+
-                 v                                               | 16 bitline pairs
-          +----------------+  pc_n, sae, wen,           +-------------------------------+
-   clk -->| timing_control |--------------------------->| precharge x8, column_mux x8    |
-          +----------------+  rs0_n rs1_n ws0 ws1       +-------------------------------+
-                                                           | dl, dlb           ^ wd, wdb
-                                                    +-------------+    +--------------+
-                                                    | sense_amp x8|    | write_driver |<-- din latches
+             +--------------+                             |  (tile: rows 12-15, cols 12-15,|
+                 |   hold                                 |   drawn and extracted)         |
+                 v                                        +-------------------------------+
+          +----------------+  pc_n, sae, wen,              | 16 bitline pairs | 16 vsb lines
+   clk -->| timing_control |--------------------------->+-------------------------------+
+          +----------------+  rs0_n rs1_n ws0 ws1       | precharge x8, column_mux x8,  |
+                  |           rel0 rel1 --------------->| backup_assist x8               |
+                  |                                     +-------------------------------+
+                  |                                        | dl, dlb           ^ wd, wdb
+                  |                                 +-------------+    +--------------+
+                  +-------------------------------->| sense_amp x8|    | write_driver |<-- din latches
                                                     +-------------+    |      x8      |
                                                            | so, sob   +--------------+
                                                     +---------------+
@@ -30,50 +34,96 @@ This is a first cut on transistors. Every block is a SPICE subcircuit in `spice/
 
 Bit b of word `addr` sits in row `addr[4:1]` and column 2b + `addr[0]`, so neighbouring cells on a row belong to different words. Word 31 holds the slowest cell (row 15, column 15).
 
+## Cell and write assist
+
+| Device | Size (um) | Role |
+|---|---|---|
+| N1, N2 | 0.80 / 0.13 | main pull-downs, twice the access width for read stability |
+| P1, P2 | 0.15 / 0.30 | main pull-ups gated by PB and P, weak so that the access device wins a write |
+| N7, N8 | 0.40 / 0.13 | access devices |
+| P4, P3 | 0.40 / 0.13 | pull P and PB up, gated by QB and Q; weak against N5 and N6 |
+| N5, N6 | 1.00 / 0.13 | backup pull-downs to `vsb`, wide for restoring current and low mismatch |
+| footer | 9.0 / 0.13 | `vsb` to ground in hold and read; 0.3 mA of strike current lifted the line by 31 mV at ss, 125 C (one-off run) |
+| follower | 6.0 / 0.13 | NMOS from vdd that lifts a released `vsb` to about vdd less a threshold |
+
+The release of a column (`rel0` or `rel1`) rises with the column's write select at the clock edge and falls on its own delay chain, 1.35 to 1.62 ns after the clock at ss. That is after the far-end cell's backup flip with 4-sigma threshold shifts against the write, and early enough for P to reach ground while the wordline is still high. In the other cells of a released column the low backup node follows `vsb` up through its N5 or N6, whose source it shares, so the backup state holds.
+
+The published cell (Seyedi, Aunet and Kjeldsberg, see Documents) pulls P and PB up with NMOS followers and keeps the backup sources at ground. In bulk SG13G2 its backup pair is not written at ss, 1.08 V, -40 C, and at tt the write takes 4.81 ns of a 5 ns pulse (`benches/published`). Lazel pulls P and PB up with PMOS devices. With the backup sources at ground that cost the critical charge (the first cut reached only 1.08 to 1.14 times the 6T cell), and the column write assist restores it, as `doc/design_notes.md` records.
+
 ## Results
 
-The figures below are from the CI run of commit 1fe16f3 (`.ci/run` in a clean clone, signoff 1.6c, verdict SIGNOFF OPEN), copied from its `build/signoff/lazel/spec/table.md`. Every figure is from the schematic with estimated wire loads; nothing is extracted yet. Rows marked stretch gate nothing, and the mismatch statistics behind the four margin goals and the six read-margin goals are in the same table.
+The figures below are from `.ci/run` on a clean clone of commit 13a8968 (signoff 1.6c), copied from its `build/signoff/lazel/spec/table.md`. **That run failed.** The checkerboard at fs, pattern 0, stopped with "timestep too small" at 646.3 ns, so the rows `function` and `split`, and the six read-margin goals that use the split, have no figure (see `doc/design_notes.md`). The nine other checkerboard runs read back 256 bits. In the Netlist column, "schematic, extracted tile" marks the macro benches, which hold the drawn tile's extraction in the array and schematics elsewhere; signoff's own table calls those rows schematic. Rows marked stretch gate nothing.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| checkerboard and inverse written and read back, typical corner | at least 256 | 256 | bits | tt pattern=0 | 256 | 256 | met on the schematic |
-| checkerboard and inverse written and read back, every corner | at least 256 | 256 | bits | tt pattern=0 | 256 | 256 | met on the schematic |
-| read access, clock to data out, slow corner | at most 5 | 1.9982 | ns | ss temp=125 | 1.7179 | 1.9982 | met on the schematic |
-| write completion, clock to all four storage nodes past half supply, slow corner | at most 4 | 1.1554 | ns | ss temp=125 | 1.1504 | 1.1554 | met on the schematic |
-| lowest single-node critical charge, Nwise over the 6T baseline | at least 1.5 | 1.076 |  | ff | 1.076 | 1.144 | missed on the schematic |
-| double-node strikes on Q-P, QB-P and Q-QB at half the lowest single-node charge, upsets | at most 0 | 0 | upsets | tt | 0 | 0 | met on the schematic (stretch) |
-| power at 100 MHz, alternating read and write, typical | at most 0.4 | 0.17913 | mW | tt | 0.17913 | 0.17913 | met on the schematic |
-| both stored states retained at 0.7 V, typical, 27 C | at least 2 | 2 | states | tt | 2 | 2 | met on the schematic (stretch) |
-| model read access against the transistors with the extracted tile | at most 10 |  | % |  |  |  | not measured |
-| self-checking bench of the controller around the model, failures | at most 0 |  | failures |  |  |  | not measured |
-| outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| routing violations after the stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
-| worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| smallest bitline split at sense enable over the reads of word 31 | at least 120 | 620.46 | mV | sf pattern=1 | 620.46 | 880.83 | met on the schematic |
-| a different byte in each of the 32 words, no two bits alike, written and read back | at least 256 | 256 | bits | tt | 256 | 256 | met on the schematic |
-| lowest single-node critical charge of the Nwise cell | no limit | 10.4 | fC | tt | 7.28 | 13.82 | measured on the schematic (stretch) |
-| lowest single-node critical charge of the 6T baseline | no limit | 9.23 | fC | tt | 6.59 | 12.84 | measured on the schematic (stretch) |
-| one cell holds 1 from its DC state, all four storage nodes within 10% of their rails | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | met on the schematic |
-| one cell written with 0 and then 1 from the DC hold state, all four storage nodes past half supply | at least 2 | 2 | values | tt temp=-40 | 2 | 2 | met on the schematic |
-| one cell, wordline at 50% to the last of the four storage nodes past half supply | at most 1.4 | 0.49787 | ns | sf temp=125 | 0.207 | 0.49787 | met on the schematic |
-| sense amplifier and output latch read 1 and 0 from 120 mV of split | at least 2 | 2 | reads | tt | 2 | 2 | met on the schematic |
-| sense enable to data out at 50%, 120 mV of split, slow corner | at most 0.5 | 0.32143 | ns | ss temp=125 | 0.31933 | 0.32143 | met on the schematic |
-| sense enable to so or sob at 50%, 120 mV of split, slow corner | at most 0.3 | 0.20907 | ns | ss temp=-40 | 0.20505 | 0.20907 | met on the schematic |
-| so or sob to data out at 50%, slow corner | at most 0.2 | 0.11639 | ns | ss temp=125 | 0.11025 | 0.11639 | met on the schematic |
-| peak of the losing sense amplifier output while it resolves | at most 300 | 144.15 | mV | ff | 34.597 | 144.15 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| checkerboard and inverse written and read back, typical corner | at least 256 | 256 | bits | tt pattern=0 | 256 | 256 | met | schematic, extracted tile |
+| checkerboard and inverse written and read back, every corner | at least 256 |  | bits |  |  |  | not measured | schematic, extracted tile |
+| read access, clock to data out, slow corner | at most 5 | 2.0434 | ns | ss temp=125 | 1.747 | 2.0434 | met | schematic, extracted tile |
+| write completion, clock to all four storage nodes past half supply, slow corner | at most 4 | 1.8946 | ns | ss temp=125 | 1.7532 | 1.8946 | met | schematic, extracted tile |
+| lowest single-node critical charge, Nwise over the 6T baseline | at least 1.5 | 7.671 |  | ss temp=-40 | 7.671 | 9.749 | met | schematic |
+| double-node strikes on Q-P, QB-P and Q-QB at half the lowest single-node charge, upsets | at most 0 | 4 | upsets | tt | 3 | 4 | missed (stretch) | schematic |
+| power at 100 MHz, alternating read and write, typical | at most 0.4 | 0.28507 | mW | tt | 0.28507 | 0.28507 | met | schematic, extracted tile |
+| both stored states retained at 0.7 V, typical, 27 C | at least 2 | 2 | states | tt | 2 | 2 | met (stretch) | schematic |
+| model read access against the transistors with the extracted tile | at most 10 |  | % |  |  |  | not measured |  |
+| self-checking bench of the controller around the model, failures | at most 0 |  | failures |  |  |  | not measured |  |
+| outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |  |
+| routing violations after the stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |  |
+| worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| macro supply current with the clock high and no access, after writes and reads | no limit | 0.68509 | uA | ss temp=125 | 0.68509 | 0.68509 | measured (stretch) | schematic, extracted tile |
+| smallest bitline split at sense enable over the reads of word 31 | at least 120 |  | mV |  |  |  | not measured | schematic, extracted tile |
+| a different byte in each of the 32 words, no two bits alike, written and read back | at least 256 | 256 | bits | tt | 256 | 256 | met | schematic, extracted tile |
+| lowest single-node critical charge of the Nwise cell | no limit | 99.17 | fC | tt temp=-40 | 55.42 | 100 | measured (stretch) | schematic |
+| lowest single-node critical charge of the 6T baseline | no limit | 10.3 | fC | tt temp=-40 | 6.59 | 12.84 | measured (stretch) | schematic |
+| cells upset on a column's vsb line by 100 fC at each node of one cell, both states | at most 0 | 0 | cells | tt temp=-40 | 0 | 0 | met | schematic |
+| one cell holds 1 from its DC state, all four storage nodes within 10% of their rails | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | met | schematic |
+| one cell written with 0 and then 1 from the DC hold state, all four storage nodes past half supply | at least 2 | 2 | values | tt temp=-40 | 2 | 2 | met | schematic |
+| one cell, wordline at 50% to the last of the four storage nodes past half supply | at most 1.4 | 1.084 | ns | ss temp=125 | 0.4624 | 1.084 | met | schematic |
+| level of the far-end column's vsb line just before its release ends, lower of the two writes | at least 450 | 515.53 | mV | ss temp=-40 | 515.53 | 905.1 | met | schematic |
+| release edge at 50% to vsb at 90% of that level, slower of the two writes | at most 0.2 | 0.43507 | ns | ss temp=125 | 0.18392 | 0.43507 | missed (stretch) | schematic |
+| one cell through its column's periphery, clk at 50% to the last of the four storage nodes past half supply | at most 3 | 1.8063 | ns | ss temp=125 | 0.77155 | 1.8063 | met (stretch) | schematic |
+| one cell written with 0 and then 1, with N6 4 sigma lower and N5 and P3 4 sigma higher in threshold | at least 2 | 2 | values | fs shift=4 temp=125 | 2 | 2 | met | schematic |
+| one cell written with 0 and then 1, with N6 4 sigma lower and N5 and P3 4 sigma higher in threshold, slow corner | at least 2 | 2 | values | ss shift=4 temp=125 | 2 | 2 | met | schematic |
+| sense amplifier and output latch read 1 and 0 from 120 mV of split | at least 2 | 2 | reads | tt | 2 | 2 | met | schematic |
+| sense enable to data out at 50%, 120 mV of split, slow corner | at most 0.5 | 0.32143 | ns | ss temp=125 | 0.31933 | 0.32143 | met | schematic |
+| sense enable to so or sob at 50%, 120 mV of split, slow corner | at most 0.3 | 0.20907 | ns | ss temp=-40 | 0.20505 | 0.20907 | met | schematic |
+| so or sob to data out at 50%, slow corner | at most 0.2 | 0.11639 | ns | ss temp=125 | 0.11025 | 0.11639 | met | schematic |
+| peak of the losing sense amplifier output while it resolves | at most 300 | 144.15 | mV | ff | 34.597 | 144.15 | met | schematic |
 
-| Goal (CI run of 1fe16f3) | Figure | Limit |
+| Checkerboard run (CI run of 13a8968) | tt p0 | tt p1 | ss p0 | ss p1 | ff p0 | ff p1 | sf p0 | sf p1 | fs p0 | fs p1 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| bits correct | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | stopped | 256 |
+| smallest split at sense enable, mV | 737.7 | 737.7 | 657.5 | 657.6 | 845.6 | 859.0 | 595.2 | 604.6 | stopped | 701.7 |
+
+| Goal (CI run of 13a8968, 50 samples) | Figure | Limit |
 |---|---|---|
-| RSNM mean minus 4 sigma, ss, -40 C / 125 C | 257.8 / 182.0 mV | at least 60 mV |
-| write margin mean minus 4 sigma, ss, -40 C / 125 C | 209.8 / 304.9 mV | at least 100 mV |
-| read margin (split scaled to a mean minus 4 sigma cell, less the amplifier's 4-sigma offset), worst of six | 471.0 mV (ss, -40 C) | at least 0 mV |
+| RSNM mean minus 4 sigma, ss, -40 C / 125 C | 262.5 / 202.4 mV | at least 60 mV |
+| write margin mean minus 4 sigma, ss, -40 C / 125 C | 231.6 / 321.7 mV | at least 100 mV |
+| read margin, worst of six | not computed, because the split row has no figure | at least 0 mV |
 
-The critical-charge ratio misses its limit at every corner (1.08 to 1.14 against 1.5). The cause, and the sizings tried, are in `doc/design_notes.md`; the row stands in `signoff/pending`.
+The drawn tile's own configuration did not run in that CI run, because `make signoff` stops at the first configuration that fails. The figures below are from `signoff run signoff/nwise_tile.toml` on commit c96c103 outside CI, which ended SIGNOFF PASS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| lowest single-node critical charge of the drawn Nwise cell over the 6T baseline's | at least 1.5 | 6.162 |  | sf | 6.162 | 7.987 | met | extracted |
+| spacing of Q's diffusion from P's in the drawn Nwise cell | no limit | 3.04 | um | tt | 3.04 | 3.04 | measured (stretch) | layout |
+| spacing of Q's diffusion from QB's in the drawn Nwise cell | no limit | 4.193 | um | tt | 4.193 | 4.193 | measured (stretch) | layout |
+
+The tile's ratio is 7.99 at tt, 6.29 at ss, 6.59 at ff, 6.16 at sf and 7.34 at fs. DRC has no error and LVS matches for `nwise_tile` and `cell_6t`, and the planted layout fault (`tests/faults/p4_drain_contact.patch`, a dropped contact on P4's drain) fails LVS.
+
+The critical-charge ratio is 7.7 to 9.7 over both temperature ends of every corner, against the limit of 1.5. The Nwise cell's Q node storing 1 survives the full 100 fC everywhere, and its lowest node is a main node storing 0 struck up, at 55 to 100 fC. The double-node stretch row counts 3 or 4 upsets at every corner, because half of that charge on Q and QB writes the main pair outright (`doc/design_notes.md`). Power at tt rose from the first cut's 0.179 mW to 0.285 mW with the write assist, whose release chain switches every cycle and whose followers lift eight lines in each write.
 
 ![Lowest single-node critical charge at each corner](doc/qcrit.png)
 
 The plot is drawn by `doc/plot_results.py` from the same run's `spec/values.csv`.
+
+## Layout
+
+![Corner tile, 6 by 6 cells with the dummy ring](doc/tile_layout.png)
+
+`layout/lazel_layout.py` draws the Nwise cell, the 6T cell and the corner tile with klayout.db, under the kit's ordinary DRC rules, and writes their GDS to `build/layout/` (`make layout`). The Nwise cell is 8.2 um by 4.4 um. Half-cell B is half-cell A turned through 180 degrees, so Q and QB sit in opposite corners and P in a third, and rows and columns are mirrored so that bitline, `vsb` and vdd contacts are shared. Every cell has its own well and substrate taps. The dummy ring holds each dummy in state 0 with its wordline at ground, Q at ground and P on its column's `vsb`, so a released line draws no current through a dummy. Every storage net of the 16 cells is labelled in the tile's top cell as `xr{row}c{column}_{node}`, the name that the tile's schematic gives it, so benches probe the same net in the schematic and the extraction. The plot is drawn by `doc/plot_tile_layout.py`.
+
+`signoff/nwise_tile.toml` judges the drawn tile and 6T cell on their own: DRC, LVS, the critical charge of the tile's cell at row 3, column 3 against the drawn 6T cell at every corner, and the spacing of Q's diffusion from P's and QB's.
 
 ## Ports and timing
 
@@ -87,7 +137,7 @@ The plot is drawn by `doc/plot_results.py` from the same run's `spec/values.csv`
 | `dout[7:0]` | output | read data, held until the next read |
 | `vdd`, `vss` | supply | 1.08 V to 1.32 V |
 
-Inputs are latched while `hold` is low, that is from a delayed copy of the falling clock edge until the rising edge. They must be stable from 1.0 ns before the rising edge to 0.3 ns after it. Sense enable is the AND of `clk` and its delayed copy, so it falls with `clk`.
+Inputs are latched while `hold` is low, that is from a delayed copy of the falling clock edge until the rising edge. They must be stable from 1.0 ns before the rising edge to 0.3 ns after it. The macro benches launch them with the falling clock edge. Sense enable is the AND of `clk` and its delayed copy, so it falls with `clk`.
 
 ## Sign-off and tests
 
@@ -96,22 +146,24 @@ Inputs are latched while `hold` is low, that is from a delayed copy of the falli
 | Command | What it does |
 |---|---|
 | `make` | regenerates the macro decks, then runs the checkerboard bench and the critical-charge search at tt |
-| `make check` | the project's own tests (`python3 -m pytest -q tests`), then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the tile and the cells into `build/layout/` |
+| `make check` | the project's own tests (`python3 -m pytest -q tests`), then `make layout` and `signoff run` on every configuration in `signoff/` |
 | `make test` | the project's own tests alone |
+| `make crossings` | each block's shortest bench at the crossings of the supply and temperature ranges, written to `doc/crossings.md` (about 30 minutes of one core) |
 | `make published` | the published cell's write, which fails (kept as a design note) |
 | `.ci/run` | installs the Python packages into `build/venv` and runs `make check` |
 
-The macro decks (`checkerboard`, `distinct`, `access`, `power`) are written by `benches/stimulus.py`; edit the generator and run `make decks`, never the decks. The critical-charge search is the Python package `lazel/` (`python3 -m lazel.qcrit`, run by signoff once for each corner).
+The macro decks (`checkerboard`, `distinct`, `access`, `power`) are written by `benches/stimulus.py`; edit the generator and run `make decks`, never the decks. The critical-charge search is the Python package `lazel/` (`python3 -m lazel.qcrit`, and `--tile` for the drawn tile), run by signoff once for each corner and temperature.
 
 ## Run times
 
-- A 6-cycle macro deck at tt took 526 Newton iterations a cycle (counted with `.options acct`) after the changes in `doc/design_notes.md`, against about 1,000 before. The initial operating point alone had cost 120 s, so the macro decks start from preset nodes.
-- In the CI run of 1fe16f3 each checkerboard run (65 cycles) took 12 to 14 minutes of wall time with eight runs in parallel, so the bench sets `minutes = 30`. The distinct-bytes bench is the same length.
-- Measured again on the array of 2b70e76, the full sf checkerboard (pattern 0) took 553 iterations a cycle and 965 s of one core. Launching the inputs with the falling clock edge, which leaves four source breakpoints a cycle instead of six, and `vntol=1e-4` brought it to 481 iterations a cycle and 848 s, with the same 256 bits and a split within 0.01 mV. On the access deck the same change took tt from 512 to 450 iterations a cycle and ss from 491 to 458, and moved read access and write time by less than 0.1%.
-- The whole of `.ci/run` took 1,903 s (32 minutes) on 8 cores: 57 s of our own tests and 1,828 s of signoff's spec check.
+- The whole of `.ci/run` on the clean clone of 13a8968, on 8 cores, took 40.0 minutes of wall time and 232.4 core-minutes of CPU time (231.5 user, 0.9 system, measured with `time`), with the drawn tile's configuration not reached. That is over the 200 core-minutes that let a 2-core machine finish within 120 minutes, and the ten checkerboard runs took 145 of them (13 to 15 minutes each with eight runs in parallel). The first CI run of this design, on 7b25287, took 193.8 core-minutes, with one checkerboard run stopped at 386.6 ns and scratch simulations running beside it. The tile's configuration alone took 13 core-minutes outside CI.
+- Measured on the access deck at ss, 125 C with `.options acct`, the macro decks take 466 Newton iterations a cycle. Launching the inputs with the falling clock edge and vntol=1e-4 took the first cut's sf checkerboard from 553 to 481 iterations a cycle, and KLU took 11% off the access deck's time with the same figures. The other settings tried are in `doc/design_notes.md`.
+- The macro decks start from preset nodes, because the initial operating point alone had cost 120 s in the first cut. The checkerboard and distinct benches set `minutes = 30`.
 
 ## Documents
 
-- `doc/design_review.rst`: the faults found in the plan, each with its fix and the test or run that covers it.
+- `doc/design_review.rst`: the faults found in the plan and in the write assist's plan, each with its fix and the test or run that covers it.
 - `doc/design_notes.md`: each design failure met so far, with cause and fix.
-- The cell is adapted from "Nwise and Pwise: 10T Radiation Hardened SRAM Cells for Space Applications With High Reliability Requirements" (A. Seyedi, S. Aunet, P. G. Kjeldsberg, IEEE Access, vol. 10, 2022), Section III. The published cell pulls P and PB up with NMOS devices. In bulk SG13G2 its backup pair is not written at ss, 1.08 V, -40 C, and at tt the write takes 4.81 ns of a 5 ns pulse (`benches/published`), so Lazel pulls P and PB up with PMOS P4 (gate QB) and P3 (gate Q). That change costs the hardening at Q, as `doc/design_notes.md` explains.
+- `doc/crossings.md`: the crossings of the supply and temperature ranges, generated by `make crossings`.
+- The cell is adapted from "Nwise and Pwise: 10T Radiation Hardened SRAM Cells for Space Applications With High Reliability Requirements" (A. Seyedi, S. Aunet, P. G. Kjeldsberg, IEEE Access, vol. 10, 2022), Section III.

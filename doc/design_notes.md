@@ -115,3 +115,9 @@ In the first CI run with the assisted cell, one of 50 samples of the RSNM bench 
 ## Checkerboard stopped at fs, pattern 1
 
 In the first CI run with the assisted cell and the extracted tile, the checkerboard at fs, pattern 1, stopped with "timestep too small" at 386.6 ns, 1.6 ns after a rising clock edge in a read, naming the bench's clock buffer (`xbclk.net1`); the other nine checkerboard runs passed. The stop is deterministic and did not move with itl4=40, a 0.25 ns tstep or gmin=1e-10 (each the same instant, scratch runs of the same deck). With `rshunt=1e9`, 1 Gohm from every node to ground, the run went through with 256 bits and a 702 mV split in 713 s of one core. The checkerboard and distinct decks take that option. It draws at most about 1 nA a node, which would show in the access deck's standby current and in the power deck, so those keep the plain options. The node that lost convergence was not found: a diagnostic run saving every node was started and ended before it reached the stop.
+
+The shunt did not cure it. In the next CI run (clean clone of 13a8968) fs, pattern 1, ran through, and fs, pattern 0, stopped the same way at 646.3 ns, 1.3 ns after the last rising clock edge, again naming `xbclk.net1`. Every stop seen so far (two CI runs, four scratch runs with other integration settings, and the first cut's stop at 336 ns with a 1 ns tstep) falls 1.3 to 1.9 ns after a rising clock edge at ss, sf or fs, where the delayed clock `cd` rises through its long-channel chain. The first cut ran all thirty of its CI checkerboard runs through with gear, reltol=1e-3, a 0.5 ns tstep and the default solver and vntol; every run that stopped since then had KLU, vntol=1e-4 and the inputs launched at the falling clock edge, and the array had its vsb lines and the extracted tile. Which of these matters has not been separated. The next step is a run of fs, pattern 0, cut just before 646 ns with every node saved, to find the node whose Newton iteration fails, rather than another global option.
+
+## CI over its CPU budget
+
+The CI run of 13a8968 took 232.4 core-minutes on 8 cores against a budget of 200, so a 2-core machine would need about two hours. The ten checkerboard runs took 145 core-minutes, 13 to 15 minutes each with eight runs in parallel against 12.6 to 12.9 minutes in scratch runs three at a time. The rest is mostly the critical-charge searches (20 core-minutes for the cells at both temperature ends of five corners, 13 for the drawn tile), the offset search (19) and the write margin (10). No saving of the size needed is in hand: KLU, the aligned launch and vntol together took about 20% off the checkerboard, and every looser integration setting tried either moved read access by more than 2% or stopped a checkerboard run.
