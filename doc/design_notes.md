@@ -118,7 +118,7 @@ In the first CI run with the assisted cell and the extracted tile, the checkerbo
 
 The shunt did not cure it. In the next CI run (clean clone of 13a8968) fs, pattern 1, ran through, and fs, pattern 0, stopped the same way at 646.3 ns, 1.3 ns after the last rising clock edge, again naming `xbclk.net1`. Every stop seen so far (two CI runs, four scratch runs with other integration settings, and the first cut's stop at 336 ns with a 1 ns tstep) falls 1.3 to 1.9 ns after a rising clock edge at ss, sf or fs, where the delayed clock `cd` rises through its long-channel chain. The first cut ran all thirty of its CI checkerboard runs through with gear, reltol=1e-3, a 0.5 ns tstep and the default solver and vntol; every run that stopped since then had KLU, vntol=1e-4 and the inputs launched at the falling clock edge, and the array had its vsb lines and the extracted tile. Which of these matters has not been separated.
 
-A run of the same fs, pattern 0 deck cut at 646.28 ns with every node saved (scratch, outside CI) shows what switches in the last 1.3 ns before the stop. In `timing_control` the delayed clock `cd` rises from -0.01 V to 0.50 V and the release window falls from 0.61 V to 0.01 V in the same 0.12 ns, each driving its gates with a sharp last stage, while the read's bitlines are still falling. At ss, sf and fs the release chain ends 1.35 to 1.62 ns after the clock and `cd` rises at about the same time, which matches every stop seen since the release chain went in; the first cut's stop, before it, fell at the edge of `cd` alone. The next step is to move the release edge clear of `cd` (one stage more or less in the release chain, checked against the 4-sigma write rows) and run the failing decks again, before any further global option.
+A run of the same fs, pattern 0 deck cut at 646.28 ns with every node saved (scratch, outside CI) shows what switches in the last 1.3 ns before the stop. In `timing_control` the delayed clock `cd` rises from -0.01 V to 0.50 V and the release window falls from 0.61 V to 0.01 V in the same 0.12 ns, each driving its gates with a sharp last stage, while the read's bitlines are still falling. The release edge is not the cause. With the release chain cut from six long stages to four (scratch run), which moves the release's end about 0.4 ns earlier, the same deck stopped at the same instant, 646.299 ns, now naming the chip-select buffer (`xbcs.net1`), while every cellwrite row still held at every corner, both 4-sigma runs included (worst write 0.76 ns, lowest vsb 492 mV). What remains at that instant is the rise of `cd`, which the first cut's stop also met. The next step is a run cut a few picoseconds before 646.299 ns with `.options acct` and the Newton iterations traced, to find the device or node that fails to converge, rather than another global option.
 
 ## CI over its CPU budget
 
