@@ -153,7 +153,8 @@ def test_double_node_strikes_take_half_the_lowest_charge(tmp_path):
     assert figures(lines)["double_node_upsets"] == 6
 
 
-def test_double_node_strikes_hit_both_nodes(tmp_path):
+def asked_values(tmp_path):
+    """The parameter values of every run that one measurement asked for."""
     made = []
 
     def session(log):
@@ -161,8 +162,13 @@ def test_double_node_strikes_hit_both_nodes(tmp_path):
         return made[-1]
 
     measure(inputs(tmp_path), session)
+    return made[0].asked
+
+
+def test_double_node_strikes_hit_both_nodes(tmp_path):
+    asked = asked_values(tmp_path)
     strikes = [(instance, pair) for instance in deck.INSTANCES[:2] for pair in deck.PAIRS]
-    pairs = [values for values in made[0].asked if "struck_state" not in values][-6:]
+    pairs = [values for values in asked if "struck_state" not in values][-6:]
     for values, (instance, (first, second)) in zip(pairs, strikes, strict=True):
         struck = {name for name, charge in values.items() if charge > 0}
         assert struck == {instance.parameter(first), instance.parameter(second)}
@@ -183,14 +189,8 @@ def test_struck_cell_upset_is_no_neighbour_upset(tmp_path):
 
 
 def test_neighbour_strikes_cover_every_node_in_both_states(tmp_path):
-    made = []
-
-    def session(log):
-        made.append(FakeSession(log, THRESHOLDS))
-        return made[-1]
-
-    measure(inputs(tmp_path), session)
-    column = [values for values in made[0].asked if "struck_state" in values]
+    asked = asked_values(tmp_path)
+    column = [values for values in asked if "struck_state" in values]
     struck = {(values["struck_state"], node) for values in column for node in deck.NWISE["struck"]
               if values[deck.neighbour_parameter(node)] != 0}
     assert struck == {(state, node) for state in (0, 1) for node in ("q", "qb", "p")}
