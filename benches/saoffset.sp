@@ -92,7 +92,9 @@ while $count lt $steps + 2
   let dlb_level = supply - (split gt 0) * split
   alter vdl dc = $&dl_level
   alter vdlb dc = $&dlb_level
-  tran 5p 5n 0 25p
+  * A 100 ps maximum step gave the same offsets to the last digit as 25 ps on samples at ss, ff and fs
+  * in 30% less time; the latch's own edges still set the steps while it resolves.
+  tran 10p 5n 0 100p
   let e = length(time) - 1
   let top = 0.8 * v(vdd)[e]
   let bottom = 0.2 * v(vdd)[e]

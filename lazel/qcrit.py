@@ -147,7 +147,7 @@ class Bench:
         for instance in self.instances:
             nodes = {instance.net(node): instance.stored(node) for node in instance.storage}
             check_held(waves, nodes, self.vdd, 0.0)
-            check_held(waves, nodes, self.vdd, deck.STRIKE_START)
+            check_held(waves, nodes, self.vdd, deck.HELD_BEFORE)
             found[instance] = flipped(waves, nodes, self.vdd, deck.STOP)
         return found
 
@@ -227,7 +227,7 @@ def neighbour_strike(session, inputs, state, node):
                              **deck.NWISE)
         nodes = {cell.net(name): cell.stored(name) for name in cell.storage}
         check_held(waves, nodes, inputs.vdd, 0.0)
-        check_held(waves, nodes, inputs.vdd, deck.STRIKE_START)
+        check_held(waves, nodes, inputs.vdd, deck.HELD_BEFORE)
         flipped_nodes = flipped(waves, nodes, inputs.vdd, deck.STOP)
         if row == deck.STRUCK_ROW:
             struck_upset = bool(flipped_nodes)

@@ -134,7 +134,7 @@ class TileBench:
                 held = state if (row, column) == STRUCK else tile_state(row, column)
                 nodes = {self.net(row, column, node): stored(held, node) for node in deck.NWISE["storage"]}
                 check_held(waves, nodes, self.vdd, 0.0)
-                check_held(waves, nodes, self.vdd, deck.STRIKE_START)
+                check_held(waves, nodes, self.vdd, deck.HELD_BEFORE)
                 wrong = flipped(waves, nodes, self.vdd, deck.STOP)
                 if (row, column) == STRUCK:
                     upset = bool(wrong)

@@ -1,8 +1,10 @@
 import re
 
+import numpy as np
 import pytest
 
 from lazel import deck
+from lazel.search import SearchError, check_held
 
 
 def test_stored_values_follow_the_state():
@@ -43,3 +45,14 @@ def test_every_mosfet_has_junction_areas():
 def test_run_ends_five_nanoseconds_after_the_strike():
     assert deck.STOP - deck.STRIKE_START == pytest.approx(5e-9)
     assert deck.ANALYSIS == f"tran {deck.STEP:g} {deck.STOP:g}"
+
+
+def test_the_hold_check_before_a_strike_is_not_reached_by_the_strike():
+    # time points a full step apart on either side of the start; the node falls from the first point after it
+    after = deck.STRIKE_START + 0.2 * deck.STEP
+    before = after - deck.STEP
+    time = np.array([0.0, before - deck.STEP, before, after, deck.STOP])
+    waves = {"time": time, "v(x.q)": np.array([1.2, 1.2, 1.2, 0.3, 0.0])}
+    check_held(waves, {"x.q": 1}, 1.2, deck.HELD_BEFORE)
+    with pytest.raises(SearchError):
+        check_held(waves, {"x.q": 1}, 1.2, deck.STRIKE_START)

@@ -120,6 +120,18 @@ The shunt did not cure it. In the next CI run (clean clone of 13a8968) fs, patte
 
 A run of the same fs, pattern 0 deck cut at 646.28 ns with every node saved (scratch, outside CI) shows what switches in the last 1.3 ns before the stop. In `timing_control` the delayed clock `cd` rises from -0.01 V to 0.50 V and the release window falls from 0.61 V to 0.01 V in the same 0.12 ns, each driving its gates with a sharp last stage, while the read's bitlines are still falling. The release edge is not the cause. With the release chain cut from six long stages to four (scratch run), which moves the release's end about 0.4 ns earlier, the same deck stopped at the same instant, 646.299 ns, now naming the chip-select buffer (`xbcs.net1`), while every cellwrite row still held at every corner, both 4-sigma runs included (worst write 0.76 ns, lowest vsb 492 mV). What remains at that instant is the rise of `cd`, which the first cut's stop also met. The next step is a run cut a few picoseconds before 646.299 ns with `.options acct` and the Newton iterations traced, to find the device or node that fails to converge, rather than another global option.
 
+## The checkerboard's stops were runaway Newton iterates
+
+The stops were traced with floating-point traps (scratch runs under gdb, with invalid operations trapped from the start and, in a second run, overflow and division by zero trapped from 70 s into the run, so that none of the set-up's benign ones counted). The first NaN of a stopped run is made inside the PSP 103 model's evaluation in `psp103.osdi`, a square root of a negative number, for the PMOS of `timing_control`'s `holdb` inverter at ss, pattern 0 (a run at reltol=3e-3 that stops at 81.3 ns, 1.3 ns after a falling clock edge), and for a read column-mux PMOS in the CI deck of fs, pattern 0 (646.299 ns). At that Newton iterate the inverter's drain and gate stood at 66 MV and 33 MV: the iterate had run away. PSP 103 through OSDI has no voltage limiting, and after the failed step ngspice starts every smaller step from that iterate, so the step falls to 6e-22 s and ngspice names the first node in its list (`xbclk.net1` is the first after the supplies and the clock source), not the node at fault. No overflow or division by zero came before the NaN. DC and transient sweeps of single devices over -6 to 6 V at every terminal gave no NaN, so the model fails only at such runaway iterates.
+
+The iterate is made by the circuit's edge, the delayed clock `cd` switching the latch enables and the sense amplifier, so the stop falls at the same instant (646.299 ns) with KLU or the default solver, vntol of 1e-4 or 1e-6, abstol of 1e-11, a 0.25 ns step, or the release chain shortened. Looser integration makes runaways more likely: at reltol=3e-3, three of four checkerboard runs at ss, sf and fs stopped, and the one that ran through (tt) moved the split from 738 to 831 mV, so that setting is not used. A tighter tolerance takes smaller steps through the edge: the same fs, pattern 0 deck ran through at reltol=5e-4 (256 bits, 689.8 mV split, 915 s), at 7e-4 (256 bits, 693.2 mV, 811 s), and at reltol=1e-3 with 0.1 fF added to every node (256 bits, 702.0 mV, 717 s).
+
+So the checkerboard and distinct decks now run through `lazel.macro`, a command bench that composes the deck with signoff's header and netlist (the drawn tile's extraction and the listed blocks) and the rest of the macro from `spice/`, runs it, and after a 'timestep too small' stop, and only then, runs it once more at reltol=5e-4 and prints a note with the first run's stop time. Any other ngspice error, a failed or missing measure, or a second stop fails the run. The figures come from one complete run of the same circuit. The distinct deck ran through this bench at tt with 256 bits (scratch `signoff sim`).
+
+## Critical-charge runs at 25 ps
+
+The critical-charge decks held their largest time step at 10 ps, a fifth of the strike's rise time constant. At 25 ps every charge of the cells came out within one 0.1 fC step of the search of the 10 ps runs, at tt (identical), ss -40 C (Nwise 64.89 against 64.79 fC, 6T 8.45 fC both) and fs 125 C (64.31 against 64.40 fC, 6T 6.79 fC both), in 41 to 51% less CPU time (scratch runs of `lazel.qcrit` on the CI netlists of 13a8968). The first try at ss -40 C stopped the search: the check that a cell still holds at the strike's start interpolated between a point before the strike and one after it, where the struck node had already moved. The check now looks two steps before the strike, where both neighbouring time points lie before it, and a test holds that case.
+
 ## CI over its CPU budget
 
 The CI run of 13a8968 took 232.4 core-minutes on 8 cores against a budget of 200, so a 2-core machine would need about two hours. The ten checkerboard runs took 145 core-minutes, 13 to 15 minutes each with eight runs in parallel against 12.6 to 12.9 minutes in scratch runs three at a time. The rest is mostly the critical-charge searches (20 core-minutes for the cells at both temperature ends of five corners, 13 for the drawn tile), the offset search (19) and the write margin (10). No saving of the size needed is in hand: KLU, the aligned launch and vntol together took about 20% off the checkerboard, and every looser integration setting tried either moved read access by more than 2% or stopped a checkerboard run.
