@@ -185,7 +185,12 @@ def common(title, schedule, presets, saved, tstep="0.5n", pattern=None, options=
 # tolerance, gmin and solver setting tried, and ran through with 1 Gohm from every node to ground.
 # That draws at most about 1 nA a node, which the function decks' bits and split do not notice but the
 # access deck's standby current and the power deck would, so only the function decks take it.
-FUNCTION_OPTIONS = " rshunt=1e9"
+# cshunt adds 0.1 fF from every node to ground. The stops were runaway Newton iterates of the PSP 103
+# devices (doc/design_notes.md), and the capacitance holds a small node near its last value between
+# iterations: the fs, pattern 0 deck, which stopped at 646.3 ns in the CI runs of 13a8968 and 618f69e,
+# ran through with it (scratch run), and the split moved by at most 0.4% (tt, ss and sf, pattern 0) with
+# the same bits.
+FUNCTION_OPTIONS = " rshunt=1e9 cshunt=1e-16"
 
 
 def preset_lines(value_of, expression):

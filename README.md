@@ -153,13 +153,13 @@ Inputs are latched while `hold` is low, that is from a delayed copy of the falli
 | `make published` | the published cell's write, which fails (kept as a design note) |
 | `.ci/run` | installs the Python packages into `build/venv` and runs `make check` |
 
-The macro decks (`checkerboard`, `distinct`, `access`, `power`) are written by `benches/stimulus.py`; edit the generator and run `make decks`, never the decks. The critical-charge search is the Python package `lazel/` (`python3 -m lazel.qcrit`, and `--tile` for the drawn tile), run by signoff once for each corner and temperature.
+The macro decks (`checkerboard`, `distinct`, `access`, `power`) are written by `benches/stimulus.py`; edit the generator and run `make decks`, never the decks. The checkerboard and distinct decks run through `python3 -m lazel.macro NAME`, which joins the deck to signoff's header and netlist (the drawn tile's extraction and the listed blocks) and the rest of the macro from `spice/`, runs it, and runs it once more at reltol=5e-4 after a 'timestep too small' stop, printing a note with the first run's stop time. Such a stop is a runaway Newton iterate of the PSP 103 devices, which have no voltage limiting (`doc/design_notes.md`). The critical-charge search is the Python package `lazel/` (`python3 -m lazel.qcrit`, and `--tile` for the drawn tile), run by signoff once for each corner and temperature.
 
 ## Run times
 
 - The whole of `.ci/run` on the clean clone of 13a8968, on 8 cores, took 40.0 minutes of wall time and 232.4 core-minutes of CPU time (231.5 user, 0.9 system, measured with `time`), with the drawn tile's configuration not reached. That is over the 200 core-minutes that let a 2-core machine finish within 120 minutes, and the ten checkerboard runs took 145 of them (13 to 15 minutes each with eight runs in parallel). The first CI run of this design, on 7b25287, took 193.8 core-minutes, with one checkerboard run stopped at 386.6 ns and scratch simulations running beside it. The tile's configuration alone took 13 core-minutes outside CI.
 - Measured on the access deck at ss, 125 C with `.options acct`, the macro decks take 466 Newton iterations a cycle. Launching the inputs with the falling clock edge and vntol=1e-4 took the first cut's sf checkerboard from 553 to 481 iterations a cycle, and KLU took 11% off the access deck's time with the same figures. The other settings tried are in `doc/design_notes.md`.
-- The macro decks start from preset nodes, because the initial operating point alone had cost 120 s in the first cut. The checkerboard and distinct benches set `minutes = 30`.
+- The macro decks start from preset nodes, because the initial operating point alone had cost 120 s in the first cut. The checkerboard and distinct benches set `minutes = 60`, room for a second run.
 
 ## Documents
 

@@ -128,6 +128,8 @@ The iterate is made by the circuit's edge, the delayed clock `cd` switching the 
 
 So the checkerboard and distinct decks now run through `lazel.macro`, a command bench that composes the deck with signoff's header and netlist (the drawn tile's extraction and the listed blocks) and the rest of the macro from `spice/`, runs it, and after a 'timestep too small' stop, and only then, runs it once more at reltol=5e-4 and prints a note with the first run's stop time. Any other ngspice error, a failed or missing measure, or a second stop fails the run. The figures come from one complete run of the same circuit. The distinct deck ran through this bench at tt with 256 bits (scratch `signoff sim`).
 
+The CI run of 618f69e ran all ten checkerboard runs to 256 bits, fs, pattern 0, through the second run: its first run stopped at 646.299 ns as before, and the run at reltol=5e-4 gave a 689.8 mV split. That second run cost about 17 core-minutes, and the CI run took 202.5 core-minutes against the budget of 200. The function decks now also take `cshunt=1e-16`, 0.1 fF from every node to ground, which holds a small node near its last value between Newton iterations. With it the fs, pattern 0 deck ran through at reltol=1e-3 (256 bits, 702.0 mV), and against the CI run of 618f69e the split moved from 737.8 to 737.2 mV at tt, from 657.5 to 657.4 mV at ss and from 595.2 to 592.7 mV at sf (pattern 0, same bits, scratch runs of that run's decks), in the same time. The second run stays for any stop that remains.
+
 ## Critical-charge runs at 25 ps
 
 The critical-charge decks held their largest time step at 10 ps, a fifth of the strike's rise time constant. At 25 ps every charge of the cells came out within one 0.1 fC step of the search of the 10 ps runs, at tt (identical), ss -40 C (Nwise 64.89 against 64.79 fC, 6T 8.45 fC both) and fs 125 C (64.31 against 64.40 fC, 6T 6.79 fC both), in 41 to 51% less CPU time (scratch runs of `lazel.qcrit` on the CI netlists of 13a8968). The first try at ss -40 C stopped the search: the check that a cell still holds at the strike's start interpolated between a point before the strike and one after it, where the struck node had already moved. The check now looks two steps before the strike, where both neighbouring time points lie before it, and a test holds that case.
