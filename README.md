@@ -52,15 +52,15 @@ The published cell (Seyedi, Aunet and Kjeldsberg, see Documents) pulls P and PB 
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit 13a8968 (signoff 1.6c), copied from its `build/signoff/lazel/spec/table.md`. **That run failed.** The checkerboard at fs, pattern 0, stopped with "timestep too small" at 646.3 ns, so the rows `function` and `split`, and the six read-margin goals that use the split, have no figure (see `doc/design_notes.md`). The nine other checkerboard runs read back 256 bits. In the Netlist column, "schematic, extracted tile" marks the macro benches, which hold the drawn tile's extraction in the array and schematics elsewhere; signoff's own table calls those rows schematic. Rows marked stretch gate nothing.
+The figures below are from `.ci/run` on a clean clone of commit 92205ac (signoff 1.6c), copied from its `build/signoff/lazel/spec/table.md` and `build/signoff/nwise_tile/spec/table.md`. That run ended SIGNOFF OPEN for `lazel` (only the rows of `signoff/pending` failed) and SIGNOFF PASS for `nwise_tile`, with exit status 0. All ten checkerboard runs finished in their first run, with no second run needed. In the Netlist column, "schematic, extracted tile" marks the macro benches, which hold the drawn tile's extraction in the array and schematics elsewhere; signoff's own table calls those rows schematic. Rows marked stretch gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | checkerboard and inverse written and read back, typical corner | at least 256 | 256 | bits | tt pattern=0 | 256 | 256 | met | schematic, extracted tile |
-| checkerboard and inverse written and read back, every corner | at least 256 |  | bits |  |  |  | not measured | schematic, extracted tile |
+| checkerboard and inverse written and read back, every corner | at least 256 | 256 | bits | tt pattern=0 | 256 | 256 | met | schematic, extracted tile |
 | read access, clock to data out, slow corner | at most 5 | 2.0434 | ns | ss temp=125 | 1.747 | 2.0434 | met | schematic, extracted tile |
 | write completion, clock to all four storage nodes past half supply, slow corner | at most 4 | 1.8946 | ns | ss temp=125 | 1.7532 | 1.8946 | met | schematic, extracted tile |
-| lowest single-node critical charge, Nwise over the 6T baseline | at least 1.5 | 7.671 |  | ss temp=-40 | 7.671 | 9.749 | met | schematic |
+| lowest single-node critical charge, Nwise over the 6T baseline | at least 1.5 | 7.682 |  | ss temp=-40 | 7.682 | 9.636 | met | schematic |
 | double-node strikes on Q-P, QB-P and Q-QB at half the lowest single-node charge, upsets | at most 0 | 4 | upsets | tt | 3 | 4 | missed (stretch) | schematic |
 | power at 100 MHz, alternating read and write, typical | at most 0.4 | 0.28507 | mW | tt | 0.28507 | 0.28507 | met | schematic, extracted tile |
 | both stored states retained at 0.7 V, typical, 27 C | at least 2 | 2 | states | tt | 2 | 2 | met (stretch) | schematic |
@@ -71,10 +71,10 @@ The figures below are from `.ci/run` on a clean clone of commit 13a8968 (signoff
 | worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
 | worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
 | macro supply current with the clock high and no access, after writes and reads | no limit | 0.68509 | uA | ss temp=125 | 0.68509 | 0.68509 | measured (stretch) | schematic, extracted tile |
-| smallest bitline split at sense enable over the reads of word 31 | at least 120 |  | mV |  |  |  | not measured | schematic, extracted tile |
+| smallest bitline split at sense enable over the reads of word 31 | at least 120 | 586.93 | mV | sf pattern=1 | 586.93 | 857.27 | met | schematic, extracted tile |
 | a different byte in each of the 32 words, no two bits alike, written and read back | at least 256 | 256 | bits | tt | 256 | 256 | met | schematic, extracted tile |
 | lowest single-node critical charge of the Nwise cell | no limit | 99.17 | fC | tt temp=-40 | 55.42 | 100 | measured (stretch) | schematic |
-| lowest single-node critical charge of the 6T baseline | no limit | 10.3 | fC | tt temp=-40 | 6.59 | 12.84 | measured (stretch) | schematic |
+| lowest single-node critical charge of the 6T baseline | no limit | 10.4 | fC | tt temp=-40 | 6.59 | 12.94 | measured (stretch) | schematic |
 | cells upset on a column's vsb line by 100 fC at each node of one cell, both states | at most 0 | 0 | cells | tt temp=-40 | 0 | 0 | met | schematic |
 | one cell holds 1 from its DC state, all four storage nodes within 10% of their rails | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | met | schematic |
 | one cell written with 0 and then 1 from the DC hold state, all four storage nodes past half supply | at least 2 | 2 | values | tt temp=-40 | 2 | 2 | met | schematic |
@@ -90,28 +90,28 @@ The figures below are from `.ci/run` on a clean clone of commit 13a8968 (signoff
 | so or sob to data out at 50%, slow corner | at most 0.2 | 0.11639 | ns | ss temp=125 | 0.11025 | 0.11639 | met | schematic |
 | peak of the losing sense amplifier output while it resolves | at most 300 | 144.15 | mV | ff | 34.597 | 144.15 | met | schematic |
 
-| Checkerboard run (CI run of 13a8968) | tt p0 | tt p1 | ss p0 | ss p1 | ff p0 | ff p1 | sf p0 | sf p1 | fs p0 | fs p1 |
+| Checkerboard run (CI run of 92205ac) | tt p0 | tt p1 | ss p0 | ss p1 | ff p0 | ff p1 | sf p0 | sf p1 | fs p0 | fs p1 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| bits correct | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | stopped | 256 |
-| smallest split at sense enable, mV | 737.7 | 737.7 | 657.5 | 657.6 | 845.6 | 859.0 | 595.2 | 604.6 | stopped | 701.7 |
+| bits correct | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 |
+| smallest split at sense enable, mV | 737.2 | 737.0 | 657.4 | 657.3 | 846.5 | 857.3 | 592.7 | 586.9 | 702.0 | 701.9 |
 
-| Goal (CI run of 13a8968, 50 samples) | Figure | Limit |
+| Goal (CI run of 92205ac, 50 samples) | Figure | Limit |
 |---|---|---|
 | RSNM mean minus 4 sigma, ss, -40 C / 125 C | 262.5 / 202.4 mV | at least 60 mV |
 | write margin mean minus 4 sigma, ss, -40 C / 125 C | 231.6 / 321.7 mV | at least 100 mV |
-| read margin, worst of six | not computed, because the split row has no figure | at least 0 mV |
+| read margin, worst of six (tt, ss at both ends, ff, sf, fs) | 442.9 mV (ss, -40 C); the others 446.2 to 467.6 mV | at least 0 mV |
 
-The drawn tile's own configuration did not run in that CI run, because `make signoff` stops at the first configuration that fails. The figures below are from `signoff run signoff/nwise_tile.toml` on commit c96c103 outside CI, which ended SIGNOFF PASS.
+The drawn tile's own configuration ran in the same CI run and ended SIGNOFF PASS:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| lowest single-node critical charge of the drawn Nwise cell over the 6T baseline's | at least 1.5 | 6.162 |  | sf | 6.162 | 7.987 | met | extracted |
+| lowest single-node critical charge of the drawn Nwise cell over the 6T baseline's | at least 1.5 | 6.162 |  | sf | 6.162 | 7.912 | met | extracted |
 | spacing of Q's diffusion from P's in the drawn Nwise cell | no limit | 3.04 | um | tt | 3.04 | 3.04 | measured (stretch) | layout |
 | spacing of Q's diffusion from QB's in the drawn Nwise cell | no limit | 4.193 | um | tt | 4.193 | 4.193 | measured (stretch) | layout |
 
-The tile's ratio is 7.99 at tt, 6.29 at ss, 6.59 at ff, 6.16 at sf and 7.34 at fs. DRC has no error and LVS matches for `nwise_tile` and `cell_6t`, and the planted layout fault (`tests/faults/p4_drain_contact.patch`, a dropped contact on P4's drain) fails LVS.
+The tile's ratio is 6.16 to 7.91 over the five corners (worst at sf). DRC has no error and LVS matches for `nwise_tile` and `cell_6t`, and the planted layout fault (`tests/faults/p4_drain_contact.patch`, a dropped contact on P4's drain) fails LVS.
 
-The critical-charge ratio is 7.7 to 9.7 over both temperature ends of every corner, against the limit of 1.5. The Nwise cell's Q node storing 1 survives the full 100 fC everywhere, and its lowest node is a main node storing 0 struck up, at 55 to 100 fC. The double-node stretch row counts 3 or 4 upsets at every corner, because half of that charge on Q and QB writes the main pair outright (`doc/design_notes.md`). Power at tt rose from the first cut's 0.179 mW to 0.285 mW with the write assist, whose release chain switches every cycle and whose followers lift eight lines in each write.
+The critical-charge ratio is 7.7 to 9.6 over both temperature ends of every corner, against the limit of 1.5. The Nwise cell's Q node storing 1 survives the full 100 fC everywhere, and its lowest node is a main node storing 0 struck up, at 55 to 100 fC. The double-node stretch row counts 3 or 4 upsets at every corner, because half of that charge on Q and QB writes the main pair outright (`doc/design_notes.md`). Power at tt rose from the first cut's 0.179 mW to 0.285 mW with the write assist, whose release chain switches every cycle and whose followers lift eight lines in each write.
 
 ![Lowest single-node critical charge at each corner](doc/qcrit.png)
 
@@ -157,7 +157,7 @@ The macro decks (`checkerboard`, `distinct`, `access`, `power`) are written by `
 
 ## Run times
 
-- The whole of `.ci/run` on the clean clone of 13a8968, on 8 cores, took 40.0 minutes of wall time and 232.4 core-minutes of CPU time (231.5 user, 0.9 system, measured with `time`), with the drawn tile's configuration not reached. That is over the 200 core-minutes that let a 2-core machine finish within 120 minutes, and the ten checkerboard runs took 145 of them (13 to 15 minutes each with eight runs in parallel). The first CI run of this design, on 7b25287, took 193.8 core-minutes, with one checkerboard run stopped at 386.6 ns and scratch simulations running beside it. The tile's configuration alone took 13 core-minutes outside CI.
+- The whole of `.ci/run` on the clean clone of 92205ac, on 8 cores, took 29.9 minutes of wall time and 163.3 core-minutes of CPU time (162.7 user, 0.7 system, measured with `time`), with both configurations, under the 200 core-minutes that let a 2-core machine finish within 120 minutes. The CI run of 13a8968 had taken 232.4 core-minutes and that of 618f69e 202.5, the latter with one checkerboard run repeated at a tighter tolerance. The savings since 13a8968: strike runs at a 25 ps step and the offset search at a 100 ps step (figures within one step of their searches), no second checkerboard run, and the checkerboard runs themselves, which took 9 to 10 minutes each in this run against 13 to 15 in the run of 13a8968 with the same Newton iterations a cycle, most of it a difference in the machine's speed between the runs rather than in the decks.
 - Measured on the access deck at ss, 125 C with `.options acct`, the macro decks take 466 Newton iterations a cycle. Launching the inputs with the falling clock edge and vntol=1e-4 took the first cut's sf checkerboard from 553 to 481 iterations a cycle, and KLU took 11% off the access deck's time with the same figures. The other settings tried are in `doc/design_notes.md`.
 - The macro decks start from preset nodes, because the initial operating point alone had cost 120 s in the first cut. The checkerboard and distinct benches set `minutes = 60`, room for a second run.
 
