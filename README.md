@@ -157,7 +157,7 @@ The macro decks (`checkerboard`, `distinct`, `access`, `power`) are written by `
 
 ## Run times
 
-- The whole of `.ci/run` on the clean clone of 92205ac, on 8 cores, took 29.9 minutes of wall time and 163.3 core-minutes of CPU time (162.7 user, 0.7 system, measured with `time`), with both configurations, under the 200 core-minutes that let a 2-core machine finish within 120 minutes. The CI run of 13a8968 had taken 232.4 core-minutes and that of 618f69e 202.5, the latter with one checkerboard run repeated at a tighter tolerance. The savings since 13a8968: strike runs at a 25 ps step and the offset search at a 100 ps step (figures within one step of their searches), no second checkerboard run, and the checkerboard runs themselves, which took 9 to 10 minutes each in this run against 13 to 15 in the run of 13a8968 with the same Newton iterations a cycle, most of it a difference in the machine's speed between the runs rather than in the decks.
+- The whole of `.ci/run` on the clean clone of 92205ac, on 8 cores, took 29.9 minutes of wall time and 163.3 core-minutes of CPU time (162.7 user, 0.7 system, measured with `time`), with both configurations, under the 200 core-minutes that let a 2-core machine finish within 120 minutes. The CI run of 13a8968 had taken 232.4 core-minutes and that of 618f69e 202.5, the latter with one checkerboard run repeated at a tighter tolerance. The savings since 13a8968: strike runs at a 25 ps step and the offset search at a 100 ps step (figures within one step of their searches), no second checkerboard run, and the checkerboard runs themselves, which took 9 to 10 minutes each in this run against 13 to 15 in the run of 13a8968, most likely a difference in the machine's speed between the runs rather than in the decks.
 - Measured on the access deck at ss, 125 C with `.options acct`, the macro decks take 466 Newton iterations a cycle. Launching the inputs with the falling clock edge and vntol=1e-4 took the first cut's sf checkerboard from 553 to 481 iterations a cycle, and KLU took 11% off the access deck's time with the same figures. The other settings tried are in `doc/design_notes.md`.
 - The macro decks start from preset nodes, because the initial operating point alone had cost 120 s in the first cut. The checkerboard and distinct benches set `minutes = 60`, room for a second run.
 
