@@ -5,7 +5,7 @@ from . import strike
 STRIKE_START = 1e-9  # s, after the precharge and wordline drivers settle
 SETTLE = 5e-9  # s, from the strike to the upset judgement
 # s, largest time step, half the rise time constant. At tt, ss -40 C and fs 125 C every charge came out
-# within one 0.1 fC step of the search of the runs at 10 ps, in 30 to 40% less time.
+# within one 0.1 fC step of the search of the runs at 10 ps, in 30 to 50% less CPU time.
 STEP = 25e-12
 # s, the instant at which a cell must still hold before its strike: two steps early, so that the two time
 # points on either side of it both lie before the strike starts

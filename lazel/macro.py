@@ -17,7 +17,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .qcrit import InputError, kit_root
+from .qcrit import InputError, input_file, stdcell_netlist
 from .session import problems
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -169,17 +169,12 @@ def main(arguments=(), environment=None, simulate=None):
         if len(arguments) != 1 or arguments[0] not in FIGURES:
             raise InputError(f"name one deck: {', '.join(FIGURES)}")
         name = arguments[0]
-        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not environment.get(key) or not Path(environment[key]).is_file():
-                raise InputError(f"{key} does not name a file")
+        header = input_file(environment, "SIGNOFF_HEADER")
+        netlist = input_file(environment, "SIGNOFF_NETLIST")
         folder = environment.get("SIGNOFF_DIR")
         if not folder or not Path(folder).is_dir():
             raise InputError("SIGNOFF_DIR is not set to a folder")
-        header = Path(environment["SIGNOFF_HEADER"])
-        stdcells = kit_root(header.read_text()) / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-        if not stdcells.is_file():
-            raise InputError(f"the kit has no standard-cell netlist at {stdcells}")
-        text = compose(name, header, environment["SIGNOFF_NETLIST"], stdcells, environment.get("SIGNOFF_PATTERN"))
+        text = compose(name, header, netlist, stdcell_netlist(header.read_text()), environment.get("SIGNOFF_PATTERN"))
         figures, notes = run(text, FIGURES[name], simulate or ngspice(folder, name))
     except (InputError, RunError, OSError) as error:
         print(f"{arguments[0] if arguments else 'macro'} failed: {error}", file=sys.stderr)

@@ -29,7 +29,7 @@ class Inputs:
     temperature: float
 
 
-def _file(environment, name):
+def input_file(environment, name):
     value = environment.get(name)
     if not value:
         raise InputError(f"{name} is not set")
@@ -61,9 +61,17 @@ def kit_root(header_text):
     return root
 
 
+def stdcell_netlist(header_text):
+    """The kit's standard-cell netlist, for the benches' source and load buffers."""
+    stdcells = kit_root(header_text) / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not stdcells.is_file():
+        raise InputError(f"the kit has no standard-cell netlist at {stdcells}")
+    return stdcells
+
+
 def read_inputs(environment, cells=CELLS):
-    header = _file(environment, "SIGNOFF_HEADER")
-    netlist = _file(environment, "SIGNOFF_NETLIST")
+    header = input_file(environment, "SIGNOFF_HEADER")
+    netlist = input_file(environment, "SIGNOFF_NETLIST")
     folder = Path(environment.get("SIGNOFF_DIR") or "")
     if not environment.get("SIGNOFF_DIR") or not folder.is_dir():
         raise InputError("SIGNOFF_DIR is not set to a folder")
@@ -76,10 +84,7 @@ def read_inputs(environment, cells=CELLS):
         raise InputError(f"{spiceinit} loads no PSP 103 OSDI model")
 
     text = header.read_text()
-    root = kit_root(text)
-    stdcells = root / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    if not stdcells.is_file():
-        raise InputError(f"the kit has no standard-cell netlist at {stdcells}")
+    stdcells = stdcell_netlist(text)
     found = re.findall(r"(?im)^\s*\.param\s+vdd\s*=\s*(\S+)", text)
     if len(found) != 1:
         raise InputError(f"the header sets vdd {len(found)} times, not once")

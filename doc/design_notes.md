@@ -132,7 +132,7 @@ The CI run of 618f69e ran all ten checkerboard runs to 256 bits, fs, pattern 0, 
 
 ## Critical-charge runs at 25 ps
 
-The critical-charge decks held their largest time step at 10 ps, a fifth of the strike's rise time constant. At 25 ps every charge of the cells came out within one 0.1 fC step of the search of the 10 ps runs, at tt (identical), ss -40 C (Nwise 64.89 against 64.79 fC, 6T 8.45 fC both) and fs 125 C (64.31 against 64.40 fC, 6T 6.79 fC both), in 41 to 51% less CPU time (scratch runs of `lazel.qcrit` on the CI netlists of 13a8968). The first try at ss -40 C stopped the search: the check that a cell still holds at the strike's start interpolated between a point before the strike and one after it, where the struck node had already moved. The check now looks two steps before the strike, where both neighbouring time points lie before it, and a test holds that case.
+The critical-charge decks held their largest time step at 10 ps, a fifth of the strike's rise time constant. At 25 ps every charge of the cells came out within one 0.1 fC step of the search of the 10 ps runs, at tt (identical), ss -40 C (Nwise 64.89 against 64.79 fC, 6T 8.45 fC both) and fs 125 C (64.31 against 64.40 fC, 6T 6.79 fC both), in 30 to 50% less CPU time (scratch runs of `lazel.qcrit` on the CI netlists of 13a8968). The first try at ss -40 C stopped the search: the check that a cell still holds at the strike's start interpolated between a point before the strike and one after it, where the struck node had already moved. The check now looks two steps before the strike, where both neighbouring time points lie before it, and a test holds that case.
 
 ## CI over its CPU budget
 
