@@ -138,4 +138,6 @@ The critical-charge decks held their largest time step at 10 ps, a fifth of the 
 
 The CI run of 92205ac, with the strikes at 25 ps, the offset search at 100 ps and `cshunt` in the function decks, took 163.3 core-minutes and 29.9 minutes of wall time, with all ten checkerboard runs through at the first run (9 to 10 minutes each). The same decks' circuit had taken 13 to 15 minutes a run in the CI run of 13a8968, so much of the difference is the machine's speed on the day; the budget holds with about 35 core-minutes to spare on this run.
 
+The write-margin bench was tried at a 100 ps and a 200 ps step instead of 50 ps (scratch runs of CI samples at ss): 100 ps moved four of five samples by 1 to 3 mV and 200 ps one sample by 2 mV, so it keeps 50 ps.
+
 The CI run of 13a8968 took 232.4 core-minutes on 8 cores against a budget of 200, so a 2-core machine would need about two hours. The ten checkerboard runs took 145 core-minutes, 13 to 15 minutes each with eight runs in parallel against 12.6 to 12.9 minutes in scratch runs three at a time. The rest is mostly the critical-charge searches (20 core-minutes for the cells at both temperature ends of five corners, 13 for the drawn tile), the offset search (19) and the write margin (10). No saving of the size needed is in hand: KLU, the aligned launch and vntol together took about 20% off the checkerboard, and every looser integration setting tried either moved read access by more than 2% or stopped a checkerboard run.
