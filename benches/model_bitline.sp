@@ -1,0 +1,89 @@
+Lazel bitline capacitance of the far-end column, seen from the sense amplifier input
+.include ../spice/nwise_cell.sp
+.include ../spice/precharge.sp
+.include ../spice/column_mux.sp
+.include ../spice/write_driver.sp
+.include ../spice/backup_assist.sp
+.include ../spice/sense_amp.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+
+* CONTROLS AS IN A READ OF COLUMN 15
+vhigh high_s 0 {vdd}
+vlow low_s 0 0
+xbpc pc_n high_s vdrv 0 sg13g2_buf_2
+xbrs0 rs0_n high_s vdrv 0 sg13g2_buf_2
+xbrs1 rs1_n low_s vdrv 0 sg13g2_buf_2
+xbws ws low_s vdrv 0 sg13g2_buf_2
+xbwl wl low_s vdrv 0 sg13g2_buf_2
+xbrel rel low_s vdrv 0 sg13g2_buf_2
+xbsae sae low_s vdrv 0 sg13g2_buf_2
+xbwen wen low_s vdrv 0 sg13g2_buf_2
+
+* COLUMN PERIPHERY OF BIT 7
+xpre7 bl14 blb14 bl15 blb15 pc_n vdd 0 precharge
+xmux7 bl14 blb14 bl15 blb15 rs0_n rs1_n ws ws dl7 dlb7 wd7 wdb7 vdd 0 column_mux
+xwd7 low_s high_s wen wd7 wdb7 vdd 0 write_driver
+xba7 vsb14 vsb15 rel rel vdd 0 backup_assist
+xsa7 dl7 dlb7 sae so7 sob7 vdd 0 sense_amp
+cbl14 bl14 0 30f
+cblb14 blb14 0 30f
+cvsb14 vsb14 0 65f
+
+* COLUMN 15
+* The column's 16 cells hold alternate data with their wordlines low, and the wire load is the
+* estimate of the array benches.
+xc bl15 blb15 wl vsb15 vdd 0 nwise_cell
+xr0 bl15 blb15 wl vsb15 vdd 0 nwise_cell
+xr1 bl15 blb15 wl vsb15 vdd 0 nwise_cell
+xr2 bl15 blb15 wl vsb15 vdd 0 nwise_cell
+xr3 bl15 blb15 wl vsb15 vdd 0 nwise_cell
+xr4 bl15 blb15 wl vsb15 vdd 0 nwise_cell
+xr5 bl15 blb15 wl vsb15 vdd 0 nwise_cell
+xr6 bl15 blb15 wl vsb15 vdd 0 nwise_cell
+xr7 bl15 blb15 wl vsb15 vdd 0 nwise_cell
+xr8 bl15 blb15 wl vsb15 vdd 0 nwise_cell
+xr9 bl15 blb15 wl vsb15 vdd 0 nwise_cell
+xr10 bl15 blb15 wl vsb15 vdd 0 nwise_cell
+xr11 bl15 blb15 wl vsb15 vdd 0 nwise_cell
+xr12 bl15 blb15 wl vsb15 vdd 0 nwise_cell
+xr13 bl15 blb15 wl vsb15 vdd 0 nwise_cell
+xr14 bl15 blb15 wl vsb15 vdd 0 nwise_cell
+cbl15 bl15 0 15f
+cblb15 blb15 0 15f
+cvsb15 vsb15 0 42f
+
+* TEST CURRENT
+* A 20 uA sink, near the cell's read current, is switched onto bl15 at 1 ns. The capacitance is the
+* current over the slope of dl7 between 50 and 150 mV below vdd, past the mux's first lag.
+isink bl15 0 pulse(0 20u 1n 10p 10p 20n 40n)
+
+* STATES
+.ic v(bl15)={vdd} v(blb15)={vdd} v(dl7)={vdd} v(dlb7)={vdd}
+.ic v(xc.q)={vdd} v(xc.p)={vdd} v(xc.qb)=0 v(xc.pb)=0
+.ic v(xr0.q)=0 v(xr0.p)=0 v(xr0.qb)={vdd} v(xr0.pb)={vdd}
+.ic v(xr1.q)={vdd} v(xr1.p)={vdd} v(xr1.qb)=0 v(xr1.pb)=0
+.ic v(xr2.q)=0 v(xr2.p)=0 v(xr2.qb)={vdd} v(xr2.pb)={vdd}
+.ic v(xr3.q)={vdd} v(xr3.p)={vdd} v(xr3.qb)=0 v(xr3.pb)=0
+.ic v(xr4.q)=0 v(xr4.p)=0 v(xr4.qb)={vdd} v(xr4.pb)={vdd}
+.ic v(xr5.q)={vdd} v(xr5.p)={vdd} v(xr5.qb)=0 v(xr5.pb)=0
+.ic v(xr6.q)=0 v(xr6.p)=0 v(xr6.qb)={vdd} v(xr6.pb)={vdd}
+.ic v(xr7.q)={vdd} v(xr7.p)={vdd} v(xr7.qb)=0 v(xr7.pb)=0
+.ic v(xr8.q)=0 v(xr8.p)=0 v(xr8.qb)={vdd} v(xr8.pb)={vdd}
+.ic v(xr9.q)={vdd} v(xr9.p)={vdd} v(xr9.qb)=0 v(xr9.pb)=0
+.ic v(xr10.q)=0 v(xr10.p)=0 v(xr10.qb)={vdd} v(xr10.pb)={vdd}
+.ic v(xr11.q)={vdd} v(xr11.p)={vdd} v(xr11.qb)=0 v(xr11.pb)=0
+.ic v(xr12.q)=0 v(xr12.p)=0 v(xr12.qb)={vdd} v(xr12.pb)={vdd}
+.ic v(xr13.q)={vdd} v(xr13.p)={vdd} v(xr13.qb)=0 v(xr13.pb)=0
+.ic v(xr14.q)=0 v(xr14.p)=0 v(xr14.qb)={vdd} v(xr14.pb)={vdd}
+
+.save v(bl15) v(dl7)
+.tran 10p 6n
+
+.meas tran first when v(dl7)='vdd-0.05' fall=1 td=1n
+.meas tran second when v(dl7)='vdd-0.15' fall=1 td=1n
+.meas tran c_bl_ff param='1e15*20e-6*(second-first)/0.1'
+.end
