@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 KLAYOUT ?= klayout
 
-.PHONY: all decks layout test check signoff published crossings clean
+.PHONY: all decks layout test check signoff published crossings campaigns clean
 
 all: decks
 	$(SIGNOFF) sim signoff/lazel.toml checkerboard --corner tt --out build/signoff/main-checkerboard -j $(JOBS)
@@ -33,6 +33,9 @@ published:
 
 crossings:
 	$(PYTHON) benches/crossings.py
+
+campaigns:
+	$(PYTHON) model/campaigns.py
 
 clean:
 	rm -rf build
