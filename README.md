@@ -4,7 +4,7 @@ Lazel is a 32-word by 8-bit radiation-hardened SRAM macro for the register file 
 
 The cell's backup pair N5 and N6 takes its sources from a line `vsb` that runs down each column. A `backup_assist` block at the foot of each column pair grounds the line in hold and read, and lifts it to about vdd less an NMOS threshold while its column is written. That lets the cell be sized for the strike alone: P3 and P4 are weak against N5 and N6, so a strike at a main node cannot lift a backup node, and the write flips the backup pair only while N6 sits near its threshold on the released line. The lowest single-node critical charge is 7.7 to 9.7 times the 6T cell's on the schematic, and 6.2 to 8.0 times on the drawn tile.
 
-Every block is a SPICE subcircuit in `spice/`. The 4 by 4 corner tile that holds the slowest cell (rows 12 to 15, columns 12 to 15) is drawn by `layout/lazel_layout.py` with its dummy ring, and its extraction replaces the tile's schematic in every macro bench. The rest of the array and the periphery are simulated as schematics with estimated wire loads. The real-number model, the March C- controller and the datasheet are not built yet; what is open stands in `signoff/pending`.
+Every block is a SPICE subcircuit in `spice/`. The 4 by 4 corner tile that holds the slowest cell (rows 12 to 15, columns 12 to 15) is drawn by `layout/lazel_layout.py` with its dummy ring, and its extraction replaces the tile's schematic in every macro bench. The rest of the array and the periphery are simulated as schematics with estimated wire loads. The real-number model is in `model/` with hand-estimated figures, and the bench that takes them from block runs, the March C- controller and the datasheet are not built yet. What is open stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -150,10 +150,29 @@ Inputs are latched while `hold` is low, that is from a delayed copy of the falli
 | `make check` | the project's own tests (`python3 -m pytest -q tests`), then `make layout` and `signoff run` on every configuration in `signoff/` |
 | `make test` | the project's own tests alone |
 | `make crossings` | each block's shortest bench at the crossings of the supply and temperature ranges, written to `doc/crossings.md` (about 30 minutes of one core) |
+| `make campaigns` | the strike campaigns on the model, written to `doc/campaigns.md` and `doc/campaigns.png` (needs matplotlib, for example `PYTHON=build/venv/bin/python`) |
 | `make published` | the published cell's write, which fails (kept as a design note) |
 | `.ci/run` | installs the Python packages into `build/venv` and runs `make check` |
 
 The macro decks (`checkerboard`, `distinct`, `access`, `power`) are written by `benches/stimulus.py`; edit the generator and run `make decks`, never the decks. The checkerboard and distinct decks run through `python3 -m lazel.macro NAME`, which joins the deck to signoff's header and netlist (the drawn tile's extraction and the listed blocks) and the rest of the macro from `spice/`, runs it, and runs it once more at reltol=5e-4 after a 'timestep too small' stop, printing a note with the first run's stop time. Such a stop is a runaway Newton iterate of the PSP 103 devices, which have no voltage limiting (`doc/design_notes.md`). The critical-charge search is the Python package `lazel/` (`python3 -m lazel.qcrit`, and `--tile` for the drawn tile), run by signoff once for each corner and temperature.
+
+## Real-number model
+
+`model/lazel_sram_model.sv` models the macro behind the same ports. A read gives the stored word t_se + t_sa + t_out after the rising clk edge (clk to sense enable, sense amplifier, output latch), and all eight bits unknown when t_wl + C_bl ΔV_s / I_read exceeds t_se, because sense enable would then find less than the 120 mV split. A write stores `din` at the edge. Storage powers up unknown and has no reset. An input that moves inside the 1.0 ns setup or 0.3 ns hold window of a selected edge makes that access's word unknown (both words when the address moved), and is printed and counted in `timing_violations`.
+
+The figures come from a params file that is compiled ahead of the model and defines `LAZEL_MODEL_PARAMS`, for example `iverilog -g2012 model/params/tt.svh model/lazel_sram_model.sv TOP.sv` with `lazel_sram_model #(`LAZEL_MODEL_PARAMS) dut (...)`. The committed `model/params/tt.svh` holds hand estimates until the model bench regenerates it from block simulations.
+
+| Task | Action |
+|---|---|
+| `strike(address, bit_index, node, charge_fc, upset)` | flips the bit when the charge reaches the node's critical charge in the stored state (node `q`, `qb`, `p` or `pb`) |
+| `strike_pair(address, bit_index, pair, charge_fc, upset)` | the same for the charge on each node of `q-p`, `qb-p`, `q-qb`, `qb-pb` or `q-pb` |
+| `stick(address, bit_index, value)` | the bit holds `value` whatever is written |
+| `couple(aggressor, victim)` | every write to the aggressor also writes the victim |
+| `clear_faults()` | removes stuck bits and couplings |
+
+The node `pb` in state s takes the charge of `p` in state 1-s, and `qb-pb` and `q-pb` take those of `q-p` and `qb-p` in the opposite state. A node whose critical charge equals QCRIT_RANGE_FC survived the whole search, so it holds up to that charge, and a larger charge on it stops the run with an error. A strike at `p` or `pb` of the 6T model (HARDENED 0), at the uncharacterised pair `p-pb`, or with a negative charge is an error too. An unknown bit stays unknown and reports no upset.
+
+`model/lazel_model_read_tb.sv` writes word 31 with 0xFF and with 0x00, reads it back each time, and prints `model_read_ns` (the slower read, clk edge to `dout`), `model_read_fail` and `model_timing_violations`. `make campaigns` runs `model/lazel_campaign_tb.sv` on the Nwise and 6T models with every params file in `model/params/`, and is not part of `make check`. The model's own tests (`tests/test_model.py`, `tests/test_campaigns.py`) need Icarus Verilog, which `.ci/run` checks for.
 
 ## Run times
 
@@ -166,4 +185,5 @@ The macro decks (`checkerboard`, `distinct`, `access`, `power`) are written by `
 - `doc/design_review.rst`: the faults found in the plan and in the write assist's plan, each with its fix and the test or run that covers it.
 - `doc/design_notes.md`: each design failure met so far, with cause and fix.
 - `doc/crossings.md`: the crossings of the supply and temperature ranges, generated by `make crossings`.
+- `doc/campaigns.md`: the strike campaigns on the model, generated by `make campaigns`.
 - The cell is adapted from "Nwise and Pwise: 10T Radiation Hardened SRAM Cells for Space Applications With High Reliability Requirements" (A. Seyedi, S. Aunet, P. G. Kjeldsberg, IEEE Access, vol. 10, 2022), Section III.
