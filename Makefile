@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 KLAYOUT ?= klayout
 
-.PHONY: all decks layout test check signoff published crossings campaigns clean
+.PHONY: all decks layout test check signoff published crossings campaigns model-params clean
 
 all: decks
 	$(SIGNOFF) sim signoff/lazel.toml checkerboard --corner tt --out build/signoff/main-checkerboard -j $(JOBS)
@@ -36,6 +36,13 @@ crossings:
 
 campaigns:
 	$(PYTHON) model/campaigns.py
+
+# Regenerates model/params/ from the model bench at every corner.
+model-params: layout
+	$(SIGNOFF) sim signoff/lazel.toml model --out build/signoff/model-params -j $(JOBS)
+	@set -e; for corner in tt ss ff sf fs; do \
+		cp build/signoff/model-params/spec/model/$$corner/lazel_model_params.svh model/params/$$corner.svh; \
+	done
 
 clean:
 	rm -rf build
