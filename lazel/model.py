@@ -27,7 +27,7 @@ HARNESS = ROOT / "model" / "lazel_model_read_tb.sv"
 CELLS = ("nwise_tile", "nwise_cell", "cell_6t", "backup_assist", "sense_amp", "output_latch", "timing_control",
          "row_decoder")
 DV_SENSE_MV = 120.0  # split that sense enable must find
-READ_TOLERANCE = "reltol=1e-4"  # of signoff's [spice] options
+READ_TOLERANCE = "reltol=3e-4"
 READ_PATH = ("se1", "se0", "wl1", "wl0", "sa1", "sa0", "out1", "out0", "read1", "read0", "high1", "low1", "high0", "low0")
 
 
@@ -175,11 +175,11 @@ def icarus(folder, params):
 
 
 def at_tolerance(text):
-    """The macro deck at signoff's own relative tolerance.
+    """The macro deck at a tighter relative tolerance than the function decks'.
 
-    The function decks' reltol=1e-3 halves their Newton iterations but made read access 3.2% slower at
-    tt (1.283 ns against 1.244 ns at 1e-4, all of it in the sense enable delay), which is most of the
-    model's error budget, so the comparison runs at 1e-4.
+    Their reltol=1e-3 halves the Newton iterations but made read access 3.2% slower at tt (1.283 ns
+    against 1.244 ns at 1e-4, all of it in the sense enable delay), most of the model's error budget.
+    At 3e-4 it read 1.257 ns in 135 s of one core, against 182 s at 1e-4 and 115 s at 5e-4 (1.263 ns).
     """
     options = [line for line in text.splitlines() if line.lower().startswith(".options")]
     if len(options) != 1 or len(re.findall(rf"\b{macro.OPTIONS}\b", options[0])) != 1:

@@ -163,7 +163,7 @@ def test_main_fails_without_signoff_inputs(capsys):
 
 def test_at_tolerance_tightens_the_macro_deck_alone():
     text = ".option seed=1 reltol=1e-4 method=gear\n.options reltol=1e-3 vntol=1e-4 klu\n.tran 0.5n 70n uic\n"
-    assert model.at_tolerance(text) == ".option seed=1 reltol=1e-4 method=gear\n.options reltol=1e-4 vntol=1e-4 klu\n.tran 0.5n 70n uic\n"
+    assert model.at_tolerance(text) == ".option seed=1 reltol=1e-4 method=gear\n.options reltol=3e-4 vntol=1e-4 klu\n.tran 0.5n 70n uic\n"
     for broken in (".options reltol=2e-3 klu\n", ".options reltol=1e-3\n.options klu\n"):
         with pytest.raises(InputError):
             model.at_tolerance(broken)

@@ -141,3 +141,9 @@ The CI run of 92205ac, with the strikes at 25 ps, the offset search at 100 ps an
 The write-margin bench was tried at a 100 ps and a 200 ps step instead of 50 ps (scratch runs of CI samples at ss): 100 ps moved four of five samples by 1 to 3 mV and 200 ps one sample by 2 mV, so it keeps 50 ps.
 
 The CI run of 13a8968 took 232.4 core-minutes on 8 cores against a budget of 200, so a 2-core machine would need about two hours. The ten checkerboard runs took 145 core-minutes, 13 to 15 minutes each with eight runs in parallel against 12.6 to 12.9 minutes in scratch runs three at a time. The rest is mostly the critical-charge searches (20 core-minutes for the cells at both temperature ends of five corners, 13 for the drawn tile), the offset search (19) and the write margin (10). No saving of the size needed is in hand: KLU, the aligned launch and vntol together took about 20% off the checkerboard, and every looser integration setting tried either moved read access by more than 2% or stopped a checkerboard run.
+
+## Model read access against the macro
+
+The first model bench ran the macro's access deck as the function decks run it, at reltol=1e-3, and the model missed the transistors by 3.9% at tt (model 1.233 ns, macro 1.283 ns), over the target of 3%. Measures added to a scratch copy of that run's deck put the whole 50 ps in the delay from clk to sense enable (1.085 ns in the macro against 1.034 ns in the read-path block run), while the sense amplifier and output latch agreed within 5 ps. The same deck at reltol=1e-4 read 1.244 ns with 1.037 ns to sense enable, so the gap was the integration of the long-channel delay chain, not the model. Loading the block run's sense enable with eight real sense amplifiers and its inputs with real latches moved it by 2 ps only.
+
+The model bench therefore runs the macro's access deck at reltol=3e-4: 1.257 ns in 135 s of one core at tt, against 1.244 ns in 182 s at 1e-4 and 1.263 ns in 115 s at 5e-4 (scratch runs of the tt deck). At 1e-4 all five corners agreed within 0.32% (`signoff sim ... model`, commit 76390e2 with the working tree), at 22.2 core-minutes for the five corners.
