@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 KLAYOUT ?= klayout
 
-.PHONY: all decks layout test check signoff published crossings clean
+.PHONY: all decks layout test check signoff published crossings bist flow clean
 
 all: decks
 	$(SIGNOFF) sim signoff/lazel.toml checkerboard --corner tt --out build/signoff/main-checkerboard -j $(JOBS)
@@ -33,6 +33,12 @@ published:
 
 crossings:
 	$(PYTHON) benches/crossings.py
+
+bist:
+	bash rtl/tb/run_bist.sh
+
+flow:
+	$(PYTHON) -m lazel.flow
 
 clean:
 	rm -rf build

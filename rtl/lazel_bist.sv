@@ -81,7 +81,7 @@ module lazel_bist (
         addr <= descending ? addr - 5'd1 : addr + 5'd1;
       end else if (element != R0_ANY) begin
         element <= element + 3'd1;
-        // The down elements start at the top, where the preceding up element ended.
+        // Leaving R1W0_UP or R0W1_DN enters a down element, which starts at the top word.
         addr    <= (element == R1W0_UP || element == R0W1_DN) ? LAST_ADDR : 5'd0;
       end else if (!background) begin
         element    <= W0_ANY;
