@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 KLAYOUT ?= klayout
 
-.PHONY: all decks layout test check signoff published crossings campaigns model-params clean
+.PHONY: all decks layout test check signoff published crossings campaigns model-params bist flow clean
 
 all: decks
 	$(SIGNOFF) sim signoff/lazel.toml checkerboard --corner tt --out build/signoff/main-checkerboard -j $(JOBS)
@@ -43,6 +43,12 @@ model-params: layout
 	@set -e; for corner in tt ss ff sf fs; do \
 		cp build/signoff/model-params/spec/model/$$corner/lazel_model_params.svh model/params/$$corner.svh; \
 	done
+
+bist:
+	bash rtl/tb/run_bist.sh
+
+flow:
+	$(PYTHON) -m lazel.flow
 
 clean:
 	rm -rf build
