@@ -289,25 +289,25 @@ def plot(results, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=100)
-    styles = {("nwise", "single"): "-", ("nwise", "double"): "--", ("6t", "single"): "-", ("6t", "double"): "--"}
+    figure, panels = plt.subplots(1, 2, figsize=(7.5, 3.4), dpi=100, sharey=True)
     colours = {"nwise": "tab:blue", "6t": "tab:red"}
-    for params, (_, campaigns) in results.items():
-        if isinstance(campaigns, str):
-            continue
-        label = Path(params).stem
-        for (cell, kind), style in styles.items():
-            campaign = campaigns[cell]
-            charges = [step * campaign.step_fc for step in campaign.steps()]
-            fractions = [campaign.fraction(kind, step) for step in campaign.steps()]
-            axes.plot(charges, fractions, style, color=colours[cell], drawstyle="steps-post",
-                      label=f"{TITLES[cell]} {kind} node ({label})")
-    axes.set_xlabel("deposited charge on each struck node (fC)")
-    axes.set_ylabel("fraction of cells upset")
-    axes.set_ylim(-0.02, 1.02)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    axes.set_title("Model strike sweep", fontsize=9)
+    dashes = ["-", "--", ":", "-.", (0, (1, 3))]
+    shown = [(params, campaigns) for params, (_, campaigns) in results.items() if not isinstance(campaigns, str)]
+    for axes, kind in zip(panels, ("single", "double")):
+        for index, (params, campaigns) in enumerate(shown):
+            for cell, colour in colours.items():
+                campaign = campaigns[cell]
+                charges = [step * campaign.step_fc for step in campaign.steps()]
+                fractions = [campaign.fraction(kind, step) for step in campaign.steps()]
+                axes.plot(charges, fractions, linestyle=dashes[index % len(dashes)], color=colour, drawstyle="steps-post",
+                          label=f"{TITLES[cell]}, {Path(params).stem}")
+        axes.set_title(f"{kind} node", fontsize=9)
+        axes.set_xlabel("charge on each struck node (fC)")
+        axes.set_ylim(-0.02, 1.02)
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("fraction of cells upset")
+    panels[1].legend(fontsize=6, ncol=2, loc="lower right")
+    figure.suptitle("Strike sweep on the model, one line per cell and params file", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
