@@ -31,7 +31,7 @@ The plan was reviewed before design work began, and a second reading of the plan
      - A model that takes the slower of sense timing and bitline timing misses the transistors by 15 to 45% at ss.
      - major
      - Read access is t_se + t_sa + t_out; a read fails when t_wl + C_bl dV_s / I_read exceeds t_se.
-     - The model is not built yet (``model`` and ``model_agreement`` are listed).
+     - row ``model_agreement`` at every corner (the ``model`` bench), and the read-fail tests of ``tests/test_model.py``
    * - 5
      - A naive macro deck spends 600 to 1,000 Newton iterations a cycle and the checkerboard run can pass signoff's time-out.
      - major
@@ -60,8 +60,8 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - 10
      - The self-test controller launches addresses inside the macro's 0.3 ns hold window at ff.
      - major
-     - Output delays of 1.0 ns and -0.3 ns on the controller's macro-facing outputs, and an unknown word from the model on a window violation.
-     - The controller and the model are not built yet (``bist``, ``flow`` and their rows are listed).
+     - The controller launches its macro-facing outputs from falling-edge registers, half a cycle from either rising edge. The flow's SDC carries output delays of 1.0 ns and -0.3 ns on them, and the model makes a word unknown on a window violation.
+     - rows ``flow_slack_fast`` and ``flow_slack_slow``; the ``bist`` bench's cases with the controller's outputs 0.5 ns before and 0.1 ns after the edge, which the controller reports as fails
    * - 11
      - Under a layout fault signoff probes only nets labelled in the tile's top cell, so benches that read the corner cell's nodes crash.
      - major
