@@ -1,4 +1,4 @@
-"""Writes the macro testbenches (checkerboard, distinct, access, power) from one access schedule each."""
+"""Writes the macro testbenches (checkerboard, distinct, access, power, energy) from one access schedule each."""
 
 import argparse
 from pathlib import Path
@@ -126,6 +126,41 @@ def power_schedule():
         word = (cycle * 7) % WORDS
         accesses.append(("write", word, 0x55 if cycle % 4 < 2 else 0xAA) if cycle % 2 == 0 else ("read", (word + 16) % WORDS, None))
     return accesses
+
+
+ENERGY_WORDS = (3, 10, 17, 24, 31)  # five rows, both columns of a pair
+
+
+def energy_schedule():
+    data = [0x55 if index % 2 == 0 else 0xAA for index in range(len(ENERGY_WORDS))]
+    writes = [("write", word, value) for word, value in zip(ENERGY_WORDS, data)]
+    reads = [("read", word, value) for word, value in zip(ENERGY_WORDS, data)]
+    return [("idle", 0, 0)] + writes + reads + [("idle", 0, 0)] * 3
+
+
+def stored_before(schedule):
+    """Byte of every word before the run: the inverse of its first write, so that every write flips all 8 cells."""
+    stored = [0] * WORDS
+    for kind, word, value in reversed(schedule):
+        if kind == "write":
+            stored[word] = value ^ 0xFF
+    return stored
+
+
+def block_window(schedule, kind):
+    """Start and stop in ns of the last run of cycles of one kind, less its first cycle.
+
+    A run's first cycle opens with the precharge after the access before the run, so it is left out.
+    """
+    cycles = [cycle for cycle, access in enumerate(schedule) if access[0] == kind]
+    if not cycles:
+        raise SystemExit(f"block_window: the schedule has no {kind} cycle")
+    first = last = cycles[-1]
+    while first > 0 and schedule[first - 1][0] == kind:
+        first -= 1
+    if first == last:
+        raise SystemExit(f"block_window: the last {kind} run is one cycle long, which leaves nothing to average")
+    return (first + 1) * PERIOD_NS, (last + 1) * PERIOD_NS
 
 
 # DECK PARTS
@@ -337,7 +372,28 @@ def power_deck():
     return lines + [".end"]
 
 
-DECKS = {"checkerboard": checkerboard_deck, "distinct": distinct_deck, "access": access_deck, "power": power_deck}
+def energy_deck():
+    schedule = energy_schedule()
+    stored = stored_before(schedule)
+    presets = preset_lines(lambda row, column: (stored[2 * row + column % 2] >> (column // 2)) & 1, lambda value: f"{{vdd*{value}}}")
+    saved = ["v(clk)", "i(vdd)"] + [f"v(dout{bit})" for bit in range(BITS)]
+    lines = common("Lazel energy per read and per write, and supply current with the clock running and cs low",
+                   schedule, presets, saved)
+    lines += read_checks(schedule, lambda word, bit, value: str((value >> bit) & 1))
+    lines += ["", "* ENERGY PER CYCLE OVER EACH BLOCK, LESS ITS FIRST CYCLE"]
+    for kind in ("write", "read"):
+        start, stop = block_window(schedule, kind)
+        lines += [f".meas tran {kind}_supply avg i(vdd) from={start:g}n to={stop:g}n",
+                  f".meas tran {kind}_energy_pj param='-1e12*vdd*{kind}_supply*{PERIOD_NS:g}e-9'"]
+    start, stop = block_window(schedule, "idle")
+    lines += ["", "* STANDBY CURRENT, CLOCK RUNNING AND CS LOW, AFTER THE WRITES AND READS",
+              f".meas tran idle_supply avg i(vdd) from={start:g}n to={stop:g}n",
+              ".meas tran standby_current_ua param='-1e6*idle_supply'"]
+    return lines + [".end"]
+
+
+DECKS = {"checkerboard": checkerboard_deck, "distinct": distinct_deck, "access": access_deck, "power": power_deck,
+         "energy": energy_deck}
 
 
 def main():

@@ -82,7 +82,7 @@ def pwl_times(text):
 
 
 @pytest.mark.parametrize("schedule", [stimulus.checkerboard_schedule(), stimulus.distinct_schedule(),
-                                      stimulus.access_schedule(), stimulus.power_schedule()])
+                                      stimulus.access_schedule(), stimulus.power_schedule(), stimulus.energy_schedule()])
 def test_inputs_share_the_clock_breakpoints_and_meet_setup_and_hold(schedule):
     times = pwl_times("\n".join(stimulus.sources(schedule)))
     clock = times.pop("vclk")
@@ -92,6 +92,55 @@ def test_inputs_share_the_clock_breakpoints_and_meet_setup_and_hold(schedule):
     for name, points in times.items():
         assert points <= clock, name
         assert all(not rise - 1.0 <= point <= rise + 0.3 for point in points for rise in rises), name
+
+
+def test_energy_schedule_writes_then_reads_then_idles():
+    schedule = stimulus.energy_schedule()
+    assert [kind for kind, _, _ in schedule] == ["idle"] + ["write"] * 5 + ["read"] * 5 + ["idle"] * 3
+    assert [word for kind, word, _ in schedule if kind == "write"] == [3, 10, 17, 24, 31]
+    assert [word for kind, word, _ in schedule if kind == "read"] == [3, 10, 17, 24, 31]
+    assert [value for kind, _, value in schedule if kind != "idle"] == [0x55, 0xAA, 0x55, 0xAA, 0x55] * 2
+
+
+def test_energy_writes_flip_every_cell_and_reads_flip_every_bit():
+    schedule = stimulus.energy_schedule()
+    stored = stimulus.stored_before(schedule)
+    writes = [(word, value) for kind, word, value in schedule if kind == "write"]
+    assert all(stored[word] ^ value == 0xFF for word, value in writes)
+    assert all(stored[word] == 0 for word in range(32) if word not in dict(writes))
+    reads = [value for kind, _, value in schedule if kind == "read"]
+    assert all(first ^ second == 0xFF for first, second in zip(reads, reads[1:]))
+    din = [value for kind, _, value in schedule if kind == "write"]
+    assert all(first ^ second == 0xFF for first, second in zip(din, din[1:]))
+
+
+def test_energy_presets_hold_the_inverse_of_the_first_write():
+    text = "\n".join(stimulus.energy_deck())
+    # word 3 is row 1, odd columns; 0x55 is written, so bit 0 (column 1) starts at 0 and bit 1 (column 3) at 1
+    assert f"v({stimulus.cell_net(1, 1, 'q')})={{vdd*0}} v({stimulus.cell_net(1, 1, 'p')})={{vdd*0}}" in text
+    assert f"v({stimulus.cell_net(1, 3, 'q')})={{vdd*1}} v({stimulus.cell_net(1, 3, 'p')})={{vdd*1}}" in text
+    assert f"v({stimulus.cell_net(1, 0, 'qb')})={{vdd*1}}" in text  # word 2, never written, holds 0
+
+
+def test_energy_windows_cover_each_block_less_its_first_cycle():
+    schedule = stimulus.energy_schedule()
+    assert stimulus.block_window(schedule, "write") == (20, 60)
+    assert stimulus.block_window(schedule, "read") == (70, 110)
+    assert stimulus.block_window(schedule, "idle") == (120, 140)
+    text = "\n".join(stimulus.energy_deck())
+    assert ".meas tran write_supply avg i(vdd) from=20n to=60n" in text
+    assert ".meas tran read_supply avg i(vdd) from=70n to=110n" in text
+    assert ".meas tran idle_supply avg i(vdd) from=120n to=140n" in text
+    assert ".tran 0.5n 140n uic" in text
+
+
+@pytest.mark.parametrize("schedule, kind, message", [
+    ([("idle", 0, 0), ("write", 1, 1), ("read", 1, 1), ("read", 2, 0)], "write", "one cycle long"),
+    ([("idle", 0, 0), ("read", 1, 1), ("read", 2, 0)], "write", "no write cycle"),
+])
+def test_energy_window_needs_a_block_of_two(schedule, kind, message):
+    with pytest.raises(SystemExit, match=message):
+        stimulus.block_window(schedule, kind)
 
 
 def test_unknown_deck_is_refused(tmp_path):
@@ -162,3 +211,28 @@ def test_checkerboard_writes_follow_the_pattern(tmp_path):
         values, log = run_ngspice(tmp_path, deck)
         expected = [abs(stimulus.checkerboard(schedule[cycle][1]) - pattern) * 1.2 for cycle in writes]
         assert [values.get(f"d{cycle}") for cycle in writes] == pytest.approx(expected, abs=1e-6), log
+
+
+def energy_standin(levels_ua):
+    """A supply drawing a given current in each cycle of the energy schedule, with 1 ps steps at the cycle edges."""
+    points = [f"0 {levels_ua[0]}u"]
+    for cycle in range(1, len(levels_ua)):
+        edge = cycle * stimulus.PERIOD_NS
+        points += [f"{edge - 0.0005:.4f}n {levels_ua[cycle - 1]}u", f"{edge + 0.0005:.4f}n {levels_ua[cycle]}u"]
+    measures = [line for line in stimulus.energy_deck() if line.startswith(".meas") and ("supply" in line or "current" in line or "_pj" in line)]
+    return "\n".join(["stand-in", ".param vdd=1.2", "vdd vdd 0 1.2", "idraw vdd 0 pwl(" + " ".join(points) + ")",
+                      ".tran 0.1n 140n"] + measures + [".end"])
+
+
+def test_energy_measures_average_the_right_cycles(tmp_path):
+    schedule = stimulus.energy_schedule()
+    # first cycle of every block draws 1 mA, so that a window one cycle early or late is far off
+    levels, previous = [], None
+    for kind, _, _ in schedule:
+        steady = {"idle": 2, "write": 300, "read": 100}[kind]
+        levels.append(1000 if kind != previous else steady)
+        previous = kind
+    values, log = run_ngspice(tmp_path, energy_standin(levels))
+    assert values.get("write_energy_pj") == pytest.approx(300e-6 * 1.2 * 10e-9 * 1e12, rel=1e-3), log  # 3.6 pJ
+    assert values.get("read_energy_pj") == pytest.approx(100e-6 * 1.2 * 10e-9 * 1e12, rel=1e-3), log  # 1.2 pJ
+    assert values.get("standby_current_ua") == pytest.approx(2, rel=5e-3), log
