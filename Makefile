@@ -4,7 +4,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 KLAYOUT ?= klayout
 
-.PHONY: all decks layout test check signoff published crossings campaigns clean
+.PHONY: all decks layout test check signoff published crossings campaigns characterise characterise-config \
+	characterise-energy-tt characterise-access-ff characterise-access-fs plots clean
 
 all: decks
 	$(SIGNOFF) sim signoff/lazel.toml checkerboard --corner tt --out build/signoff/main-checkerboard -j $(JOBS)
@@ -36,6 +37,29 @@ crossings:
 
 campaigns:
 	$(PYTHON) model/campaigns.py
+
+# CHARACTERISATION
+# The three runs are independent, so make -j3 runs them side by side.
+CHARACTERISE_CONFIG := build/characterise/characterise.toml
+
+characterise: characterise-energy-tt characterise-access-ff characterise-access-fs
+	$(PYTHON) doc/characterise.py collect --runs build/signoff --out doc/characterisation.csv
+
+characterise-config: layout
+	$(PYTHON) doc/characterise.py config $(CHARACTERISE_CONFIG)
+
+characterise-energy-tt: characterise-config
+	$(SIGNOFF) sim $(CHARACTERISE_CONFIG) energy --corner tt --out build/signoff/characterise-energy-tt -j $(JOBS)
+
+characterise-access-ff: characterise-config
+	$(SIGNOFF) sim $(CHARACTERISE_CONFIG) access --corner ff --at temp=125 --out build/signoff/characterise-access-ff -j $(JOBS)
+
+characterise-access-fs: characterise-config
+	$(SIGNOFF) sim $(CHARACTERISE_CONFIG) access --corner fs --at temp=125 --out build/signoff/characterise-access-fs -j $(JOBS)
+
+plots:
+	@test -n "$(RUN)" || { echo "make plots needs the run's name, as RUN=..." >&2; exit 1; }
+	$(PYTHON) doc/plot_datasheet.py build/signoff/lazel/spec/values.csv doc/characterisation.csv --run "$(RUN)"
 
 clean:
 	rm -rf build
