@@ -57,9 +57,12 @@ characterise-access-ff: characterise-config
 characterise-access-fs: characterise-config
 	$(SIGNOFF) sim $(CHARACTERISE_CONFIG) access --corner fs --at temp=125 --out build/signoff/characterise-access-fs -j $(JOBS)
 
+# matplotlib is installed in the venv that .ci/run makes, not in the system's Python.
+PLOT_PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,$(PYTHON))
+
 plots:
 	@test -n "$(RUN)" || { echo "make plots needs the run's name, as RUN=..." >&2; exit 1; }
-	$(PYTHON) doc/plot_datasheet.py build/signoff/lazel/spec/values.csv doc/characterisation.csv --run "$(RUN)"
+	$(PLOT_PYTHON) doc/plot_datasheet.py build/signoff/lazel/spec/values.csv doc/characterisation.csv --run "$(RUN)"
 
 clean:
 	rm -rf build
