@@ -4,8 +4,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 KLAYOUT ?= klayout
 
-.PHONY: all decks layout test check signoff published crossings campaigns characterise characterise-config \
-	characterise-energy-tt characterise-access-ff characterise-access-fs plots clean
+.PHONY: all decks layout test check signoff published crossings campaigns model-params bist flow characterise \
+	characterise-config characterise-energy-tt characterise-access-ff characterise-access-fs plots clean
 
 all: decks
 	$(SIGNOFF) sim signoff/lazel.toml checkerboard --corner tt --out build/signoff/main-checkerboard -j $(JOBS)
@@ -37,6 +37,19 @@ crossings:
 
 campaigns:
 	$(PYTHON) model/campaigns.py
+
+# Regenerates model/params/ from the model bench at every corner.
+model-params: layout
+	$(SIGNOFF) sim signoff/lazel.toml model --out build/signoff/model-params -j $(JOBS)
+	@set -e; for corner in tt ss ff sf fs; do \
+		cp build/signoff/model-params/spec/model/$$corner/lazel_model_params.svh model/params/$$corner.svh; \
+	done
+
+bist:
+	bash rtl/tb/run_bist.sh
+
+flow:
+	$(PYTHON) -m lazel.flow
 
 # CHARACTERISATION
 # The three runs are independent, so make -j3 runs them side by side.
