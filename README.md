@@ -4,7 +4,7 @@ Lazel is a 32-word by 8-bit radiation-hardened SRAM macro for the register file 
 
 The cell's backup pair N5 and N6 takes its sources from a line `vsb` that runs down each column. A `backup_assist` block at the foot of each column pair grounds the line in hold and read, and lifts it to about vdd less an NMOS threshold while its column is written. That lets the cell be sized for the strike alone: P3 and P4 are weak against N5 and N6, so a strike at a main node cannot lift a backup node, and the write flips the backup pair only while N6 sits near its threshold on the released line. The lowest single-node critical charge is 7.7 to 9.7 times the 6T cell's on the schematic, and 6.2 to 8.0 times on the drawn tile.
 
-Every block is a SPICE subcircuit in `spice/`. The 4 by 4 corner tile that holds the slowest cell (rows 12 to 15, columns 12 to 15) is drawn by `layout/lazel_layout.py` with its dummy ring, and its extraction replaces the tile's schematic in every macro bench. The rest of the array and the periphery are simulated as schematics with estimated wire loads. The real-number model is in `model/` with hand-estimated figures, and the bench that takes them from block runs, the March C- controller and the datasheet are not built yet. What is open stands in `signoff/pending`.
+Every block is a SPICE subcircuit in `spice/`. The 4 by 4 corner tile that holds the slowest cell (rows 12 to 15, columns 12 to 15) is drawn by `layout/lazel_layout.py` with its dummy ring, and its extraction replaces the tile's schematic in every macro bench. The rest of the array and the periphery are simulated as schematics with estimated wire loads. A real-number SystemVerilog model in `model/` takes its figures from block runs at each corner, a March C- self-test controller in `rtl/` goes through the kit's stock OpenROAD flow, and `doc/datasheet.md` gathers the figures. What is open stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -52,7 +52,7 @@ The published cell (Seyedi, Aunet and Kjeldsberg, see Documents) pulls P and PB 
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit 92205ac (signoff 1.6c), copied from its `build/signoff/lazel/spec/table.md` and `build/signoff/nwise_tile/spec/table.md`. That run ended SIGNOFF OPEN for `lazel` (only the rows of `signoff/pending` failed) and SIGNOFF PASS for `nwise_tile`, with exit status 0. All ten checkerboard runs finished in their first run, with no second run needed. In the Netlist column, "schematic, extracted tile" marks the macro benches, which hold the drawn tile's extraction in the array and schematics elsewhere; signoff's own table calls those rows schematic. Rows marked stretch gate nothing.
+The figures below are from `.ci/run` on a clean clone of commit a759fa8 (signoff 1.6c), copied from its `build/signoff/lazel/spec/table.md` and `build/signoff/nwise_tile/spec/table.md`. That run ended SIGNOFF PASS for both configurations, with exit status 0. All ten checkerboard runs finished in their first run, with no second run needed. In the Netlist column, "schematic, extracted tile" marks the macro benches, which hold the drawn tile's extraction in the array and schematics elsewhere; signoff's own table calls those rows schematic. Rows marked stretch gate nothing. `doc/datasheet.md` gives the figures by corner, node and block.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -64,12 +64,12 @@ The figures below are from `.ci/run` on a clean clone of commit 92205ac (signoff
 | double-node strikes on Q-P, QB-P and Q-QB at half the lowest single-node charge, upsets | at most 0 | 4 | upsets | tt | 3 | 4 | missed (stretch) | schematic |
 | power at 100 MHz, alternating read and write, typical | at most 0.4 | 0.28507 | mW | tt | 0.28507 | 0.28507 | met | schematic, extracted tile |
 | both stored states retained at 0.7 V, typical, 27 C | at least 2 | 2 | states | tt | 2 | 2 | met (stretch) | schematic |
-| model read access against the transistors with the extracted tile | at most 10 |  | % |  |  |  | not measured |  |
-| self-checking bench of the controller around the model, failures | at most 0 |  | failures |  |  |  | not measured |  |
-| outputs unknown after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |  |
-| routing violations after the stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |  |
-| worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| model read access against the transistors with the extracted tile | at most 10 | 1.279 | % | fs | 0.8074 | 1.279 | met | model against schematic, extracted tile |
+| self-checking bench of the controller around the model, failures | at most 0 | 0 | failures | tt | 0 | 0 | met | model and RTL |
+| outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met | RTL |
+| routing violations after the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met | layout (flow) |
+| worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.4138 | ns | tt | 0.4138 | 0.4138 | met | layout (flow) |
+| worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.1732 | ns | tt | 0.1732 | 0.1732 | met | layout (flow) |
 | macro supply current with the clock high and no access, after writes and reads | no limit | 0.68509 | uA | ss temp=125 | 0.68509 | 0.68509 | measured (stretch) | schematic, extracted tile |
 | smallest bitline split at sense enable over the reads of word 31 | at least 120 | 586.93 | mV | sf pattern=1 | 586.93 | 857.27 | met | schematic, extracted tile |
 | a different byte in each of the 32 words, no two bits alike, written and read back | at least 256 | 256 | bits | tt | 256 | 256 | met | schematic, extracted tile |
@@ -90,12 +90,12 @@ The figures below are from `.ci/run` on a clean clone of commit 92205ac (signoff
 | so or sob to data out at 50%, slow corner | at most 0.2 | 0.11639 | ns | ss temp=125 | 0.11025 | 0.11639 | met | schematic |
 | peak of the losing sense amplifier output while it resolves | at most 300 | 144.15 | mV | ff | 34.597 | 144.15 | met | schematic |
 
-| Checkerboard run (CI run of 92205ac) | tt p0 | tt p1 | ss p0 | ss p1 | ff p0 | ff p1 | sf p0 | sf p1 | fs p0 | fs p1 |
+| Checkerboard run (CI run of a759fa8) | tt p0 | tt p1 | ss p0 | ss p1 | ff p0 | ff p1 | sf p0 | sf p1 | fs p0 | fs p1 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | bits correct | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 |
 | smallest split at sense enable, mV | 737.2 | 737.0 | 657.4 | 657.3 | 846.5 | 857.3 | 592.7 | 586.9 | 702.0 | 701.9 |
 
-| Goal (CI run of 92205ac, 50 samples) | Figure | Limit |
+| Goal (CI run of a759fa8, 50 samples) | Figure | Limit |
 |---|---|---|
 | RSNM mean minus 4 sigma, ss, -40 C / 125 C | 262.5 / 202.4 mV | at least 60 mV |
 | write margin mean minus 4 sigma, ss, -40 C / 125 C | 231.6 / 321.7 mV | at least 100 mV |
@@ -151,6 +151,11 @@ Inputs are latched while `hold` is low, that is from a delayed copy of the falli
 | `make test` | the project's own tests alone |
 | `make crossings` | each block's shortest bench at the crossings of the supply and temperature ranges, written to `doc/crossings.md` (about 30 minutes of one core) |
 | `make campaigns` | the strike campaigns on the model, written to `doc/campaigns.md` and `doc/campaigns.png` (needs matplotlib, for example `PYTHON=build/venv/bin/python`) |
+| `make model-params` | the model bench at every corner, copied into `model/params/` |
+| `make bist` | the controller's testbench and reset test in Icarus around the model |
+| `make flow` | the controller through the stock OpenROAD flow at 100 MHz, slow and fast corners |
+| `make characterise` | energy per read and per write at tt and standby current at ff and fs, 125 C, into `doc/characterisation.csv` |
+| `make plots RUN=...` | the datasheet's plots from `build/signoff/lazel/spec/values.csv` |
 | `make published` | the published cell's write, which fails (kept as a design note) |
 | `.ci/run` | installs the Python packages into `build/venv` and runs `make check` |
 
@@ -160,7 +165,9 @@ The macro decks (`checkerboard`, `distinct`, `access`, `power`) are written by `
 
 `model/lazel_sram_model.sv` models the macro behind the same ports. A read gives the stored word t_se + t_sa + t_out after the rising clk edge (clk to sense enable, sense amplifier, output latch), and all eight bits unknown when t_wl + C_bl ΔV_s / I_read exceeds t_se, because sense enable would then find less than the 120 mV split. A write stores `din` at the edge. Storage powers up unknown and has no reset. An input that moves inside the 1.0 ns setup or 0.3 ns hold window of a selected edge makes that access's word unknown (both words when the address moved), and is printed and counted in `timing_violations`.
 
-The figures come from a params file that is compiled ahead of the model and defines `LAZEL_MODEL_PARAMS`, for example `iverilog -g2012 model/params/tt.svh model/lazel_sram_model.sv TOP.sv` with `lazel_sram_model #(`LAZEL_MODEL_PARAMS) dut (...)`. The committed `model/params/tt.svh` holds hand estimates until the model bench regenerates it from block simulations.
+The figures come from a params file that is compiled ahead of the model and defines `LAZEL_MODEL_PARAMS`, for example `iverilog -g2012 model/params/tt.svh model/lazel_sram_model.sv TOP.sv` with `lazel_sram_model #(`LAZEL_MODEL_PARAMS) dut (...)`. The committed files `model/params/{tt,ss,ff,sf,fs}.svh` are written by the model bench (`make model-params`).
+
+The model bench (`python3 -m lazel.model`, bench `model`) runs at every corner. It simulates the far-end column's read path (`benches/model_readpath.sp`: input latches, `timing_control`, `row_decoder`, the column periphery, eight sense amplifiers and the output latch, with the far-end cell) for t_se, t_wl, t_sa and t_out, the bitline capacitance seen from the sense amplifier (`benches/model_bitline.sp`, a 20 uA sink), the cell's read current (`benches/iread.sp`), and the critical charges of every node and node pair of both cells with the search of `lazel.qcrit`. It writes the params file, runs the model's read harness in Icarus, and runs the macro's access deck with the extracted tile at reltol=3e-4, then prints `read_error_pct` against the transistors' read access of word 31. The function decks' reltol=1e-3 would make the transistors' read 3.2% slower at tt (`doc/design_notes.md`).
 
 | Task | Action |
 |---|---|
@@ -174,9 +181,14 @@ The node `pb` in state s takes the charge of `p` in state 1-s, and `qb-pb` and `
 
 `model/lazel_model_read_tb.sv` writes word 31 with 0xFF and with 0x00, reads it back each time, and prints `model_read_ns` (the slower read, clk edge to `dout`), `model_read_fail` and `model_timing_violations`. `make campaigns` runs `model/lazel_campaign_tb.sv` on the Nwise and 6T models with every params file in `model/params/`, and is not part of `make check`. The model's own tests (`tests/test_model.py`, `tests/test_campaigns.py`) need Icarus Verilog, which `.ci/run` checks for.
 
+## Self-test controller
+
+`rtl/lazel_bist.sv` runs March C- with a solid and a checkerboard background and reports `done`, `fail`, the first failing address, background, element and bits. Its macro-facing outputs come from falling-edge registers, half a cycle from either rising edge of the macro's clock. `rtl/tb/lazel_bist_tb.sv` checks it around the model (`model/params/tt.svh`): a fault-free memory, stuck bits and coupled words at addresses that the bench works out from a reference memory, and outputs moved inside the macro's setup and hold window, which the model turns into unknown words. It prints `failures`. `rtl/tb/lazel_bist_reset_tb.sv` prints `unknown_outputs` after reset. `python3 -m lazel.flow` runs the controller through OpenROAD-flow-scripts on ihp-sg13g2 at 100 MHz with `flow/config.mk` and `flow/lazel_bist.sdc` (output delays of 1.0 ns and -0.3 ns on the macro-facing outputs, a 5% derate), times `6_final.odb` with the slow and the fast Liberty one at a time, and prints `route_violations`, `slack_slow_ns` and `slack_fast_ns`.
+
 ## Run times
 
-- The whole of `.ci/run` on the clean clone of 92205ac, on 8 cores, took 29.9 minutes of wall time and 163.3 core-minutes of CPU time (162.7 user, 0.7 system, measured with `time`), with both configurations, under the 200 core-minutes that let a 2-core machine finish within 120 minutes. The CI run of 13a8968 had taken 232.4 core-minutes and that of 618f69e 202.5, the latter with one checkerboard run repeated at a tighter tolerance. The savings since 13a8968: strike runs at a 25 ps step and the offset search at a 100 ps step (figures within one step of their searches), no second checkerboard run, and the checkerboard runs themselves, which took 9 to 10 minutes each in this run against 13 to 15 in the run of 13a8968, most likely a difference in the machine's speed between the runs rather than in the decks.
+- The whole of `.ci/run` on the clean clone of a759fa8, on 8 cores, took 40.4 minutes of wall time and 219.7 core-minutes of CPU time (218.6 user, 1.1 system, measured with `time`), with both configurations. That is over the budget of 200 core-minutes that lets a 2-core machine finish within 120 minutes, and stands in `signoff/pending`. The ten checkerboard runs took 125 core-minutes (12.1 to 13.2 minutes each with eight runs at once, against 10.1 minutes for the same tt deck beside four others), the model bench about 20, the distinct deck 12. The CI run of 92205ac, before the model bench, had taken 163.3 core-minutes with checkerboard runs of 9 to 10 minutes, that of 618f69e 202.5 and that of 13a8968 232.4.
+- The model bench takes about 4 core-minutes a corner: 2.4 in the macro's access deck at reltol=3e-4, 1.2 in the critical-charge searches and 0.5 in the read-path run.
 - Measured on the access deck at ss, 125 C with `.options acct`, the macro decks take 466 Newton iterations a cycle. Launching the inputs with the falling clock edge and vntol=1e-4 took the first cut's sf checkerboard from 553 to 481 iterations a cycle, and KLU took 11% off the access deck's time with the same figures. The other settings tried are in `doc/design_notes.md`.
 - The macro decks start from preset nodes, because the initial operating point alone had cost 120 s in the first cut. The checkerboard and distinct benches set `minutes = 60`, room for a second run.
 
@@ -185,5 +197,7 @@ The node `pb` in state s takes the charge of `p` in state 1-s, and `qb-pb` and `
 - `doc/design_review.rst`: the faults found in the plan and in the write assist's plan, each with its fix and the test or run that covers it.
 - `doc/design_notes.md`: each design failure met so far, with cause and fix.
 - `doc/crossings.md`: the crossings of the supply and temperature ranges, generated by `make crossings`.
+- `doc/datasheet.md`: the macro's datasheet.
 - `doc/campaigns.md`: the strike campaigns on the model, generated by `make campaigns`.
+- `doc/characterisation.csv`: energy and standby figures, generated by `make characterise`.
 - The cell is adapted from "Nwise and Pwise: 10T Radiation Hardened SRAM Cells for Space Applications With High Reliability Requirements" (A. Seyedi, S. Aunet, P. G. Kjeldsberg, IEEE Access, vol. 10, 2022), Section III.

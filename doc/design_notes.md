@@ -147,3 +147,13 @@ The CI run of 13a8968 took 232.4 core-minutes on 8 cores against a budget of 200
 The first model bench ran the macro's access deck as the function decks run it, at reltol=1e-3, and the model missed the transistors by 3.9% at tt (model 1.233 ns, macro 1.283 ns), over the target of 3%. Measures added to a scratch copy of that run's deck put the whole 50 ps in the delay from clk to sense enable (1.085 ns in the macro against 1.034 ns in the read-path block run), while the sense amplifier and output latch agreed within 5 ps. The same deck at reltol=1e-4 read 1.244 ns with 1.037 ns to sense enable, so the gap was the integration of the long-channel delay chain, not the model. Loading the block run's sense enable with eight real sense amplifiers and its inputs with real latches moved it by 2 ps only.
 
 The model bench therefore runs the macro's access deck at reltol=3e-4: 1.257 ns in 135 s of one core at tt, against 1.244 ns in 182 s at 1e-4 and 1.263 ns in 115 s at 5e-4 (scratch runs of the tt deck). At 1e-4 all five corners agreed within 0.32% (`signoff sim ... model`, commit 76390e2 with the working tree), at 22.2 core-minutes for the five corners.
+
+## CI over its CPU budget with the model bench
+
+The CI run of a759fa8, the first with the model bench, the controller's benches and flow and the sense amplifier fault, passed both configurations in 40.4 minutes on 8 cores and took 219.7 core-minutes (218.6 user, 1.1 system) against the budget of 200. The ten checkerboard runs took 12.1 to 13.2 minutes each (125 core-minutes), against 9 to 10 minutes in the CI run of 92205ac with the same decks; the model bench took about 20 core-minutes (14 in ngspice, 12 of them in the macro's access deck at five corners, and 6 in its critical-charge searches); the distinct deck 12. The same tt checkerboard deck ran in 10.1 minutes beside four other runs (scratch), so the runs lose about a fifth of their speed when eight run at once on this host.
+
+Two more settings were tried on the CI's checkerboard decks to cut their time, beside the reltol=3e-3 of an earlier note (scratch runs, five at once):
+- trtol=10 took the tt deck from 603 s to 560 s but moved its split from 737.2 to 748.7 mV, and the fs, pattern 0 deck stopped with 'timestep too small' at 236.6 ns;
+- a 1 ns tstep in place of 0.5 ns took the tt deck 612 s against 603 s, with the same bits and split within 0.02 mV.
+
+Neither is taken. The budget stays unmet on this run and is listed in `signoff/pending` with its figure.

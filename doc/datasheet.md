@@ -1,0 +1,248 @@
+# Lazel 32 x 8 radiation-hardened SRAM macro
+
+Lazel is a 32-word by 8-bit single-port SRAM macro for the register file of a space processor, on IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 125 C). Its 256 cells are Nwise 10T cells adapted to bulk CMOS, in a 16 by 16 array with hand-written periphery. A plain 6T cell with the same main pair, loads and access devices is the baseline for critical charge. A March C- self-test controller and a real-number SystemVerilog model of the macro come with it.
+
+Every figure below names the run that made it and its source:
+- *extracted* is the drawn 4 by 4 corner tile's extraction on its own,
+- *schematic, extracted tile* is the macro with that extraction in the array corner and schematics with estimated wire loads elsewhere,
+- *schematic* is a block or cell schematic with estimated wire loads,
+- *model* is the real-number model.
+
+## Block diagram
+
+```
+                 addr[4:1]                    16 wordlines
+  clk cs we  +--------------+  wlen   +-------------+     +-------------------------------+
+ addr din -->| input_latch  |-------->| row_decoder |---->|  lazel_array 16 x 16 Nwise     |
+             |   x15        |         +-------------+     |  15 nwise_quad + nwise_tile    |
+             +--------------+                             |  (tile: rows 12-15, cols 12-15,|
+                 |   hold                                 |   drawn and extracted)         |
+                 v                                        +-------------------------------+
+          +----------------+  pc_n, sae, wen,              | 16 bitline pairs | 16 vsb lines
+   clk -->| timing_control |--------------------------->+-------------------------------+
+          +----------------+  rs0_n rs1_n ws0 ws1       | precharge x8, column_mux x8,  |
+                  |           rel0 rel1 --------------->| backup_assist x8               |
+                  |                                     +-------------------------------+
+                  |                                        | dl, dlb           ^ wd, wdb
+                  |                                 +-------------+    +--------------+
+                  +-------------------------------->| sense_amp x8|    | write_driver |<-- din latches
+                                                    +-------------+    |      x8      |
+                                                           | so, sob   +--------------+
+                                                    +---------------+
+                                                    | output_latch  |--> dout[7:0]
+                                                    |      x8       |
+                                                    +---------------+
+```
+
+Bit b of word `addr` sits in row `addr[4:1]` and column 2b + `addr[0]`, so cells that are neighbours on a row belong to different words, and a strike that upsets two neighbouring cells leaves one wrong bit in each of two words. Word 31 holds the slowest cell, at row 15, column 15, at the far end of its wordline and of its bitlines.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk` | input | rising edge starts an access, high phase accesses, low phase precharges |
+| `cs` | input | chip select, active high |
+| `we` | input | write enable, active high |
+| `addr[4:0]` | input | word address |
+| `din[7:0]` | input | write data |
+| `dout[7:0]` | output | read data, held until the next read |
+| `vdd`, `vss` | supply | 1.08 V to 1.32 V |
+
+## Timing
+
+The clock runs at 100 MHz with a 50% duty cycle. While `clk` is low the bitlines and the sense amplifiers are precharged and the input latches are transparent, so the address is decoded ahead of the edge. At the rising edge the latches close and the selected wordline rises for the whole high phase. A read raises sense enable as the AND of `clk` and a delayed copy of it, so sense enable falls with `clk`, and the set-reset output latch holds `dout` until the next read. A write pulls one line of each selected pair low through the column mux, and releases the written columns' `vsb` lines from the write enable to a delayed edge.
+
+| Parameter | Value |
+|---|---|
+| clock period, least | 10 ns (100 MHz) |
+| input setup before the rising `clk` edge | 1.0 ns |
+| input hold after it | 0.3 ns |
+| read access, `clk` to `dout` at 50%, slow corner | at most 5 ns (specification) |
+| write, `clk` to all four storage nodes past half supply, slow corner | at most 4 ns (specification) |
+
+Inputs must not move inside the setup and hold window, because the address is predecoded while the latches are open and a late change pulses a wrong wordline. The benches drive every input and the clock through `sg13g2_buf_2` with 100 ps edges and launch the inputs at the falling clock edge, and each `dout` bit drives an `sg13g2_buf_1` input and 5 fF.
+
+## Cell
+
+In the stored 1 state Q = P = 1 and QB = PB = 0. The main pair N1 and N2 pulls Q and QB down, P1 and P2 (gated by PB and P) pull them up, and the access devices N7 and N8 connect them to BL and BLB. The backup pair N5 and N6 (gated by PB and P) pulls P and PB down to the column's line `vsb`, and P4 (gated by QB) and P3 (gated by Q) pull them up. Half-cell A holds N1, P1, N7, P4 and N5, and half-cell B is its mirror.
+
+| Device | W / L (um) | Role |
+|---|---|---|
+| N1, N2 | 0.80 / 0.13 | main pull-downs, twice the access width for read stability |
+| P1, P2 | 0.15 / 0.30 | main pull-ups, weak so that the access device wins a write |
+| N7, N8 | 0.40 / 0.13 | access devices |
+| P4, P3 | 0.40 / 0.13 | pull P and PB up, weak against N5 and N6 so that a strike at a main node cannot lift a backup node |
+| N5, N6 | 1.00 / 0.13 | backup pull-downs to `vsb`, wide for restoring current and for low threshold mismatch in the write |
+| footer (each column) | 9.0 / 0.13 | holds `vsb` at ground in hold and read |
+| follower (each column) | 6.0 / 0.13 | lifts a released `vsb` to about vdd less an NMOS threshold |
+
+The 6T baseline keeps N1, N2, P1, P2, N7 and N8 with the same sizes, so the ratio of critical charges measures the hardening alone.
+
+### Changes from the published Nwise cell
+
+The cell is taken from "Nwise and Pwise: 10T Radiation Hardened SRAM Cells for Space Applications With High Reliability Requirements" (A. Seyedi, S. Aunet, P. G. Kjeldsberg, IEEE Access, vol. 10, 2022), Section III, where it is drawn in 28 nm FD-SOI at 1 V. We changed three things.
+
+- **PMOS pull-ups for P and PB.** The published cell pulls P and PB up with NMOS devices (N4 gated by Q, N3 gated by QB). In bulk SG13G2 a write of 0 lifts QB only to vdd less a threshold, PB then rises through the NMOS follower against N6, whose gate P is still high, and N5 never turns on. The published cell, simulated on the kit (`make published`, `benches/published/`), kept its old backup data at ss, 1.08 V, -40 C and took 4.81 ns of a 5 ns wordline pulse at tt. Lazel pulls P up with P4 and PB with P3.
+- **Backup write assist.** One ratio of P3 to N6 cannot serve both the strike and the write. A falling strike at Q turns P3 on against N6, and a write of 0 needs the same P3 to lift PB against the same N6. With P3 at 2.0 um against N6 at 0.4 um the cell wrote at every corner but its lowest critical charge was only 1.08 to 1.14 times the 6T cell's. Lazel sizes the cell for the strike and helps the write from the column: the backup pair's sources sit on a per-column line `vsb`, which a `backup_assist` block grounds in hold and read and lifts to about vdd less an NMOS threshold while the column is written. The written cell's N6 then sits near its threshold and the weak P3 can flip the backup pair.
+- **Sizes.** The published cell uses 200 nm for P1, P2, N1 and N2, 170 nm for N3 and N4, 80 nm for N5 and N6 and 110 nm for N7 and N8 (its Table 1). On SG13G2 the main pair is twice the access width for read stability, P1 and P2 have a long gate so that a write wins against them, N5 and N6 are 1.0 um wide because their mismatch sets the write margin's spread under the assist, and P3 and P4 are 0.4 um wide, weak against N5 and N6, so that a strike at Q or QB cannot lift a backup node.
+
+## Specification
+
+The binding rows of the specification, from `.ci/run` on a clean clone of commit a759fa8 (signoff 1.6c, configuration `signoff/lazel.toml`, SIGNOFF PASS). "Where" is the corner of the worst value: tt is 1.2 V, 27 C; ss 1.08 V, 125 C; ff 1.32 V, -40 C; sf 1.08 V, -40 C; fs 1.08 V, 125 C, and `temp=` moves the temperature alone.
+
+| Row | Limit | Worst | Where | Range over the runs | Source |
+|---|---|---|---|---|---|
+| checkerboard and its inverse written and read back, every word, every corner | 256 bits | 256 bits | every corner, both patterns | 256 | schematic, extracted tile |
+| read access, clk to `dout`, slow corner | at most 5 ns | 2.043 ns | ss, 125 C | 1.747 to 2.043 ns | schematic, extracted tile |
+| write, clk to all four storage nodes of the slowest cell, slow corner | at most 4 ns | 1.895 ns | ss, 125 C | 1.753 to 1.895 ns | schematic, extracted tile |
+| lowest single-node critical charge, Nwise over 6T | at least 1.5 | 7.68 | ss, -40 C | 7.68 to 9.64 | schematic |
+| the same, drawn tile's cell at row 3, column 3 against the drawn 6T cell | at least 1.5 | 6.16 | sf | 6.16 to 7.91 (`signoff/nwise_tile.toml`) | extracted |
+| RSNM, mean less 4 sigma of 50 samples, ss, 1.08 V | at least 60 mV | 262.5 mV at -40 C, 202.4 mV at 125 C | | | schematic |
+| write margin, mean less 4 sigma of 50 samples, ss, 1.08 V | at least 100 mV | 231.6 mV at -40 C, 321.7 mV at 125 C | | | schematic |
+| power at 100 MHz, alternating read and write, typical | at most 0.4 mW | 0.285 mW | tt | | schematic, extracted tile |
+| model read access against the transistors | at most 10% | 1.28% | fs | 0.81 to 1.28% | model against schematic, extracted tile |
+| self-test controller's testbench around the model | 0 failures | 0 | | | model and RTL |
+| controller outputs unknown after reset | 0 | 0 | | | RTL |
+| routing violations after the stock OpenROAD flow | 0 | 0 | | | layout (flow) |
+| worst slack at the slow corner, 5% derate | at least 0 ns | 0.414 ns (hold) | slow, 1.08 V, 125 C | | layout (flow) |
+| worst slack at the fast corner, 5% derate | at least 0 ns | 0.173 ns (hold) | fast, 1.32 V, -40 C | | layout (flow) |
+| double-node strikes (Q-P, QB-P, Q-QB) at half the lowest single-node charge, stretch | 0 upsets | 3 to 4 upsets | every corner | 3 to 4 | schematic, missed |
+| both states retained at 0.7 V, typical, 27 C, stretch | 2 states | 2 | tt | | schematic |
+
+The double-node stretch row is missed at every corner. Half of the lowest single-node charge on Q and QB together writes the main pair outright in both states, Q-P storing 1 upsets too, and at some corners QB-P storing 0 (`doc/design_notes.md`). The pair charges below give the margin of each pair.
+
+The project's own rows in the same run: the smallest bitline split at sense enable over the reads of word 31 is 586.9 mV (sf, pattern 1; at least 120 mV), a different byte in each word reads back with 256 bits at tt, no cell of a column upsets when one of its cells takes 100 fC at any node, and the far-end cell holds, writes (worst 1.084 ns from the wordline, at most 1.4 ns) and writes with 4-sigma threshold shifts against it at fs and ss, 125 C. The released `vsb` line reaches at least 515.5 mV (at least 450 mV). The read margin goals, the split scaled to a mean less 4 sigma cell current less the sense amplifier's 4-sigma offset, are 442.9 mV at worst (ss, -40 C) and 446.2 to 467.6 mV at tt, ss 125 C, ff, sf and fs, against at least 0 mV.
+
+## Critical charge
+
+A strike is Messenger's double-exponential current with 50 ps rise and 200 ps collection time constants, injected in hold with the wordline held low by its driver, both bitlines precharged, and `vsb` grounded through its footer with the column's load. A node storing 1 is pulled down and a node storing 0 pulled up. The search bisects the charge between 0 and 100 fC to 0.1 fC and reports a node that survives 100 fC as at least 100 fC. The cell counts as upset when any storage node ends on the wrong side of vdd/2, 5 ns after the strike.
+
+![Critical charge of every struck node](qcrit_nodes.png)
+
+| Node, stored state | tt -40 / 125 C | ss -40 / 125 C | ff -40 / 125 C | sf -40 / 125 C | fs -40 / 125 C |
+|---|---|---|---|---|---|
+| Nwise Q storing 1 (QB storing 0) | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
+| Nwise Q storing 0 (QB storing 1) | 99.2 / 77.0 | 64.9 / 55.4 | ≥100 / 94.8 | 69.4 / 58.4 | 81.4 / 64.3 |
+| Nwise P storing 1 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
+| Nwise P storing 0 | ≥100 / 90.5 | 70.6 / 61.4 | ≥100 / ≥100 | 75.8 / 65.8 | 90.1 / 74.7 |
+| 6T Q storing 1 | 10.4 / 8.35 | 8.45 / 6.59 | 12.9 / 10.9 | 8.94 / 7.18 | 8.45 / 6.79 |
+| 6T Q storing 0 | ≥100 / 80.5 | 80.0 / 61.3 | ≥100 / 95.9 | 80.5 / 62.9 | 92.5 / 67.9 |
+| ratio of the lowest nodes | 9.54 / 9.22 | 7.68 / 8.41 | 7.73 / 8.70 | 7.77 / 8.13 | 9.64 / 9.48 |
+
+All in fC, schematic, from the `qcrit` bench of the same CI run. The search strikes Q, QB and P in both states. Q and QB came out equal with the state exchanged (QB storing 1 as Q storing 0, and so on), as the cell's symmetry says, so they share a line. A main node storing 1 survives the full 100 fC, because P3 and P4 are too weak to lift a backup node and the backup pair restores it. The lowest Nwise node is a main node storing 0 struck up, which N1 or N2 alone holds down, so its charge follows the main pull-down's width and falls with temperature. The 6T cell loses a node storing 1 at 6.6 to 12.9 fC.
+
+The model bench searches the double-node charges at each corner's own temperature (charge on each node, fC, schematic, same CI run):
+
+| Pair, stored state | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Nwise Q-P, storing 1 | 22.6 | 14.0 | 34.8 | 15.2 | 16.9 |
+| Nwise Q-P, storing 0 | 97.8 | 60.3 | ≥100 | 77.7 | 67.7 |
+| Nwise QB-P, storing 1 | 72.1 | 43.0 | ≥100 | 49.4 | 51.7 |
+| Nwise QB-P, storing 0 | 45.4 | 25.4 | 66.7 | 22.7 | 34.5 |
+| Nwise Q-QB, either state | 8.84 | 5.81 | 12.7 | 7.67 | 6.40 |
+| 6T Q-QB, either state | 7.37 | 4.74 | 10.9 | 6.01 | 5.42 |
+
+The pair Q-QB is the cell's weakness in bulk silicon: a strike that drives Q down and QB up together writes the main pair before the backup pair can restore it, at about the charge that upsets the 6T cell. In the drawn cell Q's diffusion is 4.19 um from QB's and 3.04 um from P's (the tile's own configuration, same CI run), to make a strike that reaches both less likely.
+
+## Read and write over the corners
+
+![Read access and write time over the corners](timing_corners.png)
+
+| Figure | tt | ss, 125 C | ff, -40 C | sf, -40 C | fs, 125 C | Source |
+|---|---|---|---|---|---|---|
+| read access of word 31, clk to `dout` | 1.257 | 2.008 | 0.846 | 1.426 | 1.698 | schematic, extracted tile |
+| write of word 31, clk to the last storage node | 1.169 | 1.850 | 0.790 | 1.418 | 1.568 | schematic, extracted tile |
+| model read access | 1.244 | 1.986 | 0.838 | 1.414 | 1.676 | model |
+
+All in ns, from the model bench's run of the macro's access deck at reltol=3e-4 in the same CI run. The `access` bench, at the function decks' reltol=1e-3, gives the specification's rows at ss: read 1.747 ns at -40 C and 2.043 ns at 125 C, write 1.753 and 1.895 ns. At ff and fs, 125 C, `make characterise` (commit 9899c23) read 1.112 and 1.711 ns and wrote 1.034 and 1.606 ns.
+
+## Energy and standby current
+
+| Figure | Corner | Value | Source | Run |
+|---|---|---|---|---|
+| power at 100 MHz, alternating write and read | tt | 0.285 mW | schematic, extracted tile | CI of a759fa8 |
+| energy per read | tt | 2.01 pJ | schematic, extracted tile | `make characterise`, commit 9899c23 |
+| energy per write | tt | 3.61 pJ | schematic, extracted tile | `make characterise`, commit 9899c23 |
+| supply current, clock running, `cs` low | tt | 33.1 uA | schematic, extracted tile | `make characterise`, commit 9899c23 |
+| standby current, clock high, no access | tt | 0.233 uA | schematic, extracted tile | CI of a759fa8 (model bench) |
+| standby current, clock high, no access | ff, 1.32 V, 125 C | 10.2 uA | schematic, extracted tile | `make characterise`, commit 9899c23 |
+| standby current, clock high, no access | fs, 1.08 V, 125 C | 2.50 uA | schematic, extracted tile | `make characterise`, commit 9899c23 |
+
+The standby figures are averages of the supply current over the last idle cycle of the access deck, with the clock high, after writes and reads of word 31, never an operating point. Note that they are near the current resolution of the transient: at ss, 125 C the same deck gave 0.685 uA at reltol=1e-3 (`access` bench) and 1.30 uA at 3e-4 (model bench), and at fs, 125 C 2.50 and 2.84 uA. A write costs more than a read because the write assist lifts and grounds eight `vsb` lines and the written bitlines swing fully.
+
+## Strike campaigns
+
+The strike campaigns run on the model (`make campaigns`, `doc/campaigns.md`), with the parameters of every corner in `model/params/`, over every address and bit of the Nwise and the 6T macros. At each charge from 1 to 100 fC every cell is struck once at every node or characterised pair, in both states. A seeded random campaign of 20 runs of 64 strikes, with exponentially distributed charge of mean 20 fC, counts wrong bits and words with more than one wrong bit, without scrubbing.
+
+![Strike sweep on the model](campaigns.png)
+
+| Params | Nwise single | Nwise double | 6T single | 6T double |
+|---|---|---|---|---|
+| tt | 0 / 0 | 234 / 26 | 346 / 57 | 751 / 212 |
+| ss | 35 / 0 | 376 / 61 | 412 / 76 | 822 / 239 |
+| ff | 0 / 0 | 164 / 13 | 291 / 45 | 646 / 170 |
+| sf | 15 / 0 | 343 / 54 | 357 / 60 | 779 / 223 |
+| fs | 20 / 0 | 311 / 43 | 401 / 74 | 801 / 234 |
+
+Each entry is wrong bits / words with more than one wrong bit, after 1,280 random strikes at each corner's parameters. Single-node strikes never left a word of the Nwise macro with two wrong bits, so a single-error-correcting code over the word would have corrected every word of these campaigns, while the 6T macro held 45 to 76 such words.
+
+All figures in this section come from the model (commit 57f191c). Every cell of the model carries the same critical charges, so these figures hold no spread between cells, and a double-node strike is taken inside one cell. The interleave of `addr[0]` puts the two cells of a row pair in different words, so a strike across two neighbouring cells leaves one wrong bit in each of two words.
+
+## Real-number model
+
+`model/lazel_sram_model.sv` behaves as the macro behind the same ports:
+
+- read access t_read = t_se + t_sa + t_out, from the rising clk edge to `dout`;
+- a read fails, giving an unknown word, when t_wl + C_bl ΔV_s / I_read exceeds t_se, with ΔV_s = 120 mV;
+- a strike upsets a bit when its charge reaches the struck node's critical charge in the stored state, or each node's charge reaches the pair's critical charge;
+- an input that moves within 1.0 ns before or 0.3 ns after a rising edge that starts an access makes that access's word unknown.
+
+The parameters come from block runs at each corner by the model bench (same CI run, schematic):
+
+| Parameter | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| t_se, clk to sense enable (ns) | 1.036 | 1.645 | 0.704 | 1.139 | 1.412 |
+| t_sa, sense enable to sense amplifier output (ns) | 0.140 | 0.231 | 0.090 | 0.189 | 0.177 |
+| t_out, sense amplifier output to `dout` (ns) | 0.068 | 0.110 | 0.045 | 0.086 | 0.088 |
+| t_wl, clk to far-end wordline (ns) | 0.461 | 0.727 | 0.312 | 0.587 | 0.593 |
+| C_bl, bitline capacitance (fF) | 29.8 | 30.4 | 29.4 | 30.0 | 30.2 |
+| I_read, cell read current (uA) | 109.3 | 58.5 | 179.7 | 68.2 | 81.3 |
+| slack, t_se - t_wl - C_bl ΔV_s / I_read (ns) | 0.543 | 0.856 | 0.372 | 0.500 | 0.774 |
+| model read access (ns) | 1.244 | 1.986 | 0.838 | 1.414 | 1.676 |
+| error against the transistors (%) | 1.01 | 1.08 | 0.97 | 0.81 | 1.28 |
+
+The transistors' read access is the macro's access deck with the extracted tile, at reltol=3e-4. The function decks' reltol=1e-3 would read 3.2% slower at tt, all of it in the sense enable delay (`doc/design_notes.md`). The planted fault `tests/faults/sense_tail_length.patch`, a sense amplifier tail drawn 1.3 um long for 0.13 um, moves the model's t_sa at tt from 0.140 to 0.322 ns and t_se from 1.036 to 1.114 ns (scratch run of the read-path deck), and the `sense_resolve` row catches it at ss.
+
+## Self-test controller
+
+`rtl/lazel_bist.sv` runs March C- over the 32 words, ⇕(w0) ⇑(r0,w1) ⇑(r1,w0) ⇓(r0,w1) ⇓(r1,w0) ⇕(r0), first with a solid background (0x00) and then with a physical checkerboard (word data {8{addr[1] ^ addr[0]}}), where 0 is the background and 1 its inverse. A `start` pulse begins a test of 640 accesses, and `done` rises 641 cycles after it. The first failing read is kept.
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk`, `rst_n` | input | the macro's clock; asynchronous reset, active low |
+| `start` | input | one-cycle pulse, taken while idle or done |
+| `busy`, `done` | output | test running; test finished |
+| `fail` | output | a read differed from its expected word |
+| `fail_addr[4:0]` | output | address of the first failing read |
+| `fail_background` | output | 0 solid, 1 checkerboard |
+| `fail_element[2:0]` | output | March element of the first failing read |
+| `fail_bits[7:0]` | output | read word XOR expected word |
+| `mem_cs`, `mem_we`, `mem_addr[4:0]`, `mem_din[7:0]` | output | to the macro |
+| `mem_dout[7:0]` | input | from the macro |
+
+The macro-facing outputs come from falling-edge registers, so they move half a cycle from either rising edge, far outside the macro's 1.0 ns setup and 0.3 ns hold. Rising-edge registers would move them 0.12 to 0.2 ns after the edge at the fast corner, inside the hold window. A read is compared at the next rising edge, 10 ns after it starts, against a read access of at most 5 ns. A word with unknown bits counts as a failure.
+
+The controller went through OpenROAD-flow-scripts on ihp-sg13g2 at 100 MHz in the same CI run (`python3 -m lazel.flow`, `flow/config.mk`, `flow/lazel_bist.sdc`): 241 cells and 4,472 um² after synthesis, no routing violation, and a worst slack of 0.414 ns at the slow corner and 0.173 ns at the fast corner, both on hold, with the 5% derate. Around the model, the testbench saw the controller report stuck bits and coupled pairs of words at the addresses that its reference memory worked out, and report a failure when the controller's outputs were moved to 0.5 ns before or 0.1 ns after the edge. It counted no failure of its own checks, and no controller output was unknown after reset.
+
+## Layout
+
+![Corner tile, 6 by 6 cells with the dummy ring](tile_layout.png)
+
+`layout/lazel_layout.py` draws the Nwise cell, the 6T cell and the 4 by 4 corner tile with its ring of dummy cells with klayout.db, under the kit's ordinary DRC rules. The Nwise cell is 8.2 um by 4.4 um. Half-cell B is half-cell A turned through 180 degrees, so Q and QB sit in opposite corners and P in a third, and neighbouring rows and columns are mirrored to share bitline, `vsb` and vdd contacts. In the tile's own configuration (`signoff/nwise_tile.toml`, same CI run) DRC finds no error, LVS matches for the tile and the 6T cell, and the critical-charge ratio of the extracted cell at row 3, column 3 against the drawn 6T cell is 6.16 to 7.91 over the five corners. The extraction replaces the array corner in every macro bench above. The rest of the array and the periphery are schematics with estimated wire loads.
+
+## Runs
+
+- CI: `.ci/run` on a clean clone of commit a759fa8, 8 cores, both configurations SIGNOFF PASS. Every row above without another run named comes from it.
+- `make characterise` at commit 9899c23: energy per access, and access figures at ff and fs, 125 C (`doc/characterisation.csv`).
+- `make campaigns` at commit 57f191c (`doc/campaigns.md`), with the parameters in `model/params/` from the model bench at every corner (`signoff sim signoff/lazel.toml model`) on commit 76390e2 with uncommitted changes to the Makefile only. The parameters of that run and of the CI run agree, because the blocks and their decks did not change between them.
+- The plots are drawn by `doc/plot_datasheet.py` (`make plots RUN=...`), `model/campaigns.py` and `doc/plot_tile_layout.py`.
