@@ -1,7 +1,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-JOBS ?= $(shell nproc)
+# At most six runs at once. Eight macro runs at once on the 8-core CI host took a fifth longer each
+# than five at once, so the last two cores cost more CPU time than they save in wall time.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 KLAYOUT ?= klayout
 
 .PHONY: all decks layout test check signoff published crossings campaigns model-params bist flow characterise \
