@@ -1,9 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# At most six runs at once. Eight macro runs at once on the 8-core CI host took a fifth longer each
-# than five at once, so the last two cores cost more CPU time than they save in wall time.
-JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+JOBS ?= $(shell nproc)
 KLAYOUT ?= klayout
 
 .PHONY: all decks layout test check signoff published crossings campaigns model-params bist flow characterise \

@@ -52,7 +52,7 @@ The published cell (Seyedi, Aunet and Kjeldsberg, see Documents) pulls P and PB 
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit a759fa8 (signoff 1.6c), copied from its `build/signoff/lazel/spec/table.md` and `build/signoff/nwise_tile/spec/table.md`. That run ended SIGNOFF PASS for both configurations, with exit status 0. All ten checkerboard runs finished in their first run, with no second run needed. In the Netlist column, "schematic, extracted tile" marks the macro benches, which hold the drawn tile's extraction in the array and schematics elsewhere; signoff's own table calls those rows schematic. Rows marked stretch gate nothing. `doc/datasheet.md` gives the figures by corner, node and block.
+The figures below are from `.ci/run` on a clean clone of commit 13528b3 (signoff 1.6c), copied from its `build/signoff/lazel/spec/table.md` and `build/signoff/nwise_tile/spec/table.md`. That run ended SIGNOFF PASS for both configurations, with exit status 0, and the run of a759fa8 before it gave the same figures. All ten checkerboard runs finished in their first run, with no second run needed. In the Netlist column, "schematic, extracted tile" marks the macro benches, which hold the drawn tile's extraction in the array and schematics elsewhere; signoff's own table calls those rows schematic. Rows marked stretch gate nothing. `doc/datasheet.md` gives the figures by corner, node and block.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -90,12 +90,12 @@ The figures below are from `.ci/run` on a clean clone of commit a759fa8 (signoff
 | so or sob to data out at 50%, slow corner | at most 0.2 | 0.11639 | ns | ss temp=125 | 0.11025 | 0.11639 | met | schematic |
 | peak of the losing sense amplifier output while it resolves | at most 300 | 144.15 | mV | ff | 34.597 | 144.15 | met | schematic |
 
-| Checkerboard run (CI run of a759fa8) | tt p0 | tt p1 | ss p0 | ss p1 | ff p0 | ff p1 | sf p0 | sf p1 | fs p0 | fs p1 |
+| Checkerboard run (CI run of 13528b3) | tt p0 | tt p1 | ss p0 | ss p1 | ff p0 | ff p1 | sf p0 | sf p1 | fs p0 | fs p1 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | bits correct | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 |
 | smallest split at sense enable, mV | 737.2 | 737.0 | 657.4 | 657.3 | 846.5 | 857.3 | 592.7 | 586.9 | 702.0 | 701.9 |
 
-| Goal (CI run of a759fa8, 50 samples) | Figure | Limit |
+| Goal (CI run of 13528b3, 50 samples) | Figure | Limit |
 |---|---|---|
 | RSNM mean minus 4 sigma, ss, -40 C / 125 C | 262.5 / 202.4 mV | at least 60 mV |
 | write margin mean minus 4 sigma, ss, -40 C / 125 C | 231.6 / 321.7 mV | at least 100 mV |
@@ -187,7 +187,7 @@ The node `pb` in state s takes the charge of `p` in state 1-s, and `qb-pb` and `
 
 ## Run times
 
-- The whole of `.ci/run` on the clean clone of a759fa8, on 8 cores, took 40.4 minutes of wall time and 219.7 core-minutes of CPU time (218.6 user, 1.1 system, measured with `time`), with both configurations. That is over the budget of 200 core-minutes that lets a 2-core machine finish within 120 minutes, and stands in `signoff/pending`. The ten checkerboard runs took 125 core-minutes (12.1 to 13.2 minutes each with eight runs at once, against 10.1 minutes for the same tt deck beside four others), the model bench about 20, the distinct deck 12. The CI run of 92205ac, before the model bench, had taken 163.3 core-minutes with checkerboard runs of 9 to 10 minutes, that of 618f69e 202.5 and that of 13a8968 232.4.
+- The whole of `.ci/run` on the clean clone of 13528b3, on 8 cores with at most six signoff runs at once, took 59.3 minutes of wall time and 267.9 core-minutes of CPU time (266.5 user, 1.5 system, measured with `time`), with both configurations. The run of a759fa8 an hour earlier, with eight runs at once, took 40.4 minutes and 219.7 core-minutes. Both are over the budget of 200 core-minutes that lets a 2-core machine finish within 120 minutes, which stands in `signoff/pending`. The ten checkerboard runs took 147 and 125 core-minutes (13.2 to 15.7 and 12.1 to 13.2 minutes each), the model bench about 25 and 20, the distinct deck 16 and 12. The host's speed moved between the runs by more than the number of runs at once explains, so `make` again runs one signoff run a core (`doc/design_notes.md`). The CI run of 92205ac, before the model bench, had taken 163.3 core-minutes with checkerboard runs of 9 to 10 minutes.
 - The model bench takes about 4 core-minutes a corner: 2.4 in the macro's access deck at reltol=3e-4, 1.2 in the critical-charge searches and 0.5 in the read-path run.
 - Measured on the access deck at ss, 125 C with `.options acct`, the macro decks take 466 Newton iterations a cycle. Launching the inputs with the falling clock edge and vntol=1e-4 took the first cut's sf checkerboard from 553 to 481 iterations a cycle, and KLU took 11% off the access deck's time with the same figures. The other settings tried are in `doc/design_notes.md`.
 - The macro decks start from preset nodes, because the initial operating point alone had cost 120 s in the first cut. The checkerboard and distinct benches set `minutes = 60`, room for a second run.

@@ -88,7 +88,7 @@ The cell is taken from "Nwise and Pwise: 10T Radiation Hardened SRAM Cells for S
 
 ## Specification
 
-The binding rows of the specification, from `.ci/run` on a clean clone of commit a759fa8 (signoff 1.6c, configuration `signoff/lazel.toml`, SIGNOFF PASS). "Where" is the corner of the worst value: tt is 1.2 V, 27 C; ss 1.08 V, 125 C; ff 1.32 V, -40 C; sf 1.08 V, -40 C; fs 1.08 V, 125 C, and `temp=` moves the temperature alone.
+The binding rows of the specification, from `.ci/run` on a clean clone of commit 13528b3 (signoff 1.6c, configuration `signoff/lazel.toml`, SIGNOFF PASS). "Where" is the corner of the worst value: tt is 1.2 V, 27 C; ss 1.08 V, 125 C; ff 1.32 V, -40 C; sf 1.08 V, -40 C; fs 1.08 V, 125 C, and `temp=` moves the temperature alone.
 
 | Row | Limit | Worst | Where | Range over the runs | Source |
 |---|---|---|---|---|---|
@@ -160,11 +160,11 @@ All in ns, from the model bench's run of the macro's access deck at reltol=3e-4 
 
 | Figure | Corner | Value | Source | Run |
 |---|---|---|---|---|
-| power at 100 MHz, alternating write and read | tt | 0.285 mW | schematic, extracted tile | CI of a759fa8 |
+| power at 100 MHz, alternating write and read | tt | 0.285 mW | schematic, extracted tile | CI of 13528b3 |
 | energy per read | tt | 2.01 pJ | schematic, extracted tile | `make characterise`, commit 9899c23 |
 | energy per write | tt | 3.61 pJ | schematic, extracted tile | `make characterise`, commit 9899c23 |
 | supply current, clock running, `cs` low | tt | 33.1 uA | schematic, extracted tile | `make characterise`, commit 9899c23 |
-| standby current, clock high, no access | tt | 0.233 uA | schematic, extracted tile | CI of a759fa8 (model bench) |
+| standby current, clock high, no access | tt | 0.233 uA | schematic, extracted tile | CI of 13528b3 (model bench) |
 | standby current, clock high, no access | ff, 1.32 V, 125 C | 10.2 uA | schematic, extracted tile | `make characterise`, commit 9899c23 |
 | standby current, clock high, no access | fs, 1.08 V, 125 C | 2.50 uA | schematic, extracted tile | `make characterise`, commit 9899c23 |
 
@@ -242,7 +242,7 @@ The controller went through OpenROAD-flow-scripts on ihp-sg13g2 at 100 MHz in th
 
 ## Runs
 
-- CI: `.ci/run` on a clean clone of commit a759fa8, 8 cores, both configurations SIGNOFF PASS. Every row above without another run named comes from it.
+- CI: `.ci/run` on a clean clone of commit 13528b3, 8 cores, both configurations SIGNOFF PASS. Every row above without another run named comes from it. The CI run of a759fa8 gave the same figures.
 - `make characterise` at commit 9899c23: energy per access, and access figures at ff and fs, 125 C (`doc/characterisation.csv`).
 - `make campaigns` at commit 57f191c (`doc/campaigns.md`), with the parameters in `model/params/` from the model bench at every corner (`signoff sim signoff/lazel.toml model`) on commit 76390e2 with uncommitted changes to the Makefile only. The parameters of that run and of the CI run agree, because the blocks and their decks did not change between them.
 - The plots are drawn by `doc/plot_datasheet.py` (`make plots RUN=...`), `model/campaigns.py` and `doc/plot_tile_layout.py`.

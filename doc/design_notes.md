@@ -156,4 +156,6 @@ Two more settings were tried on the CI's checkerboard decks to cut their time, b
 - trtol=10 took the tt deck from 603 s to 560 s but moved its split from 737.2 to 748.7 mV, and the fs, pattern 0 deck stopped with 'timestep too small' at 236.6 ns;
 - a 1 ns tstep in place of 0.5 ns took the tt deck 612 s against 603 s, with the same bits and split within 0.02 mV.
 
-Neither is taken. The budget stays unmet on this run and is listed in `signoff/pending` with its figure.
+Neither is taken. The budget stays unmet and is listed in `signoff/pending` with its figure.
+
+The next CI run (clean clone of 13528b3, the same decks with at most six signoff runs at once, on the thought that eight at once slowed each run) passed both configurations with the same figures, but took 59.3 minutes of wall time and 267.9 core-minutes (266.5 user, 1.5 system). Its checkerboard runs took 13.2 to 15.7 minutes each with six at once, against 12.1 to 13.2 minutes with eight at once an hour earlier, so the host's speed moved far more between the runs than the number of runs at once could explain, and the default went back to one run a core. On this host the CI's CPU time is set mostly by the ten checkerboard runs and by the host's speed on the day: 163.3 core-minutes (92205ac), 219.7 (a759fa8) and 267.9 (13528b3) with nearly the same circuit.
