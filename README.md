@@ -187,6 +187,7 @@ The node `pb` in state s takes the charge of `p` in state 1-s, and `qb-pb` and `
 
 ## Run times
 
+- The whole of `.ci/run` on the clean clone of a6a916c, the last commit with these figures, took 40.4 minutes of wall time and 216.7 core-minutes (215.5 user, 1.2 system) with eight runs at once, SIGNOFF PASS for both configurations with the same figures.
 - The whole of `.ci/run` on the clean clone of 13528b3, on 8 cores with at most six signoff runs at once, took 59.3 minutes of wall time and 267.9 core-minutes of CPU time (266.5 user, 1.5 system, measured with `time`), with both configurations. The run of a759fa8 an hour earlier, with eight runs at once, took 40.4 minutes and 219.7 core-minutes. Both are over the budget of 200 core-minutes that lets a 2-core machine finish within 120 minutes, which stands in `signoff/pending`. The ten checkerboard runs took 147 and 125 core-minutes (13.2 to 15.7 and 12.1 to 13.2 minutes each), the model bench about 25 and 20, the distinct deck 16 and 12. The host's speed moved between the runs by more than the number of runs at once explains, so `make` again runs one signoff run a core (`doc/design_notes.md`). The CI run of 92205ac, before the model bench, had taken 163.3 core-minutes with checkerboard runs of 9 to 10 minutes.
 - The model bench takes about 4 core-minutes a corner: 2.4 in the macro's access deck at reltol=3e-4, 1.2 in the critical-charge searches and 0.5 in the read-path run.
 - Measured on the access deck at ss, 125 C with `.options acct`, the macro decks take 466 Newton iterations a cycle. Launching the inputs with the falling clock edge and vntol=1e-4 took the first cut's sf checkerboard from 553 to 481 iterations a cycle, and KLU took 11% off the access deck's time with the same figures. The other settings tried are in `doc/design_notes.md`.
