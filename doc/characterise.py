@@ -3,6 +3,7 @@
 import argparse
 import csv
 import io
+import math
 import subprocess
 import sys
 import tomllib
@@ -121,7 +122,9 @@ def collect(runs_folder, temperatures):
             try:
                 value = float(line["value"])
             except ValueError:
-                raise CharacterisationError(f"{row} at {corner} in {folder} reads '{line['value']}', not a number") from None
+                value = math.nan
+            if not math.isfinite(value):
+                raise CharacterisationError(f"{row} at {corner} in {folder} reads '{line['value']}', not a number")
             if line["unit"] != unit:
                 raise CharacterisationError(f"{row} at {corner} in {folder} is in '{line['unit']}', not {unit}")
             least = ENERGY_ROWS[row][2] if row in ENERGY_ROWS else None
@@ -170,7 +173,7 @@ def main():
     try:
         records = collect(Path(arguments.runs).resolve(), corner_temperatures())
         Path(arguments.out).write_text(csv_text(records, commit()))
-    except CharacterisationError as error:
+    except (CharacterisationError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"characterise: {error}")
 
 

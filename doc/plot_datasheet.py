@@ -79,12 +79,12 @@ def normal_where(where):
 
 def read_table(path, columns, key):
     """Lines of a CSV with exactly the given columns, by key(line); a key may occur once."""
-    text, _ = uncommented(path)
+    text, notes = uncommented(path)
     reader = csv.DictReader(io.StringIO(text))
     if reader.fieldnames != columns:
         raise DataError(f"{path} has the columns {reader.fieldnames}, not {columns}")
     table = {}
-    for number, line in enumerate(reader, start=2):
+    for number, line in enumerate(reader, start=2 + len(notes)):
         if None in line or None in line.values():
             raise DataError(f"{path}, line {number}: wrong number of fields")
         name = key(line)
@@ -222,13 +222,14 @@ def main():
         charges = {row: series(values, row, CONDITIONS, "fC") for row in QCRIT_ROWS}
         times = {row: series(values, row, CORNERS, "ns") for row in TIMING_ROWS}
         records, made_at = read_characterisation(arguments.characterisation)
-    except DataError as error:
+        out = Path(arguments.out)
+        if not out.is_dir():
+            raise DataError(f"{out} is not a folder")
+        plot_qcrit(charges, arguments.run, out / "qcrit_nodes.png")
+        plot_timing(times, arguments.run, out / "timing_corners.png")
+        (out / "energy.md").write_text(energy_table(records, made_at, arguments.characterisation))
+    except (DataError, OSError) as error:
         sys.exit(f"plot_datasheet: {error}")
-
-    out = Path(arguments.out)
-    plot_qcrit(charges, arguments.run, out / "qcrit_nodes.png")
-    plot_timing(times, arguments.run, out / "timing_corners.png")
-    (out / "energy.md").write_text(energy_table(records, made_at, arguments.characterisation))
 
 
 if __name__ == "__main__":

@@ -134,7 +134,7 @@ def main(argv=None):
     out = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow"))
     try:
         figures = flow(out)
-    except FlowError as error:
+    except (FlowError, OSError, subprocess.SubprocessError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

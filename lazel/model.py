@@ -16,8 +16,8 @@ from pathlib import Path
 
 from . import deck, macro
 from .macro import RunError, flatten, read_outcome, subcircuits
-from .qcrit import Bench, InputError, read_inputs
-from .search import SearchError, bisect
+from .qcrit import Bench, InputError, read_inputs, search_together
+from .search import SearchError
 from .session import NgspiceError, Session
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -114,13 +114,14 @@ def critical_charges(inputs, session_class=Session):
         session.initialise(inputs.spiceinit)
         session.load(path)
         bench = Bench(session, inputs.vdd, inputs.temperature)
-        for instance in deck.INSTANCES:
+        strikes = {instance: [(node,) for node in instance.struck] + (list(deck.PAIRS) if instance.label == "nwise" else [("q", "qb")])
+                   for instance in deck.INSTANCES}
+        thresholds = search_together(bench, strikes)
+        for instance, groups in strikes.items():
             prefix = "QCRIT" if instance.label == "nwise" else "QCRIT6"
-            strikes = [(node,) for node in instance.struck]
-            strikes += list(deck.PAIRS) if instance.label == "nwise" else [("q", "qb")]
-            for nodes in strikes:
+            for nodes in groups:
                 name = f"{prefix}_{''.join(node.upper() for node in nodes)}_S{instance.state}_FC"
-                threshold = bisect(lambda charge: bench.upsets(instance, {instance.parameter(node): charge for node in nodes}))
+                threshold = thresholds[(instance, nodes)]
                 found[name] = threshold.charge
                 if threshold.survived:
                     notes.append(f"{name}: {'-'.join(nodes)} survives {threshold.charge:g} fC, kept as the top of the range")

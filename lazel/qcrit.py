@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import deck, tile
-from .search import SearchError, bisect, check_held, flipped, lowest
+from .search import SearchError, bisect_lanes, check_held, flipped, lowest
 from .session import NgspiceError, Session
 
 KIT = "ihp-sg13g2"
@@ -129,20 +129,27 @@ class Bench:
 
     def upsets(self, struck, charges):
         """Whether the struck instance upsets; an upset of any other is an error. Repeated runs are recalled."""
-        unknown = set(charges) - set(self.parameters)
-        if unknown:
-            raise SearchError(f"no strike source for {sorted(unknown)}")
-        values = {name: charges.get(name, 0.0) for name in self.parameters}
+        return self.upsets_together({struck: charges})[struck]
+
+    def upsets_together(self, strikes):
+        """Whether each struck instance upsets in one run; strikes maps an instance to its charges by parameter."""
+        values = {name: 0.0 for name in self.parameters}
+        for instance, charges in strikes.items():
+            own = {instance.parameter(node) for node in instance.struck} & set(self.parameters)
+            unknown = set(charges) - own
+            if unknown:
+                raise SearchError(f"no strike source for {sorted(unknown)} on {instance.name}")
+            values.update(charges)
         key = tuple(values.values())
         if key not in self.known:
             self.known[key] = self.flips(values)
-        upset = False
+        found = {}
         for instance, wrong in self.known[key].items():
-            if instance is struck:
-                upset = bool(wrong)
+            if instance in strikes:
+                found[instance] = bool(wrong)
             elif wrong:
                 raise SearchError(f"{instance.name} upset with no strike on it ({', '.join(wrong)})")
-        return upset
+        return found
 
     def flips(self, values):
         """The nodes of each instance that end on the wrong side after one run, all checked to hold first."""
@@ -157,6 +164,19 @@ class Bench:
         return found
 
 
+def search_together(bench, strikes):
+    """Thresholds by (instance, nodes) for strikes, which maps each instance to the node groups struck in turn.
+
+    The cells of the hold deck are independent, so every run strikes each cell that still has a search.
+    """
+    lanes = {instance: [(instance, nodes) for nodes in groups] for instance, groups in strikes.items()}
+
+    def run(trials):
+        return bench.upsets_together({instance: {instance.parameter(node): charge for node in key[1]}
+                                      for instance, (key, charge) in trials.items()})
+    return bisect_lanes(lanes, run)
+
+
 def measure(inputs, session_class=Session):
     lines, notes = [], []
     path = inputs.folder / "qcrit.sp"
@@ -168,9 +188,10 @@ def measure(inputs, session_class=Session):
 
         # SINGLE-NODE STRIKES
         thresholds = {"nwise": {}, "cell6t": {}}
+        singles = search_together(bench, {instance: [(node,) for node in instance.struck] for instance in deck.INSTANCES})
         for instance in deck.INSTANCES:
             for node in instance.struck:
-                found = bisect(lambda charge: bench.upsets(instance, {instance.parameter(node): charge}))
+                found = singles[(instance, (node,))]
                 thresholds[instance.label][(instance, node)] = found
                 lines.append(f"{instance.figure(node)} = {found.charge:.2f}")
                 if found.survived:
@@ -249,10 +270,8 @@ def measure_tile(inputs, session_class=Session):
         path.write_text(deck.text(inputs.header, inputs.netlist, inputs.stdcells, references))
         session.load(path)
         bench = Bench(session, inputs.vdd, inputs.temperature, references)
-        thresholds = {}
-        for instance in references:
-            for node in instance.struck:
-                thresholds[(instance.state, node)] = bisect(lambda charge: bench.upsets(instance, {instance.parameter(node): charge}))
+        found = search_together(bench, {instance: [(node,) for node in instance.struck] for instance in references})
+        thresholds = {(instance.state, node): found[(instance, (node,))] for instance in references for node in instance.struck}
         lines, notes = tile.measure(inputs, session, check_temperature, thresholds)
         runs = session.runs
     return lines, notes, runs

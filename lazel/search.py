@@ -18,28 +18,68 @@ class Threshold:
     survived: bool  # no upset at the top of the range, so charge is a lower bound
 
 
-def bisect(upsets, low=LOW, high=HIGH, resolution=RESOLUTION):
-    """The charge at which upsets(charge) turns true, to within resolution."""
+def bisection(low=LOW, high=HIGH, resolution=RESOLUTION):
+    """One search as a generator: it yields each charge to try and is sent whether that charge upset."""
     if not 0 < resolution < high - low:
         raise ValueError(f"resolution {resolution} does not fit between {low} and {high}")
-
-    def ask(charge):
-        answer = upsets(charge)
-        if not isinstance(answer, (bool, np.bool_)):
-            raise SearchError(f"the upset test gave {answer!r} at {charge:g} fC, not true or false")
-        return bool(answer)
-
-    if ask(low):
+    if (yield low):
         raise SearchError(f"the cell upsets at {low:g} fC, so it does not hold its state")
-    if not ask(high):
+    if not (yield high):
         return Threshold(high, True)
     while high - low > resolution:
         middle = (low + high) / 2
-        if ask(middle):
+        if (yield middle):
             high = middle
         else:
             low = middle
     return Threshold((low + high) / 2, False)
+
+
+def answer(value, charge):
+    if not isinstance(value, (bool, np.bool_)):
+        raise SearchError(f"the upset test gave {value!r} at {charge:g} fC, not true or false")
+    return bool(value)
+
+
+def bisect(upsets, low=LOW, high=HIGH, resolution=RESOLUTION):
+    """The charge at which upsets(charge) turns true, to within resolution."""
+    found = bisect_lanes({"cell": ["search"]}, lambda trials: {"cell": upsets(trials["cell"][1])}, low, high, resolution)
+    return found["search"]
+
+
+def bisect_lanes(lanes, upsets, low=LOW, high=HIGH, resolution=RESOLUTION):
+    """Thresholds of searches on independent cells, which share their runs.
+
+    lanes maps a cell to the keys of its searches, taken one after another. Each run strikes every cell
+    that still has a search: upsets({cell: (key, charge)}) returns {cell: upset}. A cell's searches make
+    the same trials as bisect would, so the runs number the longest lane's trials, not the sum of all.
+    """
+    queues = {cell: list(keys) for cell, keys in lanes.items()}
+    keys = [key for queue in queues.values() for key in queue]
+    if len(set(keys)) != len(keys):
+        raise ValueError(f"the lanes name a search twice: {keys}")
+    found, active = {}, {}
+
+    def start(cell):
+        if queues[cell]:
+            search = bisection(low, high, resolution)
+            active[cell] = (queues[cell].pop(0), search, next(search))
+
+    for cell in queues:
+        start(cell)
+    while active:
+        trials = {cell: (key, charge) for cell, (key, _, charge) in active.items()}
+        results = upsets(trials)
+        if set(results) != set(trials):
+            raise SearchError(f"the run judged {sorted(map(str, results))}, not the struck {sorted(map(str, trials))}")
+        for cell, (key, search, charge) in list(active.items()):
+            try:
+                active[cell] = (key, search, search.send(answer(results[cell], charge)))
+            except StopIteration as finished:
+                found[key] = finished.value
+                del active[cell]
+                start(cell)
+    return found
 
 
 def lowest(thresholds):

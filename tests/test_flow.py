@@ -69,3 +69,12 @@ def test_missing_flow_home_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
     with pytest.raises(FlowError, match="FLOW_HOME"):
         flow.flow(tmp_path)
+
+
+def test_file_system_error_is_a_clear_failure(monkeypatch, tmp_path, capsys):
+    def broken(out):
+        raise FileExistsError(f"{out}/work exists")
+    monkeypatch.setattr(flow, "flow", broken)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert flow.main() == 1
+    assert "flow:" in capsys.readouterr().err

@@ -118,7 +118,8 @@ def test_energy_figures_are_read_with_their_runs():
     (lambda text: lines_without(text, "access.standby_current_ua,fs"), "no access.standby_current_ua at fs, 125 C"),
     (lambda text: text.replace("access.standby_current_ua,ff,125,", "access.standby_current_ua,ff,-40,"),
      "no access.standby_current_ua at ff, 125 C"),
-    (lambda text: text.replace("3.75,pJ", "3,75,pJ"), "wrong number of fields"),
+    # the line count includes the note at the top of the file
+    (lambda text: text.replace("3.75,pJ", "3,75,pJ"), "line 4: wrong number of fields"),
     (lambda text: text.replace("3.75,pJ", "3.75x,pJ"), "reads '3.75x', not a number"),
     (lambda text: text.split("\n", 1)[1], "no note naming its generator"),
     (lambda text: text.replace("at commit 0000000;", ""), "does not name the commit"),
@@ -131,6 +132,14 @@ def test_missing_or_garbled_characterisation_fails(tmp_path, edit, message):
 
 
 # THE SCRIPT
+
+def test_script_fails_clearly_without_its_output_folder(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "doc/plot_datasheet.py"), str(VALUES), str(CHARACTERISATION),
+                             "--run", "test numbers", "--out", str(tmp_path / "missing")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "plot_datasheet:" in result.stderr and "is not a folder" in result.stderr
+    assert "Traceback" not in result.stderr
+
 
 def test_script_draws_small_plots_and_the_energy_table(tmp_path):
     subprocess.run([sys.executable, str(ROOT / "doc/plot_datasheet.py"), str(VALUES), str(CHARACTERISATION),

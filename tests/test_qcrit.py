@@ -129,9 +129,10 @@ def test_figures_from_known_thresholds(tmp_path):
     assert len(found) == 15
     assert any("nwise p in state 1 survives 100 fC, reported as at least 100 fC" in note for note in notes)
     assert all(" = " not in note for note in notes)
-    # one zero-charge run for all, one more for the survivor, eleven for each other node, six pairs,
-    # six neighbour strikes
-    assert runs == 1 + 1 + 9 * 11 + 6 + 6
+    # The cells share their runs, so the longest lane sets their number: xn0 has three searches of twelve
+    # trials. Twice its search starts at zero charge while every other cell stands at zero too, a run
+    # already made. Then six pairs and six neighbour strikes.
+    assert runs == 3 * 12 - 2 + 6 + 6
 
 
 def test_lowest_node_in_the_other_order(tmp_path):
@@ -196,9 +197,22 @@ def test_neighbour_strikes_cover_every_node_in_both_states(tmp_path):
     assert struck == {(state, node) for state in (0, 1) for node in ("q", "qb", "p")}
 
 
-def test_stray_upset_fails(tmp_path):
-    with pytest.raises(SearchError, match="xs0 upset with no strike"):
+def hold_bench(**options):
+    session = FakeSession(None, THRESHOLDS, **options)
+    session.loaded = "Lazel critical charge in hold, Nwise and 6T cells"
+    return session, Bench(session, VDD, 27.0)
+
+
+def test_cell_that_upsets_unstruck_fails(tmp_path):
+    # every cell is struck from the first run, at zero charge first
+    with pytest.raises(SearchError, match="does not hold"):
         run_fake(tmp_path, stray="xs0")
+
+
+def test_stray_upset_fails():
+    session, bench = hold_bench(stray="xs0")
+    with pytest.raises(SearchError, match="xs0 upset with no strike"):
+        bench.upsets(deck.INSTANCES[0], {"charge_xn1_q": 5.0})
 
 
 def test_wrong_temperature_fails(tmp_path):
@@ -210,6 +224,22 @@ def test_unknown_strike_fails(tmp_path):
     bench = Bench(FakeSession(None, THRESHOLDS), VDD, 27.0)
     with pytest.raises(SearchError, match="no strike source"):
         bench.upsets(deck.INSTANCES[0], {"charge_xn1_pb": 5.0})
+
+
+def test_strike_on_another_cell_fails(tmp_path):
+    bench = Bench(FakeSession(None, THRESHOLDS), VDD, 27.0)
+    with pytest.raises(SearchError, match="no strike source"):
+        bench.upsets(deck.INSTANCES[0], {"charge_xn0_q": 5.0})
+
+
+def test_cells_struck_together_are_judged_alone():
+    session, bench = hold_bench()
+    xn1, xn0, xs1, xs0 = deck.INSTANCES
+    found = bench.upsets_together({xn1: {"charge_xn1_q": 30.5}, xs1: {"charge_xs1_q": 9.5}, xs0: {"charge_xs0_qb": 10.5}})
+    assert found == {xn1: True, xs1: False, xs0: True}
+    assert session.runs == 1
+    assert bench.upsets(xs1, {"charge_xs1_q": 10.5}) is True
+    assert session.runs == 2
 
 
 # INPUTS

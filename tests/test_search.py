@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lazel.search import SearchError, Threshold, bisect, check_held, flipped, lowest
+from lazel.search import SearchError, Threshold, bisect, bisect_lanes, check_held, flipped, lowest
 
 
 class Counter:
@@ -44,6 +44,73 @@ def test_answer_that_is_not_boolean_fails():
         bisect(lambda charge: None)
     with pytest.raises(SearchError, match="not true or false"):
         bisect(lambda charge: "no")
+
+
+class Cells:
+    """Independent cells, each with a threshold a search key; records the trials of every run."""
+
+    def __init__(self, thresholds):
+        self.thresholds = thresholds
+        self.runs = []
+
+    def __call__(self, trials):
+        self.runs.append(dict(trials))
+        return {cell: charge >= self.thresholds[key] for cell, (key, charge) in trials.items()}
+
+
+LANES = {"a": ["a1", "a2"], "b": ["b1"], "c": ["c1", "c2", "c3"]}
+LANE_THRESHOLDS = {"a1": 37.23, "a2": 18.6, "b1": float("inf"), "c1": 0.17, "c2": 99.95, "c3": 50.0}
+
+
+def test_lanes_find_what_bisect_finds():
+    cells = Cells(LANE_THRESHOLDS)
+    found = bisect_lanes(LANES, cells)
+    for key, threshold in LANE_THRESHOLDS.items():
+        assert found[key] == bisect(Counter(threshold))
+    assert found["b1"] == Threshold(100.0, True)
+    assert abs(found["a1"].charge - 2 * found["a2"].charge) < 0.1
+
+
+def test_lanes_share_runs():
+    cells = Cells(LANE_THRESHOLDS)
+    bisect_lanes(LANES, cells)
+    # the longest lane, three searches of twelve trials, sets the number of runs
+    assert len(cells.runs) == 36
+    assert cells.runs[0] == {"a": ("a1", 0.0), "b": ("b1", 0.0), "c": ("c1", 0.0)}
+    assert cells.runs[2] == {"a": ("a1", 50.0), "c": ("c1", 50.0)}
+    assert cells.runs[12] == {"a": ("a2", 0.0), "c": ("c2", 0.0)}
+    assert all(set(trials) == {"c"} for trials in cells.runs[24:])
+
+
+def test_lanes_in_the_other_order():
+    swapped = {cell: list(reversed(keys)) for cell, keys in reversed(LANES.items())}
+    assert bisect_lanes(swapped, Cells(LANE_THRESHOLDS)) == bisect_lanes(LANES, Cells(LANE_THRESHOLDS))
+
+
+def test_lane_upset_without_charge_fails():
+    with pytest.raises(SearchError, match="does not hold"):
+        bisect_lanes(LANES, Cells({**LANE_THRESHOLDS, "c2": 0.0}))
+
+
+def test_lane_answer_that_is_not_boolean_fails():
+    with pytest.raises(SearchError, match="not true or false"):
+        bisect_lanes({"a": ["a1"]}, lambda trials: {"a": None})
+
+
+def test_run_that_leaves_out_a_cell_fails():
+    with pytest.raises(SearchError, match="not the struck"):
+        bisect_lanes({"a": ["a1"], "b": ["b1"]}, lambda trials: {"a": False})
+
+
+def test_search_named_twice_fails():
+    with pytest.raises(ValueError, match="twice"):
+        bisect_lanes({"a": ["a1"], "b": ["a1"]}, Cells(LANE_THRESHOLDS))
+
+
+def test_no_lanes_make_no_runs():
+    cells = Cells(LANE_THRESHOLDS)
+    assert bisect_lanes({"a": []}, cells) == {}
+    assert cells.runs == []
 
 
 def test_lowest_in_both_orders():

@@ -4,7 +4,7 @@ The campaigns strike every cell of the real-number model `lazel_sram_model`, for
 
 ## Run
 
-- `make campaigns` (`model/campaigns.py`) on commit 35dbc98, with a clean working tree, with Icarus Verilog version 13.0 (stable) (v13_0).
+- `make campaigns` (`model/campaigns.py`) on commit 021e880, with a clean working tree, with Icarus Verilog version 13.0 (stable) (v13_0).
 - Sweep: each of the 256 cells struck once at every node and every characterised pair, in both stored states (every word written 0x00 or 0xFF through the port), at 1 fC steps up to the params file's QCRIT_RANGE_FC. The upsets that the model reported were checked against the bits read back wrong through the port, and agreed.
 - Random: 20 runs of 64 strikes each on a physical checkerboard, with no scrubbing inside a run and every word read back at its end. Cell and node (or pair) are uniform, and the charge is exponential with a mean of 20 fC, drawn again above QCRIT_RANGE_FC. The seed is 1.
 
@@ -57,7 +57,7 @@ Random campaign, totals over the runs:
 |---|---|---|---|---|---|---|
 | Nwise | single | 1280 | 0 | 0 | 0 | 0 |
 | Nwise | double | 1280 | 170 | 164 | 150 | 13 |
-| 6T | single | 1280 | 307 | 291 | 240 | 45 |
+| 6T | single | 1280 | 309 | 293 | 242 | 45 |
 | 6T | double | 1280 | 726 | 646 | 427 | 170 |
 
 ## Params file `model/params/fs.svh`
@@ -156,7 +156,7 @@ Random campaign, totals over the runs:
 | Cell | Strike | Strikes | Upsets | Bits wrong | Words wrong | Words with more than one bit wrong |
 |---|---|---|---|---|---|---|
 | Nwise | single | 1280 | 15 | 15 | 15 | 0 |
-| Nwise | double | 1280 | 377 | 343 | 279 | 54 |
+| Nwise | double | 1280 | 378 | 344 | 280 | 54 |
 | 6T | single | 1280 | 385 | 357 | 285 | 60 |
 | 6T | double | 1280 | 931 | 779 | 480 | 223 |
 
@@ -193,9 +193,9 @@ Lowest swept charge that upset a cell, and the fraction of cells that it upset:
 | Nwise | single | p | none up to 100 fC | 62 fC, 100.0% |
 | Nwise | single | pb | 62 fC, 100.0% | none up to 100 fC |
 | Nwise | double | q-qb | 6 fC, 100.0% | 6 fC, 100.0% |
-| Nwise | double | q-p | 15 fC, 100.0% | 61 fC, 100.0% |
+| Nwise | double | q-p | 14 fC, 100.0% | 61 fC, 100.0% |
 | Nwise | double | qb-p | 44 fC, 100.0% | 26 fC, 100.0% |
-| Nwise | double | qb-pb | 61 fC, 100.0% | 15 fC, 100.0% |
+| Nwise | double | qb-pb | 61 fC, 100.0% | 14 fC, 100.0% |
 | Nwise | double | q-pb | 26 fC, 100.0% | 44 fC, 100.0% |
 | 6T | single | q | 7 fC, 100.0% | 62 fC, 100.0% |
 | 6T | single | qb | 62 fC, 100.0% | 7 fC, 100.0% |
@@ -207,7 +207,7 @@ Random campaign, totals over the runs:
 |---|---|---|---|---|---|---|
 | Nwise | single | 1280 | 35 | 35 | 35 | 0 |
 | Nwise | double | 1280 | 410 | 376 | 302 | 61 |
-| 6T | single | 1280 | 452 | 412 | 319 | 76 |
+| 6T | single | 1280 | 453 | 413 | 319 | 77 |
 | 6T | double | 1280 | 988 | 822 | 492 | 239 |
 
 ## Params file `model/params/tt.svh`
@@ -247,8 +247,8 @@ Lowest swept charge that upset a cell, and the fraction of cells that it upset:
 | Nwise | double | qb-p | 73 fC, 100.0% | 46 fC, 100.0% |
 | Nwise | double | qb-pb | 98 fC, 100.0% | 23 fC, 100.0% |
 | Nwise | double | q-pb | 46 fC, 100.0% | 73 fC, 100.0% |
-| 6T | single | q | 10 fC, 100.0% | 100 fC, 100.0% |
-| 6T | single | qb | 100 fC, 100.0% | 10 fC, 100.0% |
+| 6T | single | q | 10 fC, 100.0% | 99 fC, 100.0% |
+| 6T | single | qb | 99 fC, 100.0% | 10 fC, 100.0% |
 | 6T | double | q-qb | 8 fC, 100.0% | 8 fC, 100.0% |
 
 Random campaign, totals over the runs:
@@ -257,8 +257,8 @@ Random campaign, totals over the runs:
 |---|---|---|---|---|---|---|
 | Nwise | single | 1280 | 0 | 0 | 0 | 0 |
 | Nwise | double | 1280 | 250 | 234 | 203 | 26 |
-| 6T | single | 1280 | 374 | 346 | 278 | 57 |
-| 6T | double | 1280 | 877 | 751 | 472 | 212 |
+| 6T | single | 1280 | 373 | 345 | 277 | 57 |
+| 6T | double | 1280 | 880 | 752 | 471 | 214 |
 
 A bit struck twice in one run can flip back, so a run may read fewer bits wrong than it had upsets.
 

@@ -88,14 +88,14 @@ The cell is taken from "Nwise and Pwise: 10T Radiation Hardened SRAM Cells for S
 
 ## Specification
 
-The binding rows of the specification, from `.ci/run` on a clean clone of commit 13528b3 (signoff 1.6c, configuration `signoff/lazel.toml`, SIGNOFF PASS). "Where" is the corner of the worst value: tt is 1.2 V, 27 C; ss 1.08 V, 125 C; ff 1.32 V, -40 C; sf 1.08 V, -40 C; fs 1.08 V, 125 C, and `temp=` moves the temperature alone.
+The binding rows of the specification, from `.ci/run` on a clean clone of commit 0303966 (signoff 1.6c, configuration `signoff/lazel.toml`, SIGNOFF PASS). "Where" is the corner of the worst value: tt is 1.2 V, 27 C; ss 1.08 V, 125 C; ff 1.32 V, -40 C; sf 1.08 V, -40 C; fs 1.08 V, 125 C, and `temp=` moves the temperature alone.
 
 | Row | Limit | Worst | Where | Range over the runs | Source |
 |---|---|---|---|---|---|
 | checkerboard and its inverse written and read back, every word, every corner | 256 bits | 256 bits | every corner, both patterns | 256 | schematic, extracted tile |
 | read access, clk to `dout`, slow corner | at most 5 ns | 2.043 ns | ss, 125 C | 1.747 to 2.043 ns | schematic, extracted tile |
 | write, clk to all four storage nodes of the slowest cell, slow corner | at most 4 ns | 1.895 ns | ss, 125 C | 1.753 to 1.895 ns | schematic, extracted tile |
-| lowest single-node critical charge, Nwise over 6T | at least 1.5 | 7.68 | ss, -40 C | 7.68 to 9.64 | schematic |
+| lowest single-node critical charge, Nwise over 6T | at least 1.5 | 7.68 | ss, -40 C | 7.68 to 9.74 | schematic |
 | the same, drawn tile's cell at row 3, column 3 against the drawn 6T cell | at least 1.5 | 6.16 | sf | 6.16 to 7.91 (`signoff/nwise_tile.toml`) | extracted |
 | RSNM, mean less 4 sigma of 50 samples, ss, 1.08 V | at least 60 mV | 262.5 mV at -40 C, 202.4 mV at 125 C | | | schematic |
 | write margin, mean less 4 sigma of 50 samples, ss, 1.08 V | at least 100 mV | 231.6 mV at -40 C, 321.7 mV at 125 C | | | schematic |
@@ -122,25 +122,25 @@ A strike is Messenger's double-exponential current with 50 ps rise and 200 ps co
 | Node, stored state | tt -40 / 125 C | ss -40 / 125 C | ff -40 / 125 C | sf -40 / 125 C | fs -40 / 125 C |
 |---|---|---|---|---|---|
 | Nwise Q storing 1 (QB storing 0) | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
-| Nwise Q storing 0 (QB storing 1) | 99.2 / 77.0 | 64.9 / 55.4 | ≥100 / 94.8 | 69.4 / 58.4 | 81.4 / 64.3 |
+| Nwise Q storing 0 (QB storing 1) | 99.2 / 77.0 | 64.9 / 55.4 | ≥100 / 94.8 | 69.4 / 58.4 | 81.4 / 64.3 (QB 81.3 / 64.4) |
 | Nwise P storing 1 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
 | Nwise P storing 0 | ≥100 / 90.5 | 70.6 / 61.4 | ≥100 / ≥100 | 75.8 / 65.8 | 90.1 / 74.7 |
-| 6T Q storing 1 | 10.4 / 8.35 | 8.45 / 6.59 | 12.9 / 10.9 | 8.94 / 7.18 | 8.45 / 6.79 |
-| 6T Q storing 0 | ≥100 / 80.5 | 80.0 / 61.3 | ≥100 / 95.9 | 80.5 / 62.9 | 92.5 / 67.9 |
-| ratio of the lowest nodes | 9.54 / 9.22 | 7.68 / 8.41 | 7.73 / 8.70 | 7.77 / 8.13 | 9.64 / 9.48 |
+| 6T Q storing 1 (QB storing 0) | 10.4 / 8.35 | 8.54 / 6.59 (QB 8.45 / 6.49) | 12.9 / 10.9 | 8.94 / 7.18 | 8.45 / 6.79 (QB 8.35 / 6.79) |
+| 6T Q storing 0 (QB storing 1) | ≥100 / 80.5 | 80.0 / 61.3 (QB 79.8 / 61.3) | ≥100 / 95.8 | 80.5 / 62.9 (QB 80.3 / 62.9) | 92.5 / 67.9 (QB 92.3 / 67.9) |
+| ratio of the lowest nodes | 9.54 / 9.22 | 7.68 / 8.53 | 7.73 / 8.70 | 7.76 / 8.13 | 9.74 / 9.47 |
 
-All in fC, schematic, from the `qcrit` bench of the same CI run. The search strikes Q, QB and P in both states. Q and QB came out equal with the state exchanged (QB storing 1 as Q storing 0, and so on), as the cell's symmetry says, so they share a line. A main node storing 1 survives the full 100 fC, because P3 and P4 are too weak to lift a backup node and the backup pair restores it. The lowest Nwise node is a main node storing 0 struck up, which N1 or N2 alone holds down, so its charge follows the main pull-down's width and falls with temperature. The 6T cell loses a node storing 1 at 6.6 to 12.9 fC.
+All in fC, schematic, from the `qcrit` bench of the same CI run. The search strikes Q, QB and P in both states. Q and QB came out equal with the state exchanged (QB storing 1 as Q storing 0, and so on), as the cell's symmetry says, so they share a line, except where the brackets give QB one 0.1 fC step apart. The search strikes every cell of its deck in each run, and the other cells' strikes move the time points a little. A main node storing 1 survives the full 100 fC, because P3 and P4 are too weak to lift a backup node and the backup pair restores it. The lowest Nwise node is a main node storing 0 struck up, which N1 or N2 alone holds down, so its charge follows the main pull-down's width and falls with temperature. The 6T cell loses a node storing 1 at 6.5 to 12.9 fC.
 
 The model bench searches the double-node charges at each corner's own temperature (charge on each node, fC, schematic, same CI run):
 
 | Pair, stored state | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Nwise Q-P, storing 1 | 22.6 | 14.0 | 34.8 | 15.2 | 16.9 |
-| Nwise Q-P, storing 0 | 97.8 | 60.3 | ≥100 | 77.7 | 67.7 |
-| Nwise QB-P, storing 1 | 72.1 | 43.0 | ≥100 | 49.4 | 51.7 |
-| Nwise QB-P, storing 0 | 45.4 | 25.4 | 66.7 | 22.7 | 34.5 |
+| Nwise Q-P, storing 1 | 22.6 | 13.9 | 34.8 | 15.1 | 16.7 |
+| Nwise Q-P, storing 0 | 97.8 | 60.3 | ≥100 | 77.8 | 67.7 |
+| Nwise QB-P, storing 1 | 72.1 | 43.1 | ≥100 | 49.4 | 51.7 |
+| Nwise QB-P, storing 0 | 45.3 | 25.4 | 66.7 | 22.7 | 34.5 |
 | Nwise Q-QB, either state | 8.84 | 5.81 | 12.7 | 7.67 | 6.40 |
-| 6T Q-QB, either state | 7.37 | 4.74 | 10.9 | 6.01 | 5.42 |
+| 6T Q-QB, either state | 7.28 | 4.74 | 10.9 | 6.01 | 5.42 |
 
 The pair Q-QB is the cell's weakness in bulk silicon: a strike that drives Q down and QB up together writes the main pair before the backup pair can restore it, at about the charge that upsets the 6T cell. In the drawn cell Q's diffusion is 4.19 um from QB's and 3.04 um from P's (the tile's own configuration, same CI run), to make a strike that reaches both less likely.
 
@@ -160,11 +160,11 @@ All in ns, from the model bench's run of the macro's access deck at reltol=3e-4 
 
 | Figure | Corner | Value | Source | Run |
 |---|---|---|---|---|
-| power at 100 MHz, alternating write and read | tt | 0.285 mW | schematic, extracted tile | CI of 13528b3 |
+| power at 100 MHz, alternating write and read | tt | 0.285 mW | schematic, extracted tile | CI of 0303966 |
 | energy per read | tt | 2.01 pJ | schematic, extracted tile | `make characterise`, commit 9899c23 |
 | energy per write | tt | 3.61 pJ | schematic, extracted tile | `make characterise`, commit 9899c23 |
 | supply current, clock running, `cs` low | tt | 33.1 uA | schematic, extracted tile | `make characterise`, commit 9899c23 |
-| standby current, clock high, no access | tt | 0.233 uA | schematic, extracted tile | CI of 13528b3 (model bench) |
+| standby current, clock high, no access | tt | 0.233 uA | schematic, extracted tile | CI of 0303966 (model bench) |
 | standby current, clock high, no access | ff, 1.32 V, 125 C | 10.2 uA | schematic, extracted tile | `make characterise`, commit 9899c23 |
 | standby current, clock high, no access | fs, 1.08 V, 125 C | 2.50 uA | schematic, extracted tile | `make characterise`, commit 9899c23 |
 
@@ -178,15 +178,15 @@ The strike campaigns run on the model (`make campaigns`, `doc/campaigns.md`), wi
 
 | Params | Nwise single | Nwise double | 6T single | 6T double |
 |---|---|---|---|---|
-| tt | 0 / 0 | 234 / 26 | 346 / 57 | 751 / 212 |
-| ss | 35 / 0 | 376 / 61 | 412 / 76 | 822 / 239 |
-| ff | 0 / 0 | 164 / 13 | 291 / 45 | 646 / 170 |
-| sf | 15 / 0 | 343 / 54 | 357 / 60 | 779 / 223 |
+| tt | 0 / 0 | 234 / 26 | 345 / 57 | 752 / 214 |
+| ss | 35 / 0 | 376 / 61 | 413 / 77 | 822 / 239 |
+| ff | 0 / 0 | 164 / 13 | 293 / 45 | 646 / 170 |
+| sf | 15 / 0 | 344 / 54 | 357 / 60 | 779 / 223 |
 | fs | 20 / 0 | 311 / 43 | 401 / 74 | 801 / 234 |
 
-Each entry is wrong bits / words with more than one wrong bit, after 1,280 random strikes at each corner's parameters. Single-node strikes never left a word of the Nwise macro with two wrong bits, so a single-error-correcting code over the word would have corrected every word of these campaigns, while the 6T macro held 45 to 76 such words.
+Each entry is wrong bits / words with more than one wrong bit, after 1,280 random strikes at each corner's parameters. Single-node strikes never left a word of the Nwise macro with two wrong bits, so a single-error-correcting code over the word would have corrected every word of these campaigns, while the 6T macro held 45 to 77 such words.
 
-All figures in this section come from the model (commit 57f191c). Every cell of the model carries the same critical charges, so these figures hold no spread between cells, and a double-node strike is taken inside one cell. The interleave of `addr[0]` puts the two cells of a row pair in different words, so a strike across two neighbouring cells leaves one wrong bit in each of two words.
+All figures in this section come from the model (`make campaigns` at commit 021e880). Every cell of the model carries the same critical charges, so these figures hold no spread between cells, and a double-node strike is taken inside one cell. The interleave of `addr[0]` puts the two cells of a row pair in different words, so a strike across two neighbouring cells leaves one wrong bit in each of two words.
 
 ## Real-number model
 
@@ -242,7 +242,7 @@ The controller went through OpenROAD-flow-scripts on ihp-sg13g2 at 100 MHz in th
 
 ## Runs
 
-- CI: `.ci/run` on a clean clone of commit 13528b3, 8 cores, both configurations SIGNOFF PASS. Every row above without another run named comes from it. The CI run of a759fa8 gave the same figures.
+- CI: `.ci/run` on a clean clone of commit 0303966, 8 cores, both configurations SIGNOFF PASS. Every row above without another run named comes from it. The CI runs of 8fc06f8 and 2552b8a gave the same figures.
 - `make characterise` at commit 9899c23: energy per access, and access figures at ff and fs, 125 C (`doc/characterisation.csv`).
-- `make campaigns` at commit 57f191c (`doc/campaigns.md`), with the parameters in `model/params/` from the model bench at every corner (`signoff sim signoff/lazel.toml model`) on commit 76390e2 with uncommitted changes to the Makefile only. The parameters of that run and of the CI run agree, because the blocks and their decks did not change between them.
+- `make campaigns` at commit 021e880 (`doc/campaigns.md`), with the parameters in `model/params/` copied from the model bench's runs at every corner in the CI run of 0303966.
 - The plots are drawn by `doc/plot_datasheet.py` (`make plots RUN=...`), `model/campaigns.py` and `doc/plot_tile_layout.py`.

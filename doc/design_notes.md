@@ -159,3 +159,17 @@ Two more settings were tried on the CI's checkerboard decks to cut their time, b
 Neither is taken. The budget stays unmet and is listed in `signoff/pending` with its figure.
 
 The next CI run (clean clone of 13528b3, the same decks with at most six signoff runs at once, on the thought that eight at once slowed each run) passed both configurations with the same figures, but took 59.3 minutes of wall time and 267.9 core-minutes (266.5 user, 1.5 system). Its checkerboard runs took 13.2 to 15.7 minutes each with six at once, against 12.1 to 13.2 minutes with eight at once an hour earlier, so the host's speed moved far more between the runs than the number of runs at once could explain, and the default went back to one run a core. On this host the CI's CPU time is set mostly by the ten checkerboard runs and by the host's speed on the day: 163.3 core-minutes (92205ac), 219.7 (a759fa8) and 267.9 (13528b3) with nearly the same circuit.
+
+## CI CPU time on a host whose speed drifts
+
+The host's speed moves by a quarter within half an hour. The access deck at tt, 125 C took 94.3 s of user time alone and 92.7 to 107.5 s eight at once. In the series that followed, it took 91.9 s alone, 83 to 86 s eight at once, 74 to 79 s four at once, 72.1 s alone and 75 to 77 s eight at once (scratch runs, 2026-12-23, within about 25 minutes). Running eight at once costs 4 to 8% against one at a time, far less than the drift, so the CI's CPU time depends on when it runs. The settings below were judged by Newton iterations from `.options acct` on that deck (3334 iterations, 620 accepted and 147 rejected time points, 476 iterations a cycle), not by time.
+- itl4 of 5 or 20 and maxord=3 gave the same iterations to the last one, so every rejected point is a truncation-error rejection and none a Newton failure. abstol=1e-10 saved 2%.
+- chgtol of 2e-14, 3e-14 and 5e-14 saved 9 to 21% but moved read access by -5 to -16% and the split by +3 to +15%. trtol=3 took 4415 iterations against 5187 at reltol=3e-4 and read 1.4407 ns against 1.4327 ns there and 1.4195 ns at 1e-4, so the model bench keeps reltol=3e-4.
+- vntol=1e-3 saved 3.7% and a 2 ns largest step 4%, together 5.1% (3165 iterations). Read access, write time and split moved by less than 0.01%, but the standby current moved by 0.4% at 125 C and, in the model bench's access run at tt, by 8% (0.233 to 0.252 uA) under the larger step.
+- Trapezoidal integration now runs the checkerboard through at tt, ss, sf and fs in both patterns (eight scratch runs, 256 bits each), but moved the splits by +1.8 to +3.3% (ss, pattern 1: 657.3 to 679.2 mV) away from the tighter runs, whose split falls as reltol tightens. It is not used.
+
+The function decks take vntol=1e-3 and the 2 ns largest step, and the access, power and energy decks keep vntol=1e-4 and the default step for their standby and supply currents. All ten checkerboard runs went through at their first run with 256 bits (scratch `signoff sim`), and the splits moved by -0.3 to +1.4% against the CI run of a6a916c, the most at sf, pattern 0 (592.7 to 601.2 mV).
+
+The critical-charge searches now share their runs. The hold deck holds four independent cells, and each run used to strike one of them. Each cell now has a lane of searches taken in turn, and every run strikes each cell that still has a search, so the runs number the longest lane's trials. Each search makes the same trials as before. At tt the qcrit bench took 56.5 s of CPU time for its three temperatures against 111.2 s, with the same charges except two of the 6T cell at 27 C, one 0.1 fC step apart (9.23 to 9.33 fC and 99.07 to 98.97 fC), because the other cells' strikes add time points. The model bench's search took 51 runs in 26 s against 159 runs in 64 s, with the pair and 6T charges within 0.2 fC. The committed `model/params/` and the campaigns that read them are from the bench before this change.
+
+The CI run of 0303966, with both changes, passed both configurations in 43.8 minutes and took 231.8 core-minutes (230.6 user, 1.2 system). All ten checkerboard runs went through at their first run, but took 12.5 to 14.0 minutes each, against 12.1 to 13.2 minutes in the run of a759fa8 with 5% more iterations, so the host was slower than in that run. The checkerboard alone took 137 core-minutes, and the rest 95, of which the model bench 18.5, the distinct deck 14.0, the offset search 13.9 and the write margin 8.0 (file times of the run folders). No setting found here cuts the checkerboard's iterations by the third that the budget would need on such a host without moving its split by several percent or stopping a run, so the budget stays in `signoff/pending` with its best figure, 216.7 core-minutes (a6a916c). The next CI run (clean clone of 8fc06f8, the same circuit and benches) gave the same figures in 42.3 minutes and 225.6 core-minutes, with checkerboard runs of 12.5 to 13.2 minutes. The run of 2552b8a after it, again the same circuit, took 41.5 minutes and 215.5 core-minutes, with checkerboard runs of 11.8 to 12.6 minutes, the best figure so far and still over the budget. The access deck's time points point to where a larger saving lies: its idle cycles, with `cs` low, took 73 and 83 accepted points against 83 to 96 for a read or a write, and most points fall in the 2.5 ns after each clock edge. The clocked periphery's delay and release chains, which switch every cycle whether or not the macro is selected, set the step count more than the array does, so fewer sequential stages in `timing_control` are the next thing to try. Gating the chains with `cs` would help only the idle cycles, and the checkerboard has none but its first. A scratch copy of the access deck at tt, 125 C with four stages taken out of each of the two long-channel chains (the delayed clock's and the release window's), which breaks the macro's timing and is no design, took 2782 Newton iterations against 3334, 17% fewer, so each long stage costs about 2% of the macro decks' time. The same delays from fewer, longer stages would keep the function and save about that much on every macro deck, but every timing row at every corner would have to be run again.
