@@ -64,6 +64,12 @@ xol so sob dout vdd 0 output_latch
 xload dbuf dout vdd 0 sg13g2_buf_1
 cdout dout 0 5f
 
+* STARTING GUESS
+* Each trial's operating point starts from the output latch holding 0, the state that it settles to
+* anyway. Without the guess, Newton's method failed from zero and gmin stepping took about 276
+* iterations an operating point, 45% of a trial; with it, 38 (doc/design_notes.md).
+.nodeset v(dout)=0 v(xol.doutb)={vdd}
+
 .control
 save v(so) v(sob) v(vdd)
 let supply = @vdd[dc]

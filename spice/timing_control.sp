@@ -10,23 +10,24 @@ xc1n ci clkn vss vss sg13_lv_nmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2
 xc1p ci clkn vdd vdd sg13_lv_pmos w=2.00u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4.6u
 
 * DELAYED CLOCK
-* Long-channel inverters set about 1 ns at ss; both edges are delayed.
+* Three long-channel inverters, each loaded by a gate pair of 0.8 times its own, set 0.50 ns at tt and
+* 0.80 ns at ss, 125 C, so that sense enable finds about 420 mV of split at sf, -40 C and no more:
+* seven bare stages (0.78 ns at tt) gave 600 to 870 mV and a read 0.4 to 0.5 ns slower, and three bare
+* stages (0.35 ns) left 122 mV at sf (doc/design_notes.md). Both edges are delayed.
 xd0n d0 ci vss vss sg13_lv_nmos w=0.30u l=0.40u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ long gate for delay
 xd0p d0 ci vdd vdd sg13_lv_pmos w=0.60u l=0.40u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xd0cn vss d0 vss vss sg13_lv_nmos w=0.24u l=0.40u as=0.072p ad=0.072p ps=1.08u pd=1.08u  $ gate load, no channel current
+xd0cp vdd d0 vdd vdd sg13_lv_pmos w=0.48u l=0.40u as=0.144p ad=0.144p ps=1.56u pd=1.56u
 xd1n d1 d0 vss vss sg13_lv_nmos w=0.30u l=0.40u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xd1p d1 d0 vdd vdd sg13_lv_pmos w=0.60u l=0.40u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xd1cn vss d1 vss vss sg13_lv_nmos w=0.24u l=0.40u as=0.072p ad=0.072p ps=1.08u pd=1.08u
+xd1cp vdd d1 vdd vdd sg13_lv_pmos w=0.48u l=0.40u as=0.144p ad=0.144p ps=1.56u pd=1.56u
 xd2n d2 d1 vss vss sg13_lv_nmos w=0.30u l=0.40u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xd2p d2 d1 vdd vdd sg13_lv_pmos w=0.60u l=0.40u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xd3n d3 d2 vss vss sg13_lv_nmos w=0.30u l=0.40u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xd3p d3 d2 vdd vdd sg13_lv_pmos w=0.60u l=0.40u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xd4n d4 d3 vss vss sg13_lv_nmos w=0.30u l=0.40u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xd4p d4 d3 vdd vdd sg13_lv_pmos w=0.60u l=0.40u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xd5n d5 d4 vss vss sg13_lv_nmos w=0.30u l=0.40u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xd5p d5 d4 vdd vdd sg13_lv_pmos w=0.60u l=0.40u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xd6n d6 d5 vss vss sg13_lv_nmos w=0.30u l=0.40u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xd6p d6 d5 vdd vdd sg13_lv_pmos w=0.60u l=0.40u as=0.18p ad=0.18p ps=1.8u pd=1.8u
-xd7n cd d6 vss vss sg13_lv_nmos w=0.50u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ sharp edge into the gates below
-xd7p cd d6 vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+xd2cn vss d2 vss vss sg13_lv_nmos w=0.24u l=0.40u as=0.072p ad=0.072p ps=1.08u pd=1.08u
+xd2cp vdd d2 vdd vdd sg13_lv_pmos w=0.48u l=0.40u as=0.144p ad=0.144p ps=1.56u pd=1.56u
+xd3n cd d2 vss vss sg13_lv_nmos w=0.50u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ sharp edge into the gates below
+xd3p cd d2 vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
 
 * HOLD AND PRECHARGE, HIGH FROM THE RISING EDGE UNTIL THE DELAYED FALL
 xh0a holdn ci vss vss sg13_lv_nmos w=0.50u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u

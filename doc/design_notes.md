@@ -173,3 +173,15 @@ The function decks take vntol=1e-3 and the 2 ns largest step, and the access, po
 The critical-charge searches now share their runs. The hold deck holds four independent cells, and each run used to strike one of them. Each cell now has a lane of searches taken in turn, and every run strikes each cell that still has a search, so the runs number the longest lane's trials. Each search makes the same trials as before. At tt the qcrit bench took 56.5 s of CPU time for its three temperatures against 111.2 s, with the same charges except two of the 6T cell at 27 C, one 0.1 fC step apart (9.23 to 9.33 fC and 99.07 to 98.97 fC), because the other cells' strikes add time points. The model bench's search took 51 runs in 26 s against 159 runs in 64 s, with the pair and 6T charges within 0.2 fC. The committed `model/params/` and the campaigns that read them are from the bench before this change.
 
 The CI run of 0303966, with both changes, passed both configurations in 43.8 minutes and took 231.8 core-minutes (230.6 user, 1.2 system). All ten checkerboard runs went through at their first run, but took 12.5 to 14.0 minutes each, against 12.1 to 13.2 minutes in the run of a759fa8 with 5% more iterations, so the host was slower than in that run. The checkerboard alone took 137 core-minutes, and the rest 95, of which the model bench 18.5, the distinct deck 14.0, the offset search 13.9 and the write margin 8.0 (file times of the run folders). No setting found here cuts the checkerboard's iterations by the third that the budget would need on such a host without moving its split by several percent or stopping a run, so the budget stays in `signoff/pending` with its best figure, 216.7 core-minutes (a6a916c). The next CI run (clean clone of 8fc06f8, the same circuit and benches) gave the same figures in 42.3 minutes and 225.6 core-minutes, with checkerboard runs of 12.5 to 13.2 minutes. The run of 2552b8a after it, again the same circuit, took 41.5 minutes and 215.5 core-minutes, with checkerboard runs of 11.8 to 12.6 minutes, the best figure so far and still over the budget. The access deck's time points point to where a larger saving lies: its idle cycles, with `cs` low, took 73 and 83 accepted points against 83 to 96 for a read or a write, and most points fall in the 2.5 ns after each clock edge. The clocked periphery's delay and release chains, which switch every cycle whether or not the macro is selected, set the step count more than the array does, so fewer sequential stages in `timing_control` are the next thing to try. Gating the chains with `cs` would help only the idle cycles, and the checkerboard has none but its first. A scratch copy of the access deck at tt, 125 C with four stages taken out of each of the two long-channel chains (the delayed clock's and the release window's), which breaks the macro's timing and is no design, took 2782 Newton iterations against 3334, 17% fewer, so each long stage costs about 2% of the macro decks' time. The same delays from fewer, longer stages would keep the function and save about that much on every macro deck, but every timing row at every corner would have to be run again.
+
+The commits 0303966, 8fc06f8 and 2552b8a named above were not kept in the history; their sources are those of commit c4b4c01.
+
+## Sense enable half a nanosecond late, and the delay chain's stages
+
+The same delays from fewer, longer stages did not save the time that the note above hoped for. A scratch `timing_control` with the delayed clock from three long-channel stages, each loaded by a gate pair of 1.9 times its own, and the release window from two, each loaded 3.1 times, matched the seven- and six-stage chains within 3% at tt, ss (both temperatures), ff, sf and fs (scratch deck of the block alone), and took 3328 Newton iterations on the access deck at tt, 125 C against 3334. The 17% of the earlier scratch run came from the shorter delays, which put the chains' edges closer to the rest of each clock edge's activity, and not from the number of stages.
+
+The shorter delay is also the better design. Sense enable found 600 to 870 mV of split on the access deck (tt 125 C 850, ff -40 C 865, fs 125 C 712, ss 125 C 677, sf -40 C 611 mV), five to seven times the 120 mV that the amplifier needs, so each read waited 0.4 to 0.5 ns for nothing. The bitlines of a 16-row column fall fast: with three bare stages (0.35 ns at tt) the split was still 450 mV at tt, but only 122 to 130 mV at sf, -40 C, and with one stage sense enable came before the wordline had moved the bitlines at all (the reads were still right, because the bitlines split on while the amplifier resolved; not a design to keep). A chain whose delay rises only through NMOS pull-downs, to follow the cell's read current at sf, gave the same ratio of sf to tt delay (1.05) as the plain one, so it did not help.
+
+The delayed clock now has three long-channel stages, each loaded by a gate pair of 0.8 times its own (0.50 ns at tt, 0.80 ns at ss, 125 C, 0.53 ns at sf, -40 C, against 0.78, 1.23 and 0.82 ns). On the access deck it gave splits of 720 mV at tt, 125 C, 562 mV at ss, 125 C, 736 mV at ff, 423 mV at sf and 610 mV at fs, with read access 0.36 to 0.47 ns shorter (ss, 125 C: 1.575 against 2.043 ns), the write times within 0.02 ns and 5 to 11% fewer Newton iterations. A load of 0.6 times left 312 to 357 mV at ss, -40 C and sf with no fewer iterations, so 0.8 keeps the margin. The release window keeps its six stages: two stages ended the release before the backup pair had flipped and lost the write (access deck at tt, 125 C). The checkerboard at sf, pattern 1 took 28,792 iterations against 30,801 (-6.5%) and read 256 bits with 403.6 mV of split against 586.9 mV (pattern 0: 410.4 mV); the cell write bench held every row at every corner, both 4-sigma runs included, with the same figures within 1 ps and 1 mV (scratch `signoff sim` runs, 2026-12-24).
+
+The offset search spent 45% of its time in operating points. Each of its twelve trials starts with one, and Newton's method failed from zero volts on the output latch, so gmin stepping took about 276 iterations each against 334 for the trial's transient. A `.nodeset` of the latch holding 0, the state that it settles to anyway, brings each to 38. Over the 150 samples at tt and its two temperatures, 146 offsets came out the same and 4 moved by 1 to 5 steps of the search's 0.2 mV, trials so close to the threshold that a small change in the starting point decides them; the sigma moved from 13.355 to 13.357 mV and the search took 5.6 against 7.3 minutes of CPU time (scratch `signoff sim`, 2026-12-24).
