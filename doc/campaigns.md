@@ -4,7 +4,7 @@ The campaigns strike every cell of the real-number model `lazel_sram_model`, for
 
 ## Run
 
-- `make campaigns` (`model/campaigns.py`) on commit 021e880, with a clean working tree, with Icarus Verilog version 13.0 (stable) (v13_0).
+- `make campaigns` (`model/campaigns.py`) on commit e583e1b, with a clean working tree, with Icarus Verilog version 13.0 (stable) (v13_0).
 - Sweep: each of the 256 cells struck once at every node and every characterised pair, in both stored states (every word written 0x00 or 0xFF through the port), at 1 fC steps up to the params file's QCRIT_RANGE_FC. The upsets that the model reported were checked against the bits read back wrong through the port, and agreed.
 - Random: 20 runs of 64 strikes each on a physical checkerboard, with no scrubbing inside a run and every word read back at its end. Cell and node (or pair) are uniform, and the charge is exponential with a mean of 20 fC, drawn again above QCRIT_RANGE_FC. The seed is 1.
 
