@@ -10,6 +10,9 @@ EDGE_NS = 0.1
 # breakpoints leaves four a cycle instead of six, which saved 8% of the Newton iterations.
 LAUNCH_NS = -EDGE_NS / 2
 SAMPLE_NS = 4.8      # dout is read just before clk falls
+# The supply current still settles from the clock edge 1.5 ns after it at ss, 125 C (31.6 uA there,
+# -3.8 uA at 2 ns, 0.58 uA at 3 ns), so the standby current is averaged from 3 ns after the edge.
+STANDBY_SETTLE_NS = 3.0
 WORDS = 32
 BITS = 8
 HERE = Path(__file__).resolve().parent
@@ -358,7 +361,7 @@ def access_deck():
     lines.append(f".meas tran write_ns param='1e9*{maximum(writes)}'")
     last = (len(schedule) - 1) * PERIOD_NS
     lines += ["", "* STANDBY CURRENT, CLK HIGH IN THE LAST, IDLE CYCLE",
-              f".meas tran standby_ua avg i(vdd) from={last + RISE_NS + 1.5:g}n to={last + PERIOD_NS - 0.5:g}n",
+              f".meas tran standby_ua avg i(vdd) from={last + RISE_NS + STANDBY_SETTLE_NS:g}n to={last + PERIOD_NS - 0.5:g}n",
               ".meas tran standby_current_ua param='-1e6*standby_ua'"]
     return lines + [".end"]
 

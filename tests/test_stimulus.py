@@ -236,3 +236,18 @@ def test_energy_measures_average_the_right_cycles(tmp_path):
     assert values.get("write_energy_pj") == pytest.approx(300e-6 * 1.2 * 10e-9 * 1e12, rel=1e-3), log  # 3.6 pJ
     assert values.get("read_energy_pj") == pytest.approx(100e-6 * 1.2 * 10e-9 * 1e12, rel=1e-3), log  # 1.2 pJ
     assert values.get("standby_current_ua") == pytest.approx(2, rel=5e-3), log
+
+
+def test_access_standby_waits_for_the_edge_to_settle(tmp_path):
+    # The supply draws 50 uA for 2.5 ns after the last rising edge and -4 uA just after, as an edge's
+    # settling does, then 0.5 uA; the standby current must be the 0.5 uA alone.
+    schedule = stimulus.access_schedule()
+    rise = (len(schedule) - 1) * stimulus.PERIOD_NS + stimulus.RISE_NS
+    points = ["0 0.5u", f"{rise:g}n 0.5u", f"{rise + 0.001:g}n 50u", f"{rise + 2.5:g}n 50u", f"{rise + 2.501:g}n -4u",
+              f"{rise + 2.9:g}n -4u", f"{rise + 2.901:g}n 0.5u"]
+    measures = [line for line in stimulus.access_deck() if line.startswith(".meas") and "standby" in line]
+    deck = "\n".join(["stand-in", ".param vdd=1.2", "vdd vdd 0 1.2", "idraw vdd 0 pwl(" + " ".join(points) + ")",
+                      f".tran 0.01n {len(schedule) * stimulus.PERIOD_NS:g}n"] + measures + [".end"])
+    values, log = run_ngspice(tmp_path, deck)
+    assert len(measures) == 2, measures
+    assert values.get("standby_current_ua") == pytest.approx(0.5, rel=1e-3), log
