@@ -185,3 +185,5 @@ The shorter delay is also the better design. Sense enable found 600 to 870 mV of
 The delayed clock now has three long-channel stages, each loaded by a gate pair of 0.8 times its own (0.50 ns at tt, 0.80 ns at ss, 125 C, 0.53 ns at sf, -40 C, against 0.78, 1.23 and 0.82 ns). On the access deck it gave splits of 720 mV at tt, 125 C, 562 mV at ss, 125 C, 736 mV at ff, 423 mV at sf and 610 mV at fs, with read access 0.36 to 0.47 ns shorter (ss, 125 C: 1.575 against 2.043 ns), the write times within 0.02 ns and 5 to 11% fewer Newton iterations. A load of 0.6 times left 312 to 357 mV at ss, -40 C and sf with no fewer iterations, so 0.8 keeps the margin. The release window keeps its six stages: two stages ended the release before the backup pair had flipped and lost the write (access deck at tt, 125 C). The checkerboard at sf, pattern 1 took 28,792 iterations against 30,801 (-6.5%) and read 256 bits with 403.6 mV of split against 586.9 mV (pattern 0: 410.4 mV); the cell write bench held every row at every corner, both 4-sigma runs included, with the same figures within 1 ps and 1 mV (scratch `signoff sim` runs, 2026-12-24).
 
 The offset search spent 45% of its time in operating points. Each of its twelve trials starts with one, and Newton's method failed from zero volts on the output latch, so gmin stepping took about 276 iterations each against 334 for the trial's transient. A `.nodeset` of the latch holding 0, the state that it settles to anyway, brings each to 38. Over the 150 samples at tt and its two temperatures, 146 offsets came out the same and 4 moved by 1 to 5 steps of the search's 0.2 mV, trials so close to the threshold that a small change in the starting point decides them; the sigma moved from 13.355 to 13.357 mV and the search took 5.6 against 7.3 minutes of CPU time (scratch `signoff sim`, 2026-12-24).
+
+The access deck's standby current took in the tail of the clock edge. Its window began 1.5 ns after the last rising edge, when at ss, 125 C the supply still drew 31.6 uA with the old delayed clock and 16.4 uA with the new one, and swung to -3.8 and -2.9 uA half a nanosecond later, before settling near 0.5 uA from 3 ns on (scratch runs of the access deck with the supply current saved). So the figure moved from 0.685 to 0.265 uA with the delayed clock, while the supply current after settling was the same within 0.03 uA. The window now starts 3 ns after the edge and ends 0.5 ns before the next (68 to 69.5 ns), and a stand-in test with a 50 uA tail for 2.5 ns after the edge holds it to the settled current.
