@@ -52,36 +52,36 @@ The published cell (Seyedi, Aunet and Kjeldsberg, see Documents) pulls P and PB 
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit 0303966 (signoff 1.6c), copied from its `build/signoff/lazel/spec/table.md` and `build/signoff/nwise_tile/spec/table.md`. That run ended SIGNOFF PASS for both configurations, with exit status 0, and the CI runs of 8fc06f8 and 2552b8a, which add clearer errors to the flow and documentation scripts, the campaigns on the new parameters and a simpler bisection driver, gave the same figures to the last digit. All ten checkerboard runs finished in their first run, with no second run needed. In the Netlist column, "schematic, extracted tile" marks the macro benches, which hold the drawn tile's extraction in the array and schematics elsewhere; signoff's own table calls those rows schematic. Rows marked stretch gate nothing. `doc/datasheet.md` gives the figures by corner, node and block.
+The figures below are from `.ci/run` on a clean clone of commit 1970c71 (signoff 1.6c), copied from its `build/signoff/lazel/spec/table.md` and `build/signoff/nwise_tile/spec/table.md`. That run ended SIGNOFF PASS for both configurations. Nine of the ten checkerboard runs finished in their first run; ss, pattern 1 stopped at 96.8 ns with 'timestep too small', and its figures come from its second run at reltol=5e-4. In the Netlist column, "schematic, extracted tile" marks the macro benches, which hold the drawn tile's extraction in the array and schematics elsewhere; signoff's own table calls those rows schematic. Rows marked stretch gate nothing. `doc/datasheet.md` gives the figures by corner, node and block.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | checkerboard and inverse written and read back, typical corner | at least 256 | 256 | bits | tt pattern=0 | 256 | 256 | met | schematic, extracted tile |
 | checkerboard and inverse written and read back, every corner | at least 256 | 256 | bits | tt pattern=0 | 256 | 256 | met | schematic, extracted tile |
-| read access, clock to data out, slow corner | at most 5 | 2.0434 | ns | ss temp=125 | 1.747 | 2.0434 | met | schematic, extracted tile |
-| write completion, clock to all four storage nodes past half supply, slow corner | at most 4 | 1.8946 | ns | ss temp=125 | 1.7532 | 1.8946 | met | schematic, extracted tile |
+| read access, clock to data out, slow corner | at most 5 | 1.5752 | ns | ss temp=125 | 1.4066 | 1.5752 | met | schematic, extracted tile |
+| write completion, clock to all four storage nodes past half supply, slow corner | at most 4 | 1.8766 | ns | ss temp=125 | 1.752 | 1.8766 | met | schematic, extracted tile |
 | lowest single-node critical charge, Nwise over the 6T baseline | at least 1.5 | 7.682 |  | ss temp=-40 | 7.682 | 9.737 | met | schematic |
 | double-node strikes on Q-P, QB-P and Q-QB at half the lowest single-node charge, upsets | at most 0 | 4 | upsets | tt | 3 | 4 | missed (stretch) | schematic |
-| power at 100 MHz, alternating read and write, typical | at most 0.4 | 0.28507 | mW | tt | 0.28507 | 0.28507 | met | schematic, extracted tile |
+| power at 100 MHz, alternating read and write, typical | at most 0.4 | 0.28339 | mW | tt | 0.28339 | 0.28339 | met | schematic, extracted tile |
 | both stored states retained at 0.7 V, typical, 27 C | at least 2 | 2 | states | tt | 2 | 2 | met (stretch) | schematic |
-| model read access against the transistors with the extracted tile | at most 10 | 1.279 | % | fs | 0.8074 | 1.279 | met | model against schematic, extracted tile |
+| model read access against the transistors with the extracted tile | at most 10 | 0.7524 | % | fs | 0.3817 | 0.7524 | met | model against schematic, extracted tile |
 | self-checking bench of the controller around the model, failures | at most 0 | 0 | failures | tt | 0 | 0 | met | model and RTL |
 | outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met | RTL |
 | routing violations after the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met | layout (flow) |
 | worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.4138 | ns | tt | 0.4138 | 0.4138 | met | layout (flow) |
 | worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.1732 | ns | tt | 0.1732 | 0.1732 | met | layout (flow) |
-| macro supply current with the clock high and no access, after writes and reads | no limit | 0.68509 | uA | ss temp=125 | 0.68509 | 0.68509 | measured (stretch) | schematic, extracted tile |
-| smallest bitline split at sense enable over the reads of word 31 | at least 120 | 586.9 | mV | sf pattern=1 | 586.9 | 854.38 | met | schematic, extracted tile |
+| macro supply current with the clock high and no access, after writes and reads | no limit | 0.48353 | uA | ss temp=125 | 0.48353 | 0.48353 | measured (stretch) | schematic, extracted tile |
+| smallest bitline split at sense enable over the reads of word 31 | at least 120 | 403.56 | mV | sf pattern=1 | 403.56 | 725.51 | met | schematic, extracted tile |
 | a different byte in each of the 32 words, no two bits alike, written and read back | at least 256 | 256 | bits | tt | 256 | 256 | met | schematic, extracted tile |
 | lowest single-node critical charge of the Nwise cell | no limit | 99.17 | fC | tt temp=-40 | 55.42 | 100 | measured (stretch) | schematic |
 | lowest single-node critical charge of the 6T baseline | no limit | 10.4 | fC | tt temp=-40 | 6.49 | 12.94 | measured (stretch) | schematic |
 | cells upset on a column's vsb line by 100 fC at each node of one cell, both states | at most 0 | 0 | cells | tt temp=-40 | 0 | 0 | met | schematic |
 | one cell holds 1 from its DC state, all four storage nodes within 10% of their rails | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | met | schematic |
 | one cell written with 0 and then 1 from the DC hold state, all four storage nodes past half supply | at least 2 | 2 | values | tt temp=-40 | 2 | 2 | met | schematic |
-| one cell, wordline at 50% to the last of the four storage nodes past half supply | at most 1.4 | 1.084 | ns | ss temp=125 | 0.4624 | 1.084 | met | schematic |
-| level of the far-end column's vsb line just before its release ends, lower of the two writes | at least 450 | 515.53 | mV | ss temp=-40 | 515.53 | 905.1 | met | schematic |
-| release edge at 50% to vsb at 90% of that level, slower of the two writes | at most 0.2 | 0.43507 | ns | ss temp=125 | 0.18392 | 0.43507 | missed (stretch) | schematic |
-| one cell through its column's periphery, clk at 50% to the last of the four storage nodes past half supply | at most 3 | 1.8063 | ns | ss temp=125 | 0.77155 | 1.8063 | met (stretch) | schematic |
+| one cell, wordline at 50% to the last of the four storage nodes past half supply | at most 1.4 | 1.0839 | ns | ss temp=125 | 0.46234 | 1.0839 | met | schematic |
+| level of the far-end column's vsb line just before its release ends, lower of the two writes | at least 450 | 514.52 | mV | ss temp=-40 | 514.52 | 904.68 | met | schematic |
+| release edge at 50% to vsb at 90% of that level, slower of the two writes | at most 0.2 | 0.4414 | ns | ss temp=125 | 0.18183 | 0.4414 | missed (stretch) | schematic |
+| one cell through its column's periphery, clk at 50% to the last of the four storage nodes past half supply | at most 3 | 1.8059 | ns | ss temp=125 | 0.7718 | 1.8059 | met (stretch) | schematic |
 | one cell written with 0 and then 1, with N6 4 sigma lower and N5 and P3 4 sigma higher in threshold | at least 2 | 2 | values | fs shift=4 temp=125 | 2 | 2 | met | schematic |
 | one cell written with 0 and then 1, with N6 4 sigma lower and N5 and P3 4 sigma higher in threshold, slow corner | at least 2 | 2 | values | ss shift=4 temp=125 | 2 | 2 | met | schematic |
 | sense amplifier and output latch read 1 and 0 from 120 mV of split | at least 2 | 2 | reads | tt | 2 | 2 | met | schematic |
@@ -90,16 +90,16 @@ The figures below are from `.ci/run` on a clean clone of commit 0303966 (signoff
 | so or sob to data out at 50%, slow corner | at most 0.2 | 0.11639 | ns | ss temp=125 | 0.11025 | 0.11639 | met | schematic |
 | peak of the losing sense amplifier output while it resolves | at most 300 | 144.15 | mV | ff | 34.597 | 144.15 | met | schematic |
 
-| Checkerboard run (CI run of 0303966) | tt p0 | tt p1 | ss p0 | ss p1 | ff p0 | ff p1 | sf p0 | sf p1 | fs p0 | fs p1 |
+| Checkerboard run (CI run of 1970c71) | tt p0 | tt p1 | ss p0 | ss p1 | ff p0 | ff p1 | sf p0 | sf p1 | fs p0 | fs p1 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | bits correct | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 |
-| smallest split at sense enable, mV | 737.2 | 737.0 | 657.5 | 657.3 | 854.1 | 854.4 | 601.2 | 586.9 | 702.0 | 702.0 |
+| smallest split at sense enable, mV | 623.1 | 622.1 | 538.6 | 544.9 | 725.5 | 725.0 | 410.4 | 403.6 | 588.9 | 588.4 |
 
-| Goal (CI run of 0303966, 50 samples) | Figure | Limit |
+| Goal (CI run of 1970c71, 50 samples) | Figure | Limit |
 |---|---|---|
 | RSNM mean minus 4 sigma, ss, -40 C / 125 C | 262.5 / 202.4 mV | at least 60 mV |
 | write margin mean minus 4 sigma, ss, -40 C / 125 C | 231.6 / 321.7 mV | at least 100 mV |
-| read margin, worst of six (tt, ss at both ends, ff, sf, fs) | 442.9 mV (ss, -40 C); the others 446.2 to 467.6 mV | at least 0 mV |
+| read margin, worst of six (tt, ss at both ends, ff, sf, fs) | 290.2 mV (ss, -40 C); the others 292.2 to 302.7 mV | at least 0 mV |
 
 The drawn tile's own configuration ran in the same CI run and ended SIGNOFF PASS:
 
@@ -111,7 +111,7 @@ The drawn tile's own configuration ran in the same CI run and ended SIGNOFF PASS
 
 The tile's ratio is 6.16 to 7.91 over the five corners (worst at sf). DRC has no error and LVS matches for `nwise_tile` and `cell_6t`, and the planted layout fault (`tests/faults/p4_drain_contact.patch`, a dropped contact on P4's drain) fails LVS.
 
-The critical-charge ratio is 7.7 to 9.7 over both temperature ends of every corner, against the limit of 1.5. The Nwise cell's Q node storing 1 survives the full 100 fC everywhere, and its lowest node is a main node storing 0 struck up, at 55 to 100 fC. The double-node stretch row counts 3 or 4 upsets at every corner, because half of that charge on Q and QB writes the main pair outright (`doc/design_notes.md`). Power at tt rose from the first cut's 0.179 mW to 0.285 mW with the write assist, whose release chain switches every cycle and whose followers lift eight lines in each write.
+The critical-charge ratio is 7.7 to 9.7 over both temperature ends of every corner, against the limit of 1.5. The Nwise cell's Q node storing 1 survives the full 100 fC everywhere, and its lowest node is a main node storing 0 struck up, at 55 to 100 fC. The double-node stretch row counts 3 or 4 upsets at every corner, because half of that charge on Q and QB writes the main pair outright (`doc/design_notes.md`). Power at tt rose from the first cut's 0.179 mW to 0.283 mW with the write assist, whose release chain switches every cycle and whose followers lift eight lines in each write. Sense enable comes 0.30 ns after the far-end wordline at tt (0.48 ns at ss, 125 C), when the split is 400 to 730 mV over the corners, three to six times what the amplifier needs.
 
 ![Lowest single-node critical charge at each corner](doc/qcrit.png)
 
@@ -167,7 +167,7 @@ The macro decks (`checkerboard`, `distinct`, `access`, `power`) are written by `
 
 The figures come from a params file that is compiled ahead of the model and defines `LAZEL_MODEL_PARAMS`, for example `iverilog -g2012 model/params/tt.svh model/lazel_sram_model.sv TOP.sv` with `lazel_sram_model #(`LAZEL_MODEL_PARAMS) dut (...)`. The committed files `model/params/{tt,ss,ff,sf,fs}.svh` are written by the model bench (`make model-params`).
 
-The model bench (`python3 -m lazel.model`, bench `model`) runs at every corner. It simulates the far-end column's read path (`benches/model_readpath.sp`: input latches, `timing_control`, `row_decoder`, the column periphery, eight sense amplifiers and the output latch, with the far-end cell) for t_se, t_wl, t_sa and t_out, the bitline capacitance seen from the sense amplifier (`benches/model_bitline.sp`, a 20 uA sink), the cell's read current (`benches/iread.sp`), and the critical charges of every node and node pair of both cells with the search of `lazel.qcrit`. It writes the params file, runs the model's read harness in Icarus, and runs the macro's access deck with the extracted tile at reltol=3e-4, then prints `read_error_pct` against the transistors' read access of word 31. The function decks' reltol=1e-3 would make the transistors' read 3.2% slower at tt (`doc/design_notes.md`).
+The model bench (`python3 -m lazel.model`, bench `model`) runs at every corner. It simulates the far-end column's read path (`benches/model_readpath.sp`: input latches, `timing_control`, `row_decoder`, the column periphery, eight sense amplifiers and the output latch, with the far-end cell) for t_se, t_wl, t_sa and t_out, the bitline capacitance seen from the sense amplifier (`benches/model_bitline.sp`, a 20 uA sink), the cell's read current (`benches/iread.sp`), and the critical charges of every node and node pair of both cells with the search of `lazel.qcrit`. It writes the params file, runs the model's read harness in Icarus, and runs the macro's access deck with the extracted tile at reltol=3e-4, then prints `read_error_pct` against the transistors' read access of word 31. The function decks' reltol=1e-3 would make the transistors' read 1.2% slower at tt (0.986 against 0.974 ns, scratch run of the bench's access deck).
 
 | Task | Action |
 |---|---|
@@ -187,12 +187,14 @@ The node `pb` in state s takes the charge of `p` in state 1-s, and `qb-pb` and `
 
 ## Run times
 
-- The whole of `.ci/run` on the clean clone of 2552b8a, the last commit run, took 41.5 minutes of wall time and 215.5 core-minutes (214.4 user, 1.2 system, measured with `time`) on 8 cores with eight runs at once, SIGNOFF PASS for both configurations with the same figures. That is over the budget of 200 core-minutes that lets a 2-core machine finish within 120 minutes, and stands in `signoff/pending`. Its checkerboard runs took 11.8 to 12.6 minutes each.
+- The whole of `.ci/run` on the clean clone of 1970c71, the last commit run, took 39.5 minutes of wall time and 211.8 core-minutes (211.0 user, 0.8 system, measured with `time`) on 8 cores with eight runs at once, SIGNOFF PASS for both configurations. That is over the budget of 200 core-minutes that lets a 2-core machine finish within 120 minutes, and stands in `signoff/pending`. By the run folders' file times, the checkerboard took 126.5 core-minutes (12.0 to 12.4 minutes a run, and 17.3 for ss, pattern 1 with its stop and second run), the model bench 16.2, the distinct deck 12.8, the offset search 10.7, the write margin 7.8, the cells' critical-charge search 5.8 and the cell write bench 5.1.
+- The runs of 2552b8a, 8fc06f8 and 0303966 below were of commits that were not kept in the history; their sources are those of c4b4c01, before the shorter delayed clock and the offset search's starting guess.
+- The whole of `.ci/run` on the clean clone of 2552b8a took 41.5 minutes of wall time and 215.5 core-minutes (214.4 user, 1.2 system) on 8 cores with eight runs at once, SIGNOFF PASS for both configurations. Its checkerboard runs took 11.8 to 12.6 minutes each.
 - The whole of `.ci/run` on the clean clone of 8fc06f8 took 42.3 minutes of wall time and 225.6 core-minutes (224.4 user, 1.2 system) on 8 cores with eight runs at once, SIGNOFF PASS for both configurations. Its checkerboard runs took 12.5 to 13.2 minutes each (131 core-minutes), the model bench 17.7, the offset search 16.3 and the distinct deck 14.8.
 - The whole of `.ci/run` on the clean clone of 0303966 took 43.8 minutes of wall time and 231.8 core-minutes (230.6 user, 1.2 system, measured with `time`) on 8 cores with eight runs at once, SIGNOFF PASS for both configurations. Its ten checkerboard runs took 12.5 to 14.0 minutes each (137 core-minutes), against 12.1 to 13.2 minutes in the run of a759fa8 with 5% more Newton iterations, so the host ran slower than in that run. By the run folders' file times, the model bench took 18.5 core-minutes, the distinct deck 14.0, the offset search 13.9, the write margin 8.0, the drawn tile's critical-charge search 6.9, the cells' search 5.4, the cell write bench 5.1, and every other bench less than 3.5.
 - Earlier CI runs of nearly the same circuit took 163.3 core-minutes (92205ac, before the model bench, with checkerboard runs of 9 to 10 minutes), 219.7 (a759fa8), 267.9 (13528b3, at most six runs at once) and 216.7 (a6a916c). The host's speed moves by a quarter within half an hour, and the ten checkerboard runs, 60% of the total, move with it (`doc/design_notes.md`).
-- The model bench takes about 3.7 core-minutes a corner: 2.4 in the macro's access deck at reltol=3e-4, 0.4 in the critical-charge searches (1.1 before they shared their runs) and 0.5 in the read-path run.
-- Measured on the access deck at ss, 125 C with `.options acct`, the macro decks take 466 Newton iterations a cycle. Launching the inputs with the falling clock edge and vntol=1e-4 took the first cut's sf checkerboard from 553 to 481 iterations a cycle, and KLU took 11% off the access deck's time with the same figures. The function decks also take vntol=1e-3 and a 2 ns largest step, 5% fewer iterations on the access deck at tt, 125 C. The other settings tried are in `doc/design_notes.md`.
+- The model bench took 3.2 core-minutes a corner on average in the CI run of 1970c71. At tt (scratch `signoff sim`, 2026-12-24) it took 2.4 in the macro's access deck at reltol=3e-4, 0.5 in the critical-charge searches (1.1 before they shared their runs) and 0.75 in the read-path run.
+- Measured on the access deck at ss, 125 C with `.options acct`, the macro decks take 445 Newton iterations a cycle (466 before the shorter delayed clock). Launching the inputs with the falling clock edge and vntol=1e-4 took the first cut's sf checkerboard from 553 to 481 iterations a cycle, and KLU took 11% off the access deck's time with the same figures. The function decks also take vntol=1e-3 and a 2 ns largest step, 5% fewer iterations on the access deck at tt, 125 C. The other settings tried are in `doc/design_notes.md`.
 - The macro decks start from preset nodes, because the initial operating point alone had cost 120 s in the first cut. The checkerboard and distinct benches set `minutes = 60`, room for a second run.
 
 ## Documents

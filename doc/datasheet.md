@@ -88,19 +88,19 @@ The cell is taken from "Nwise and Pwise: 10T Radiation Hardened SRAM Cells for S
 
 ## Specification
 
-The binding rows of the specification, from `.ci/run` on a clean clone of commit 0303966 (signoff 1.6c, configuration `signoff/lazel.toml`, SIGNOFF PASS). "Where" is the corner of the worst value: tt is 1.2 V, 27 C; ss 1.08 V, 125 C; ff 1.32 V, -40 C; sf 1.08 V, -40 C; fs 1.08 V, 125 C, and `temp=` moves the temperature alone.
+The binding rows of the specification, from `.ci/run` on a clean clone of commit 1970c71 (signoff 1.6c, configuration `signoff/lazel.toml`, SIGNOFF PASS). "Where" is the corner of the worst value: tt is 1.2 V, 27 C; ss 1.08 V, 125 C; ff 1.32 V, -40 C; sf 1.08 V, -40 C; fs 1.08 V, 125 C, and `temp=` moves the temperature alone.
 
 | Row | Limit | Worst | Where | Range over the runs | Source |
 |---|---|---|---|---|---|
 | checkerboard and its inverse written and read back, every word, every corner | 256 bits | 256 bits | every corner, both patterns | 256 | schematic, extracted tile |
-| read access, clk to `dout`, slow corner | at most 5 ns | 2.043 ns | ss, 125 C | 1.747 to 2.043 ns | schematic, extracted tile |
-| write, clk to all four storage nodes of the slowest cell, slow corner | at most 4 ns | 1.895 ns | ss, 125 C | 1.753 to 1.895 ns | schematic, extracted tile |
+| read access, clk to `dout`, slow corner | at most 5 ns | 1.575 ns | ss, 125 C | 1.407 to 1.575 ns | schematic, extracted tile |
+| write, clk to all four storage nodes of the slowest cell, slow corner | at most 4 ns | 1.877 ns | ss, 125 C | 1.752 to 1.877 ns | schematic, extracted tile |
 | lowest single-node critical charge, Nwise over 6T | at least 1.5 | 7.68 | ss, -40 C | 7.68 to 9.74 | schematic |
 | the same, drawn tile's cell at row 3, column 3 against the drawn 6T cell | at least 1.5 | 6.16 | sf | 6.16 to 7.91 (`signoff/nwise_tile.toml`) | extracted |
 | RSNM, mean less 4 sigma of 50 samples, ss, 1.08 V | at least 60 mV | 262.5 mV at -40 C, 202.4 mV at 125 C | | | schematic |
 | write margin, mean less 4 sigma of 50 samples, ss, 1.08 V | at least 100 mV | 231.6 mV at -40 C, 321.7 mV at 125 C | | | schematic |
-| power at 100 MHz, alternating read and write, typical | at most 0.4 mW | 0.285 mW | tt | | schematic, extracted tile |
-| model read access against the transistors | at most 10% | 1.28% | fs | 0.81 to 1.28% | model against schematic, extracted tile |
+| power at 100 MHz, alternating read and write, typical | at most 0.4 mW | 0.283 mW | tt | | schematic, extracted tile |
+| model read access against the transistors | at most 10% | 0.75% | fs | 0.38 to 0.75% | model against schematic, extracted tile |
 | self-test controller's testbench around the model | 0 failures | 0 | | | model and RTL |
 | controller outputs unknown after reset | 0 | 0 | | | RTL |
 | routing violations after the stock OpenROAD flow | 0 | 0 | | | layout (flow) |
@@ -111,7 +111,7 @@ The binding rows of the specification, from `.ci/run` on a clean clone of commit
 
 The double-node stretch row is missed at every corner. Half of the lowest single-node charge on Q and QB together writes the main pair outright in both states, Q-P storing 1 upsets too, and at some corners QB-P storing 0 (`doc/design_notes.md`). The pair charges below give the margin of each pair.
 
-The project's own rows in the same run: the smallest bitline split at sense enable over the reads of word 31 is 586.9 mV (sf, pattern 1; at least 120 mV), a different byte in each word reads back with 256 bits at tt, no cell of a column upsets when one of its cells takes 100 fC at any node, and the far-end cell holds, writes (worst 1.084 ns from the wordline, at most 1.4 ns) and writes with 4-sigma threshold shifts against it at fs and ss, 125 C. The released `vsb` line reaches at least 515.5 mV (at least 450 mV). The read margin goals, the split scaled to a mean less 4 sigma cell current less the sense amplifier's 4-sigma offset, are 442.9 mV at worst (ss, -40 C) and 446.2 to 467.6 mV at tt, ss 125 C, ff, sf and fs, against at least 0 mV.
+The project's own rows in the same run: the smallest bitline split at sense enable over the reads of word 31 is 403.6 mV (sf, pattern 1; at least 120 mV), a different byte in each word reads back with 256 bits at tt, no cell of a column upsets when one of its cells takes 100 fC at any node, and the far-end cell holds, writes (worst 1.084 ns from the wordline, at most 1.4 ns) and writes with 4-sigma threshold shifts against it at fs and ss, 125 C. The released `vsb` line reaches at least 514.5 mV (at least 450 mV). The read margin goals, the split scaled to a mean less 4 sigma cell current less the sense amplifier's 4-sigma offset, are 290.2 mV at worst (ss, -40 C) and 292.2 to 302.7 mV at tt, ss 125 C, ff, sf and fs, against at least 0 mV. The split at sense enable is 403.6 to 725.5 mV over the corners' checkerboard runs (sf lowest), three to six times the 120 mV that the amplifier needs, because sense enable follows the far-end wordline by a fixed delay (0.30 ns at tt, 0.48 ns at ss) and the 16-cell bitlines fall fast.
 
 ## Critical charge
 
@@ -150,25 +150,25 @@ The pair Q-QB is the cell's weakness in bulk silicon: a strike that drives Q dow
 
 | Figure | tt | ss, 125 C | ff, -40 C | sf, -40 C | fs, 125 C | Source |
 |---|---|---|---|---|---|---|
-| read access of word 31, clk to `dout` | 1.257 | 2.008 | 0.846 | 1.426 | 1.698 | schematic, extracted tile |
-| write of word 31, clk to the last storage node | 1.169 | 1.850 | 0.790 | 1.418 | 1.568 | schematic, extracted tile |
-| model read access | 1.244 | 1.986 | 0.838 | 1.414 | 1.676 | model |
+| read access of word 31, clk to `dout` | 0.974 | 1.556 | 0.655 | 1.134 | 1.300 | schematic, extracted tile |
+| write of word 31, clk to the last storage node | 1.169 | 1.848 | 0.790 | 1.418 | 1.566 | schematic, extracted tile |
+| model read access | 0.968 | 1.545 | 0.652 | 1.130 | 1.290 | model |
 
-All in ns, from the model bench's run of the macro's access deck at reltol=3e-4 in the same CI run. The `access` bench, at the function decks' reltol=1e-3, gives the specification's rows at ss: read 1.747 ns at -40 C and 2.043 ns at 125 C, write 1.753 and 1.895 ns. At ff and fs, 125 C, `make characterise` (commit 9899c23) read 1.112 and 1.711 ns and wrote 1.034 and 1.606 ns.
+All in ns, from the model bench's run of the macro's access deck at reltol=3e-4 in the same CI run. The `access` bench, at the function decks' reltol=1e-3, gives the specification's rows at ss: read 1.407 ns at -40 C and 1.575 ns at 125 C, write 1.752 and 1.877 ns. At ff and fs, 125 C, `make characterise` (commit 52df8a4) read 0.823 and 1.304 ns and wrote 1.029 and 1.592 ns. Against the delayed clock of seven stages before commit 0da3dc3, which found 600 to 870 mV of split, read access is 0.3 to 0.5 ns shorter at every corner, and write time is the same within 0.02 ns (`doc/design_notes.md`).
 
 ## Energy and standby current
 
 | Figure | Corner | Value | Source | Run |
 |---|---|---|---|---|
-| power at 100 MHz, alternating write and read | tt | 0.285 mW | schematic, extracted tile | CI of 0303966 |
-| energy per read | tt | 2.01 pJ | schematic, extracted tile | `make characterise`, commit 9899c23 |
-| energy per write | tt | 3.61 pJ | schematic, extracted tile | `make characterise`, commit 9899c23 |
-| supply current, clock running, `cs` low | tt | 33.1 uA | schematic, extracted tile | `make characterise`, commit 9899c23 |
-| standby current, clock high, no access | tt | 0.233 uA | schematic, extracted tile | CI of 0303966 (model bench) |
-| standby current, clock high, no access | ff, 1.32 V, 125 C | 10.2 uA | schematic, extracted tile | `make characterise`, commit 9899c23 |
-| standby current, clock high, no access | fs, 1.08 V, 125 C | 2.50 uA | schematic, extracted tile | `make characterise`, commit 9899c23 |
+| power at 100 MHz, alternating write and read | tt | 0.283 mW | schematic, extracted tile | CI of 1970c71 |
+| energy per read | tt | 1.99 pJ | schematic, extracted tile | `make characterise`, commit 52df8a4 |
+| energy per write | tt | 3.58 pJ | schematic, extracted tile | `make characterise`, commit 52df8a4 |
+| supply current, clock running, `cs` low | tt | 31.2 uA | schematic, extracted tile | `make characterise`, commit 52df8a4 |
+| standby current, clock high, no access | tt | 0.209 uA | schematic, extracted tile | CI of 1970c71 (model bench) |
+| standby current, clock high, no access | ff, 1.32 V, 125 C | 10.1 uA | schematic, extracted tile | `make characterise`, commit 52df8a4 |
+| standby current, clock high, no access | fs, 1.08 V, 125 C | 2.80 uA | schematic, extracted tile | `make characterise`, commit 52df8a4 |
 
-The standby figures are averages of the supply current over the last idle cycle of the access deck, with the clock high, after writes and reads of word 31, never an operating point. Note that they are near the current resolution of the transient: at ss, 125 C the same deck gave 0.685 uA at reltol=1e-3 (`access` bench) and 1.30 uA at 3e-4 (model bench), and at fs, 125 C 2.50 and 2.84 uA. A write costs more than a read because the write assist lifts and grounds eight `vsb` lines and the written bitlines swing fully.
+The standby figures are averages of the supply current in the last idle cycle of the access deck, with the clock high, from 3 ns after the rising edge to 0.5 ns before the falling one, after writes and reads of word 31, never an operating point. At ss, 125 C the same deck gives 0.484 uA at reltol=1e-3 (`access` bench) and 0.493 uA at 3e-4 (model bench), and at fs, 125 C 2.80 and 2.79 uA. Before commit e26968a the window began 1.5 ns after the edge, while the edge's supply current was still settling, and those figures (0.685 uA at ss, 125 C) are not comparable (`doc/design_notes.md`). A write costs more than a read because the write assist lifts and grounds eight `vsb` lines and the written bitlines swing fully.
 
 ## Strike campaigns
 
@@ -186,7 +186,7 @@ The strike campaigns run on the model (`make campaigns`, `doc/campaigns.md`), wi
 
 Each entry is wrong bits / words with more than one wrong bit, after 1,280 random strikes at each corner's parameters. Single-node strikes never left a word of the Nwise macro with two wrong bits, so a single-error-correcting code over the word would have corrected every word of these campaigns, while the 6T macro held 45 to 77 such words.
 
-All figures in this section come from the model (`make campaigns` at commit 021e880). Every cell of the model carries the same critical charges, so these figures hold no spread between cells, and a double-node strike is taken inside one cell. The interleave of `addr[0]` puts the two cells of a row pair in different words, so a strike across two neighbouring cells leaves one wrong bit in each of two words.
+All figures in this section come from the model (`make campaigns` at commit e583e1b). Every cell of the model carries the same critical charges, so these figures hold no spread between cells, and a double-node strike is taken inside one cell. The interleave of `addr[0]` puts the two cells of a row pair in different words, so a strike across two neighbouring cells leaves one wrong bit in each of two words.
 
 ## Real-number model
 
@@ -201,17 +201,17 @@ The parameters come from block runs at each corner by the model bench (same CI r
 
 | Parameter | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| t_se, clk to sense enable (ns) | 1.036 | 1.645 | 0.704 | 1.139 | 1.412 |
-| t_sa, sense enable to sense amplifier output (ns) | 0.140 | 0.231 | 0.090 | 0.189 | 0.177 |
-| t_out, sense amplifier output to `dout` (ns) | 0.068 | 0.110 | 0.045 | 0.086 | 0.088 |
-| t_wl, clk to far-end wordline (ns) | 0.461 | 0.727 | 0.312 | 0.587 | 0.593 |
+| t_se, clk to sense enable (ns) | 0.760 | 1.205 | 0.517 | 0.854 | 1.025 |
+| t_sa, sense enable to sense amplifier output (ns) | 0.141 | 0.230 | 0.090 | 0.189 | 0.177 |
+| t_out, sense amplifier output to `dout` (ns) | 0.068 | 0.110 | 0.045 | 0.087 | 0.088 |
+| t_wl, clk to far-end wordline (ns) | 0.460 | 0.727 | 0.312 | 0.586 | 0.593 |
 | C_bl, bitline capacitance (fF) | 29.8 | 30.4 | 29.4 | 30.0 | 30.2 |
 | I_read, cell read current (uA) | 109.3 | 58.5 | 179.7 | 68.2 | 81.3 |
-| slack, t_se - t_wl - C_bl ΔV_s / I_read (ns) | 0.543 | 0.856 | 0.372 | 0.500 | 0.774 |
-| model read access (ns) | 1.244 | 1.986 | 0.838 | 1.414 | 1.676 |
-| error against the transistors (%) | 1.01 | 1.08 | 0.97 | 0.81 | 1.28 |
+| slack, t_se - t_wl - C_bl ΔV_s / I_read (ns) | 0.267 | 0.416 | 0.185 | 0.215 | 0.387 |
+| model read access (ns) | 0.968 | 1.545 | 0.652 | 1.130 | 1.290 |
+| error against the transistors (%) | 0.63 | 0.71 | 0.48 | 0.38 | 0.75 |
 
-The transistors' read access is the macro's access deck with the extracted tile, at reltol=3e-4. The function decks' reltol=1e-3 would read 3.2% slower at tt, all of it in the sense enable delay (`doc/design_notes.md`). The planted fault `tests/faults/sense_tail_length.patch`, a sense amplifier tail drawn 1.3 um long for 0.13 um, moves the model's t_sa at tt from 0.140 to 0.322 ns and t_se from 1.036 to 1.114 ns (scratch run of the read-path deck), and the `sense_resolve` row catches it at ss.
+The transistors' read access is the macro's access deck with the extracted tile, at reltol=3e-4. The function decks' reltol=1e-3 would read 1.2% slower at tt (0.986 against 0.974 ns, scratch run of the bench's access deck, 2026-12-24); with the seven-stage delayed clock before commit 0da3dc3 it was 3.2%, all of it in the sense enable delay (`doc/design_notes.md`). The planted fault `tests/faults/sense_tail_length.patch`, a sense amplifier tail drawn 1.3 um long for 0.13 um, moves the model's t_sa at tt from 0.141 to 0.322 ns and t_se from 0.760 to 0.837 ns, through the tail's larger gate on sense enable (scratch `signoff sim` of the model bench at tt on a patched copy of commit 1970c71), and the `sense_resolve` row catches it at ss.
 
 ## Self-test controller
 
@@ -242,7 +242,7 @@ The controller went through OpenROAD-flow-scripts on ihp-sg13g2 at 100 MHz in th
 
 ## Runs
 
-- CI: `.ci/run` on a clean clone of commit 0303966, 8 cores, both configurations SIGNOFF PASS. Every row above without another run named comes from it. The CI runs of 8fc06f8 and 2552b8a gave the same figures.
-- `make characterise` at commit 9899c23: energy per access, and access figures at ff and fs, 125 C (`doc/characterisation.csv`).
-- `make campaigns` at commit 021e880 (`doc/campaigns.md`), with the parameters in `model/params/` copied from the model bench's runs at every corner in the CI run of 0303966.
+- CI: `.ci/run` on a clean clone of commit 1970c71, 8 cores, both configurations SIGNOFF PASS. Every row above without another run named comes from it.
+- `make characterise` at commit 52df8a4: energy per access, and access figures at ff and fs, 125 C (`doc/characterisation.csv`, `doc/energy.md`).
+- `make campaigns` at commit e583e1b (`doc/campaigns.md`), with the parameters in `model/params/` from `make model-params` on the sources of commit 0da3dc3; the model bench in the CI run of 1970c71 wrote the same five files to the last digit.
 - The plots are drawn by `doc/plot_datasheet.py` (`make plots RUN=...`), `model/campaigns.py` and `doc/plot_tile_layout.py`.

@@ -187,3 +187,5 @@ The delayed clock now has three long-channel stages, each loaded by a gate pair 
 The offset search spent 45% of its time in operating points. Each of its twelve trials starts with one, and Newton's method failed from zero volts on the output latch, so gmin stepping took about 276 iterations each against 334 for the trial's transient. A `.nodeset` of the latch holding 0, the state that it settles to anyway, brings each to 38. Over the 150 samples at tt and its two temperatures, 146 offsets came out the same and 4 moved by 1 to 5 steps of the search's 0.2 mV, trials so close to the threshold that a small change in the starting point decides them; the sigma moved from 13.355 to 13.357 mV and the search took 5.6 against 7.3 minutes of CPU time (scratch `signoff sim`, 2026-12-24).
 
 The access deck's standby current took in the tail of the clock edge. Its window began 1.5 ns after the last rising edge, when at ss, 125 C the supply still drew 31.6 uA with the old delayed clock and 16.4 uA with the new one, and swung to -3.8 and -2.9 uA half a nanosecond later, before settling near 0.5 uA from 3 ns on (scratch runs of the access deck with the supply current saved). So the figure moved from 0.685 to 0.265 uA with the delayed clock, while the supply current after settling was the same within 0.03 uA. The window now starts 3 ns after the edge and ends 0.5 ns before the next (68 to 69.5 ns), and a stand-in test with a 50 uA tail for 2.5 ns after the edge holds it to the settled current.
+
+The CI run of 1970c71, with the shorter delayed clock, the offset search's starting guess and the settled standby window, passed both configurations in 39.5 minutes and took 211.8 core-minutes (211.0 user, 0.8 system), the best so far and still over the budget of 200. By the run folders' file times the checkerboard took 126.5 core-minutes, 12.0 to 12.4 minutes a run against 11.8 to 12.6 in the run of 2552b8a with 6.5% more iterations, so the host was again slower, and ss, pattern 1 stopped with 'timestep too small' at 96.8 ns and ran again at reltol=5e-4 (17.3 minutes, 544.9 mV, 256 bits), a new stop with the new timing. The offset search took 10.7 core-minutes against 16.3, the model bench 16.2 against 17.7 and the distinct deck 12.8 against 14.8. The budget stays in `signoff/pending` with 211.8 core-minutes as its best figure.
