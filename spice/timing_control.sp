@@ -11,8 +11,8 @@ xc1p ci clkn vdd vdd sg13_lv_pmos w=2.00u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4
 
 * DELAYED CLOCK
 * Three long-channel inverters, each loaded by a gate pair of 0.8 times its own, set 0.50 ns at tt and
-* 0.80 ns at ss, 125 C, so that sense enable finds about 420 mV of split at sf, -40 C and no more:
-* seven bare stages (0.78 ns at tt) gave 600 to 870 mV and a read 0.4 to 0.5 ns slower, and three bare
+* 0.80 ns at ss, 125 C, so that sense enable finds about 400 mV of split at sf, -40 C and no more:
+* seven bare stages (0.78 ns at tt) gave 600 to 870 mV and a read 0.2 to 0.5 ns slower, and three bare
 * stages (0.35 ns) left 122 mV at sf (doc/design_notes.md). Both edges are delayed.
 xd0n d0 ci vss vss sg13_lv_nmos w=0.30u l=0.40u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ long gate for delay
 xd0p d0 ci vdd vdd sg13_lv_pmos w=0.60u l=0.40u as=0.18p ad=0.18p ps=1.8u pd=1.8u

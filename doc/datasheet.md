@@ -154,7 +154,7 @@ The pair Q-QB is the cell's weakness in bulk silicon: a strike that drives Q dow
 | write of word 31, clk to the last storage node | 1.169 | 1.848 | 0.790 | 1.418 | 1.566 | schematic, extracted tile |
 | model read access | 0.968 | 1.545 | 0.652 | 1.130 | 1.290 | model |
 
-All in ns, from the model bench's run of the macro's access deck at reltol=3e-4 in the same CI run. The `access` bench, at the function decks' reltol=1e-3, gives the specification's rows at ss: read 1.407 ns at -40 C and 1.575 ns at 125 C, write 1.752 and 1.877 ns. At ff and fs, 125 C, `make characterise` (commit 52df8a4) read 0.823 and 1.304 ns and wrote 1.029 and 1.592 ns. Against the delayed clock of seven stages before commit 0da3dc3, which found 600 to 870 mV of split, read access is 0.3 to 0.5 ns shorter at every corner, and write time is the same within 0.02 ns (`doc/design_notes.md`).
+All in ns, from the model bench's run of the macro's access deck at reltol=3e-4 in the same CI run. The `access` bench, at the function decks' reltol=1e-3, gives the specification's rows at ss: read 1.407 ns at -40 C and 1.575 ns at 125 C, write 1.752 and 1.877 ns. At ff and fs, 125 C, `make characterise` (commit 52df8a4) read 0.823 and 1.304 ns and wrote 1.029 and 1.592 ns. Against the delayed clock of seven stages before commit 0da3dc3, which found 600 to 870 mV of split, read access is 0.19 to 0.45 ns shorter at every corner (model bench), and write time is the same within 0.02 ns (`doc/design_notes.md`).
 
 ## Energy and standby current
 

@@ -178,11 +178,11 @@ The commits 0303966, 8fc06f8 and 2552b8a named above were not kept in the histor
 
 ## Sense enable half a nanosecond late, and the delay chain's stages
 
-The same delays from fewer, longer stages did not save the time that the note above hoped for. A scratch `timing_control` with the delayed clock from three long-channel stages, each loaded by a gate pair of 1.9 times its own, and the release window from two, each loaded 3.1 times, matched the seven- and six-stage chains within 3% at tt, ss (both temperatures), ff, sf and fs (scratch deck of the block alone), and took 3328 Newton iterations on the access deck at tt, 125 C against 3334. The 17% of the earlier scratch run came from the shorter delays, which put the chains' edges closer to the rest of each clock edge's activity, and not from the number of stages.
+The same delays from fewer, longer stages did not save the time that the note above hoped for. A scratch `timing_control` with the delayed clock from three long-channel stages, each loaded by a gate pair of 1.9 times its own, and the release window from two, each loaded 3.1 times, matched the seven- and six-stage chains within 5% at tt, ss (both temperatures), ff, sf and fs (scratch deck of the block alone), and took 3328 Newton iterations on the access deck at tt, 125 C against 3334. The 17% of the earlier scratch run came from the shorter delays, which put the chains' edges closer to the rest of each clock edge's activity, and not from the number of stages.
 
-The shorter delay is also the better design. Sense enable found 600 to 870 mV of split on the access deck (tt 125 C 850, ff -40 C 865, fs 125 C 712, ss 125 C 677, sf -40 C 611 mV), five to seven times the 120 mV that the amplifier needs, so each read waited 0.4 to 0.5 ns for nothing. The bitlines of a 16-row column fall fast: with three bare stages (0.35 ns at tt) the split was still 450 mV at tt, but only 122 to 130 mV at sf, -40 C, and with one stage sense enable came before the wordline had moved the bitlines at all (the reads were still right, because the bitlines split on while the amplifier resolved; not a design to keep). A chain whose delay rises only through NMOS pull-downs, to follow the cell's read current at sf, gave the same ratio of sf to tt delay (1.05) as the plain one, so it did not help.
+The shorter delay is also the better design. Sense enable found 600 to 870 mV of split on the access deck (tt 125 C 850, ff -40 C 865, fs 125 C 712, ss 125 C 677, sf -40 C 611 mV), five to seven times the 120 mV that the amplifier needs, so each read waited 0.2 to 0.5 ns for nothing. The bitlines of a 16-row column fall fast: with three bare stages (0.35 ns at tt) the split was still 450 mV at tt, but only 122 to 130 mV at sf, -40 C, and with one stage sense enable came before the wordline had moved the bitlines at all (the reads were still right, because the bitlines split on while the amplifier resolved; not a design to keep). A chain whose delay rises only through NMOS pull-downs, to follow the cell's read current at sf, gave the same ratio of sf to tt delay (1.05) as the plain one, so it did not help.
 
-The delayed clock now has three long-channel stages, each loaded by a gate pair of 0.8 times its own (0.50 ns at tt, 0.80 ns at ss, 125 C, 0.53 ns at sf, -40 C, against 0.78, 1.23 and 0.82 ns). On the access deck it gave splits of 720 mV at tt, 125 C, 562 mV at ss, 125 C, 736 mV at ff, 423 mV at sf and 610 mV at fs, with read access 0.36 to 0.47 ns shorter (ss, 125 C: 1.575 against 2.043 ns), the write times within 0.02 ns and 5 to 11% fewer Newton iterations. A load of 0.6 times left 312 to 357 mV at ss, -40 C and sf with no fewer iterations, so 0.8 keeps the margin. The release window keeps its six stages: two stages ended the release before the backup pair had flipped and lost the write (access deck at tt, 125 C). The checkerboard at sf, pattern 1 took 28,792 iterations against 30,801 (-6.5%) and read 256 bits with 403.6 mV of split against 586.9 mV (pattern 0: 410.4 mV); the cell write bench held every row at every corner, both 4-sigma runs included, with the same figures within 1 ps and 1 mV (scratch `signoff sim` runs, 2026-12-24).
+The delayed clock now has three long-channel stages, each loaded by a gate pair of 0.8 times its own (0.50 ns at tt, 0.80 ns at ss, 125 C, 0.53 ns at sf, -40 C, against 0.78, 1.23 and 0.82 ns). On the access deck it gave splits of 720 mV at tt, 125 C, 562 mV at ss, 125 C, 736 mV at ff, 423 mV at sf and 610 mV at fs, with read access 0.20 to 0.47 ns shorter (ss, 125 C: 1.575 against 2.043 ns), the write times within 0.02 ns and 5 to 11% fewer Newton iterations. A load of 0.6 times left 312 to 357 mV at ss, -40 C and sf with no fewer iterations, so 0.8 keeps the margin. The release window keeps its six stages: with two, the access deck at tt, 125 C still read every bit right, but its write-time measure found a storage node of word 31 that never crossed half supply, so the release ended before the backup pair had flipped. The checkerboard at sf, pattern 1 took 28,792 iterations against 30,801 (-6.5%) and read 256 bits with 403.6 mV of split against 586.9 mV (pattern 0: 410.4 mV); the cell write bench held every row at every corner, both 4-sigma runs included, with the same figures within 1 ps and 1 mV (scratch `signoff sim` runs, 2026-12-24).
 
 The offset search spent 45% of its time in operating points. Each of its twelve trials starts with one, and Newton's method failed from zero volts on the output latch, so gmin stepping took about 276 iterations each against 334 for the trial's transient. A `.nodeset` of the latch holding 0, the state that it settles to anyway, brings each to 38. Over the 150 samples at tt and its two temperatures, 146 offsets came out the same and 4 moved by 1 to 5 steps of the search's 0.2 mV, trials so close to the threshold that a small change in the starting point decides them; the sigma moved from 13.355 to 13.357 mV and the search took 5.6 against 7.3 minutes of CPU time (scratch `signoff sim`, 2026-12-24).
 
