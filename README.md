@@ -52,7 +52,7 @@ The published cell (Seyedi, Aunet and Kjeldsberg, see Documents) pulls P and PB 
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit 1970c71 (signoff 1.6c), copied from its `build/signoff/lazel/spec/table.md` and `build/signoff/nwise_tile/spec/table.md`. That run ended SIGNOFF PASS for both configurations, and the CI run of 8018894, which changes only documents and a comment, gave the same figures to the last digit with exit status 0. In both, nine of the ten checkerboard runs finished in their first run; ss, pattern 1 stopped at 96.8 ns with 'timestep too small', and its figures come from its second run at reltol=5e-4. In the Netlist column, "schematic, extracted tile" marks the macro benches, which hold the drawn tile's extraction in the array and schematics elsewhere; signoff's own table calls those rows schematic. Rows marked stretch gate nothing. `doc/datasheet.md` gives the figures by corner, node and block.
+The figures below are from `.ci/run` on a clean clone of commit 1970c71 (signoff 1.6c), copied from its `build/signoff/lazel/spec/table.md` and `build/signoff/nwise_tile/spec/table.md`. That run ended SIGNOFF PASS for both configurations, and the CI runs of 8018894 and 5007f0d, which change only documents and a comment, gave the same figures to the last digit with exit status 0. In all three, nine of the ten checkerboard runs finished in their first run; ss, pattern 1 stopped at 96.8 ns with 'timestep too small', and its figures come from its second run at reltol=5e-4. In the Netlist column, "schematic, extracted tile" marks the macro benches, which hold the drawn tile's extraction in the array and schematics elsewhere; signoff's own table calls those rows schematic. Rows marked stretch gate nothing. `doc/datasheet.md` gives the figures by corner, node and block.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -187,7 +187,8 @@ The node `pb` in state s takes the charge of `p` in state 1-s, and `qb-pb` and `
 
 ## Run times
 
-- The whole of `.ci/run` on the clean clone of 8018894, the last commit run, took 48.9 minutes of wall time and 256.1 core-minutes (255.1 user, 1.0 system) with the same circuit, benches and figures as 1970c71 an hour earlier, exit status 0 and SIGNOFF PASS for both configurations. Its checkerboard runs took 13.1 to 15.3 minutes each (20.5 for ss, pattern 1 with its second run) against 12.0 to 12.4, so the host ran about a fifth slower than in the run before.
+- The whole of `.ci/run` on the clean clone of 5007f0d, the last commit run, took 51.9 minutes of wall time and 274.7 core-minutes (273.6 user, 1.1 system) on 8 cores, exit status 0 and SIGNOFF PASS for both configurations with the same figures. Its checkerboard runs took 15.0 to 16.4 minutes each (22.6 for ss, pattern 1 with its second run), so the host was slower still. That is far over the budget of 200 core-minutes, which stands in `signoff/pending`.
+- The whole of `.ci/run` on the clean clone of 8018894 took 48.9 minutes of wall time and 256.1 core-minutes (255.1 user, 1.0 system) with the same circuit, benches and figures as 1970c71 an hour earlier, exit status 0 and SIGNOFF PASS for both configurations. Its checkerboard runs took 13.1 to 15.3 minutes each (20.5 for ss, pattern 1 with its second run) against 12.0 to 12.4, so the host ran about a fifth slower than in the run before.
 - The whole of `.ci/run` on the clean clone of 1970c71 took 39.5 minutes of wall time and 211.8 core-minutes (211.0 user, 0.8 system, measured with `time`) on 8 cores with eight runs at once, SIGNOFF PASS for both configurations. That is over the budget of 200 core-minutes that lets a 2-core machine finish within 120 minutes, and stands in `signoff/pending`. By the run folders' file times, the checkerboard took 126.5 core-minutes (12.0 to 12.4 minutes a run, and 17.3 for ss, pattern 1 with its stop and second run), the model bench 16.2, the distinct deck 12.8, the offset search 10.7, the write margin 7.8, the cells' critical-charge search 5.8 and the cell write bench 5.1.
 - The runs of 2552b8a, 8fc06f8 and 0303966 below were of commits that were not kept in the history; their sources are those of c4b4c01, before the shorter delayed clock and the offset search's starting guess.
 - The whole of `.ci/run` on the clean clone of 2552b8a took 41.5 minutes of wall time and 215.5 core-minutes (214.4 user, 1.2 system) on 8 cores with eight runs at once, SIGNOFF PASS for both configurations. Its checkerboard runs took 11.8 to 12.6 minutes each.

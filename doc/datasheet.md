@@ -242,7 +242,7 @@ The controller went through OpenROAD-flow-scripts on ihp-sg13g2 at 100 MHz in th
 
 ## Runs
 
-- CI: `.ci/run` on a clean clone of commit 1970c71, 8 cores, both configurations SIGNOFF PASS. Every row above without another run named comes from it. The CI run of 8018894, which changes only documents and a comment, gave the same figures.
+- CI: `.ci/run` on a clean clone of commit 1970c71, 8 cores, both configurations SIGNOFF PASS. Every row above without another run named comes from it. The CI runs of 8018894 and 5007f0d, which change only documents and a comment, gave the same figures.
 - `make characterise` at commit 52df8a4: energy per access, and access figures at ff and fs, 125 C (`doc/characterisation.csv`, `doc/energy.md`).
 - `make campaigns` at commit e583e1b (`doc/campaigns.md`), with the parameters in `model/params/` from `make model-params` on the sources of commit 0da3dc3; the model bench in the CI run of 1970c71 wrote the same five files to the last digit.
 - The plots are drawn by `doc/plot_datasheet.py` (`make plots RUN=...`), `model/campaigns.py` and `doc/plot_tile_layout.py`.

@@ -188,6 +188,6 @@ The offset search spent 45% of its time in operating points. Each of its twelve 
 
 The access deck's standby current took in the tail of the clock edge. Its window began 1.5 ns after the last rising edge, when at ss, 125 C the supply still drew 31.6 uA with the old delayed clock and 16.4 uA with the new one, and swung to -3.8 and -2.9 uA half a nanosecond later, before settling near 0.5 uA from 3 ns on (scratch runs of the access deck with the supply current saved). So the figure moved from 0.685 to 0.265 uA with the delayed clock, while the supply current after settling was the same within 0.03 uA. The window now starts 3 ns after the edge and ends 0.5 ns before the next (68 to 69.5 ns), and a stand-in test with a 50 uA tail for 2.5 ns after the edge holds it to the settled current.
 
-The CI run of 1970c71, with the shorter delayed clock, the offset search's starting guess and the settled standby window, passed both configurations in 39.5 minutes and took 211.8 core-minutes (211.0 user, 0.8 system), the best so far and still over the budget of 200. By the run folders' file times the checkerboard took 126.5 core-minutes, 12.0 to 12.4 minutes a run against 11.8 to 12.6 in the run of 2552b8a with 6.5% more iterations, so the host was again slower, and ss, pattern 1 stopped with 'timestep too small' at 96.8 ns and ran again at reltol=5e-4 (17.3 minutes, 544.9 mV, 256 bits), a new stop with the new timing. The offset search took 10.7 core-minutes against 16.3, the model bench 16.2 against 17.7 and the distinct deck 12.8 against 14.8. The budget stays in `signoff/pending` with 211.8 core-minutes as its best figure. The CI run of 8018894 an hour later, with the same circuit and benches and only documents and a comment changed, gave the same figures and took 256.1 core-minutes in 48.9 minutes, with checkerboard runs of 13.1 to 15.3 minutes against 12.0 to 12.4: the host's drift alone moved the total by a fifth.
+The CI run of 1970c71, with the shorter delayed clock, the offset search's starting guess and the settled standby window, passed both configurations in 39.5 minutes and took 211.8 core-minutes (211.0 user, 0.8 system), the best so far and still over the budget of 200. By the run folders' file times the checkerboard took 126.5 core-minutes, 12.0 to 12.4 minutes a run against 11.8 to 12.6 in the run of 2552b8a with 6.5% more iterations, so the host was again slower, and ss, pattern 1 stopped with 'timestep too small' at 96.8 ns and ran again at reltol=5e-4 (17.3 minutes, 544.9 mV, 256 bits), a new stop with the new timing. The offset search took 10.7 core-minutes against 16.3, the model bench 16.2 against 17.7 and the distinct deck 12.8 against 14.8. The budget stays in `signoff/pending` with 211.8 core-minutes as its best figure. The CI run of 8018894 an hour later, with the same circuit and benches and only documents and a comment changed, gave the same figures and took 256.1 core-minutes in 48.9 minutes, with checkerboard runs of 13.1 to 15.3 minutes against 12.0 to 12.4: the host's drift alone moved the total by a fifth. The run of 5007f0d after it, again only documents changed, took 274.7 core-minutes in 51.9 minutes with checkerboard runs of 15.0 to 16.4 minutes and the same figures.
 
 Where the macro decks' time goes, from `.options acct` on the access deck at tt, 125 C (scratch, 2026-12-24): 91.2 of 98.5 s of analysis went to loading the devices, 3.3 s to factoring the matrix and 0.8 s to solving it, with 7.6 s more to expand the subcircuits before the run. That is 27 ms a Newton iteration for 3,552 PSP 103 devices, 7.7 us each, so only fewer device evaluations save time. `bypass=1` changed neither the iterations nor the figures, so the OSDI devices are evaluated at every iteration whatever their terminals did. The device count is set by the macro: 2,760 in the array (360 of them in the extracted tile with its dummy ring), 790 in the periphery, and the benches' kit buffers. The cycles are set by the specification: each checkerboard run writes and reads 32 words after one idle cycle. What is left is Newton iterations a cycle, about 440 after the changes above, and every setting that cut them further moved a figure or stopped a run. At 27 ms an iteration, ten checkerboard runs of 65 cycles cost about 130 core-minutes, so with the rest of CI at 85 core-minutes the budget of 200 is out of reach on this host without weakening what the benches check.
