@@ -206,7 +206,7 @@ def common(title, schedule, presets, saved, tstep="0.5n", pattern=None, vntol="1
               "* dozen cycles; precharged bitlines and low wordlines keep the presets intact while the rest settles.",
               ".ic " + " ".join(f"v(xmem.{line}{column})={{vdd}}" for line in ("bl", "blb") for column in range(16)),
               ".ic " + " ".join(f"v(xmem.wl{row})=0" for row in range(16)),
-              ".ic " + " ".join(f"v(xmem.vsb{column})=0" for column in range(16)),
+              ".ic " + " ".join(f"v(xmem.vsb{line}_{row})=0" for row in range(16) for line in (0, 1)),
               ".ic v(xmem.pc_n)=0 v(xmem.wlen)=0 v(xmem.sae)=0 v(xmem.wen)=0"]
     stop = len(schedule) * PERIOD_NS
     lines += ["", "* RUN",

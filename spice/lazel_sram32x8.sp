@@ -38,56 +38,82 @@ xrows a1 a1b a2 a2b a3 a3b a4 a4b wlen
 * ARRAY
 xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ vsb0 vsb1 vsb2 vsb3 vsb4 vsb5 vsb6 vsb7 vsb8 vsb9 vsb10 vsb11 vsb12 vsb13 vsb14 vsb15
++ vsb0_0 vsb1_0 vsb0_1 vsb1_1 vsb0_2 vsb1_2 vsb0_3 vsb1_3 vsb0_4 vsb1_4 vsb0_5 vsb1_5 vsb0_6 vsb1_6 vsb0_7 vsb1_7
++ vsb0_8 vsb1_8 vsb0_9 vsb1_9 vsb0_10 vsb1_10 vsb0_11 vsb1_11 vsb0_12 vsb1_12 vsb0_13 vsb1_13 vsb0_14 vsb1_14 vsb0_15 vsb1_15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss lazel_array
+
+* BACKUP ASSISTS, ONE A ROW BESIDE ITS WORDLINE DRIVER
+xba0 vsb0_0 vsb1_0 wl0 rel0 rel1 vdd vss backup_assist
+xba1 vsb0_1 vsb1_1 wl1 rel0 rel1 vdd vss backup_assist
+xba2 vsb0_2 vsb1_2 wl2 rel0 rel1 vdd vss backup_assist
+xba3 vsb0_3 vsb1_3 wl3 rel0 rel1 vdd vss backup_assist
+xba4 vsb0_4 vsb1_4 wl4 rel0 rel1 vdd vss backup_assist
+xba5 vsb0_5 vsb1_5 wl5 rel0 rel1 vdd vss backup_assist
+xba6 vsb0_6 vsb1_6 wl6 rel0 rel1 vdd vss backup_assist
+xba7 vsb0_7 vsb1_7 wl7 rel0 rel1 vdd vss backup_assist
+xba8 vsb0_8 vsb1_8 wl8 rel0 rel1 vdd vss backup_assist
+xba9 vsb0_9 vsb1_9 wl9 rel0 rel1 vdd vss backup_assist
+xba10 vsb0_10 vsb1_10 wl10 rel0 rel1 vdd vss backup_assist
+xba11 vsb0_11 vsb1_11 wl11 rel0 rel1 vdd vss backup_assist
+xba12 vsb0_12 vsb1_12 wl12 rel0 rel1 vdd vss backup_assist
+xba13 vsb0_13 vsb1_13 wl13 rel0 rel1 vdd vss backup_assist
+xba14 vsb0_14 vsb1_14 wl14 rel0 rel1 vdd vss backup_assist
+xba15 vsb0_15 vsb1_15 wl15 rel0 rel1 vdd vss backup_assist
 
 * COLUMN PERIPHERY, BIT B ON COLUMNS 2B AND 2B+1
 xpre0 bl0 blb0 bl1 blb1 pc_n vdd vss precharge
 xmux0 bl0 blb0 bl1 blb1 rs0_n rs1_n ws0 ws1 dl0 dlb0 wd0 wdb0 vdd vss column_mux
-xba0 vsb0 vsb1 rel0 rel1 vdd vss backup_assist
 xsa0 dl0 dlb0 sae so0 sob0 vdd vss sense_amp
 xwd0 d0 d0b wen wd0 wdb0 vdd vss write_driver
 xout0 so0 sob0 dout0 vdd vss output_latch
 xpre1 bl2 blb2 bl3 blb3 pc_n vdd vss precharge
 xmux1 bl2 blb2 bl3 blb3 rs0_n rs1_n ws0 ws1 dl1 dlb1 wd1 wdb1 vdd vss column_mux
-xba1 vsb2 vsb3 rel0 rel1 vdd vss backup_assist
 xsa1 dl1 dlb1 sae so1 sob1 vdd vss sense_amp
 xwd1 d1 d1b wen wd1 wdb1 vdd vss write_driver
 xout1 so1 sob1 dout1 vdd vss output_latch
 xpre2 bl4 blb4 bl5 blb5 pc_n vdd vss precharge
 xmux2 bl4 blb4 bl5 blb5 rs0_n rs1_n ws0 ws1 dl2 dlb2 wd2 wdb2 vdd vss column_mux
-xba2 vsb4 vsb5 rel0 rel1 vdd vss backup_assist
 xsa2 dl2 dlb2 sae so2 sob2 vdd vss sense_amp
 xwd2 d2 d2b wen wd2 wdb2 vdd vss write_driver
 xout2 so2 sob2 dout2 vdd vss output_latch
 xpre3 bl6 blb6 bl7 blb7 pc_n vdd vss precharge
 xmux3 bl6 blb6 bl7 blb7 rs0_n rs1_n ws0 ws1 dl3 dlb3 wd3 wdb3 vdd vss column_mux
-xba3 vsb6 vsb7 rel0 rel1 vdd vss backup_assist
 xsa3 dl3 dlb3 sae so3 sob3 vdd vss sense_amp
 xwd3 d3 d3b wen wd3 wdb3 vdd vss write_driver
 xout3 so3 sob3 dout3 vdd vss output_latch
 xpre4 bl8 blb8 bl9 blb9 pc_n vdd vss precharge
 xmux4 bl8 blb8 bl9 blb9 rs0_n rs1_n ws0 ws1 dl4 dlb4 wd4 wdb4 vdd vss column_mux
-xba4 vsb8 vsb9 rel0 rel1 vdd vss backup_assist
 xsa4 dl4 dlb4 sae so4 sob4 vdd vss sense_amp
 xwd4 d4 d4b wen wd4 wdb4 vdd vss write_driver
 xout4 so4 sob4 dout4 vdd vss output_latch
 xpre5 bl10 blb10 bl11 blb11 pc_n vdd vss precharge
 xmux5 bl10 blb10 bl11 blb11 rs0_n rs1_n ws0 ws1 dl5 dlb5 wd5 wdb5 vdd vss column_mux
-xba5 vsb10 vsb11 rel0 rel1 vdd vss backup_assist
 xsa5 dl5 dlb5 sae so5 sob5 vdd vss sense_amp
 xwd5 d5 d5b wen wd5 wdb5 vdd vss write_driver
 xout5 so5 sob5 dout5 vdd vss output_latch
 xpre6 bl12 blb12 bl13 blb13 pc_n vdd vss precharge
 xmux6 bl12 blb12 bl13 blb13 rs0_n rs1_n ws0 ws1 dl6 dlb6 wd6 wdb6 vdd vss column_mux
-xba6 vsb12 vsb13 rel0 rel1 vdd vss backup_assist
 xsa6 dl6 dlb6 sae so6 sob6 vdd vss sense_amp
 xwd6 d6 d6b wen wd6 wdb6 vdd vss write_driver
 xout6 so6 sob6 dout6 vdd vss output_latch
 xpre7 bl14 blb14 bl15 blb15 pc_n vdd vss precharge
 xmux7 bl14 blb14 bl15 blb15 rs0_n rs1_n ws0 ws1 dl7 dlb7 wd7 wdb7 vdd vss column_mux
-xba7 vsb14 vsb15 rel0 rel1 vdd vss backup_assist
 xsa7 dl7 dlb7 sae so7 sob7 vdd vss sense_amp
 xwd7 d7 d7b wen wd7 wdb7 vdd vss write_driver
 xout7 so7 sob7 dout7 vdd vss output_latch
+
+* CONTROL LINE WIRE ESTIMATES
+* Each line spans the eight column pairs or the sixteen rows, about 131 um at 0.2 fF/um.
+cw_pc_n pc_n vss 26f
+cw_sae sae vss 26f
+cw_wen wen vss 26f
+cw_rs0_n rs0_n vss 26f
+cw_rs1_n rs1_n vss 26f
+cw_ws0 ws0 vss 26f
+cw_ws1 ws1 vss 26f
+cw_rel0 rel0 vss 26f
+cw_rel1 rel1 vss 26f
+cw_hold hold vss 26f
+cw_holdb holdb vss 26f
+cw_wlen wlen vss 26f
 .ends
