@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 .PHONY: all decks layout test check signoff published crossings campaigns model-params bist flow characterise \
 	characterise-config characterise-energy-tt characterise-access-ff characterise-access-fs plots clean
 
-all: decks
+all: decks layout
 	$(SIGNOFF) sim signoff/lazel.toml checkerboard --corner tt --out build/signoff/main-checkerboard -j $(JOBS)
 	$(SIGNOFF) sim signoff/lazel.toml qcrit --corner tt --out build/signoff/main-qcrit -j $(JOBS)
 

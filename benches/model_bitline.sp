@@ -27,34 +27,83 @@ xbwen wen low_s vdrv 0 sg13g2_buf_2
 xpre7 bl14 blb14 bl15 blb15 pc_n vdd 0 precharge
 xmux7 bl14 blb14 bl15 blb15 rs0_n rs1_n ws ws dl7 dlb7 wd7 wdb7 vdd 0 column_mux
 xwd7 low_s high_s wen wd7 wdb7 vdd 0 write_driver
-xba7 vsb14 vsb15 rel rel vdd 0 backup_assist
 xsa7 dl7 dlb7 sae so7 sob7 vdd 0 sense_amp
 cbl14 bl14 0 30f
 cblb14 blb14 0 30f
-cvsb14 vsb14 0 65f
 
 * COLUMN 15
-* The column's 16 cells hold alternate data with their wordlines low, and the wire load is the
-* estimate of the array benches.
-xc bl15 blb15 wl vsb15 vdd 0 nwise_cell
-xr0 bl15 blb15 wl vsb15 vdd 0 nwise_cell
-xr1 bl15 blb15 wl vsb15 vdd 0 nwise_cell
-xr2 bl15 blb15 wl vsb15 vdd 0 nwise_cell
-xr3 bl15 blb15 wl vsb15 vdd 0 nwise_cell
-xr4 bl15 blb15 wl vsb15 vdd 0 nwise_cell
-xr5 bl15 blb15 wl vsb15 vdd 0 nwise_cell
-xr6 bl15 blb15 wl vsb15 vdd 0 nwise_cell
-xr7 bl15 blb15 wl vsb15 vdd 0 nwise_cell
-xr8 bl15 blb15 wl vsb15 vdd 0 nwise_cell
-xr9 bl15 blb15 wl vsb15 vdd 0 nwise_cell
-xr10 bl15 blb15 wl vsb15 vdd 0 nwise_cell
-xr11 bl15 blb15 wl vsb15 vdd 0 nwise_cell
-xr12 bl15 blb15 wl vsb15 vdd 0 nwise_cell
-xr13 bl15 blb15 wl vsb15 vdd 0 nwise_cell
-xr14 bl15 blb15 wl vsb15 vdd 0 nwise_cell
+* The column's 16 cells hold alternate data with their wordlines low, each on its own row's odd line,
+* and the wire load is the estimate of the array benches.
+xc bl15 blb15 wl vsb1_15 vdd 0 nwise_cell
+xr0 bl15 blb15 wl vsb1_0 vdd 0 nwise_cell
+xr1 bl15 blb15 wl vsb1_1 vdd 0 nwise_cell
+xr2 bl15 blb15 wl vsb1_2 vdd 0 nwise_cell
+xr3 bl15 blb15 wl vsb1_3 vdd 0 nwise_cell
+xr4 bl15 blb15 wl vsb1_4 vdd 0 nwise_cell
+xr5 bl15 blb15 wl vsb1_5 vdd 0 nwise_cell
+xr6 bl15 blb15 wl vsb1_6 vdd 0 nwise_cell
+xr7 bl15 blb15 wl vsb1_7 vdd 0 nwise_cell
+xr8 bl15 blb15 wl vsb1_8 vdd 0 nwise_cell
+xr9 bl15 blb15 wl vsb1_9 vdd 0 nwise_cell
+xr10 bl15 blb15 wl vsb1_10 vdd 0 nwise_cell
+xr11 bl15 blb15 wl vsb1_11 vdd 0 nwise_cell
+xr12 bl15 blb15 wl vsb1_12 vdd 0 nwise_cell
+xr13 bl15 blb15 wl vsb1_13 vdd 0 nwise_cell
+xr14 bl15 blb15 wl vsb1_14 vdd 0 nwise_cell
 cbl15 bl15 0 15f
 cblb15 blb15 0 15f
-cvsb15 vsb15 0 42f
+
+* BACKUP ASSISTS AND ROW LINES
+* One assist a row, all on the one low wordline net. Each line carries 79 fF of wire (0.6 fF/um over
+* 131 um) and about 0.8 fF of backup sources for each of its cells that is not a transistor here.
+xba0 vsb0_0 vsb1_0 wl rel rel vdd 0 backup_assist
+xba1 vsb0_1 vsb1_1 wl rel rel vdd 0 backup_assist
+xba2 vsb0_2 vsb1_2 wl rel rel vdd 0 backup_assist
+xba3 vsb0_3 vsb1_3 wl rel rel vdd 0 backup_assist
+xba4 vsb0_4 vsb1_4 wl rel rel vdd 0 backup_assist
+xba5 vsb0_5 vsb1_5 wl rel rel vdd 0 backup_assist
+xba6 vsb0_6 vsb1_6 wl rel rel vdd 0 backup_assist
+xba7 vsb0_7 vsb1_7 wl rel rel vdd 0 backup_assist
+xba8 vsb0_8 vsb1_8 wl rel rel vdd 0 backup_assist
+xba9 vsb0_9 vsb1_9 wl rel rel vdd 0 backup_assist
+xba10 vsb0_10 vsb1_10 wl rel rel vdd 0 backup_assist
+xba11 vsb0_11 vsb1_11 wl rel rel vdd 0 backup_assist
+xba12 vsb0_12 vsb1_12 wl rel rel vdd 0 backup_assist
+xba13 vsb0_13 vsb1_13 wl rel rel vdd 0 backup_assist
+xba14 vsb0_14 vsb1_14 wl rel rel vdd 0 backup_assist
+xba15 vsb0_15 vsb1_15 wl rel rel vdd 0 backup_assist
+cvsb0_0 vsb0_0 0 85f
+cvsb1_0 vsb1_0 0 84f
+cvsb0_1 vsb0_1 0 85f
+cvsb1_1 vsb1_1 0 84f
+cvsb0_2 vsb0_2 0 85f
+cvsb1_2 vsb1_2 0 84f
+cvsb0_3 vsb0_3 0 85f
+cvsb1_3 vsb1_3 0 84f
+cvsb0_4 vsb0_4 0 85f
+cvsb1_4 vsb1_4 0 84f
+cvsb0_5 vsb0_5 0 85f
+cvsb1_5 vsb1_5 0 84f
+cvsb0_6 vsb0_6 0 85f
+cvsb1_6 vsb1_6 0 84f
+cvsb0_7 vsb0_7 0 85f
+cvsb1_7 vsb1_7 0 84f
+cvsb0_8 vsb0_8 0 85f
+cvsb1_8 vsb1_8 0 84f
+cvsb0_9 vsb0_9 0 85f
+cvsb1_9 vsb1_9 0 84f
+cvsb0_10 vsb0_10 0 85f
+cvsb1_10 vsb1_10 0 84f
+cvsb0_11 vsb0_11 0 85f
+cvsb1_11 vsb1_11 0 84f
+cvsb0_12 vsb0_12 0 85f
+cvsb1_12 vsb1_12 0 84f
+cvsb0_13 vsb0_13 0 85f
+cvsb1_13 vsb1_13 0 84f
+cvsb0_14 vsb0_14 0 85f
+cvsb1_14 vsb1_14 0 84f
+cvsb0_15 vsb0_15 0 85f
+cvsb1_15 vsb1_15 0 84f
 
 * TEST CURRENT
 * A 20 uA sink, near the cell's read current, is switched onto bl15 at 1 ns. The capacitance is the

@@ -49,92 +49,82 @@ xtiming clk csq weq weqb a0 a0b hold holdb pc_n wlen sae wen rs0_n rs1_n ws0 ws1
 xrows arow1 arow1b arow2 arow2b arow3 arow3b arow4 arow4b wlen
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 
+* CONTROL LINE WIRE ESTIMATES, AS IN THE MACRO
+cw_pc_n pc_n 0 26f
+cw_sae sae 0 26f
+cw_wen wen 0 26f
+cw_rs0_n rs0_n 0 26f
+cw_rs1_n rs1_n 0 26f
+cw_ws0 ws0 0 26f
+cw_ws1 ws1 0 26f
+cw_rel0 rel0 0 26f
+cw_rel1 rel1 0 26f
+cw_hold hold 0 26f
+cw_holdb holdb 0 26f
+cw_wlen wlen 0 26f
+
 * COLUMN PERIPHERY OF BIT 7, COLUMNS 14 AND 15
 xpre7 bl14 blb14 bl15 blb15 pc_n vdd 0 precharge
 xmux7 bl14 blb14 bl15 blb15 rs0_n rs1_n ws0 ws1 dl7 dlb7 wd7 wdb7 vdd 0 column_mux
 xwd7 din dinb wen wd7 wdb7 vdd 0 write_driver
-xba7 vsb14 vsb15 rel0 rel1 vdd 0 backup_assist
 xsa7 dl7 dlb7 sae so7 sob7 vdd 0 sense_amp
 xout7 so7 sob7 dout7 vdd 0 output_latch
 xload7 sink7 dout7 vdrv 0 sg13g2_buf_1
 cload7 dout7 0 5f
 
 * COLUMN PERIPHERY OF BITS 0 TO 6, AS LOADS ON THE ENABLES
-* Their columns are lumped: 15 fF of wire and 16 access junctions on each bitline, and 42 fF of
-* wire and 15 cells' backup nodes and sources on each vsb line (wire per cell from the extracted tile).
+* Their columns are lumped: 15 fF of wire and 16 access junctions on each bitline.
 xpre0 bl0 blb0 bl1 blb1 pc_n vdd 0 precharge
 xmux0 bl0 blb0 bl1 blb1 rs0_n rs1_n ws0 ws1 dl0 dlb0 wd0 wdb0 vdd 0 column_mux
 xwd0 din dinb wen wd0 wdb0 vdd 0 write_driver
-xba0 vsb0 vsb1 rel0 rel1 vdd 0 backup_assist
 xpre1 bl2 blb2 bl3 blb3 pc_n vdd 0 precharge
 xmux1 bl2 blb2 bl3 blb3 rs0_n rs1_n ws0 ws1 dl1 dlb1 wd1 wdb1 vdd 0 column_mux
 xwd1 din dinb wen wd1 wdb1 vdd 0 write_driver
-xba1 vsb2 vsb3 rel0 rel1 vdd 0 backup_assist
 xpre2 bl4 blb4 bl5 blb5 pc_n vdd 0 precharge
 xmux2 bl4 blb4 bl5 blb5 rs0_n rs1_n ws0 ws1 dl2 dlb2 wd2 wdb2 vdd 0 column_mux
 xwd2 din dinb wen wd2 wdb2 vdd 0 write_driver
-xba2 vsb4 vsb5 rel0 rel1 vdd 0 backup_assist
 xpre3 bl6 blb6 bl7 blb7 pc_n vdd 0 precharge
 xmux3 bl6 blb6 bl7 blb7 rs0_n rs1_n ws0 ws1 dl3 dlb3 wd3 wdb3 vdd 0 column_mux
 xwd3 din dinb wen wd3 wdb3 vdd 0 write_driver
-xba3 vsb6 vsb7 rel0 rel1 vdd 0 backup_assist
 xpre4 bl8 blb8 bl9 blb9 pc_n vdd 0 precharge
 xmux4 bl8 blb8 bl9 blb9 rs0_n rs1_n ws0 ws1 dl4 dlb4 wd4 wdb4 vdd 0 column_mux
 xwd4 din dinb wen wd4 wdb4 vdd 0 write_driver
-xba4 vsb8 vsb9 rel0 rel1 vdd 0 backup_assist
 xpre5 bl10 blb10 bl11 blb11 pc_n vdd 0 precharge
 xmux5 bl10 blb10 bl11 blb11 rs0_n rs1_n ws0 ws1 dl5 dlb5 wd5 wdb5 vdd 0 column_mux
 xwd5 din dinb wen wd5 wdb5 vdd 0 write_driver
-xba5 vsb10 vsb11 rel0 rel1 vdd 0 backup_assist
 xpre6 bl12 blb12 bl13 blb13 pc_n vdd 0 precharge
 xmux6 bl12 blb12 bl13 blb13 rs0_n rs1_n ws0 ws1 dl6 dlb6 wd6 wdb6 vdd 0 column_mux
 xwd6 din dinb wen wd6 wdb6 vdd 0 write_driver
-xba6 vsb12 vsb13 rel0 rel1 vdd 0 backup_assist
 cbl0 bl0 0 30f
 cblb0 blb0 0 30f
-cvsb0 vsb0 0 65f
 cbl1 bl1 0 30f
 cblb1 blb1 0 30f
-cvsb1 vsb1 0 65f
 cbl2 bl2 0 30f
 cblb2 blb2 0 30f
-cvsb2 vsb2 0 65f
 cbl3 bl3 0 30f
 cblb3 blb3 0 30f
-cvsb3 vsb3 0 65f
 cbl4 bl4 0 30f
 cblb4 blb4 0 30f
-cvsb4 vsb4 0 65f
 cbl5 bl5 0 30f
 cblb5 blb5 0 30f
-cvsb5 vsb5 0 65f
 cbl6 bl6 0 30f
 cblb6 blb6 0 30f
-cvsb6 vsb6 0 65f
 cbl7 bl7 0 30f
 cblb7 blb7 0 30f
-cvsb7 vsb7 0 65f
 cbl8 bl8 0 30f
 cblb8 blb8 0 30f
-cvsb8 vsb8 0 65f
 cbl9 bl9 0 30f
 cblb9 blb9 0 30f
-cvsb9 vsb9 0 65f
 cbl10 bl10 0 30f
 cblb10 blb10 0 30f
-cvsb10 vsb10 0 65f
 cbl11 bl11 0 30f
 cblb11 blb11 0 30f
-cvsb11 vsb11 0 65f
 cbl12 bl12 0 30f
 cblb12 blb12 0 30f
-cvsb12 vsb12 0 65f
 cbl13 bl13 0 30f
 cblb13 blb13 0 30f
-cvsb13 vsb13 0 65f
 cbl14 bl14 0 30f
 cblb14 blb14 0 30f
-cvsb14 vsb14 0 65f
 xsa0 dl0 dlb0 sae so0 sob0 vdd 0 sense_amp
 xsa1 dl1 dlb1 sae so1 sob1 vdd 0 sense_amp
 xsa2 dl2 dlb2 sae so2 sob2 vdd 0 sense_amp
@@ -144,27 +134,78 @@ xsa5 dl5 dlb5 sae so5 sob5 vdd 0 sense_amp
 xsa6 dl6 dlb6 sae so6 sob6 vdd 0 sense_amp
 
 * COLUMN 15
-* The far-end cell xc and the column's other 15 cells, as transistors on the same bl15, blb15 and
-* vsb15 and on their own wordlines. Wire loads are 0.2 fF/um over 16 cells of 3.0 um.
-xc bl15 blb15 wl15 vsb15 vdd 0 nwise_cell
-xr0 bl15 blb15 wl0 vsb15 vdd 0 nwise_cell
-xr1 bl15 blb15 wl1 vsb15 vdd 0 nwise_cell
-xr2 bl15 blb15 wl2 vsb15 vdd 0 nwise_cell
-xr3 bl15 blb15 wl3 vsb15 vdd 0 nwise_cell
-xr4 bl15 blb15 wl4 vsb15 vdd 0 nwise_cell
-xr5 bl15 blb15 wl5 vsb15 vdd 0 nwise_cell
-xr6 bl15 blb15 wl6 vsb15 vdd 0 nwise_cell
-xr7 bl15 blb15 wl7 vsb15 vdd 0 nwise_cell
-xr8 bl15 blb15 wl8 vsb15 vdd 0 nwise_cell
-xr9 bl15 blb15 wl9 vsb15 vdd 0 nwise_cell
-xr10 bl15 blb15 wl10 vsb15 vdd 0 nwise_cell
-xr11 bl15 blb15 wl11 vsb15 vdd 0 nwise_cell
-xr12 bl15 blb15 wl12 vsb15 vdd 0 nwise_cell
-xr13 bl15 blb15 wl13 vsb15 vdd 0 nwise_cell
-xr14 bl15 blb15 wl14 vsb15 vdd 0 nwise_cell
+* The far-end cell xc and the column's other 15 cells, as transistors on the same bl15 and blb15,
+* each on its own wordline and its own row's odd line. Wire loads are 0.2 fF/um over 16 cells of 3.0 um.
+xc bl15 blb15 wl15 vsb1_15 vdd 0 nwise_cell
+xr0 bl15 blb15 wl0 vsb1_0 vdd 0 nwise_cell
+xr1 bl15 blb15 wl1 vsb1_1 vdd 0 nwise_cell
+xr2 bl15 blb15 wl2 vsb1_2 vdd 0 nwise_cell
+xr3 bl15 blb15 wl3 vsb1_3 vdd 0 nwise_cell
+xr4 bl15 blb15 wl4 vsb1_4 vdd 0 nwise_cell
+xr5 bl15 blb15 wl5 vsb1_5 vdd 0 nwise_cell
+xr6 bl15 blb15 wl6 vsb1_6 vdd 0 nwise_cell
+xr7 bl15 blb15 wl7 vsb1_7 vdd 0 nwise_cell
+xr8 bl15 blb15 wl8 vsb1_8 vdd 0 nwise_cell
+xr9 bl15 blb15 wl9 vsb1_9 vdd 0 nwise_cell
+xr10 bl15 blb15 wl10 vsb1_10 vdd 0 nwise_cell
+xr11 bl15 blb15 wl11 vsb1_11 vdd 0 nwise_cell
+xr12 bl15 blb15 wl12 vsb1_12 vdd 0 nwise_cell
+xr13 bl15 blb15 wl13 vsb1_13 vdd 0 nwise_cell
+xr14 bl15 blb15 wl14 vsb1_14 vdd 0 nwise_cell
 cbl15 bl15 0 15f
 cblb15 blb15 0 15f
-cvsb15 vsb15 0 42f
+
+* BACKUP ASSISTS AND ROW LINES
+* Every row has its own assist on its wordline. Each line carries 79 fF of wire (0.6 fF/um over 131 um)
+* and about 0.8 fF of backup sources for each of its cells that is not a transistor here.
+xba0 vsb0_0 vsb1_0 wl0 rel0 rel1 vdd 0 backup_assist
+xba1 vsb0_1 vsb1_1 wl1 rel0 rel1 vdd 0 backup_assist
+xba2 vsb0_2 vsb1_2 wl2 rel0 rel1 vdd 0 backup_assist
+xba3 vsb0_3 vsb1_3 wl3 rel0 rel1 vdd 0 backup_assist
+xba4 vsb0_4 vsb1_4 wl4 rel0 rel1 vdd 0 backup_assist
+xba5 vsb0_5 vsb1_5 wl5 rel0 rel1 vdd 0 backup_assist
+xba6 vsb0_6 vsb1_6 wl6 rel0 rel1 vdd 0 backup_assist
+xba7 vsb0_7 vsb1_7 wl7 rel0 rel1 vdd 0 backup_assist
+xba8 vsb0_8 vsb1_8 wl8 rel0 rel1 vdd 0 backup_assist
+xba9 vsb0_9 vsb1_9 wl9 rel0 rel1 vdd 0 backup_assist
+xba10 vsb0_10 vsb1_10 wl10 rel0 rel1 vdd 0 backup_assist
+xba11 vsb0_11 vsb1_11 wl11 rel0 rel1 vdd 0 backup_assist
+xba12 vsb0_12 vsb1_12 wl12 rel0 rel1 vdd 0 backup_assist
+xba13 vsb0_13 vsb1_13 wl13 rel0 rel1 vdd 0 backup_assist
+xba14 vsb0_14 vsb1_14 wl14 rel0 rel1 vdd 0 backup_assist
+xba15 vsb0_15 vsb1_15 wl15 rel0 rel1 vdd 0 backup_assist
+cvsb0_0 vsb0_0 0 85f
+cvsb1_0 vsb1_0 0 84f
+cvsb0_1 vsb0_1 0 85f
+cvsb1_1 vsb1_1 0 84f
+cvsb0_2 vsb0_2 0 85f
+cvsb1_2 vsb1_2 0 84f
+cvsb0_3 vsb0_3 0 85f
+cvsb1_3 vsb1_3 0 84f
+cvsb0_4 vsb0_4 0 85f
+cvsb1_4 vsb1_4 0 84f
+cvsb0_5 vsb0_5 0 85f
+cvsb1_5 vsb1_5 0 84f
+cvsb0_6 vsb0_6 0 85f
+cvsb1_6 vsb1_6 0 84f
+cvsb0_7 vsb0_7 0 85f
+cvsb1_7 vsb1_7 0 84f
+cvsb0_8 vsb0_8 0 85f
+cvsb1_8 vsb1_8 0 84f
+cvsb0_9 vsb0_9 0 85f
+cvsb1_9 vsb1_9 0 84f
+cvsb0_10 vsb0_10 0 85f
+cvsb1_10 vsb1_10 0 84f
+cvsb0_11 vsb0_11 0 85f
+cvsb1_11 vsb1_11 0 84f
+cvsb0_12 vsb0_12 0 85f
+cvsb1_12 vsb1_12 0 84f
+cvsb0_13 vsb0_13 0 85f
+cvsb1_13 vsb1_13 0 84f
+cvsb0_14 vsb0_14 0 85f
+cvsb1_14 vsb1_14 0 84f
+cvsb0_15 vsb0_15 0 85f
+cvsb1_15 vsb1_15 0 84f
 
 * WORDLINES
 * Row 15 carries 30 fF of wire and the access gates of the row's other 15 cells, about 0.6 fF each.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and a second reading of the plan and the specification added cases 13 and 14. The backup write assist, which moved the backup pair's sources onto a column line ``vsb``, was reviewed the same way before it was designed and added cases 15 to 19. Each row gives the failing case, its severity, what we changed, and the test or run that covers it now. Where the part is not built yet, the case stands on ``signoff/pending``.
+The plan was reviewed before design work began, and a second reading of the plan and the specification added cases 13 and 14. The backup write assist, which moved the backup pair's sources onto a column line ``vsb``, was reviewed the same way before it was designed and added cases 15 to 19. The review of the landed macro added cases 20 to 28, and its reading of the fix for case 20, two ``vsb`` lines a row, added cases 29 to 34 before that fix was built. Each row gives the failing case, its severity, what we changed, and the test or run that covers it now. Where the part is not built yet, the case stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,78 @@ The plan was reviewed before design work began, and a second reading of the plan
      - minor
      - The searches load ``vsb`` with a lumped 50 fF. The neighbour check runs once for each struck node and state at 100 fC with the whole column as transistors.
      - ``qcrit`` prints ``neighbour_upsets`` (row ``neighbour_upsets``); CI's CPU time in the README
+   * - 20
+     - A cell on a released column line is the weakest cell in the macro. Struck during a write, an unwritten cell on the released column upset at 2.2 to 4.6 fC (Q storing 1, P storing 0) at tt, ss -40 C and fs 125 C, below the 6T cell in hold, and every write released 128 cells for about 1.5 ns.
+     - critical
+     - Each row has two ``vsb`` lines, one a word, and its own ``backup_assist`` beside the wordline driver releases a line only while the row's wordline and ``rel0`` or ``rel1`` are high, so no cell outside the written word is ever released.
+     - ``qcrit`` searches the unwritten cells during a write (row ``qcrit_ratio_write`` at every corner and both ends); ``cellwrite`` counts the unwritten cells that changed (rows ``unwritten_flips`` and ``unwritten_flips_4sigma``)
+   * - 21
+     - The input window (1.0 ns setup, 0.3 ns hold) was never measured. The input latches close on ``holdb`` about 0.55 ns after ``clk`` at ss, so an input that moves 0.3 ns after the edge is still taken.
+     - major
+     - Not built yet: an input-window bench on the real latches and ``timing_control`` at every corner, with the model and the flow taking its figures.
+     - open; stands in ``signoff/pending`` (key ``input_window``)
+   * - 22
+     - The time from the far-end cell's backup flip to the end of the release was never printed, and the 4-sigma rows ran only at fs and ss, 125 C.
+     - major
+     - ``cellwrite`` prints ``release_margin_ns`` and runs with and without the 4-sigma shifts at every corner and both ends.
+     - rows ``release_margin``, ``release_margin_4sigma`` and ``cell_write_4sigma``
+   * - 23
+     - ``cellwrite`` saved only the written cell, so that the other cells of a released line hold rested on the checkerboard alone.
+     - major
+     - ``cellwrite`` holds the written word's other seven cells, the row's other word and cells of two other rows on the written column as transistors, and counts the unwritten cells that changed.
+     - rows ``unwritten_flips`` and ``unwritten_flips_4sigma`` at every corner and both ends
+   * - 24
+     - The periphery's control lines (``pc_n``, ``sae``, ``wen``, the column selects, ``rel0``, ``rel1``, ``hold``, ``holdb``, ``wlen``) each span about 131 um and carried no wire load.
+     - major
+     - Each has 26 fF (131 um at 0.2 fF/um) beside it in ``spice/lazel_sram32x8.sp`` and in ``cellwrite``, and the timing rows were run again.
+     - rows ``read_access``, ``write_time``, ``split``, ``release_margin``
+   * - 25
+     - The layout script printed only Q-P and Q-QB, while Q-PB and QB-P, a double-node pair of the specification, are 2.73 um apart.
+     - major
+     - The script measures and prints every pair of storage diffusions from the drawn shapes.
+     - stretch rows of the five spacings in ``signoff/nwise_tile.toml``; the README says why Q-PB and QB-P cannot move further apart
+   * - 26
+     - The tile's locked critical-charge row strikes ss only at 125 C, while the schematic's ratio is lowest at ss, -40 C.
+     - major
+     - A project row judges the tile's ratio at both temperature ends of every corner.
+     - row ``qcrit_ratio_tile_ends`` in ``signoff/nwise_tile.toml``
+   * - 27
+     - The model's read access agrees with the transistors largely by construction, and its read-failure equation was never compared with a failing read on transistors.
+     - major
+     - Not built yet: a read-path deck that moves sense enable earlier until the read fails, against the model's predicted failing point.
+     - open; stands in ``signoff/pending`` (key ``model_fail_point``)
+   * - 28
+     - The flow's constraints say ``mem_dout`` moves no earlier than 1.0 ns, while the ff read is 0.655 ns at -40 C, and both corners are timed with typical parasitics.
+     - major
+     - Not built yet: input and output delays from the measured read and input window, each corner with its own parasitics.
+     - open; stands in ``signoff/pending`` (key ``flow_measured_constraints``)
+   * - 29
+     - Gated by the wordline, the release would start later at ss, and with the column design's end the far-end backup pair would not be written.
+     - critical
+     - The release window is timed from ``wlen`` in ``timing_control``. The first run with the old end still wrote everywhere, because the assist takes the wordline at its near end (design note); six stages from ``wlen`` give 0.36 ns of margin at the tightest point.
+     - rows ``release_margin`` and ``release_margin_4sigma`` at every corner and both ends; ``cell_write``; the ``wm`` bench takes the new edges (write-margin goals)
+   * - 30
+     - The drawn cell shared its backup pair's source diffusion and contacts with the mirrored row above or below, which with row lines would join every row's line of one parity in a column into one net.
+     - critical
+     - The backup sources of neighbouring rows are drawn apart, and the tile's eight lines are separate nets in LVS.
+     - LVS of the tile in ``signoff/nwise_tile.toml``; the macro benches with the extracted tile
+   * - 31
+     - A row line carries about 85 to 90 fF with its cells' sources, not 35 fF, so a narrow follower would lift it slowly.
+     - major
+     - The follower stays at 6 um, and ``cellwrite`` loads both lines of the written row as distributed lines of 16 segments.
+     - rows ``vsb_level`` and ``vsb_rise`` (stretch)
+   * - 32
+     - A row line of minimum Metal3 is about 67 ohm, which with the footer lifts the far end by about 50 mV during a 100 fC strike in column 14 or 15.
+     - major
+     - The strike benches load the line as a distributed line, and the line is drawn wide.
+     - row ``neighbour_upsets``; the critical-charge rows
+   * - 33
+     - Sixteen assists of about 16 devices add about 5% to every macro deck's Newton iteration.
+     - minor
+     - The gating was chosen by the Newton iterations each form adds to the access deck (design note).
+     - CI's CPU time in the README
+   * - 34
+     - A strike on an assist's footer gate or follower gate releases a line in hold for a few hundred picoseconds.
+     - minor
+     - The neighbour check strikes both gates with 100 fC and counts every cell of the line that changed.
+     - row ``neighbour_upsets``

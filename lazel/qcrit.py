@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import deck, tile
-from .search import SearchError, bisect_lanes, check_held, flipped, lowest
+from .search import SearchError, bisect_lanes, check_held, check_levels, flipped, lowest
 from .session import NgspiceError, Session
 
 KIT = "ihp-sg13g2"
@@ -117,14 +117,18 @@ def check_temperature(output, temperature):
 
 
 class Bench:
-    """Runs of the hold deck, each judged on every cell in it."""
+    """Runs of one strike deck, each judged on every cell in it."""
 
-    def __init__(self, session, vdd, temperature, instances=deck.INSTANCES):
+    def __init__(self, session, vdd, temperature, instances=deck.INSTANCES, timing=deck.HOLD, levels=None):
         self.session = session
         self.vdd = vdd
         self.temperature = temperature
         self.instances = instances
+        self.timing = timing
+        self.levels = levels or (lambda instance: ({}, {}))
         self.parameters = [instance.parameter(node) for instance in instances for node in instance.struck]
+        self.saved = deck.saved(instances) + [f"v({net})" for instance in instances for group in self.levels(instance)
+                                              for net in group]
         self.known = {}
 
     def upsets(self, struck, charges):
@@ -153,21 +157,28 @@ class Bench:
 
     def flips(self, values):
         """The nodes of each instance that end on the wrong side after one run, all checked to hold first."""
-        waves = self.session.run(values, deck.ANALYSIS, deck.saved(self.instances), deck.STOP)
+        timing = self.timing
+        waves = self.session.run(values, timing.analysis, self.saved, timing.stop)
         check_temperature(self.session.output, self.temperature)
         found = {}
         for instance in self.instances:
             nodes = {instance.net(node): instance.stored(node) for node in instance.storage}
-            check_held(waves, nodes, self.vdd, 0.0)
-            check_held(waves, nodes, self.vdd, deck.HELD_BEFORE)
-            found[instance] = flipped(waves, nodes, self.vdd, deck.STOP)
+            for instant in timing.held:
+                check_held(waves, nodes, self.vdd, instant)
+            reaches, stays = self.levels(instance)
+            if reaches or stays:
+                check_levels(waves, reaches, stays, self.vdd, *timing.window)
+            early = flipped(waves, nodes, self.vdd, timing.before)
+            if early:
+                raise SearchError(f"{', '.join(early)} changed before the strike")
+            found[instance] = flipped(waves, nodes, self.vdd, timing.stop)
         return found
 
 
 def search_together(bench, strikes):
     """Thresholds by (instance, nodes) for strikes, which maps each instance to the node groups struck in turn.
 
-    The cells of the hold deck are independent, so every run strikes each cell that still has a search.
+    The cells of a strike deck are independent, so every run strikes each cell that still has a search.
     """
     lanes = {instance: [(instance, nodes) for nodes in groups] for instance, groups in strikes.items()}
 
@@ -177,89 +188,162 @@ def search_together(bench, strikes):
     return bisect_lanes(lanes, run)
 
 
+def single_searches(bench, instances, lines, notes):
+    """Each struck node's threshold by (instance, node), printed as a figure."""
+    found = search_together(bench, {instance: [(node,) for node in instance.struck] for instance in instances})
+    thresholds = {}
+    for instance in instances:
+        for node in instance.struck:
+            threshold = found[(instance, (node,))]
+            thresholds[(instance, node)] = threshold
+            lines.append(f"{instance.figure(node)} = {threshold.charge:.2f}")
+            if threshold.survived:
+                notes.append(f"{instance.label} {node} in state {instance.state} survives {threshold.charge:g} fC, "
+                             f"reported as at least {threshold.charge:g} fC")
+    return thresholds
+
+
 def measure(inputs, session_class=Session):
-    lines, notes = [], []
-    path = inputs.folder / "qcrit.sp"
-    path.write_text(deck.text(inputs.header, inputs.netlist, inputs.stdcells))
+    lines, notes, spent = [], [], {}
     with session_class(inputs.folder / "ngspice.log") as session:
         session.initialise(inputs.spiceinit)
-        session.load(path)
-        bench = Bench(session, inputs.vdd, inputs.temperature)
+        last = [0, time.process_time()]
 
-        # SINGLE-NODE STRIKES
-        thresholds = {"nwise": {}, "cell6t": {}}
-        singles = search_together(bench, {instance: [(node,) for node in instance.struck] for instance in deck.INSTANCES})
-        for instance in deck.INSTANCES:
-            for node in instance.struck:
-                found = singles[(instance, (node,))]
-                thresholds[instance.label][(instance, node)] = found
-                lines.append(f"{instance.figure(node)} = {found.charge:.2f}")
-                if found.survived:
-                    notes.append(f"{instance.label} {node} in state {instance.state} survives {found.charge:g} fC, "
-                                 f"reported as at least {found.charge:g} fC")
+        def mark(part):
+            now = time.process_time()
+            spent[part] = (session.runs - last[0], now - last[1])
+            last[:] = [session.runs, now]
 
-        nwise, nwise_min = lowest(thresholds["nwise"])
-        cell6t, cell6t_min = lowest(thresholds["cell6t"])
-        lines.append(f"nwise_min_fc = {nwise_min.charge:.2f}")
-        lines.append(f"cell6t_min_fc = {cell6t_min.charge:.2f}")
-        lines.append(f"ratio = {nwise_min.charge / cell6t_min.charge:.3f}")
-        notes.append(f"lowest nodes: nwise {nwise[1]} in state {nwise[0].state}, cell6t {cell6t[1]} in state {cell6t[0].state}")
-        if nwise_min.survived or cell6t_min.survived:
-            notes.append("a lowest charge is a survivor of the full range, so the ratio is a bound and not a value")
-
-        # DOUBLE-NODE STRIKES
-        half = nwise_min.charge / 2
-        upsets = 0
-        for instance in deck.INSTANCES:
-            if instance.label != "nwise":
-                continue
-            for first, second in deck.PAIRS:
-                upset = bench.upsets(instance, {instance.parameter(first): half, instance.parameter(second): half})
-                upsets += upset
-                notes.append(f"double-node {first}+{second} in state {instance.state}, {half:.2f} fC on each: "
-                             + ("upset" if upset else "recovered"))
-        lines.append(f"double_node_upsets = {upsets}")
-
-        # NEIGHBOURS
-        path = inputs.folder / "neighbours.sp"
-        path.write_text(deck.neighbour_text(inputs.header, inputs.netlist, inputs.stdcells))
-        session.load(path)
-        upset_neighbours = 0
-        for state in (1, 0):
-            for node in deck.NWISE["struck"]:
-                wrong, struck_upset = neighbour_strike(session, inputs, state, node)
-                upset_neighbours += len(wrong)
-                notes.append(f"{deck.NEIGHBOUR_CHARGE:g} fC at {node} of a cell storing {state}: "
-                             f"{len(wrong)} of {deck.NEIGHBOURS} neighbours upset"
-                             + (f" ({', '.join(wrong)})" if wrong else "")
-                             + (", the struck cell upset" if struck_upset else ", the struck cell held"))
-        lines.append(f"neighbour_upsets = {upset_neighbours}")
+        cell6t_min = measure_hold(inputs, session, lines, notes)
+        mark("hold")
+        measure_write(inputs, session, cell6t_min, lines, notes)
+        mark("write")
+        measure_neighbours(inputs, session, lines, notes)
+        mark("neighbours")
         runs = session.runs
+    notes.append("CPU time: " + ", ".join(f"{part} {count} runs in {seconds:.1f} s" for part, (count, seconds) in spent.items()))
     return lines, notes, runs
 
 
-def neighbour_strike(session, inputs, state, node):
-    """The neighbours that a full-range strike at one node of the far cell upsets, and whether that cell upset."""
-    stored = deck.Instance("struck", state=state, **deck.NWISE).stored(node)
+def measure_hold(inputs, session, lines, notes):
+    """The hold figures; returns the 6T cell's lowest threshold."""
+    path = inputs.folder / "qcrit.sp"
+    path.write_text(deck.text(inputs.header, inputs.netlist, inputs.stdcells))
+    session.load(path)
+    bench = Bench(session, inputs.vdd, inputs.temperature)
+
+    # SINGLE-NODE STRIKES
+    thresholds = single_searches(bench, deck.INSTANCES, lines, notes)
+    nwise, nwise_min = lowest({key: value for key, value in thresholds.items() if key[0].label == "nwise"})
+    cell6t, cell6t_min = lowest({key: value for key, value in thresholds.items() if key[0].label == "cell6t"})
+    lines.append(f"nwise_min_fc = {nwise_min.charge:.2f}")
+    lines.append(f"cell6t_min_fc = {cell6t_min.charge:.2f}")
+    lines.append(f"ratio = {nwise_min.charge / cell6t_min.charge:.3f}")
+    notes.append(f"lowest nodes: nwise {nwise[1]} in state {nwise[0].state}, cell6t {cell6t[1]} in state {cell6t[0].state}")
+    if nwise_min.survived or cell6t_min.survived:
+        notes.append("a lowest charge is a survivor of the full range, so the ratio is a bound and not a value")
+
+    # DOUBLE-NODE STRIKES
+    half = nwise_min.charge / 2
+    upsets = 0
+    for instance in deck.INSTANCES:
+        if instance.label != "nwise":
+            continue
+        for first, second in deck.PAIRS:
+            upset = bench.upsets(instance, {instance.parameter(first): half, instance.parameter(second): half})
+            upsets += upset
+            notes.append(f"double-node {first}+{second} in state {instance.state}, {half:.2f} fC on each: "
+                         + ("upset" if upset else "recovered"))
+    lines.append(f"double_node_upsets = {upsets}")
+    return cell6t_min
+
+
+def measure_write(inputs, session, cell6t_min, lines, notes):
+    """The unwritten cells during a write. Each kind of cell has a deck of its own, because their searches
+    take unequal numbers of runs and a cell whose searches have ended would still be simulated."""
+    thresholds = {}
+    for label in deck.WRITE_SCENES:
+        instances = tuple(instance for instance in deck.WRITE_INSTANCES if instance.label == label)
+        path = inputs.folder / f"{label}.sp"
+        path.write_text(deck.write_text(inputs.header, inputs.netlist, inputs.stdcells, instances))
+        session.load(path)
+        bench = Bench(session, inputs.vdd, inputs.temperature, instances, deck.WRITE, deck.write_levels)
+        thresholds.update(single_searches(bench, instances, lines, notes))
+    (instance, node), write_min = lowest(thresholds)
+    lines.append(f"nwise_write_min_fc = {write_min.charge:.2f}")
+    lines.append(f"ratio_write = {write_min.charge / cell6t_min.charge:.3f}")
+    notes.append(f"lowest node during a write: {WRITE_CELLS[instance.label]}, {node} in state {instance.state}")
+    if write_min.survived or cell6t_min.survived:
+        notes.append("a charge of the write ratio is a survivor of the full range, so the ratio is a bound and not a value")
+
+
+def measure_neighbours(inputs, session, lines, notes):
+    path = inputs.folder / "neighbours.sp"
+    path.write_text(deck.neighbour_text(inputs.header, inputs.netlist, inputs.stdcells))
+    session.load(path)
+    upset_cells = 0
+    others = len(deck.LINE_COLUMNS) - 1
+    far = deck.neighbour_name(deck.STRUCK_COLUMN)
+    for state in (1, 0):
+        for node in deck.NWISE["struck"]:
+            wrong, waves = line_strike(session, inputs, state, node)
+            neighbours = [name for name in wrong if name != far]
+            upset_cells += len(neighbours)
+            notes.append(f"{deck.NEIGHBOUR_CHARGE:g} fC at {node} of the far cell storing {state}: "
+                         f"{len(neighbours)} of {others} neighbours upset" + (f" ({', '.join(neighbours)})" if neighbours else "")
+                         + (", the struck cell upset" if far in wrong else ", the struck cell held")
+                         + f", the far end of the line peaked at {peak(waves, deck.FAR_END) * 1000:.0f} mV")
+    for node, level in deck.ASSIST_STRIKES:
+        wrong, waves = line_strike(session, inputs, 1, node)
+        upset_cells += len(wrong)
+        net = deck.assist_net(node)
+        extreme, word = (trough(waves, net), "fell") if level else (peak(waves, net), "rose")
+        notes.append(f"{deck.NEIGHBOUR_CHARGE:g} fC at the assist's {node}, which {word} to {extreme:.2f} V: "
+                     f"{len(wrong)} of {others + 1} cells of the line upset" + (f" ({', '.join(wrong)})" if wrong else "")
+                     + f", the far end of the line peaked at {peak(waves, deck.FAR_END) * 1000:.0f} mV")
+    lines.append(f"neighbour_upsets = {upset_cells}")
+
+
+WRITE_CELLS = {
+    "write_half": "the half-selected cell of the written row",
+    "write_column": "a cell of another row on the written column",
+}
+
+
+def line_strike(session, inputs, state, node):
+    """The cells of the line that a full-range strike at one node, the far cell's or the assist's, leaves
+    changed, and the run's waves."""
+    levels = dict(deck.ASSIST_STRIKES)
+    if node in levels:
+        stored = levels[node]
+    else:
+        stored = deck.Instance("struck", state=state, **deck.NWISE).stored(node)
     values = {"struck_state": state}
-    for name in deck.NWISE["struck"]:
+    for name in (*deck.NWISE["struck"], *levels):
         values[deck.neighbour_parameter(name)] = 0.0
     values[deck.neighbour_parameter(node)] = deck.NEIGHBOUR_CHARGE if stored else -deck.NEIGHBOUR_CHARGE
-    waves = session.run(values, deck.ANALYSIS, [f"v({net})" for net in deck.neighbour_nets()], deck.STOP)
+    waves = session.run(values, deck.ANALYSIS, deck.neighbour_saved(), deck.STOP)
     check_temperature(session.output, inputs.temperature)
-    wrong, struck_upset = [], False
-    for row in range(deck.NEIGHBOURS + 1):
-        cell = deck.Instance(deck.neighbour_name(row), state=state if row == deck.STRUCK_ROW else deck.neighbour_state(row),
-                             **deck.NWISE)
+    check_held(waves, {deck.FAR_END: 0, **{deck.assist_net(name): level for name, level in levels.items()}},
+               inputs.vdd, deck.HELD_BEFORE)
+    wrong = []
+    for column in deck.LINE_COLUMNS:
+        held = state if column == deck.STRUCK_COLUMN else deck.neighbour_state(column)
+        cell = deck.Instance(deck.neighbour_name(column), state=held, **deck.NWISE)
         nodes = {cell.net(name): cell.stored(name) for name in cell.storage}
         check_held(waves, nodes, inputs.vdd, 0.0)
         check_held(waves, nodes, inputs.vdd, deck.HELD_BEFORE)
-        flipped_nodes = flipped(waves, nodes, inputs.vdd, deck.STOP)
-        if row == deck.STRUCK_ROW:
-            struck_upset = bool(flipped_nodes)
-        elif flipped_nodes:
+        if flipped(waves, nodes, inputs.vdd, deck.STOP):
             wrong.append(cell.name)
-    return wrong, struck_upset
+    return wrong, waves
+
+
+def peak(waves, net):
+    return float(waves[f"v({net})"][waves["time"] >= deck.STRIKE_START].max())
+
+
+def trough(waves, net):
+    return float(waves[f"v({net})"][waves["time"] >= deck.STRIKE_START].min())
 
 
 def measure_tile(inputs, session_class=Session):

@@ -18,11 +18,14 @@ class Threshold:
     survived: bool  # no upset at the top of the range, so charge is a lower bound
 
 
-def bisection(low=LOW, high=HIGH, resolution=RESOLUTION):
-    """One search as a generator: it yields each charge to try and is sent whether that charge upset."""
+def bisection(low=LOW, high=HIGH, resolution=RESOLUTION, held=False):
+    """One search as a generator: it yields each charge to try and is sent whether that charge upset.
+
+    held says that the cell is already known to keep its state at the bottom of the range.
+    """
     if not 0 < resolution < high - low:
         raise ValueError(f"resolution {resolution} does not fit between {low} and {high}")
-    if (yield low):
+    if not held and (yield low):
         raise SearchError(f"the cell upsets at {low:g} fC, so it does not hold its state")
     if not (yield high):
         return Threshold(high, True)
@@ -52,17 +55,18 @@ def bisect_lanes(lanes, upsets, low=LOW, high=HIGH, resolution=RESOLUTION):
 
     lanes maps a cell to the keys of its searches, taken one after another. Each run strikes every cell
     that still has a search: upsets({cell: (key, charge)}) returns {cell: upset}. A cell's searches make
-    the same trials as bisect would, so the runs number the longest lane's trials, not the sum of all.
+    the same trials as bisect would, but a cell is tried without charge only once, because that trial
+    is the same whichever node it names. The runs number the longest lane's trials, not the sum of all.
     """
     queues = {cell: list(keys) for cell, keys in lanes.items()}
     keys = [key for queue in queues.values() for key in queue]
     if len(set(keys)) != len(keys):
         raise ValueError(f"the lanes name a search twice: {keys}")
-    found, active = {}, {}
+    found, active, held = {}, {}, set()
 
     def start(cell):
         if queues[cell]:
-            search = bisection(low, high, resolution)
+            search = bisection(low, high, resolution, cell in held)
             active[cell] = (queues[cell].pop(0), search, next(search))
 
     for cell in queues:
@@ -73,8 +77,11 @@ def bisect_lanes(lanes, upsets, low=LOW, high=HIGH, resolution=RESOLUTION):
         if set(results) != set(trials):
             raise SearchError(f"the run judged {sorted(map(str, results))}, not the struck {sorted(map(str, trials))}")
         for cell, (key, search, charge) in list(active.items()):
+            upset = answer(results[cell], charge)
+            if charge == low and not upset:
+                held.add(cell)
             try:
-                active[cell] = (key, search, search.send(answer(results[cell], charge)))
+                active[cell] = (key, search, search.send(upset))
             except StopIteration as finished:
                 found[key] = finished.value
                 del active[cell]
@@ -106,3 +113,21 @@ def check_held(waves, nodes, vdd, at):
 def flipped(waves, nodes, vdd, at):
     """The nodes that sit on the wrong side of vdd/2 at time at."""
     return [net for net, stored in nodes.items() if (level(waves, net, at) > vdd / 2) != bool(stored)]
+
+
+def check_levels(waves, reaches, stays, vdd, start, end):
+    """Raise unless, between start and end, each net of reaches comes inside its bounds at some time and
+    each net of stays never leaves them. Bounds are fractions of vdd."""
+    inside = (waves["time"] >= start) & (waves["time"] <= end)
+    if not inside.any():
+        raise SearchError(f"the run has no time point between {start * 1e9:.2f} and {end * 1e9:.2f} ns")
+    for net, (low, high) in reaches.items():
+        volts = waves[f"v({net})"][inside]
+        if not np.any((volts >= low * vdd) & (volts <= high * vdd)):
+            raise SearchError(f"{net} never comes between {low * vdd:.3f} and {high * vdd:.3f} V from {start * 1e9:.2f} "
+                              f"to {end * 1e9:.2f} ns (it spans {volts.min():.3f} to {volts.max():.3f} V)")
+    for net, (low, high) in stays.items():
+        volts = waves[f"v({net})"][inside]
+        if volts.min() < low * vdd or volts.max() > high * vdd:
+            raise SearchError(f"{net} leaves {low * vdd:.3f} to {high * vdd:.3f} V between {start * 1e9:.2f} and "
+                              f"{end * 1e9:.2f} ns (it spans {volts.min():.3f} to {volts.max():.3f} V)")

@@ -1,5 +1,5 @@
 * Clock buffers, delayed clock, latch and precharge enables, wordline, sense and write enables, column selects
-* and column release enables
+* and release enables
 
 .subckt timing_control clk csq weq weqb a0 a0b hold holdb pc_n wlen sae wen rs0_n rs1_n ws0 ws1 rel0 rel1 vdd vss
 
@@ -105,11 +105,13 @@ xu2d ws1n wr vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2
 xu3n ws1 ws1n vss vss sg13_lv_nmos w=2.00u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4.6u
 xu3p ws1 ws1n vdd vdd sg13_lv_pmos w=4.00u l=0.13u as=1.20p ad=1.20p ps=8.6u pd=8.6u
 
-* RELEASE WINDOW, OPEN FROM THE RISING EDGE UNTIL A DELAYED COPY OF CI RISES
-* The release must outlast the far-end cell's backup flip at ss and fs, 125 C, and end early
-* enough for P to fall within the cell's write time, so it has its own chain, shorter than cd's.
-xl0n late0 ci vss vss sg13_lv_nmos w=0.30u l=0.40u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ long gate for delay
-xl0p late0 ci vdd vdd sg13_lv_pmos w=0.60u l=0.40u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+* RELEASE WINDOW, OPEN FROM THE RISING EDGE UNTIL A DELAYED COPY OF WLEN RISES
+* A row's line is released only once its wordline has risen, so the end is timed from the wordline
+* enable and lengthened by the wordline's delay and the line's rise: the release must outlast the far-end
+* cell's backup flip at every corner with 4-sigma shifts, and end early enough for P to fall within the
+* write budget.
+xl0n late0 wlen vss vss sg13_lv_nmos w=0.30u l=0.40u as=0.09p ad=0.09p ps=1.2u pd=1.2u  $ long gate for delay
+xl0p late0 wlen vdd vdd sg13_lv_pmos w=0.60u l=0.40u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xl1n late1 late0 vss vss sg13_lv_nmos w=0.30u l=0.40u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 xl1p late1 late0 vdd vdd sg13_lv_pmos w=0.60u l=0.40u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xl2n late2 late1 vss vss sg13_lv_nmos w=0.30u l=0.40u as=0.09p ad=0.09p ps=1.2u pd=1.2u
@@ -123,17 +125,17 @@ xl5p late5 late4 vdd vdd sg13_lv_pmos w=0.60u l=0.40u as=0.18p ad=0.18p ps=1.8u 
 xlen window late5 vss vss sg13_lv_nmos w=0.50u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xlep window late5 vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
 
-* COLUMN 0 RELEASE, WS0 WHILE CLK IS HIGH AND THE RELEASE HAS NOT ENDED
+* RELEASE OF THE EVEN COLUMNS' LINES, WS0 WHILE CLK IS HIGH AND THE WINDOW IS OPEN
 xv0a rel0n ws0 v0a vss sg13_lv_nmos w=1.50u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u  $ stack of three
 xv0b v0a ci v0b vss sg13_lv_nmos w=1.50u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
 xv0c v0b window vss vss sg13_lv_nmos w=1.50u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
 xv0d rel0n ws0 vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
 xv0e rel0n ci vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
 xv0f rel0n window vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
-xg0n rel0 rel0n vss vss sg13_lv_nmos w=3.00u l=0.13u as=0.90p ad=0.90p ps=6.6u pd=6.6u  $ 72 um of assist gates
+xg0n rel0 rel0n vss vss sg13_lv_nmos w=3.00u l=0.13u as=0.90p ad=0.90p ps=6.6u pd=6.6u  $ 16 assists' NAND gates and 26 fF of wire
 xg0p rel0 rel0n vdd vdd sg13_lv_pmos w=6.00u l=0.13u as=1.80p ad=1.80p ps=12.6u pd=12.6u
 
-* COLUMN 1 RELEASE
+* RELEASE OF THE ODD COLUMNS' LINES
 xv1a rel1n ws1 v1a vss sg13_lv_nmos w=1.50u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
 xv1b v1a ci v1b vss sg13_lv_nmos w=1.50u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
 xv1c v1b window vss vss sg13_lv_nmos w=1.50u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u

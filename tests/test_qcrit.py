@@ -18,19 +18,31 @@ CELL_FILES = ("nwise_cell.sp", "cell_6t.sp", "backup_assist.sp")
 
 
 # FAKE SIMULATOR
-class FakeSession:
-    """Upsets a cell when one node's charge reaches its threshold, or when two struck nodes together reach pair."""
+HOLD_TITLE = "Lazel critical charge in hold, Nwise and 6T cells"
+WRITE_TITLE = "Lazel critical charge during a write, the unwritten Nwise cells"
+LINE_TITLE = "Lazel neighbours of a struck Nwise cell on one row line"
+ASSIST_LEVELS = dict(deck.ASSIST_STRIKES)
 
-    def __init__(self, log, thresholds, pair=float("inf"), temperature=27.0, stray=None, neighbours=None, struck_holds=True):
+
+class FakeSession:
+    """Upsets a cell when one node's charge reaches its threshold, or when two struck nodes together reach pair.
+
+    levels replaces a net's good waveform with a constant level in V, to break a write or the row line.
+    """
+
+    def __init__(self, log, thresholds, pair=float("inf"), temperature=27.0, stray=None, neighbours=None, struck_holds=True,
+                 levels=None):
         self.thresholds = thresholds
         self.pair = pair
         self.stray = stray
-        self.neighbours = neighbours or {}  # (state, node) -> rows of the neighbours that it upsets
+        self.neighbours = neighbours or {}  # (state, node) -> columns of the cells that it upsets
         self.struck_holds = struck_holds
+        self.levels = levels or {}
         self.output = f"Doing analysis at TEMP = {temperature:f} and TNOM = 27.000000"
         self.runs = 0
         self.asked = []
         self.loaded = None
+        self.instances = deck.INSTANCES
 
     def __enter__(self):
         return self
@@ -42,9 +54,11 @@ class FakeSession:
         pass
 
     def load(self, path):
-        self.loaded = Path(path).read_text().splitlines()[0]
-        assert self.loaded in ("Lazel critical charge in hold, Nwise and 6T cells",
-                               "Lazel neighbours of a struck Nwise cell on one vsb line")
+        text = Path(path).read_text()
+        self.loaded = text.splitlines()[0]
+        assert self.loaded in (HOLD_TITLE, WRITE_TITLE, LINE_TITLE)
+        words = {line.split()[0] for line in text.splitlines() if line.strip()}
+        self.instances = [instance for instance in deck.INSTANCES + deck.WRITE_INSTANCES if instance.name in words]
 
     def upset(self, instance, values):
         charges = {node: values[instance.parameter(node)] for node in instance.struck}
@@ -52,52 +66,82 @@ class FakeSession:
         struck = [charge for charge in charges.values() if charge > 0]
         return single or len(struck) > 1 and sum(struck) >= self.pair or instance.name == self.stray
 
+    def wave(self, net, good):
+        return VDD * np.array(good) if net not in self.levels else np.full(len(good), self.levels[net])
+
     def run(self, values, analysis, names, stop):
-        if self.loaded.startswith("Lazel neighbours"):
-            return self.run_column(values, names, stop)
-        assert set(values) == {instance.parameter(node) for instance in deck.INSTANCES for node in instance.struck}
+        if self.loaded == LINE_TITLE:
+            return self.run_line(values, names, stop)
+        write = self.loaded == WRITE_TITLE
+        assert analysis == (deck.WRITE.analysis if write else deck.ANALYSIS)
+        assert set(values) == {instance.parameter(node) for instance in self.instances for node in instance.struck}
         self.asked.append(dict(values))
         self.runs += 1
-        waves = {"time": np.array([0.0, deck.STRIKE_START, stop])}
-        for instance in deck.INSTANCES:
+        if write:
+            # before the write, at the strike, inside the window and at the judgement
+            time = [0.0, deck.WRITE_QUIET, deck.WRITE.before, deck.WRITE_STRIKE_START, 2e-9, stop]
+        else:
+            time = [0.0, deck.HELD_BEFORE, deck.STRIKE_START, stop]
+        waves = {"time": np.array(time)}
+        for instance in self.instances:
             upset = self.upset(instance, values)
             for node in instance.storage:
                 stored = instance.stored(node)
-                waves[f"v({instance.net(node)})"] = VDD * np.array([stored, stored, 1 - stored if upset else stored])
+                levels = [stored] * (len(time) - 1) + [1 - stored if upset else stored]
+                waves[f"v({instance.net(node)})"] = self.wave(instance.net(node), levels)
+            if write:
+                reaches, stays = deck.write_levels(instance)
+                for net, (low, high) in reaches.items():
+                    waves[f"v({net})"] = self.wave(net, [0, 0, *[(low + high) / 2] * 3, 0])
+                for net, (low, high) in stays.items():
+                    waves[f"v({net})"] = self.wave(net, [(low + high) / 2] * len(time))
         assert set(waves) == {"time", *names}
         return waves
 
-    def run_column(self, values, names, stop):
+    def run_line(self, values, names, stop):
+        nodes = (*deck.NWISE["struck"], *ASSIST_LEVELS)
+        assert set(values) == {"struck_state", *(deck.neighbour_parameter(node) for node in nodes)}
         state = values["struck_state"]
-        struck = [node for node in deck.NWISE["struck"] if values[deck.neighbour_parameter(node)] != 0]
+        struck = [node for node in nodes if values[deck.neighbour_parameter(node)] != 0]
         assert len(struck) == 1
         node = struck[0]
         # a node storing 1 is pulled down by a positive charge, one storing 0 up by a negative one
-        stored = deck.Instance("x", state=state, **deck.NWISE).stored(node)
+        stored = ASSIST_LEVELS[node] if node in ASSIST_LEVELS else deck.Instance("x", state=state, **deck.NWISE).stored(node)
         assert values[deck.neighbour_parameter(node)] == (100.0 if stored else -100.0)
         self.asked.append(dict(values))
         self.runs += 1
-        upset_rows = set(self.neighbours.get((state, node), ()))
-        if not self.struck_holds:
-            upset_rows.add(deck.STRUCK_ROW)
-        waves = {"time": np.array([0.0, deck.STRIKE_START, stop])}
-        for row in range(deck.NEIGHBOURS + 1):
-            held = state if row == deck.STRUCK_ROW else deck.neighbour_state(row)
-            cell = deck.Instance(deck.neighbour_name(row), state=held, **deck.NWISE)
+        upset_columns = set(self.neighbours.get((state, node), ()))
+        if not self.struck_holds and node not in ASSIST_LEVELS:
+            upset_columns.add(deck.STRUCK_COLUMN)
+        time = [0.0, deck.HELD_BEFORE, deck.STRIKE_START + 0.2e-9, stop]
+        waves = {"time": np.array(time)}
+        for column in deck.LINE_COLUMNS:
+            held = state if column == deck.STRUCK_COLUMN else deck.neighbour_state(column)
+            cell = deck.Instance(deck.neighbour_name(column), state=held, **deck.NWISE)
             for name in cell.storage:
                 level = cell.stored(name)
-                end = 1 - level if row in upset_rows else level
-                waves[f"v({cell.net(name)})"] = VDD * np.array([level, level, end])
+                end = 1 - level if column in upset_columns else level
+                waves[f"v({cell.net(name)})"] = self.wave(cell.net(name), [level, level, level, end])
+        waves[f"v({deck.FAR_END})"] = self.wave(deck.FAR_END, [0, 0, 0.025, 0])
+        waves["v(xassist.foot1)"] = self.wave("xassist.foot1", [1, 1, 0.5 if node == "foot1" else 1, 1])
+        waves["v(xassist.lift1)"] = self.wave("xassist.lift1", [0, 0, 0.25 if node == "lift1" else 0, 0])
         assert set(waves) == {"time", *names}
         return waves
 
 
-THRESHOLDS = {
+HOLD_THRESHOLDS = {
     ("xn1", "q"): 30.0, ("xn1", "qb"): 66.0,
     ("xn0", "q"): 66.0, ("xn0", "qb"): 31.0, ("xn0", "p"): 44.0,
     ("xs1", "q"): 10.0, ("xs1", "qb"): 68.0,
     ("xs0", "q"): 68.0, ("xs0", "qb"): 10.4,
 }
+WRITE_THRESHOLDS = {
+    ("xhalf1", "q"): 45.0, ("xhalf1", "qb"): 53.0, ("xhalf1", "pb"): 61.5,
+    ("xhalf0", "q"): 53.0, ("xhalf0", "qb"): 46.0, ("xhalf0", "p"): 61.5,
+    ("xother1", "qb"): 55.4, ("xother1", "pb"): 61.4,
+    ("xother0", "q"): 55.4, ("xother0", "p"): 61.4,
+}
+THRESHOLDS = {**HOLD_THRESHOLDS, **WRITE_THRESHOLDS}
 
 
 def inputs(tmp_path, temperature=27.0):
@@ -126,13 +170,32 @@ def test_figures_from_known_thresholds(tmp_path):
     assert found["ratio"] == pytest.approx(3.0, abs=0.02)
     assert found["double_node_upsets"] == 0
     assert found["neighbour_upsets"] == 0
-    assert len(found) == 15
+    assert len(found) == 15 + 16 + 2
     assert any("nwise p in state 1 survives 100 fC, reported as at least 100 fC" in note for note in notes)
     assert all(" = " not in note for note in notes)
     # The cells share their runs, so the longest lane sets their number: xn0 has three searches of twelve
-    # trials. Twice its search starts at zero charge while every other cell stands at zero too, a run
-    # already made. Then six pairs and six neighbour strikes.
-    assert runs == 3 * 12 - 2 + 6 + 6
+    # trials, of which the last two skip the trial without charge. Then six pairs. The half-selected
+    # cells' lanes take 12 + 11 + 1 + 11 trials, and the other row's 2 + 11 + 1 + 11. Then eight strikes
+    # on the row line.
+    assert runs == (3 * 12 - 2 + 6) + 35 + 25 + 8
+
+
+def test_write_figures_from_known_thresholds(tmp_path):
+    lines, notes, runs = run_fake(tmp_path)
+    found = figures(lines)
+    assert found["write_half_q_state1_fc"] == pytest.approx(45.0, abs=0.05)
+    assert found["write_half_qb_state0_fc"] == pytest.approx(46.0, abs=0.05)
+    assert found["write_half_pb_state1_fc"] == pytest.approx(61.5, abs=0.05)
+    assert found["write_column_q_state0_fc"] == pytest.approx(55.4, abs=0.05)
+    assert found["write_column_p_state0_fc"] == pytest.approx(61.4, abs=0.05)
+    assert found["write_half_p_state1_fc"] == 100
+    assert found["write_column_pb_state0_fc"] == 100
+    assert found["nwise_write_min_fc"] == pytest.approx(45.0, abs=0.05)
+    assert found["ratio_write"] == pytest.approx(4.5, abs=0.02)
+    assert any("lowest node during a write: the half-selected cell of the written row, q in state 1" in note for note in notes)
+    assert any("write_column pb in state 0 survives 100 fC, reported as at least 100 fC" in note for note in notes)
+    assert [line.split(" = ")[0] for line in lines if line.startswith("write_")] == \
+        [instance.figure(node) for instance in deck.WRITE_INSTANCES for node in ("q", "qb", "p", "pb")]
 
 
 def test_lowest_node_in_the_other_order(tmp_path):
@@ -146,6 +209,72 @@ def test_lowest_node_in_the_other_order(tmp_path):
     assert any("nwise qb in state 0, cell6t qb in state 0" in note for note in notes)
 
 
+def test_lowest_write_node_in_the_other_order(tmp_path):
+    # the other row's cell lowest now, and the half-selected cell's lowest in the other state
+    swapped = dict(THRESHOLDS)
+    swapped[("xhalf1", "q")], swapped[("xhalf0", "qb")] = 46.0, 45.5
+    swapped[("xother0", "q")] = 44.0
+    lines, notes, runs = run_fake(tmp_path, swapped)
+    found = figures(lines)
+    assert found["nwise_write_min_fc"] == pytest.approx(44.0, abs=0.05)
+    assert found["ratio_write"] == pytest.approx(4.4, abs=0.02)
+    assert any("lowest node during a write: a cell of another row on the written column, q in state 0" in note for note in notes)
+    swapped[("xother0", "q")] = 55.4
+    lines, notes, runs = run_fake(tmp_path, swapped)
+    assert figures(lines)["nwise_write_min_fc"] == pytest.approx(45.5, abs=0.05)
+    assert any("the half-selected cell of the written row, qb in state 0" in note for note in notes)
+
+
+def test_write_ratio_takes_the_lowest_6t_charge_in_hold(tmp_path):
+    lower = dict(THRESHOLDS)
+    lower[("xs0", "qb")] = 5.0
+    found = figures(run_fake(tmp_path, lower)[0])
+    assert found["cell6t_min_fc"] == pytest.approx(5.0, abs=0.05)
+    assert found["ratio_write"] == pytest.approx(9.0, abs=0.1)
+
+
+def test_write_strikes_every_storage_node(tmp_path):
+    asked = write_values(tmp_path)
+    struck = {name for values in asked for name, charge in values.items() if charge > 0}
+    assert struck == {instance.parameter(node) for instance in deck.WRITE_INSTANCES for node in ("q", "qb", "p", "pb")}
+
+
+def test_write_survivor_everywhere_is_a_bound(tmp_path):
+    lines, notes, runs = run_fake(tmp_path, HOLD_THRESHOLDS)
+    found = figures(lines)
+    assert found["nwise_write_min_fc"] == 100
+    assert found["ratio_write"] == pytest.approx(10.0, abs=0.01)
+    assert any("write ratio is a survivor" in note for note in notes)
+
+
+@pytest.mark.parametrize("net, volts, message", [
+    ("vsb1_xhalf1", 0.0, "vsb1_xhalf1 never comes between"),  # the written word's line never released
+    ("wl_xhalf0", 0.0, "wl_xhalf0 never comes between"),  # the written row's wordline never up
+    ("vsb0_xhalf0", 0.6, "vsb0_xhalf0 leaves"),  # the half-selected cell's own line released
+    ("bl_xother1", 1.2, "bl_xother1 never comes between"),  # the written column never driven
+    ("vsb1_xother0", 0.6, "vsb1_xother0 leaves"),  # another row's line released
+])
+def test_write_that_is_not_under_way_fails(tmp_path, net, volts, message):
+    with pytest.raises(SearchError, match=message):
+        run_fake(tmp_path, levels={net: volts})
+
+
+def test_cell_changed_before_the_write_strike_fails(tmp_path):
+    session = FakeSession(None, THRESHOLDS)
+    session.loaded, session.instances = WRITE_TITLE, [deck.WRITE_INSTANCES[0]]
+    bench = Bench(session, VDD, 27.0, session.instances, deck.WRITE, deck.write_levels)
+    original = session.run
+
+    def early(*arguments):
+        waves = original(*arguments)
+        waves["v(xhalf1.q)"][2] = 0.0
+        return waves
+
+    session.run = early
+    with pytest.raises(SearchError, match="xhalf1.q changed before the strike"):
+        bench.upsets(deck.WRITE_INSTANCES[0], {})
+
+
 def test_double_node_strikes_take_half_the_lowest_charge(tmp_path):
     # Two halves of 15 fC sum to 30 fC, under a pair threshold of 45 fC; whole charges would reach 60 fC.
     lines, notes, runs = run_fake(tmp_path, pair=45.0)
@@ -154,22 +283,33 @@ def test_double_node_strikes_take_half_the_lowest_charge(tmp_path):
     assert figures(lines)["double_node_upsets"] == 6
 
 
-def asked_values(tmp_path):
-    """The parameter values of every run that one measurement asked for."""
+def sessions(tmp_path, **options):
+    """The sessions that one measurement made."""
     made = []
 
     def session(log):
-        made.append(FakeSession(log, THRESHOLDS))
+        made.append(FakeSession(log, THRESHOLDS, **options))
         return made[-1]
 
     measure(inputs(tmp_path), session)
-    return made[0].asked
+    return made
+
+
+def asked_values(tmp_path):
+    """The parameter values of every hold run that one measurement asked for."""
+    hold = {instance.parameter(node) for instance in deck.INSTANCES for node in instance.struck}
+    return [values for values in sessions(tmp_path)[0].asked if set(values) == hold]
+
+
+def write_values(tmp_path):
+    write = {instance.parameter(node) for instance in deck.WRITE_INSTANCES for node in instance.struck}
+    return [values for values in sessions(tmp_path)[0].asked if set(values) <= write]
 
 
 def test_double_node_strikes_hit_both_nodes(tmp_path):
     asked = asked_values(tmp_path)
     strikes = [(instance, pair) for instance in deck.INSTANCES[:2] for pair in deck.PAIRS]
-    pairs = [values for values in asked if "struck_state" not in values][-6:]
+    pairs = asked[-6:]
     for values, (instance, (first, second)) in zip(pairs, strikes, strict=True):
         struck = {name for name, charge in values.items() if charge > 0}
         assert struck == {instance.parameter(first), instance.parameter(second)}
@@ -177,10 +317,14 @@ def test_double_node_strikes_hit_both_nodes(tmp_path):
 
 
 def test_neighbour_upsets_are_counted(tmp_path):
-    lines, notes, runs = run_fake(tmp_path, neighbours={(1, "qb"): [3], (0, "p"): [0, 14]})
-    assert figures(lines)["neighbour_upsets"] == 3
-    assert any("at qb of a cell storing 1: 1 of 15 neighbours upset (xc3)" in note for note in notes)
-    assert any("at p of a cell storing 0: 2 of 15 neighbours upset (xc0, xc14)" in note for note in notes)
+    lines, notes, runs = run_fake(tmp_path, neighbours={(1, "qb"): [3], (0, "p"): [1, 13], (1, "foot1"): [5, 15]})
+    assert figures(lines)["neighbour_upsets"] == 5
+    assert any("at qb of the far cell storing 1: 1 of 7 neighbours upset (xc3)" in note for note in notes)
+    assert any("at p of the far cell storing 0: 2 of 7 neighbours upset (xc1, xc13)" in note for note in notes)
+    assert any("at the assist's foot1, which fell to 0.60 V: 2 of 8 cells of the line upset (xc5, xc15)" in note
+               for note in notes)
+    assert any("at the assist's lift1, which rose to 0.30 V: 0 of 8 cells of the line upset" in note for note in notes)
+    assert any("far end of the line peaked at 30 mV" in note for note in notes)
 
 
 def test_struck_cell_upset_is_no_neighbour_upset(tmp_path):
@@ -190,16 +334,39 @@ def test_struck_cell_upset_is_no_neighbour_upset(tmp_path):
 
 
 def test_neighbour_strikes_cover_every_node_in_both_states(tmp_path):
-    asked = asked_values(tmp_path)
-    column = [values for values in asked if "struck_state" in values]
-    struck = {(values["struck_state"], node) for values in column for node in deck.NWISE["struck"]
+    line = [values for values in sessions(tmp_path)[0].asked if "struck_state" in values]
+    struck = {(values["struck_state"], node) for values in line for node in (*deck.NWISE["struck"], *ASSIST_LEVELS)
               if values[deck.neighbour_parameter(node)] != 0}
-    assert struck == {(state, node) for state in (0, 1) for node in ("q", "qb", "p")}
+    assert struck == {(state, node) for state in (0, 1) for node in ("q", "qb", "p")} | {(1, "foot1"), (1, "lift1")}
+    assert len(line) == 8
+
+
+def test_row_line_deck_has_a_distributed_line_to_the_far_cell():
+    text = deck.neighbour_text("header.spice", "cells.spice", "stdcells.spice")
+    assert text.splitlines()[0] == LINE_TITLE
+    assert "xassist vsb0 vsb1 wl rel rel vdd 0 backup_assist" in text
+    # eight segments from the assist to column 15, one cell at the end of each
+    assert [line.split()[1:3] for line in text.splitlines() if line.startswith("rl")] == \
+        [["vsb1", "l1"]] + [[f"l{segment - 1}", f"l{segment}"] for segment in range(2, 9)]
+    assert "xc15 bl15 blb15 wl l8 vdd 0 nwise_cell" in text
+    assert "xc1 bl1 blb1 wl l1 vdd 0 nwise_cell" in text
+    assert "rl1 vsb1 l1 8.4" in text and "cl8 l8 0 9.8f" in text
+    assert "bfoot1 xassist.foot1 0 i=charge_foot1*" in text
+
+
+def test_row_line_not_grounded_before_the_strike_fails(tmp_path):
+    with pytest.raises(SearchError, match="l8 is at 0.300 V"):
+        run_fake(tmp_path, levels={deck.FAR_END: 0.3})
+
+
+def test_assist_not_holding_before_the_strike_fails(tmp_path):
+    with pytest.raises(SearchError, match="xassist.lift1"):
+        run_fake(tmp_path, levels={"xassist.lift1": 0.6})
 
 
 def hold_bench(**options):
     session = FakeSession(None, THRESHOLDS, **options)
-    session.loaded = "Lazel critical charge in hold, Nwise and 6T cells"
+    session.loaded = HOLD_TITLE
     return session, Bench(session, VDD, 27.0)
 
 
@@ -207,6 +374,8 @@ def test_cell_that_upsets_unstruck_fails(tmp_path):
     # every cell is struck from the first run, at zero charge first
     with pytest.raises(SearchError, match="does not hold"):
         run_fake(tmp_path, stray="xs0")
+    with pytest.raises(SearchError, match="does not hold"):
+        run_fake(tmp_path, stray="xother1")
 
 
 def test_stray_upset_fails():

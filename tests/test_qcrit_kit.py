@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 
 from lazel import deck
-from lazel.qcrit import Bench, read_inputs
-from lazel.search import bisect
+from lazel.qcrit import Bench, line_strike, peak, read_inputs
+from lazel.search import SearchError, bisect
 from lazel.session import LIBRARY, NgspiceError, Session
 
 # These tests need ngspice's shared library and the IHP SG13G2 kit, and fail without them.
@@ -68,17 +68,62 @@ def test_command_fails_on_a_garbled_cell(tmp_path):
     assert " = " not in done.stdout
 
 
-def test_lowest_nodes_at_typical(tmp_path):
+@pytest.fixture(scope="module")
+def session(tmp_path_factory):
+    """One session for every test that simulates the kit's devices, because a second session that loads
+    the OSDI models in the same process finds them unknown."""
+    folder = tmp_path_factory.mktemp("session")
+    inputs = read_inputs(typical(folder))
+    with Session(folder / "ngspice.log") as session:
+        session.initialise(inputs.spiceinit)
+        yield session
+
+
+def test_lowest_nodes_at_typical(tmp_path, session):
     # Q storing 1, struck low, at tt: about 9.2 fC for the 6T cell, while the Nwise cell survives the full range.
     inputs = read_inputs(typical(tmp_path))
     (tmp_path / "qcrit.sp").write_text(deck.text(inputs.header, inputs.netlist, inputs.stdcells))
-    with Session(tmp_path / "ngspice.log") as session:
-        session.initialise(inputs.spiceinit)
-        session.load(tmp_path / "qcrit.sp")
-        bench = Bench(session, inputs.vdd, inputs.temperature)
-        found = {}
-        for instance in (deck.INSTANCES[0], deck.INSTANCES[2]):
-            found[instance.label] = bisect(lambda charge: bench.upsets(instance, {instance.parameter("q"): charge}))
+    session.load(tmp_path / "qcrit.sp")
+    bench = Bench(session, inputs.vdd, inputs.temperature)
+    found = {}
+    for instance in (deck.INSTANCES[0], deck.INSTANCES[2]):
+        found[instance.label] = bisect(lambda charge: bench.upsets(instance, {instance.parameter("q"): charge}))
     assert 8 < found["cell6t"].charge < 13
     assert not found["cell6t"].survived
     assert found["nwise"].survived
+
+
+def write_bench(tmp_path, session, inputs, label):
+    instances = tuple(instance for instance in deck.WRITE_INSTANCES if instance.label == label)
+    (tmp_path / "write.sp").write_text(deck.write_text(inputs.header, inputs.netlist, inputs.stdcells, instances))
+    session.load(tmp_path / "write.sp")
+    return Bench(session, inputs.vdd, inputs.temperature, instances, deck.WRITE, deck.write_levels)
+
+
+def test_half_selected_cell_at_typical(tmp_path, session):
+    # QB of the half-selected cell storing 1, struck up while the row's other line is released: about 98 fC at tt
+    bench = write_bench(tmp_path, session, read_inputs(typical(tmp_path)), "write_half")
+    cell = deck.WRITE_INSTANCES[0]
+    assert not bench.upsets(cell, {})
+    assert not bench.upsets(cell, {cell.parameter("qb"): 90.0})
+    assert bench.upsets(cell, {cell.parameter("qb"): 100.0})
+
+
+def test_write_without_a_release_fails(tmp_path, session):
+    cells = "".join((ROOT / "spice" / name).read_text() for name in CELL_FILES[:2]) + \
+        (CASES / "backup_assist_never_released.sp").read_text()
+    bench = write_bench(tmp_path, session, read_inputs(typical(tmp_path, cells)), "write_half")
+    with pytest.raises(SearchError, match="vsb1_xhalf1 never comes between"):
+        bench.upsets(deck.WRITE_INSTANCES[0], {})
+
+
+def test_row_line_at_typical(tmp_path, session):
+    # P storing 0 struck up at the far end: no cell changes, and the line's far end rises by about 40 mV
+    inputs = read_inputs(typical(tmp_path))
+    (tmp_path / "neighbours.sp").write_text(deck.neighbour_text(inputs.header, inputs.netlist, inputs.stdcells))
+    session.load(tmp_path / "neighbours.sp")
+    wrong, waves = line_strike(session, inputs, 0, "p")
+    assert wrong == []
+    assert 0.025 < peak(waves, deck.FAR_END) < 0.065
+    wrong, waves = line_strike(session, inputs, 1, "qb")
+    assert wrong == [deck.neighbour_name(deck.STRUCK_COLUMN)]

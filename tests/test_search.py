@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lazel.search import SearchError, Threshold, bisect, bisect_lanes, check_held, flipped, lowest
+from lazel.search import SearchError, Threshold, bisect, bisect_lanes, check_held, check_levels, flipped, lowest
 
 
 class Counter:
@@ -74,12 +74,20 @@ def test_lanes_find_what_bisect_finds():
 def test_lanes_share_runs():
     cells = Cells(LANE_THRESHOLDS)
     bisect_lanes(LANES, cells)
-    # the longest lane, three searches of twelve trials, sets the number of runs
-    assert len(cells.runs) == 36
+    # the longest lane sets the number of runs: three searches of twelve trials, less the two trials
+    # without charge that its first search has already made
+    assert len(cells.runs) == 34
     assert cells.runs[0] == {"a": ("a1", 0.0), "b": ("b1", 0.0), "c": ("c1", 0.0)}
     assert cells.runs[2] == {"a": ("a1", 50.0), "c": ("c1", 50.0)}
-    assert cells.runs[12] == {"a": ("a2", 0.0), "c": ("c2", 0.0)}
-    assert all(set(trials) == {"c"} for trials in cells.runs[24:])
+    assert cells.runs[12] == {"a": ("a2", 100.0), "c": ("c2", 100.0)}
+    assert all(set(trials) == {"c"} for trials in cells.runs[23:])
+
+
+def test_lanes_try_each_cell_without_charge_once():
+    cells = Cells(LANE_THRESHOLDS)
+    bisect_lanes(LANES, cells)
+    empty = [cell for trials in cells.runs for cell, (key, charge) in trials.items() if charge == 0.0]
+    assert sorted(empty) == ["a", "b", "c"]
 
 
 def test_lanes_in_the_other_order():
@@ -89,7 +97,7 @@ def test_lanes_in_the_other_order():
 
 def test_lane_upset_without_charge_fails():
     with pytest.raises(SearchError, match="does not hold"):
-        bisect_lanes(LANES, Cells({**LANE_THRESHOLDS, "c2": 0.0}))
+        bisect_lanes(LANES, Cells({**LANE_THRESHOLDS, "c1": 0.0}))
 
 
 def test_lane_answer_that_is_not_boolean_fails():
@@ -156,3 +164,21 @@ def test_held_state_is_checked():
     bad["v(xc.qb)"][1] = 0.4
     with pytest.raises(SearchError, match="xc.qb"):
         check_held(bad, STATE_1, 1.2, 1e-9)
+
+
+def write_waves():
+    time = np.array([0.0, 1e-9, 1.5e-9, 2e-9, 6e-9])
+    return {"time": time, "v(wl)": np.array([0.0, 0.0, 1.2, 1.2, 0.0]), "v(vsb)": np.array([0.0, 0.01, 0.03, 0.02, 0.0])}
+
+
+def test_levels_reached_and_kept_in_the_window():
+    waves = write_waves()
+    check_levels(waves, {"wl": (0.9, 1.1)}, {"vsb": (-0.1, 0.1)}, 1.2, 0.5e-9, 3e-9)
+    with pytest.raises(SearchError, match="wl never comes between"):
+        check_levels(waves, {"wl": (0.9, 1.1)}, {}, 1.2, 0.5e-9, 1.2e-9)
+    with pytest.raises(SearchError, match="vsb leaves"):
+        check_levels(waves, {}, {"vsb": (-0.1, 0.02)}, 1.2, 0.5e-9, 3e-9)
+    # the same bounds judged outside the window pass
+    check_levels(waves, {}, {"vsb": (-0.1, 0.02)}, 1.2, 2e-9, 6e-9)
+    with pytest.raises(SearchError, match="no time point"):
+        check_levels(waves, {}, {"vsb": (-0.1, 0.1)}, 1.2, 3e-9, 4e-9)

@@ -191,3 +191,38 @@ The access deck's standby current took in the tail of the clock edge. Its window
 The CI run of 1970c71, with the shorter delayed clock, the offset search's starting guess and the settled standby window, passed both configurations in 39.5 minutes and took 211.8 core-minutes (211.0 user, 0.8 system), the best so far and still over the budget of 200. By the run folders' file times the checkerboard took 126.5 core-minutes, 12.0 to 12.4 minutes a run against 11.8 to 12.6 in the run of 2552b8a with 6.5% more iterations, so the host was again slower, and ss, pattern 1 stopped with 'timestep too small' at 96.8 ns and ran again at reltol=5e-4 (17.3 minutes, 544.9 mV, 256 bits), a new stop with the new timing. The offset search took 10.7 core-minutes against 16.3, the model bench 16.2 against 17.7 and the distinct deck 12.8 against 14.8. The budget stays in `signoff/pending` with 211.8 core-minutes as its best figure. The CI run of 8018894 an hour later, with the same circuit and benches and only documents and a comment changed, gave the same figures and took 256.1 core-minutes in 48.9 minutes, with checkerboard runs of 13.1 to 15.3 minutes against 12.0 to 12.4: the host's drift alone moved the total by a fifth. The run of 5007f0d after it, again only documents changed, took 274.7 core-minutes in 51.9 minutes with checkerboard runs of 15.0 to 16.4 minutes and the same figures.
 
 Where the macro decks' time goes, from `.options acct` on the access deck at tt, 125 C (scratch, 2026-12-24): 91.2 of 98.5 s of analysis went to loading the devices, 3.3 s to factoring the matrix and 0.8 s to solving it, with 7.6 s more to expand the subcircuits before the run. That is 27 ms a Newton iteration for 3,552 PSP 103 devices, 7.7 us each, so only fewer device evaluations save time. `bypass=1` changed neither the iterations nor the figures, so the OSDI devices are evaluated at every iteration whatever their terminals did. The device count is set by the macro: 2,760 in the array (360 of them in the extracted tile with its dummy ring), 790 in the periphery, and the benches' kit buffers. The cycles are set by the specification: each checkerboard run writes and reads 32 words after one idle cycle. What is left is Newton iterations a cycle, about 440 after the changes above, and every setting that cut them further moved a figure or stopped a run. At 27 ms an iteration, ten checkerboard runs of 65 cycles cost about 130 core-minutes, so with the rest of CI at 85 core-minutes the budget of 200 is out of reach on this host without weakening what the benches check.
+
+## A cell on a released column line was the weakest cell
+
+The column design released one `vsb` line per column, down all 16 rows, for every write, and its benches struck cells only in hold. The design review's one-cell runs struck an unwritten cell on a released column (the column's footer, follower and 60 fF on the line, the release high from 0.8 to 2.5 ns, the strike at 1.3 ns). Q storing 1 upset at 4.0 to 4.6 fC and P storing 0 at 2.2 to 2.4 fC at tt, ss -40 C and fs 125 C, below the 6T cell's 6.5 to 9.3 fC and far below the same cell's 55 fC and more in hold. The cause is the assist itself: with `vsb` lifted to about vdd less a threshold, N6 sits near its threshold, so the weak P3 lifts PB after a small dip of Q, which is exactly how the write works. Each write exposed 128 cells for about 1.5 ns, so the macro's upset rate under a busy register file was set by those windows and not by the hold figures.
+
+Each row now has two lines, one a word, and the row's own `backup_assist` releases a line only while the row's wordline and that line's `rel0` or `rel1` are high. No cell outside the written word sits on a released line. The unwritten cells keep a grounded line: the row's other word sees an ordinary read disturb, and the cells of other rows on the written column see their bitline driven low with their access devices off.
+
+## Release end timed from the wordline enable
+
+The plan expected that gating the release by the wordline would leave the column design's release, which ended 0.64 ns after the far-end wordline at ss, -40 C, only about 0.1 ns long, and lose the write. The first run of the row assists with that release chain unchanged (six long-channel stages from the buffered clock, scratch cellwrite runs at five corners, both ends, with and without the 4-sigma shifts) wrote at every point, with 0.26 ns from the far-end cell's backup flip to the release's end at ff, -40 C and 0.30 to 0.61 ns elsewhere. The line starts to rise 0.19 ns after the far-end wordline at ss rather than 0.7 ns later, because the assist sits beside the wordline driver and takes the wordline at its near end.
+
+The chain now starts from `wlen`, which adds the wordline enable's delay and its wire. With eight stages the margin grew to 0.51 to 1.18 ns, but the cell's write took 1.63 ns from the wordline at ss, 125 C against the `cell_write_time` row's 1.4 ns, because P falls only once the line is grounded again. Six stages from `wlen` give 0.36 to 0.84 ns of margin and 1.28 ns at ss, 125 C, with the shifts or without them.
+
+## Gating of the row assists
+
+The plan offered two forms of each line's release logic: (a) a NAND2 of the wordline and `rel` on the footer's gate and an inverter on the follower's gate, 16 devices a row, and (b) two parallel footers gated by the row NAND's output and by `rel` inverted, with two followers in series gated by the wordline and by `rel`, 8 devices a row with no logic gates. Both were run on the access deck at tt, 27 C with `.options acct`, the tile as its schematic and the same `timing_control` (scratch runs, 2026-12-24), with (b)'s followers at 12 um and its `rel` and `reln` drivers sized for 16 rows so that it lifts a line about as fast as (a).
+
+| Access deck, tt, 27 C | (a) NAND2 and inverter | (b) parallel footers, series followers |
+|---|---|---|
+| MOSFETs in the macro | 3742 | 3626 |
+| Newton iterations | 3504 | 3425 |
+| accepted / rejected time points | 706 / 163 | 706 / 166 |
+| clk to the far-end wordline | 0.514 ns | 0.679 ns |
+| split at sense enable | 631.7 mV | 215.1 mV |
+| supply charge of a write cycle | 1.79 pC | 2.62 pC |
+
+Over five runs (tt at two tolerances, ss at both ends, sf -40 C) form (b) took -2.3% to +3.8% of form (a)'s iterations, so neither form adds iterations that the other saves. Form (b) hangs about 20 fF of follower gate on each wordline and 30 fF of footer gate on the row NAND's output, which delays the wordline by 0.17 ns at tt and 0.26 ns at ss, -40 C. Sense enable is timed from the clock, so the split fell to 3 to 9 mV at ss and sf, -40 C against the 120 mV row, and doubling the row NAND won back only half of it at tt. Its global `rel` and `reln` lines switch about 620 fF each write against 100 fF, 0.99 pJ more a write. Form (a) is used.
+
+## Strikes during a write
+
+The first write deck held the written row's wordline high for 2 ns around the strike. In the macro it stays high for the whole high phase, and with the wordline held to 5 ns the half-selected cell's Q storing 1 fell from 94.7 to 86.5 fC at ss, -40 C, while the lowest node (QB storing 0, 63.2 fC) did not move (scratch `signoff sim` runs). The deck now holds the wordline and keeps the bitlines floating for 4 ns, and releases the other word's line for 2 ns, longer than the macro's 0.7 to 1.2 ns.
+
+The half-selected cell is weaker than in hold at ss, 125 C (45.95 fC against 55.42 fC, QB storing 0), because the strike lands while the bitline on its 0 side is still high and works with the read disturb. Its ratio to the 6T cell's hold charge is still 6.97 there. The figure depends on the strike's instant: at fs, 125 C strikes at 1.2, 1.3, 1.5, 2.0 and 2.6 ns gave 63.2, 59.2, 61.0, 78.1 and 78.8 fC, so the 1.5 ns strike of the bench is within about 2 fC of the lowest instant sampled.
+
+A second ngspice session in one Python process that loads the OSDI models again reports them unknown ("Unknown model type pspnqs103va"), so the kit tests of the critical-charge search share one session.
