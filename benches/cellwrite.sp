@@ -147,73 +147,73 @@ cblb15 blb15 0 28f
 
 * ROW 15
 * Both words of the row as transistors on their two lines. Each line runs from the assist at column 0
-* past all 16 columns, in segments of one cell: 4.2 ohm (67 ohm of minimum Metal3 over 131 um) and
-* 4.9 fF (0.6 fF/um of the drawn column line over 8.2 um).
+* past all 16 columns, in segments of one cell of the drawn line: 1.6 ohm (0.196 ohm/um of 0.45 um Metal3)
+* and 3.84 fF of wire and risers.
 xba15 vsb0_15 vsb1_15 wl15 rel0 rel1 vdd 0 backup_assist
-rl0c0 vsb0_15 l0c0 4.2
-cl0c0 l0c0 0 4.9f
-rl1c0 vsb1_15 l1c0 4.2
-cl1c0 l1c0 0 4.9f
-rl0c1 l0c0 l0c1 4.2
-cl0c1 l0c1 0 4.9f
-rl1c1 l1c0 l1c1 4.2
-cl1c1 l1c1 0 4.9f
-rl0c2 l0c1 l0c2 4.2
-cl0c2 l0c2 0 4.9f
-rl1c2 l1c1 l1c2 4.2
-cl1c2 l1c2 0 4.9f
-rl0c3 l0c2 l0c3 4.2
-cl0c3 l0c3 0 4.9f
-rl1c3 l1c2 l1c3 4.2
-cl1c3 l1c3 0 4.9f
-rl0c4 l0c3 l0c4 4.2
-cl0c4 l0c4 0 4.9f
-rl1c4 l1c3 l1c4 4.2
-cl1c4 l1c4 0 4.9f
-rl0c5 l0c4 l0c5 4.2
-cl0c5 l0c5 0 4.9f
-rl1c5 l1c4 l1c5 4.2
-cl1c5 l1c5 0 4.9f
-rl0c6 l0c5 l0c6 4.2
-cl0c6 l0c6 0 4.9f
-rl1c6 l1c5 l1c6 4.2
-cl1c6 l1c6 0 4.9f
-rl0c7 l0c6 l0c7 4.2
-cl0c7 l0c7 0 4.9f
-rl1c7 l1c6 l1c7 4.2
-cl1c7 l1c7 0 4.9f
-rl0c8 l0c7 l0c8 4.2
-cl0c8 l0c8 0 4.9f
-rl1c8 l1c7 l1c8 4.2
-cl1c8 l1c8 0 4.9f
-rl0c9 l0c8 l0c9 4.2
-cl0c9 l0c9 0 4.9f
-rl1c9 l1c8 l1c9 4.2
-cl1c9 l1c9 0 4.9f
-rl0c10 l0c9 l0c10 4.2
-cl0c10 l0c10 0 4.9f
-rl1c10 l1c9 l1c10 4.2
-cl1c10 l1c10 0 4.9f
-rl0c11 l0c10 l0c11 4.2
-cl0c11 l0c11 0 4.9f
-rl1c11 l1c10 l1c11 4.2
-cl1c11 l1c11 0 4.9f
-rl0c12 l0c11 l0c12 4.2
-cl0c12 l0c12 0 4.9f
-rl1c12 l1c11 l1c12 4.2
-cl1c12 l1c12 0 4.9f
-rl0c13 l0c12 l0c13 4.2
-cl0c13 l0c13 0 4.9f
-rl1c13 l1c12 l1c13 4.2
-cl1c13 l1c13 0 4.9f
-rl0c14 l0c13 l0c14 4.2
-cl0c14 l0c14 0 4.9f
-rl1c14 l1c13 l1c14 4.2
-cl1c14 l1c14 0 4.9f
-rl0c15 l0c14 l0c15 4.2
-cl0c15 l0c15 0 4.9f
-rl1c15 l1c14 l1c15 4.2
-cl1c15 l1c15 0 4.9f
+rl0c0 vsb0_15 l0c0 1.6
+cl0c0 l0c0 0 3.84f
+rl1c0 vsb1_15 l1c0 1.6
+cl1c0 l1c0 0 3.84f
+rl0c1 l0c0 l0c1 1.6
+cl0c1 l0c1 0 3.84f
+rl1c1 l1c0 l1c1 1.6
+cl1c1 l1c1 0 3.84f
+rl0c2 l0c1 l0c2 1.6
+cl0c2 l0c2 0 3.84f
+rl1c2 l1c1 l1c2 1.6
+cl1c2 l1c2 0 3.84f
+rl0c3 l0c2 l0c3 1.6
+cl0c3 l0c3 0 3.84f
+rl1c3 l1c2 l1c3 1.6
+cl1c3 l1c3 0 3.84f
+rl0c4 l0c3 l0c4 1.6
+cl0c4 l0c4 0 3.84f
+rl1c4 l1c3 l1c4 1.6
+cl1c4 l1c4 0 3.84f
+rl0c5 l0c4 l0c5 1.6
+cl0c5 l0c5 0 3.84f
+rl1c5 l1c4 l1c5 1.6
+cl1c5 l1c5 0 3.84f
+rl0c6 l0c5 l0c6 1.6
+cl0c6 l0c6 0 3.84f
+rl1c6 l1c5 l1c6 1.6
+cl1c6 l1c6 0 3.84f
+rl0c7 l0c6 l0c7 1.6
+cl0c7 l0c7 0 3.84f
+rl1c7 l1c6 l1c7 1.6
+cl1c7 l1c7 0 3.84f
+rl0c8 l0c7 l0c8 1.6
+cl0c8 l0c8 0 3.84f
+rl1c8 l1c7 l1c8 1.6
+cl1c8 l1c8 0 3.84f
+rl0c9 l0c8 l0c9 1.6
+cl0c9 l0c9 0 3.84f
+rl1c9 l1c8 l1c9 1.6
+cl1c9 l1c9 0 3.84f
+rl0c10 l0c9 l0c10 1.6
+cl0c10 l0c10 0 3.84f
+rl1c10 l1c9 l1c10 1.6
+cl1c10 l1c10 0 3.84f
+rl0c11 l0c10 l0c11 1.6
+cl0c11 l0c11 0 3.84f
+rl1c11 l1c10 l1c11 1.6
+cl1c11 l1c11 0 3.84f
+rl0c12 l0c11 l0c12 1.6
+cl0c12 l0c12 0 3.84f
+rl1c12 l1c11 l1c12 1.6
+cl1c12 l1c12 0 3.84f
+rl0c13 l0c12 l0c13 1.6
+cl0c13 l0c13 0 3.84f
+rl1c13 l1c12 l1c13 1.6
+cl1c13 l1c13 0 3.84f
+rl0c14 l0c13 l0c14 1.6
+cl0c14 l0c14 0 3.84f
+rl1c14 l1c13 l1c14 1.6
+cl1c14 l1c14 0 3.84f
+rl0c15 l0c14 l0c15 1.6
+cl0c15 l0c15 0 3.84f
+rl1c15 l1c14 l1c15 1.6
+cl1c15 l1c15 0 3.84f
 xr15c0 bl0 blb0 wl15 l0c0 vdd 0 nwise_cell
 xr15c1 bl1 blb1 wl15 l1c1 vdd 0 nwise_cell
 xr15c2 bl2 blb2 wl15 l0c2 vdd 0 nwise_cell
@@ -230,37 +230,37 @@ xr15c12 bl12 blb12 wl15 l0c12 vdd 0 nwise_cell
 xr15c13 bl13 blb13 wl15 l1c13 vdd 0 nwise_cell
 xr15c14 bl14 blb14 wl15 l0c14 vdd 0 nwise_cell
 xc bl15 blb15 wl15 l1c15 vdd 0 nwise_cell   $ the far-end cell, bit 7 of word 31
-cwl15 wl15 0 30f     $ wire
+cwl15 wl15 0 49f     $ wire
 
 * OTHER ROWS ON COLUMN 15
 * Two cells of word 29 and 27 with their rows' assists, in opposite states, each on a lumped line of
-* 85 fF: the wire and the sources of the line's other seven cells.
+* 89 fF: the wire and the line's other seven cells.
 xba14 vsb0_14 vsb1_14 wl14 rel0 rel1 vdd 0 backup_assist
 xr14 bl15 blb15 wl14 vsb1_14 vdd 0 nwise_cell
-cvsb0_14 vsb0_14 0 85f
-cvsb1_14 vsb1_14 0 85f
+cvsb0_14 vsb0_14 0 89f
+cvsb1_14 vsb1_14 0 89f
 xba13 vsb0_13 vsb1_13 wl13 rel0 rel1 vdd 0 backup_assist
 xr13 bl15 blb15 wl13 vsb1_13 vdd 0 nwise_cell
-cvsb0_13 vsb0_13 0 85f
-cvsb1_13 vsb1_13 0 85f
+cvsb0_13 vsb0_13 0 89f
+cvsb1_13 vsb1_13 0 89f
 
 * WORDLINES
-* Wire and the access gates of 16 cells, 0.6 fF each, where the row's cells are not drawn.
-cwl0 wl0 0 40f
-cwl1 wl1 0 40f
-cwl2 wl2 0 40f
-cwl3 wl3 0 40f
-cwl4 wl4 0 40f
-cwl5 wl5 0 40f
-cwl6 wl6 0 40f
-cwl7 wl7 0 40f
-cwl8 wl8 0 40f
-cwl9 wl9 0 40f
-cwl10 wl10 0 40f
-cwl11 wl11 0 40f
-cwl12 wl12 0 40f
-cwl13 wl13 0 40f
-cwl14 wl14 0 40f
+* 49 fF of wire and the access gates of 16 cells, 0.6 fF each, where the row's cells are not drawn.
+cwl0 wl0 0 58f
+cwl1 wl1 0 58f
+cwl2 wl2 0 58f
+cwl3 wl3 0 58f
+cwl4 wl4 0 58f
+cwl5 wl5 0 58f
+cwl6 wl6 0 58f
+cwl7 wl7 0 58f
+cwl8 wl8 0 58f
+cwl9 wl9 0 58f
+cwl10 wl10 0 58f
+cwl11 wl11 0 58f
+cwl12 wl12 0 58f
+cwl13 wl13 0 58f
+cwl14 wl14 0 58f
 
 * STATES
 * The inputs are set as well, because the operating point fails at ss, -40 C without them.

@@ -54,8 +54,8 @@ cbl15 bl15 0 15f
 cblb15 blb15 0 15f
 
 * BACKUP ASSISTS AND ROW LINES
-* One assist a row, all on the one low wordline net. Each line carries 79 fF of wire (0.6 fF/um over
-* 131 um) and about 0.8 fF of backup sources for each of its cells that is not a transistor here.
+* One assist a row, all on the one low wordline net. Each line carries 61.5 fF of wire and
+* risers and about 4 fF for each of its cells that is not a transistor here (the drawn tile's extraction).
 xba0 vsb0_0 vsb1_0 wl rel rel vdd 0 backup_assist
 xba1 vsb0_1 vsb1_1 wl rel rel vdd 0 backup_assist
 xba2 vsb0_2 vsb1_2 wl rel rel vdd 0 backup_assist
@@ -72,38 +72,38 @@ xba12 vsb0_12 vsb1_12 wl rel rel vdd 0 backup_assist
 xba13 vsb0_13 vsb1_13 wl rel rel vdd 0 backup_assist
 xba14 vsb0_14 vsb1_14 wl rel rel vdd 0 backup_assist
 xba15 vsb0_15 vsb1_15 wl rel rel vdd 0 backup_assist
-cvsb0_0 vsb0_0 0 85f
-cvsb1_0 vsb1_0 0 84f
-cvsb0_1 vsb0_1 0 85f
-cvsb1_1 vsb1_1 0 84f
-cvsb0_2 vsb0_2 0 85f
-cvsb1_2 vsb1_2 0 84f
-cvsb0_3 vsb0_3 0 85f
-cvsb1_3 vsb1_3 0 84f
-cvsb0_4 vsb0_4 0 85f
-cvsb1_4 vsb1_4 0 84f
-cvsb0_5 vsb0_5 0 85f
-cvsb1_5 vsb1_5 0 84f
-cvsb0_6 vsb0_6 0 85f
-cvsb1_6 vsb1_6 0 84f
-cvsb0_7 vsb0_7 0 85f
-cvsb1_7 vsb1_7 0 84f
-cvsb0_8 vsb0_8 0 85f
-cvsb1_8 vsb1_8 0 84f
-cvsb0_9 vsb0_9 0 85f
-cvsb1_9 vsb1_9 0 84f
-cvsb0_10 vsb0_10 0 85f
-cvsb1_10 vsb1_10 0 84f
-cvsb0_11 vsb0_11 0 85f
-cvsb1_11 vsb1_11 0 84f
-cvsb0_12 vsb0_12 0 85f
-cvsb1_12 vsb1_12 0 84f
-cvsb0_13 vsb0_13 0 85f
-cvsb1_13 vsb1_13 0 84f
-cvsb0_14 vsb0_14 0 85f
-cvsb1_14 vsb1_14 0 84f
-cvsb0_15 vsb0_15 0 85f
-cvsb1_15 vsb1_15 0 84f
+cvsb0_0 vsb0_0 0 93f
+cvsb1_0 vsb1_0 0 89f
+cvsb0_1 vsb0_1 0 93f
+cvsb1_1 vsb1_1 0 89f
+cvsb0_2 vsb0_2 0 93f
+cvsb1_2 vsb1_2 0 89f
+cvsb0_3 vsb0_3 0 93f
+cvsb1_3 vsb1_3 0 89f
+cvsb0_4 vsb0_4 0 93f
+cvsb1_4 vsb1_4 0 89f
+cvsb0_5 vsb0_5 0 93f
+cvsb1_5 vsb1_5 0 89f
+cvsb0_6 vsb0_6 0 93f
+cvsb1_6 vsb1_6 0 89f
+cvsb0_7 vsb0_7 0 93f
+cvsb1_7 vsb1_7 0 89f
+cvsb0_8 vsb0_8 0 93f
+cvsb1_8 vsb1_8 0 89f
+cvsb0_9 vsb0_9 0 93f
+cvsb1_9 vsb1_9 0 89f
+cvsb0_10 vsb0_10 0 93f
+cvsb1_10 vsb1_10 0 89f
+cvsb0_11 vsb0_11 0 93f
+cvsb1_11 vsb1_11 0 89f
+cvsb0_12 vsb0_12 0 93f
+cvsb1_12 vsb1_12 0 89f
+cvsb0_13 vsb0_13 0 93f
+cvsb1_13 vsb1_13 0 89f
+cvsb0_14 vsb0_14 0 93f
+cvsb1_14 vsb1_14 0 89f
+cvsb0_15 vsb0_15 0 93f
+cvsb1_15 vsb1_15 0 89f
 
 * TEST CURRENT
 * A 20 uA sink, near the cell's read current, is switched onto bl15 at 1 ns. The capacitance is the

@@ -156,8 +156,8 @@ cbl15 bl15 0 15f
 cblb15 blb15 0 15f
 
 * BACKUP ASSISTS AND ROW LINES
-* Every row has its own assist on its wordline. Each line carries 79 fF of wire (0.6 fF/um over 131 um)
-* and about 0.8 fF of backup sources for each of its cells that is not a transistor here.
+* Every row has its own assist on its wordline. Each line carries 61.5 fF of wire and
+* risers and about 4 fF for each of its cells that is not a transistor here (the drawn tile's extraction).
 xba0 vsb0_0 vsb1_0 wl0 rel0 rel1 vdd 0 backup_assist
 xba1 vsb0_1 vsb1_1 wl1 rel0 rel1 vdd 0 backup_assist
 xba2 vsb0_2 vsb1_2 wl2 rel0 rel1 vdd 0 backup_assist
@@ -174,57 +174,57 @@ xba12 vsb0_12 vsb1_12 wl12 rel0 rel1 vdd 0 backup_assist
 xba13 vsb0_13 vsb1_13 wl13 rel0 rel1 vdd 0 backup_assist
 xba14 vsb0_14 vsb1_14 wl14 rel0 rel1 vdd 0 backup_assist
 xba15 vsb0_15 vsb1_15 wl15 rel0 rel1 vdd 0 backup_assist
-cvsb0_0 vsb0_0 0 85f
-cvsb1_0 vsb1_0 0 84f
-cvsb0_1 vsb0_1 0 85f
-cvsb1_1 vsb1_1 0 84f
-cvsb0_2 vsb0_2 0 85f
-cvsb1_2 vsb1_2 0 84f
-cvsb0_3 vsb0_3 0 85f
-cvsb1_3 vsb1_3 0 84f
-cvsb0_4 vsb0_4 0 85f
-cvsb1_4 vsb1_4 0 84f
-cvsb0_5 vsb0_5 0 85f
-cvsb1_5 vsb1_5 0 84f
-cvsb0_6 vsb0_6 0 85f
-cvsb1_6 vsb1_6 0 84f
-cvsb0_7 vsb0_7 0 85f
-cvsb1_7 vsb1_7 0 84f
-cvsb0_8 vsb0_8 0 85f
-cvsb1_8 vsb1_8 0 84f
-cvsb0_9 vsb0_9 0 85f
-cvsb1_9 vsb1_9 0 84f
-cvsb0_10 vsb0_10 0 85f
-cvsb1_10 vsb1_10 0 84f
-cvsb0_11 vsb0_11 0 85f
-cvsb1_11 vsb1_11 0 84f
-cvsb0_12 vsb0_12 0 85f
-cvsb1_12 vsb1_12 0 84f
-cvsb0_13 vsb0_13 0 85f
-cvsb1_13 vsb1_13 0 84f
-cvsb0_14 vsb0_14 0 85f
-cvsb1_14 vsb1_14 0 84f
-cvsb0_15 vsb0_15 0 85f
-cvsb1_15 vsb1_15 0 84f
+cvsb0_0 vsb0_0 0 93f
+cvsb1_0 vsb1_0 0 89f
+cvsb0_1 vsb0_1 0 93f
+cvsb1_1 vsb1_1 0 89f
+cvsb0_2 vsb0_2 0 93f
+cvsb1_2 vsb1_2 0 89f
+cvsb0_3 vsb0_3 0 93f
+cvsb1_3 vsb1_3 0 89f
+cvsb0_4 vsb0_4 0 93f
+cvsb1_4 vsb1_4 0 89f
+cvsb0_5 vsb0_5 0 93f
+cvsb1_5 vsb1_5 0 89f
+cvsb0_6 vsb0_6 0 93f
+cvsb1_6 vsb1_6 0 89f
+cvsb0_7 vsb0_7 0 93f
+cvsb1_7 vsb1_7 0 89f
+cvsb0_8 vsb0_8 0 93f
+cvsb1_8 vsb1_8 0 89f
+cvsb0_9 vsb0_9 0 93f
+cvsb1_9 vsb1_9 0 89f
+cvsb0_10 vsb0_10 0 93f
+cvsb1_10 vsb1_10 0 89f
+cvsb0_11 vsb0_11 0 93f
+cvsb1_11 vsb1_11 0 89f
+cvsb0_12 vsb0_12 0 93f
+cvsb1_12 vsb1_12 0 89f
+cvsb0_13 vsb0_13 0 93f
+cvsb1_13 vsb1_13 0 89f
+cvsb0_14 vsb0_14 0 93f
+cvsb1_14 vsb1_14 0 89f
+cvsb0_15 vsb0_15 0 93f
+cvsb1_15 vsb1_15 0 89f
 
 * WORDLINES
-* Row 15 carries 30 fF of wire and the access gates of the row's other 15 cells, about 0.6 fF each.
-cwl15 wl15 0 48f
-cwl0 wl0 0 30f
-cwl1 wl1 0 30f
-cwl2 wl2 0 30f
-cwl3 wl3 0 30f
-cwl4 wl4 0 30f
-cwl5 wl5 0 30f
-cwl6 wl6 0 30f
-cwl7 wl7 0 30f
-cwl8 wl8 0 30f
-cwl9 wl9 0 30f
-cwl10 wl10 0 30f
-cwl11 wl11 0 30f
-cwl12 wl12 0 30f
-cwl13 wl13 0 30f
-cwl14 wl14 0 30f
+* Row 15 carries 49 fF of wire and the access gates of the row's other 15 cells, about 0.6 fF each.
+cwl15 wl15 0 58f
+cwl0 wl0 0 49f
+cwl1 wl1 0 49f
+cwl2 wl2 0 49f
+cwl3 wl3 0 49f
+cwl4 wl4 0 49f
+cwl5 wl5 0 49f
+cwl6 wl6 0 49f
+cwl7 wl7 0 49f
+cwl8 wl8 0 49f
+cwl9 wl9 0 49f
+cwl10 wl10 0 49f
+cwl11 wl11 0 49f
+cwl12 wl12 0 49f
+cwl13 wl13 0 49f
+cwl14 wl14 0 49f
 
 * STATES
 * The inputs are set as well, because the operating point fails at ss, -40 C without them.

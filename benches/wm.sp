@@ -10,17 +10,17 @@ vsupply vdd 0 {vdd}
 * WORDLINE PULSE
 vwordline wordline_in 0 pwl(0 0 1n 0 1.1n {vdd} 6n {vdd} 6.1n 0)
 xwordline wl wordline_in vdd 0 sg13g2_buf_2
-cwordline wl 0 30f
+cwordline wl 0 49f
 
 * RELEASE OF THE ROW'S LINE
 * The assist releases the line while the wordline and rel are both high. In the macro rel rises with the
-* clock, ahead of the wordline, and its end reaches the footer 0.92 ns after the far-end wordline at ss,
+* clock, ahead of the wordline, and its end reaches the footer 0.89 ns after the far-end wordline at ss,
 * -40 C, the shortest release at ss (cellwrite), so rel falls here at the time that gives that end.
 vrelease release_in 0 pwl(0 0 0.8n 0 0.9n {vdd} 1.91n {vdd} 2.01n 0)
 xrelease release release_in vdd 0 sg13g2_buf_2
 xassist vsb_other vsb wl 0 release vdd 0 backup_assist
-cvsb vsb 0 85f             $ wire and the line's other seven cells, lumped
-cvsb_other vsb_other 0 85f
+cvsb vsb 0 89f             $ wire and the line's other seven cells, lumped
+cvsb_other vsb_other 0 89f
 
 * BITLINES
 * With side = 1 the cell stores 1 and BL is lowered to the trial level. With side = -1 the

@@ -25,6 +25,8 @@ DPI = 100
 NWISE_NODES = [f"{node}_state{state}" for node in ("q", "qb", "p") for state in (1, 0)]
 CELL6T_NODES = [f"{node}_state{state}" for node in ("q", "qb") for state in (1, 0)]
 QCRIT_ROWS = [f"qcrit_nwise_{node}" for node in NWISE_NODES] + [f"qcrit_cell6t_{node}" for node in CELL6T_NODES]
+WRITE_NODES = [f"{node}_state{state}" for node in ("q", "qb", "p", "pb") for state in (1, 0)]
+WRITE_ROWS = [f"qcrit_write_half_{node}" for node in WRITE_NODES] + [f"qcrit_write_column_{node}" for node in WRITE_NODES]
 
 # TIMING ROWS
 # row: (label, source)
@@ -149,33 +151,51 @@ def conditions_label(where):
     return f"{corner}\n{temperature} C"
 
 
-def plot_qcrit(charges, run, out):
+def plot_charges(charges, rows, groups, title, out):
+    """Bars of each row's charge at every condition; groups are (label, number of rows) in the rows' order."""
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     colours = plt.get_cmap("tab10").colors
     width = 0.8 / len(CONDITIONS)
     for index, where in enumerate(CONDITIONS):
         corner, temperature = where.split(" temp=")
         cold = temperature == str(TEMPERATURES[0])
-        positions = [node + (index - (len(CONDITIONS) - 1) / 2) * width for node in range(len(QCRIT_ROWS))]
+        positions = [node + (index - (len(CONDITIONS) - 1) / 2) * width for node in range(len(rows))]
         label = f"{corner}" if cold else None
-        axes.bar(positions, [charges[row][index] for row in QCRIT_ROWS], width=width, color=colours[CORNERS.index(corner)],
+        axes.bar(positions, [charges[row][index] for row in rows], width=width, color=colours[CORNERS.index(corner)],
                  alpha=0.5 if cold else 1.0, label=label)
     axes.axhline(SEARCH_TOP_FC, color="black", linestyle="--", linewidth=0.8)
-    axes.text(len(QCRIT_ROWS) - 0.5, SEARCH_TOP_FC + 2, "search top: at least 100 fC", ha="right", fontsize=7)
-    axes.axvline(len(NWISE_NODES) - 0.5, color="grey", linewidth=0.6)
-    names = [row.removeprefix("qcrit_nwise_").removeprefix("qcrit_cell6t_").replace("_state", "\nstate ") for row in QCRIT_ROWS]
-    axes.set_xticks(range(len(QCRIT_ROWS)), names, fontsize=7)
-    axes.text(len(NWISE_NODES) / 2 - 0.5, -0.2, "Nwise 10T", transform=axes.get_xaxis_transform(), ha="center", fontsize=8)
-    axes.text(len(NWISE_NODES) + len(CELL6T_NODES) / 2 - 0.5, -0.2, "6T baseline", transform=axes.get_xaxis_transform(),
-              ha="center", fontsize=8)
+    axes.text(len(rows) - 0.5, SEARCH_TOP_FC + 2, "search top: at least 100 fC", ha="right", fontsize=7)
+    first = 0
+    for label, count in groups:
+        if first:
+            axes.axvline(first - 0.5, color="grey", linewidth=0.6)
+        axes.text(first + count / 2 - 0.5, -0.2, label, transform=axes.get_xaxis_transform(), ha="center", fontsize=8)
+        first += count
+    if first != len(rows):
+        raise DataError(f"the groups hold {first} rows, not {len(rows)}")
+    names = [re.sub(r"^qcrit_(nwise|cell6t|write_half|write_column)_", "", row).replace("_state", "\nstate ") for row in rows]
+    axes.set_xticks(range(len(rows)), names, fontsize=7)
     axes.set_ylim(0, SEARCH_TOP_FC * 1.3)
     axes.set_ylabel("critical charge (fC)", fontsize=8)
     axes.tick_params(axis="y", labelsize=7)
-    axes.set_title(f"Critical charge of each struck node, run {run}\nschematic, pale bars at -40 C and solid bars at 125 C", fontsize=9)
+    axes.set_title(title, fontsize=9)
     axes.legend(fontsize=7, ncol=5, loc="upper left")
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
+
+
+def plot_qcrit(charges, run, out):
+    plot_charges(charges, QCRIT_ROWS, [("Nwise 10T", len(NWISE_NODES)), ("6T baseline", len(CELL6T_NODES))],
+                 f"Critical charge of each struck node in hold, run {run}\nschematic, pale bars at -40 C and solid bars at 125 C",
+                 out)
+
+
+def plot_qcrit_write(charges, run, out):
+    plot_charges(charges, WRITE_ROWS, [("half-selected, written row", len(WRITE_NODES)),
+                                       ("other row, written column", len(WRITE_NODES))],
+                 f"Critical charge of the unwritten Nwise cells during a write, run {run}\n"
+                 "schematic, pale bars at -40 C and solid bars at 125 C", out)
 
 
 def plot_timing(times, run, out):
@@ -219,13 +239,14 @@ def main():
 
     try:
         values = read_values(arguments.values)
-        charges = {row: series(values, row, CONDITIONS, "fC") for row in QCRIT_ROWS}
+        charges = {row: series(values, row, CONDITIONS, "fC") for row in QCRIT_ROWS + WRITE_ROWS}
         times = {row: series(values, row, CORNERS, "ns") for row in TIMING_ROWS}
         records, made_at = read_characterisation(arguments.characterisation)
         out = Path(arguments.out)
         if not out.is_dir():
             raise DataError(f"{out} is not a folder")
         plot_qcrit(charges, arguments.run, out / "qcrit_nodes.png")
+        plot_qcrit_write(charges, arguments.run, out / "qcrit_write.png")
         plot_timing(times, arguments.run, out / "timing_corners.png")
         (out / "energy.md").write_text(energy_table(records, made_at, arguments.characterisation))
     except (DataError, OSError) as error:

@@ -13,9 +13,13 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 
-# metals above Metal2 hide the cells, so only the front end, Metal1 and Metal2 are shown
-shown = {(1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (8, 0), (19, 0), (10, 0)}
+# Metal3 would hide the cells, so it is drawn in outline only: the rows' wordlines, vsb lines and rails
+shown = {(1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (8, 0), (19, 0), (10, 0), (29, 0)}
 for layer in view.each_layer():
-    layer.visible = (layer.source_layer, layer.source_datatype) in shown
+    source = (layer.source_layer, layer.source_datatype)
+    layer.visible = source in shown or source == (30, 0)
+    if source == (30, 0):
+        layer.dither_pattern = 1
+        layer.width = 1
 view.zoom_fit()
-view.save_image(png, 1000, 560)
+view.save_image(png, 1000, 600)

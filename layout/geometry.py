@@ -48,6 +48,19 @@ def spacing(pieces, marks, first, second):
     return min(gap(a, b) for a in found[first] for b in found[second])
 
 
+STORAGE_PAIRS = (("q", "p"), ("q", "pb"), ("qb", "p"), ("q", "qb"), ("p", "pb"))
+
+
+def storage_spacings(pieces, marks):
+    """{"q_p": um, ...}: the spacing of every pair of storage diffusions in the cell."""
+    found = node_diffusions(pieces, marks)
+    missing = sorted({node for pair in STORAGE_PAIRS for node in pair} - set(found))
+    if missing:
+        raise ValueError(f"no diffusion for {', '.join(missing)}")
+    return {f"{first}_{second}": min(gap(a, b) for a in found[first] for b in found[second])
+            for first, second in STORAGE_PAIRS}
+
+
 def missing_nets(netlist, names):
     """The names among names that no line of a SPICE netlist uses as a node, whatever their case."""
     words = {word for line in netlist.lower().splitlines() if line[:1] not in ("*", ".", "+", "")

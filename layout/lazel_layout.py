@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from geometry import missing_nets, spacing  # noqa: E402
+from geometry import missing_nets, storage_spacings  # noqa: E402
 
 # DEVICE SIZES (um), as in spice/nwise_cell.sp
 N1_W, N1_L = 0.80, 0.13  # main pull-down
@@ -24,6 +24,8 @@ END = 0.18          # poly end cap over active
 CUT_GATE = 0.11
 HEAD = 0.30         # narrowest active that holds a contact
 PITCH = 0.34        # contact pitch along a device
+EDGE = 0.255        # backup source contacts to the cell edge, so a row's sources stand 0.21 um off the next row's
+WIDE_SPACE = 0.24   # Metal3 beside a line wider than 0.39 um
 
 # CELL FRAME
 # Half-cell A (Q and P) sits on the left, half-cell B is A turned by 180 degrees, so Q and QB end up
@@ -48,26 +50,27 @@ XC = up(max(X_VSB + 0.46, X_GN5 + 0.15 + 0.18 + 0.065), 0.05)
 W = 2 * XC
 assert X_GN5 - X_PR >= 0.41 and N7_W >= HEAD and N5_W >= HEAD and P1_L <= 0.30, "sizes outside what this frame draws"
 
-# NMOS rows of A: bit line at the top edge, backup source at the bottom edge
-# The height leaves room for four tracks and the wordline contact between the vss contacts of A and B.
+# NMOS rows of A: bit line at the top edge, shared with the next row, and the backup source near the bottom
+# edge, on its own diffusion. The height leaves room for four tracks and the wordline contact between the
+# vss contacts of A and B.
 TOP_TO_VSS = 0.76 + N7_L + N1_L
-H = up(2 * TOP_TO_VSS + 2.32, 0.05)
+H = up(2 * TOP_TO_VSS + 2.32 + 2 * EDGE, 0.01)
 G7 = (H - 0.08 - CUT_GATE - N7_L, H - 0.08 - CUT_GATE)
 QC = (G7[0] - CUT_GATE - CUT, G7[0] - CUT_GATE)
 G1 = (QC[0] - CUT_GATE - N1_L, QC[0] - CUT_GATE)
 VC = (G1[0] - CUT_GATE - CUT, G1[0] - CUT_GATE)
-Y_Q = (VC[0] + VC[1]) / 2 - 0.39   # band tracks of A's upper nets; B's are the rotation
+Y_Q = (VC[0] + VC[1]) / 2 - 0.39 - EDGE   # band tracks of A's upper nets; B's are the rotation
 Y_PB = Y_Q - 0.38
 Y_QB, Y_P = H - Y_Q, H - Y_PB
-G5 = (0.19, 0.19 + N5_L)
+G5 = (EDGE + 0.19, EDGE + 0.19 + N5_L)
 PC = (G5[1] + CUT_GATE, G5[1] + CUT_GATE + CUT)
 
 # PMOS rows of A: P1 at the top, P4 at the bottom, the well tap between
 Q_HEAD = (H - 0.405, H - 0.105)
 GP1 = (Q_HEAD[0] - 0.07 - 0.30 + (0.30 - P1_L) / 2, Q_HEAD[0] - 0.07 - (0.30 - P1_L) / 2)
 V_HEAD = (Q_HEAD[0] - 0.07 - 0.30 - 0.07 - HEAD, Q_HEAD[0] - 0.07 - 0.30 - 0.07)
-PP = (0.175, 0.335)
-G4 = (max(0.445, PC[1] + 0.12 - P4_L), max(0.445, PC[1] + 0.12 - P4_L) + P4_L)
+PP = (EDGE + 0.175, EDGE + 0.335)
+G4 = (max(EDGE + 0.445, PC[1] + 0.12 - P4_L), max(EDGE + 0.445, PC[1] + 0.12 - P4_L) + P4_L)
 V4 = (G4[1] + CUT_GATE, G4[1] + CUT_GATE + CUT)
 P4_TOP = V4[1] + 0.07
 NTAP = (P4_TOP + 0.21, V_HEAD[0] - 0.21)
@@ -189,8 +192,8 @@ def half(nwise=True):
         return s
 
     # P4 and the P wire to N5
-    s.rect(ACTIV, xp - P4_W / 2, 0.105, xp + P4_W / 2, P4_TOP)
-    s.rect(PSD, xp - P4_W / 2 - 0.30, 0.105 - 0.18, xp + P4_W / 2 + 0.30, P4_TOP + 0.18)
+    s.rect(ACTIV, xp - P4_W / 2, EDGE + 0.105, xp + P4_W / 2, P4_TOP)
+    s.rect(PSD, xp - P4_W / 2 - 0.30, EDGE + 0.105 - 0.18, xp + P4_W / 2 + 0.30, P4_TOP + 0.18)
     s.rect(GATPOLY, xp - P4_W / 2 - END, G4[0], X_QB + 0.065, G4[1])
     s.cut(CONT, xp, (PP[0] + PP[1]) / 2)
     s.mark("p", xp, (PP[0] + PP[1]) / 2)
@@ -204,11 +207,11 @@ def half(nwise=True):
     s.rect(METAL2, X_PR - 0.10, yp - 0.145, X_PR + 0.10, Y_P + 0.145)
     s.cut(VIA1, X_PR, Y_P, VIA)
 
-    # N5: drains on P, sources on vsb at the bottom edge, gate contact towards the centre
-    s.rect(ACTIV, X_N, -0.15, X_N + N5_W, PC[1] + 0.07)
+    # N5: drains on P, sources on vsb near the bottom edge, gate contact towards the centre
+    s.rect(ACTIV, X_N, EDGE - 0.15, X_N + N5_W, PC[1] + 0.07)
     for x in drains:
         s.cut(CONT, x, yp)
-        s.cut(CONT, x, 0)
+        s.cut(CONT, x, EDGE)
     s.mark("p", drains[0], yp)
     s.rect(GATPOLY, X_N - END, G5[0], X_GN5, G5[1])
     y_gn5 = G5[1] + CUT / 2  # above the gate, so that its Metal1 clears the vsb wire below
@@ -262,19 +265,36 @@ def cell(kind):
         s.cut(VIA2, x, 0, VIA)
 
     if nwise:
-        # vsb: one column line, reached from N5 at the bottom edge and from N6 at the top edge
+        # vsb: a riser from N5's sources to N6's, which stops short of the next row's; the tile places
+        # its via onto the row line of the cell's word
         drains = centres(X_N, X_N + N5_W)
-        s.rect(METAL1, drains[0] - 0.13, -0.13, X_VSB + 0.145, 0.13)
-        s.rect(METAL1, X_VSB - 0.145, H - 0.13, W - drains[0] + 0.13, H + 0.13)
-        for y in (0, H):
+        s.rect(METAL1, drains[0] - 0.13, EDGE - 0.13, X_VSB + 0.145, EDGE + 0.13)
+        s.rect(METAL1, X_VSB - 0.145, H - EDGE - 0.13, W - drains[0] + 0.13, H - EDGE + 0.13)
+        for y in (EDGE, H - EDGE):
             s.cut(VIA1, X_VSB, y, VIA)
-        s.rect(METAL2, X_VSB - 0.10, -0.2, X_VSB + 0.10, H + 0.2)
+        s.rect(METAL2, X_VSB - 0.10, EDGE - 0.145, X_VSB + 0.10, H - EDGE + 0.145)
     if kind == "dummy":
-        # Q tied to vss and P to vsb, so the cell holds 0 with nothing flowing through its backup pair
+        # Q and P tied to vss, and the backup sources too, so the cell holds 0 with nothing flowing
+        # through its backup pair
         s.rect(METAL1, X_BL - 0.08, VC[1], X_BL + 0.08, QC[0])
-        drains = centres(X_N, X_N + N5_W)
-        s.rect(METAL1, drains[0] - 0.08, 0.13, drains[0] + 0.08, PC[0])
+        s.rect(METAL1, drains[0] - 0.08, EDGE + 0.13, drains[0] + 0.08, PC[0])
+        s.cut(VIA2, X_VSB, H - y_vss, VIA)
     return s
+
+
+# ROW LINES
+# A row's vsb0 and vsb1 run on Metal3 against its two vss lines, with the wordline between them. At 0.45 um
+# a line has a third of the resistance of minimum Metal3 and stays about 0.5 um off the wordline, which
+# halves their coupling against lines that fill the gap.
+VSB_WIDTH = 0.45
+
+
+def row_lines():
+    """{parity: (y, width)} of a row's two vsb lines in the cell; line 0 takes the upper gap of an unmirrored row."""
+    y_vss = (VC[0] + VC[1]) / 2
+    low = round(round((H - y_vss + 0.12 + WIDE_SPACE + VSB_WIDTH / 2) / 0.005) * 0.005, 3)
+    assert low + VSB_WIDTH / 2 + WIDE_SPACE <= H / 2 - 0.12, "no room for the vsb line beside the wordline"
+    return {0: (round(H - low, 3), VSB_WIDTH), 1: (low, VSB_WIDTH)}
 
 
 def to_cell(layout, name, shapes):
@@ -346,20 +366,30 @@ def write_cells(folder):
         point = placed(gi, gj) * db.DPoint(x, y)
         return point.x, point.y
 
-    # wordlines of the real rows; dummy columns tie bl and vsb to vss and blb to vdd
+    def via(x, y):
+        tile.shapes(layout.layer(*VIA2)).insert(db.DBox(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
+
+    # wordlines and vsb lines of the real rows, each cell's riser on the line of its own word
     for row in range(4):
         y = (row + 1) * H + H / 2
         tile.shapes(layout.layer(*METAL3)).insert(db.DBox(-0.15, y - 0.12, 6 * W + 0.15, y + 0.12))
         label(tile, METAL3, f"wl{row}", 0.5, y)
-    y_vss_low, y_vss_high = H - (VC[0] + VC[1]) / 2, (VC[0] + VC[1]) / 2
+        for parity, (y_line, width) in row_lines().items():
+            y = at(row + 1, 0, 0, y_line)[1]
+            tile.shapes(layout.layer(*METAL3)).insert(db.DBox(-0.15, y - width / 2, 6 * W + 0.15, y + width / 2))
+            label(tile, METAL3, f"vsb{parity}_{row}", 0.5, y)
+            for column in range(parity, 4, 2):
+                via(*at(row + 1, column + 1, X_VSB, y_line))
+
+    # dummy columns tie bl to vss and blb to vdd
+    y_vss_low = H - (VC[0] + VC[1]) / 2
     for gj in (0, 5):
-        for x, y in ((X_BL, y_vss_low), (X_VSB, y_vss_high), (W - X_BL, 0)):
-            cx, cy = at(0, gj, x, y)
-            tile.shapes(layout.layer(*VIA2)).insert(db.DBox(cx - VIA / 2, cy - VIA / 2, cx + VIA / 2, cy + VIA / 2))
+        for x, y in ((X_BL, y_vss_low), (W - X_BL, 0)):
+            via(*at(0, gj, x, y))
 
     # ports on the column lines in the top dummy row, supplies on the bottom rails
     for column in range(4):
-        for name, x in (("bl", X_BL), ("blb", W - X_BL), ("vsb", X_VSB)):
+        for name, x in (("bl", X_BL), ("blb", W - X_BL)):
             cx, cy = at(5, column + 1, x, H / 2)
             label(tile, METAL2, f"{name}{column}", cx, cy)
     label(tile, METAL3, "vdd", 0.5, 0)
@@ -373,8 +403,8 @@ def write_cells(folder):
     return drawn["nwise"]
 
 
-def diffusion_spacing(shapes):
-    """Q's diffusion from P's and from QB's, in um, from the drawn cell's active less its gates."""
+def diffusion_spacings(shapes):
+    """Every pair of storage diffusions, in um, from the drawn cell's active less its gates."""
     layout = db.Layout()
     layout.dbu = 0.001
     drawn = to_cell(layout, "cell", shapes)
@@ -385,15 +415,15 @@ def diffusion_spacing(shapes):
         parts = db.Region(piece).decompose_trapezoids_to_region()
         pieces.append([(box.left * 0.001, box.bottom * 0.001, box.right * 0.001, box.top * 0.001)
                        for box in (part.bbox() for part in parts.each())])
-    return {pair: spacing(pieces, shapes.marks, "q", pair) for pair in ("p", "qb")}
+    return storage_spacings(pieces, shapes.marks)
 
 
 nwise = write_cells(globals().get("out") or "build/layout")
-found = diffusion_spacing(nwise)
 print(f"cell_width_um = {W:g}")
 print(f"cell_height_um = {H:g}")
-print(f"q_p_um = {found['p']:.3f}")
-print(f"q_qb_um = {found['qb']:.3f}")
+for pair, value in diffusion_spacings(nwise).items():
+    print(f"{pair}_um = {value:.3f}")
+print(f"vsb_width_um = {row_lines()[0][1]:g}")
 
 # The geometry bench passes the extracted tile: every labelled storage net must be in it.
 if globals().get("netlist"):

@@ -11,16 +11,16 @@ STEP = 25e-12
 # points on either side of it both lie before the strike starts
 HELD_BEFORE = STRIKE_START - 2 * STEP
 STOP = STRIKE_START + SETTLE
-# Wire per cell from the extracted corner tile: 1.9 fF of wordline, 0.92 fF of bitline
-WORDLINE_LOAD = "30f"  # 16 cells
-BITLINE_LOAD = "15f"  # 16 cells
+# Wire per cell from the extracted corner tile: 3.05 fF of wordline, 1.0 fF of bitline
+WORDLINE_LOAD = "49f"  # 16 cells
+BITLINE_LOAD = "16f"  # 16 cells
 COLUMN_BITLINE_LOAD = "30f"  # wire and the access junctions of the other 15 cells, for a floating bitline
-# A row line of 131 um: 0.6 fF/um of the drawn column line, the sources of its cells, and 67 ohm of
-# minimum Metal3
-ROW_LINE_LOAD = "85f"  # the wire and the sources of the other seven cells
+# A drawn row line of 131 um: 61.5 fF of wire and risers, about 4 fF for each cell on it, and 25.7 ohm
+# of 0.45 um Metal3 (the corner tile's extraction)
+ROW_LINE_LOAD = "89f"  # the wire and the other seven cells
 SEGMENTS = 8
-SEGMENT_RESISTANCE = "8.4"  # ohm
-SEGMENT_WIRE = "9.8f"
+SEGMENT_RESISTANCE = "3.2"  # ohm
+SEGMENT_WIRE = "7.7f"
 NEIGHBOUR_CHARGE = 100.0  # fC, the top of the search range
 
 

@@ -2,16 +2,30 @@ import re
 from pathlib import Path
 
 from . import deck, strike
-from .search import SearchError, bisect, check_held, flipped, lowest
+from .search import HIGH, LOW, RESOLUTION, SearchError, Threshold, answer, bisect, check_held, flipped, lowest
 
 ROWS = COLUMNS = 4
 STRUCK = (3, 3)  # row and column of the array's slowest cell inside the tile
+# The cell's halves are mirrors, so a node in state 0 is searched first around the threshold of its mirror
+# in state 1, within GUIDE_SPAN fC either side.
+MIRROR = {(0, "q"): (1, "qb"), (0, "qb"): (1, "q"), (1, "qb"): (0, "q"), (1, "q"): (0, "qb")}
+# Search order: the node that has been lowest at every corner first, then its mirror, so that the others
+# are mostly tried once at the lowest charge found.
+ORDER = ((0, "q"), (1, "qb"), (1, "q"), (0, "qb"), (1, "p"), (0, "p"))
+GUIDE_SPAN = 0.5  # fC
 TILE = "xtile"
 ASSIST = Path(__file__).resolve().parent.parent / "spice/backup_assist.sp"
-# Past the tile, 12 cells of wire at the drawn tile's extracted figures per cell
-VSB_LOAD = "50f"  # with the backup nodes and sources of those cells
-LINE_LOAD = "11f"
-WORDLINE_LOAD = "23f"
+
+# LOADS PAST THE TILE
+# The rest of each line from the drawn tile's extraction (typical Metal3): 12 cells of wordline at 3.05 fF,
+# 12 rows of bitline at 1.01 fF, and 12 cells of vsb line at 2.63 fF with the 6 cells of its word at
+# 6.41 fF each (2.43 fF of riser and 3.98 fF of transistors in hold). The vsb line is 0.45 um of Metal3
+# at 0.196 ohm/um, about 19 ohm over the 98 um to the assist, drawn as a ladder of SEGMENTS sections.
+WORDLINE_LOAD = "37f"
+LINE_LOAD = "12f"
+VSB_LOAD = 70e-15  # F
+VSB_RESISTANCE = 19.3  # ohm
+SEGMENTS = 3
 
 
 class NetlistError(RuntimeError):
@@ -62,6 +76,24 @@ def saved(net):
     return [f"v({net(row, column, node)})" for row in range(ROWS) for column in range(COLUMNS) for node in deck.NWISE["storage"]]
 
 
+def vsb_lines():
+    """The tile's vsb ports in its port order, vsb{parity}_{row}."""
+    return [f"vsb{parity}_{row}" for row in range(ROWS) for parity in (0, 1)]
+
+
+def vsb_ladder(line):
+    """The line from its assist (node line) to the tile's port (line_tile), in pi sections."""
+    nodes = [line] + [f"{line}_{index}" for index in range(1, SEGMENTS)] + [f"{line}_tile"]
+    section = VSB_LOAD / SEGMENTS
+    elements = []
+    for index in range(SEGMENTS):
+        elements.append(f"r{line}_{index} {nodes[index]} {nodes[index + 1]} {VSB_RESISTANCE / SEGMENTS:.3g}")
+    for index, node in enumerate(nodes):
+        share = section / 2 if index in (0, SEGMENTS) else section
+        elements.append(f"c{line}_{index} {node} 0 {share:.4g}")
+    return elements
+
+
 def text(header, netlist, stdcells, net):
     charges = " ".join(f"{parameter(node)}=0" for node in deck.NWISE["struck"])
     lines = [
@@ -88,10 +120,12 @@ def text(header, netlist, stdcells, net):
         for line in ("bl", "blb"):
             lines += [f"xp{line}{column} {line}{column} pre vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
                       f"c{line}{column} {line}{column} 0 {LINE_LOAD}"]
-        lines.append(f"cvsb{column} vsb{column} 0 {VSB_LOAD}")
-    lines += ["xassist0 vsb0 vsb1 rel rel vdd 0 backup_assist", "xassist1 vsb2 vsb3 rel rel vdd 0 backup_assist"]
+    for row in range(ROWS):
+        lines.append(f"xassist{row} vsb0_{row} vsb1_{row} wl{row} rel rel vdd 0 backup_assist")
+        for parity in (0, 1):
+            lines += vsb_ladder(f"vsb{parity}_{row}")
     ports = [f"bl{column}" for column in range(COLUMNS)] + [f"blb{column}" for column in range(COLUMNS)] + \
-            [f"vsb{column}" for column in range(COLUMNS)] + [f"wl{row}" for row in range(ROWS)]
+            [f"{line}_tile" for line in vsb_lines()] + [f"wl{row}" for row in range(ROWS)]
     lines.append(f"{TILE} {' '.join(ports)} vdd 0 nwise_tile")
     lines += [f"b{node} {net(*STRUCK, node)} 0 i={strike.expression(parameter(node))}" for node in deck.NWISE["struck"]]
     for row in range(ROWS):
@@ -101,6 +135,33 @@ def text(header, netlist, stdcells, net):
             lines.append(".ic " + " ".join(f"v({net(row, column, node)})={level}" for node, level in levels.items()))
     lines += ["", ".save " + " ".join(saved(net)), ".end", ""]
     return "\n".join(lines)
+
+
+def guided(upsets, guess, low=LOW, high=HIGH, resolution=RESOLUTION, span=GUIDE_SPAN):
+    """The charge at which upsets(charge) turns true, to within resolution, trying guess +- span first.
+
+    A guess that misses still brackets the threshold from one side, so the bisection goes on from there.
+    """
+    if answer(upsets(low), low):
+        raise SearchError(f"the cell upsets at {low:g} fC, so it does not hold its state")
+    below, above = max(low, guess - span), min(high, guess + span)
+    if answer(upsets(below), below):
+        high = below
+    elif not answer(upsets(above), above):
+        if above >= high:
+            return Threshold(high, True)
+        low = above
+        if not answer(upsets(high), high):
+            return Threshold(high, True)
+    else:
+        low, high = below, above
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if answer(upsets(middle), middle):
+            high = middle
+        else:
+            low = middle
+    return Threshold((low + high) / 2, False)
 
 
 class TileBench:
@@ -154,15 +215,31 @@ def measure(inputs, session, check_temperature, references):
     bench = TileBench(session, inputs.vdd, inputs.temperature, net, check_temperature)
     thresholds = {"nwise": {}, "cell6t": dict(references)}
     lines, notes = [], []
-    for state in (1, 0):
-        for node in deck.NWISE["struck"]:
-            found = bisect(lambda charge: bench.upsets(state, node, charge))
-            thresholds["nwise"][(state, node)] = found
-            lines.append(f"nwise_{node}_state{state}_fc = {found.charge:.2f}")
+    # Only the lowest node sets the ratio. A node that holds at the lowest charge found so far is left at
+    # that bound, and one that upsets there is bisected below it, so the lowest comes out exact.
+    for state, node in ORDER:
+        found = thresholds["nwise"]
+        mirror = found.get(MIRROR.get((state, node)))
+        current = lowest(found)[1] if found else None
+
+        def upsets(charge, state=state, node=node):
+            return bench.upsets(state, node, charge)
+        if mirror and not mirror.survived and (current is None or mirror.charge <= current.charge + GUIDE_SPAN):
+            threshold = guided(upsets, mirror.charge)
+        elif current and not current.survived:
+            threshold = bisect(upsets, high=current.charge)
+        else:
+            threshold = bisect(upsets)
+        found[(state, node)] = threshold
+        if threshold.survived and threshold.charge < HIGH:
+            notes.append(f"nwise {node} in state {state} holds at {threshold.charge:.2f} fC, the lowest charge so far, "
+                         "and is not searched further")
+        else:
+            lines.append(f"nwise_{node}_state{state}_fc = {threshold.charge:.2f}")
     lines += [f"cell6t_{node}_state{state}_fc = {found.charge:.2f}" for (state, node), found in references.items()]
     for label, found in thresholds.items():
         for (state, node), threshold in found.items():
-            if threshold.survived:
+            if threshold.survived and threshold.charge >= HIGH:
                 notes.append(f"{label} {node} in state {state} survives {threshold.charge:g} fC, reported as at least {threshold.charge:g} fC")
     nwise, nwise_min = lowest(thresholds["nwise"])
     cell6t, cell6t_min = lowest(thresholds["cell6t"])

@@ -20,27 +20,26 @@ xr3c2 bl2 blb2 wl3 vsb0_3 vdd vss nwise_cell
 xr3c3 bl3 blb3 wl3 vsb1_3 vdd vss nwise_cell
 
 * WIRE ESTIMATES
-* Four cells' share of the wire on each line. Wordlines and bitlines take the extracted corner tile's
-* figures per cell. Each row's two vsb lines take 0.6 fF/um, the drawn column line's extracted figure,
-* over four cell widths of 8.2 um.
-cwl0 wl0 vss 7.6f
-cwl1 wl1 vss 7.6f
-cwl2 wl2 vss 7.6f
-cwl3 wl3 vss 7.6f
-cbl0 bl0 vss 3.7f
-cblb0 blb0 vss 3.7f
-cbl1 bl1 vss 3.7f
-cblb1 blb1 vss 3.7f
-cbl2 bl2 vss 3.7f
-cblb2 blb2 vss 3.7f
-cbl3 bl3 vss 3.7f
-cblb3 blb3 vss 3.7f
-cvsb0_0 vsb0_0 vss 19.7f
-cvsb1_0 vsb1_0 vss 19.7f
-cvsb0_1 vsb0_1 vss 19.7f
-cvsb1_1 vsb1_1 vss 19.7f
-cvsb0_2 vsb0_2 vss 19.7f
-cvsb1_2 vsb1_2 vss 19.7f
-cvsb0_3 vsb0_3 vss 19.7f
-cvsb1_3 vsb1_3 vss 19.7f
+* Four cells' share of the wire on each line, from the extracted corner tile: 3.05 fF of wordline, 1.0 fF
+* of bitline and 3.84 fF of each row line a cell, risers included.
+cwl0 wl0 vss 12.2f
+cwl1 wl1 vss 12.2f
+cwl2 wl2 vss 12.2f
+cwl3 wl3 vss 12.2f
+cbl0 bl0 vss 4.0f
+cblb0 blb0 vss 4.0f
+cbl1 bl1 vss 4.0f
+cblb1 blb1 vss 4.0f
+cbl2 bl2 vss 4.0f
+cblb2 blb2 vss 4.0f
+cbl3 bl3 vss 4.0f
+cblb3 blb3 vss 4.0f
+cvsb0_0 vsb0_0 vss 15.4f
+cvsb1_0 vsb1_0 vss 15.4f
+cvsb0_1 vsb0_1 vss 15.4f
+cvsb1_1 vsb1_1 vss 15.4f
+cvsb0_2 vsb0_2 vss 15.4f
+cvsb1_2 vsb1_2 vss 15.4f
+cvsb0_3 vsb0_3 vss 15.4f
+cvsb1_3 vsb1_3 vss 15.4f
 .ends

@@ -71,3 +71,30 @@ def test_missing_nets_reads_nodes_only():
     netlist = "* xr3c3_q in a comment\n.subckt tile a b\nX1 xr3c3_Q vss vss vss sg13_lv_nmos w=1u l=0.13u\n.ends\n"
     assert geometry.missing_nets(netlist, ["xr3c3_q", "xr3c3_qb", "vss"]) == ["xr3c3_qb"]
     assert geometry.missing_nets("", ["xr3c3_q"]) == ["xr3c3_q"]
+
+
+def test_storage_spacings_of_every_pair():
+    pieces, marks = load("layout_pieces_cell.json")
+    found = geometry.storage_spacings(pieces, marks)
+    assert found["q_p"] == pytest.approx(2.0)
+    assert found["q_qb"] == pytest.approx(4.0)
+    assert found["p_pb"] == pytest.approx(7.0)
+    assert found["q_pb"] == pytest.approx(math.hypot(7.0, 2.0))
+    assert found["qb_p"] == pytest.approx(math.hypot(4.0, 2.0))
+
+
+def test_storage_spacings_follow_the_marks():
+    # Q's and QB's diffusions exchanged, so Q-PB is now the shorter of the two crossed pairs
+    pieces, marks = load("layout_pieces_cell.json")
+    marks["q"], marks["qb"] = marks["qb"], marks["q"]
+    found = geometry.storage_spacings(pieces, marks)
+    assert found["q_pb"] == pytest.approx(math.hypot(2.0, 2.0))
+    assert found["qb_p"] == pytest.approx(2.0)
+    assert found["q_p"] == pytest.approx(math.hypot(4.0, 2.0))
+
+
+def test_storage_spacings_without_a_node_fail():
+    pieces, marks = load("layout_pieces_cell.json")
+    del marks["pb"]
+    with pytest.raises(ValueError, match="no diffusion for pb"):
+        geometry.storage_spacings(pieces, marks)

@@ -34,6 +34,12 @@ def test_conditions_run_over_the_corners_with_both_temperature_ends():
     assert plot_datasheet.QCRIT_ROWS[-1] == "qcrit_cell6t_qb_state0"
 
 
+def test_write_rows_cover_every_node_and_state_of_both_unwritten_cells():
+    assert len(plot_datasheet.WRITE_ROWS) == 16
+    assert plot_datasheet.WRITE_ROWS[:2] == ["qcrit_write_half_q_state1", "qcrit_write_half_q_state0"]
+    assert plot_datasheet.WRITE_ROWS[-1] == "qcrit_write_column_pb_state0"
+
+
 def test_series_come_in_corner_order():
     values = plot_datasheet.read_values(VALUES)
     charge = plot_datasheet.series(values, "qcrit_nwise_qb_state1", plot_datasheet.CONDITIONS, "fC")
@@ -145,15 +151,17 @@ def test_script_draws_small_plots_and_the_energy_table(tmp_path):
     subprocess.run([sys.executable, str(ROOT / "doc/plot_datasheet.py"), str(VALUES), str(CHARACTERISATION),
                     "--run", "test numbers", "--out", str(tmp_path)], check=True)
     assert png_size(tmp_path / "qcrit_nodes.png") == (700, 350)
+    assert png_size(tmp_path / "qcrit_write.png") == (700, 350)
     assert png_size(tmp_path / "timing_corners.png") == (700, 350)
     assert "| energy per read at 100 MHz | tt | 27 C | 2.5 pJ |" in (tmp_path / "energy.md").read_text()
 
 
-def test_script_fails_clearly_on_a_missing_row(tmp_path):
+@pytest.mark.parametrize("row", ["model_read", "qcrit_write_column_pb_state0"])
+def test_script_fails_clearly_on_a_missing_row(tmp_path, row):
     values = tmp_path / "values.csv"
-    values.write_text(lines_without(VALUES.read_text(), "model_read,"))
+    values.write_text(lines_without(VALUES.read_text(), f"{row},"))
     done = subprocess.run([sys.executable, str(ROOT / "doc/plot_datasheet.py"), str(values), str(CHARACTERISATION),
                            "--run", "test numbers", "--out", str(tmp_path)], capture_output=True, text=True)
     assert done.returncode != 0
-    assert "plot_datasheet: the values have no row model_read" in done.stderr
+    assert f"plot_datasheet: the values have no row {row}" in done.stderr
     assert not list(tmp_path.glob("*.png")) and not (tmp_path / "energy.md").exists()

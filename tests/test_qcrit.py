@@ -350,7 +350,7 @@ def test_row_line_deck_has_a_distributed_line_to_the_far_cell():
         [["vsb1", "l1"]] + [[f"l{segment - 1}", f"l{segment}"] for segment in range(2, 9)]
     assert "xc15 bl15 blb15 wl l8 vdd 0 nwise_cell" in text
     assert "xc1 bl1 blb1 wl l1 vdd 0 nwise_cell" in text
-    assert "rl1 vsb1 l1 8.4" in text and "cl8 l8 0 9.8f" in text
+    assert "rl1 vsb1 l1 3.2" in text and "cl8 l8 0 7.7f" in text
     assert "bfoot1 xassist.foot1 0 i=charge_foot1*" in text
 
 

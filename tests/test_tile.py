@@ -14,7 +14,8 @@ VDD = 1.2
 # NETS OF THE SCHEMATIC AND OF A FLAT EXTRACTION
 def flat_tile(missing=None):
     nets = [f"xr{row}c{column}_{node}" for row in range(4) for column in range(4) for node in ("q", "qb", "p", "pb")]
-    lines = [".subckt nwise_tile bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vsb0 vsb1 vsb2 vsb3 wl0 wl1 wl2 wl3 vdd vss"]
+    lines = [".subckt nwise_tile bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vsb0_0 vsb1_0 vsb0_1 vsb1_1 vsb0_2 vsb1_2 vsb0_3 vsb1_3 "
+             "wl0 wl1 wl2 wl3 vdd vss"]
     lines += [f"m{index} {net} wl0 vss vss sg13_lv_nmos w=0.4u l=0.13u" for index, net in enumerate(nets) if net != missing]
     return "\n".join(lines + [".ends"]) + "\n"
 
@@ -49,6 +50,37 @@ def test_deck_strikes_the_slowest_cell_and_sets_its_state():
     # a neighbour on the checkerboard
     assert "v(xtile.xr3c2_q)={vdd*1}" in text and "v(xtile.xr2c2_q)={vdd*0}" in text
     assert f'.include "{tile.ASSIST}"' in text
+
+
+def test_deck_gives_each_row_its_assist_and_lines():
+    net = tile.storage_nets((ROOT / "spice/nwise_tile.sp").read_text())
+    text = tile.text("header", ROOT / "spice/nwise_tile.sp", "cells", net)
+    assert "xassist3 vsb0_3 vsb1_3 wl3 rel rel vdd 0 backup_assist" in text
+    assert "xassist0 vsb0_0 vsb1_0 wl0 rel rel vdd 0 backup_assist" in text
+    assert text.count("backup_assist") == 4 + 1  # the four rows and the include
+    assert "xtile bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 vsb0_0_tile vsb1_0_tile vsb0_1_tile vsb1_1_tile vsb0_2_tile " \
+           "vsb1_2_tile vsb0_3_tile vsb1_3_tile wl0 wl1 wl2 wl3 vdd 0 nwise_tile" in text
+    assert "xwl3 wl3 0 vdd 0 sg13g2_buf_2" in text and "xrel rel 0 vdd 0 sg13g2_buf_2" in text
+
+
+def test_line_ladder_holds_the_line_past_the_tile():
+    elements = tile.vsb_ladder("vsb1_3")
+    resistors = [line.split() for line in elements if line.startswith("r")]
+    capacitors = [line.split() for line in elements if line.startswith("c")]
+    # the resistors chain the assist's end to the tile's port
+    assert resistors[0][1] == "vsb1_3" and resistors[-1][2] == "vsb1_3_tile"
+    assert all(first[2] == second[1] for first, second in zip(resistors, resistors[1:]))
+    assert sum(float(words[3]) for words in resistors) == pytest.approx(tile.VSB_RESISTANCE, rel=0.01)
+    assert sum(float(words[3]) for words in capacitors) == pytest.approx(tile.VSB_LOAD, rel=0.01)
+    # half a section at each end
+    ends = {words[1]: float(words[3]) for words in capacitors}
+    assert ends["vsb1_3"] == pytest.approx(tile.VSB_LOAD / tile.SEGMENTS / 2, rel=0.01)
+    assert ends["vsb1_3_tile"] == pytest.approx(ends["vsb1_3"], rel=0.01)
+
+
+def test_tile_ports_follow_the_schematic():
+    ports = (ROOT / "spice/nwise_tile.sp").read_text().split(".subckt nwise_tile")[1].splitlines()[0].split()
+    assert [port for port in ports if port.startswith("vsb")] == tile.vsb_lines()
 
 
 # FAKE SIMULATOR
@@ -107,7 +139,10 @@ def test_tile_figures_from_known_thresholds(tmp_path):
     found = figures(lines)
     assert found["nwise_qb_state1_fc"] == pytest.approx(60.0, abs=0.05)
     assert found["nwise_q_state0_fc"] == pytest.approx(45.0, abs=0.05)
-    assert found["nwise_q_state1_fc"] == 100
+    # the other nodes hold at the lowest charge found so far and are left at that bound
+    assert "nwise_q_state1_fc" not in found and "nwise_p_state0_fc" not in found
+    bounds = [float(note.split(" holds at ")[1].split()[0]) for note in notes if note.startswith("nwise p in state 0 holds at ")]
+    assert bounds == [pytest.approx(45.0, abs=0.05)]
     assert found["nwise_min_fc"] == pytest.approx(45.0, abs=0.05)
     assert found["cell6t_min_fc"] == 9.0
     assert found["ratio"] == pytest.approx(5.0, abs=0.01)
@@ -139,3 +174,68 @@ def test_tile_wrong_temperature_fails(tmp_path):
     session = FakeTile(None, {}, temperature=125.0)
     with pytest.raises(SearchError, match="temperature"):
         tile.measure(tile_inputs(tmp_path), session, check_temperature, REFERENCES)
+
+
+# SEARCH GUIDED BY THE MIRROR NODE
+class Node:
+    """upsets(charge) for a node that upsets from a given charge, counting the runs."""
+
+    def __init__(self, charge):
+        self.charge = charge
+        self.asked = []
+
+    def __call__(self, charge):
+        self.asked.append(charge)
+        return charge >= self.charge
+
+
+def test_guess_near_the_threshold_saves_runs():
+    node = Node(45.0)
+    found = tile.guided(node, 45.2)
+    assert found.charge == pytest.approx(45.0, abs=0.1) and not found.survived
+    assert len(node.asked) == 7  # zero, both sides of the guess, four halvings of 1 fC
+
+
+@pytest.mark.parametrize("guess", [60.0, 30.0, 0.2, 99.9])
+def test_guess_on_either_side_still_finds_the_threshold(guess):
+    node = Node(45.0)
+    found = tile.guided(node, guess)
+    assert found.charge == pytest.approx(45.0, abs=0.1) and not found.survived
+
+
+def test_guided_survivor_is_a_bound():
+    for guess in (99.8, 50.0):
+        found = tile.guided(Node(float("inf")), guess)
+        assert found.charge == 100 and found.survived
+
+
+def test_guided_upset_without_charge_fails():
+    with pytest.raises(SearchError, match="upsets at 0 fC"):
+        tile.guided(Node(0.0), 45.0)
+
+
+def test_guided_garbled_answer_fails():
+    with pytest.raises(SearchError, match="not true or false"):
+        tile.guided(lambda charge: "upset", 45.0)
+
+
+def test_mirror_search_starts_at_the_first_threshold(tmp_path):
+    session = FakeTile(None, {(1, "qb"): 60.0, (0, "q"): 60.3})
+    lines, _ = tile.measure(tile_inputs(tmp_path), session, check_temperature, REFERENCES)
+    assert figures(lines)["nwise_qb_state1_fc"] == pytest.approx(60.0, abs=0.1)
+    # qb stores 0 in state 1, so its strikes pull it up with negative charges
+    charges = [-values[tile.parameter("qb")] for values in session.asked if values["tile_state"] == 1 and values[tile.parameter("qb")]]
+    assert charges[:2] == pytest.approx([59.8, 60.8], abs=0.06)
+    assert len(charges) == 6
+
+
+def test_a_node_below_the_lowest_so_far_is_searched_below_it(tmp_path):
+    session = FakeTile(None, {(1, "qb"): 60.0, (0, "q"): 60.3, (0, "p"): 30.0})
+    lines, notes = tile.measure(tile_inputs(tmp_path), session, check_temperature, REFERENCES)
+    found = figures(lines)
+    assert found["nwise_p_state0_fc"] == pytest.approx(30.0, abs=0.05)
+    assert found["nwise_min_fc"] == pytest.approx(30.0, abs=0.05)
+    assert any("tile cell xr3c3 p in state 0" in note for note in notes)
+    # its first struck trial is at the lowest charge so far, not at the top of the range
+    charges = [-values[tile.parameter("p")] for values in session.asked if values["tile_state"] == 0 and values[tile.parameter("p")]]
+    assert charges[0] == pytest.approx(60.0, abs=0.06)

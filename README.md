@@ -2,7 +2,7 @@
 
 Lazel is a 32-word by 8-bit radiation-hardened SRAM macro for the register file of a space processor, on IHP SG13G2 with sg13_lv devices at 1.2 V. Its 256 cells are Nwise 10T cells adapted to bulk CMOS, in a 16 by 16 array with hand-written periphery. A plain 6T cell with the same main pair, loads and access devices stands beside it as the baseline for critical charge.
 
-The cell's backup pair N5 and N6 takes its sources from a line `vsb` that runs down each column. A `backup_assist` block at the foot of each column pair grounds the line in hold and read, and lifts it to about vdd less an NMOS threshold while its column is written. That lets the cell be sized for the strike alone: P3 and P4 are weak against N5 and N6, so a strike at a main node cannot lift a backup node, and the write flips the backup pair only while N6 sits near its threshold on the released line. The lowest single-node critical charge is 7.7 to 9.7 times the 6T cell's on the schematic, and 6.2 to 8.0 times on the drawn tile.
+The cell's backup pair N5 and N6 takes its sources from one of two lines, `vsb0` and `vsb1`, that run along each row, one for each of the row's two words. A `backup_assist` block beside each wordline driver holds both lines at ground in hold and read, and lifts the written word's line to about vdd less an NMOS threshold only while the row's wordline and that line's release (`rel0` or `rel1`) are high. That lets the cell be sized for the strike alone: P3 and P4 are weak against N5 and N6, so a strike at a main node cannot lift a backup node, and the write flips the backup pair only while N6 sits near its threshold on the released line. No cell outside the written word is ever on a released line. The lowest single-node critical charge is @@RATIO_HOLD times the 6T cell's in hold and @@RATIO_WRITE times during a write, on the schematic, and @@TILE_RATIO times on the drawn tile.
 
 Every block is a SPICE subcircuit in `spice/`. The 4 by 4 corner tile that holds the slowest cell (rows 12 to 15, columns 12 to 15) is drawn by `layout/lazel_layout.py` with its dummy ring, and its extraction replaces the tile's schematic in every macro bench. The rest of the array and the periphery are simulated as schematics with estimated wire loads. A real-number SystemVerilog model in `model/` takes its figures from block runs at each corner, a March C- self-test controller in `rtl/` goes through the kit's stock OpenROAD flow, and `doc/datasheet.md` gathers the figures. What is open stands in `signoff/pending`.
 
@@ -11,28 +11,28 @@ Every block is a SPICE subcircuit in `spice/`. The 4 by 4 corner tile that holds
 ```
                  addr[4:1]                    16 wordlines
   clk cs we  +--------------+  wlen   +-------------+     +-------------------------------+
- addr din -->| input_latch  |-------->| row_decoder |---->|  lazel_array 16 x 16 Nwise     |
-             |   x15        |         +-------------+     |  15 nwise_quad + nwise_tile    |
-             +--------------+                             |  (tile: rows 12-15, cols 12-15,|
-                 |   hold                                 |   drawn and extracted)         |
-                 v                                        +-------------------------------+
-          +----------------+  pc_n, sae, wen,              | 16 bitline pairs | 16 vsb lines
-   clk -->| timing_control |--------------------------->+-------------------------------+
-          +----------------+  rs0_n rs1_n ws0 ws1       | precharge x8, column_mux x8,  |
-                  |           rel0 rel1 --------------->| backup_assist x8               |
-                  |                                     +-------------------------------+
-                  |                                        | dl, dlb           ^ wd, wdb
-                  |                                 +-------------+    +--------------+
-                  +-------------------------------->| sense_amp x8|    | write_driver |<-- din latches
-                                                    +-------------+    |      x8      |
-                                                           | so, sob   +--------------+
-                                                    +---------------+
-                                                    | output_latch  |--> dout[7:0]
-                                                    |      x8       |
-                                                    +---------------+
+ addr din -->| input_latch  |-------->| row_decoder |---->|  lazel_array 16 x 16 Nwise    |
+             |   x15        |         +-------------+     |  15 nwise_quad + nwise_tile   |
+             +--------------+         | backup_     |====>|  (tile: rows 12-15,           |
+                 |   hold             | assist x16  |     |   cols 12-15, drawn and       |
+                 v                    +-------------+     |   extracted)                  |
+          +----------------+              ^   32 vsb lines+-------------------------------+
+   clk -->| timing_control |--rel0 rel1---+                  | 16 bitline pairs
+          +----------------+  pc_n, sae, wen,              +-------------------------------+
+                  |           rs0_n rs1_n ws0 ws1 -------->| precharge x8, column_mux x8   |
+                  |                                        +-------------------------------+
+                  |                                           | dl, dlb           ^ wd, wdb
+                  |                                    +-------------+    +--------------+
+                  +----------------------------------->| sense_amp x8|    | write_driver |<-- din latches
+                                                       +-------------+    |      x8      |
+                                                              | so, sob   +--------------+
+                                                       +---------------+
+                                                       | output_latch  |--> dout[7:0]
+                                                       |      x8       |
+                                                       +---------------+
 ```
 
-Bit b of word `addr` sits in row `addr[4:1]` and column 2b + `addr[0]`, so neighbouring cells on a row belong to different words. Word 31 holds the slowest cell (row 15, column 15).
+Bit b of word `addr` sits in row `addr[4:1]` and column 2b + `addr[0]`, so neighbouring cells on a row belong to different words. A row's line `vsb0` joins the backup sources of its even columns (the word with `addr[0]` = 0) and `vsb1` those of its odd columns. Word 31 holds the slowest cell (row 15, column 15), on line `vsb1` of row 15.
 
 ## Cell and write assist
 
@@ -42,13 +42,14 @@ Bit b of word `addr` sits in row `addr[4:1]` and column 2b + `addr[0]`, so neigh
 | P1, P2 | 0.15 / 0.30 | main pull-ups gated by PB and P, weak so that the access device wins a write |
 | N7, N8 | 0.40 / 0.13 | access devices |
 | P4, P3 | 0.40 / 0.13 | pull P and PB up, gated by QB and Q; weak against N5 and N6 |
-| N5, N6 | 1.00 / 0.13 | backup pull-downs to `vsb`, wide for restoring current and low mismatch |
-| footer | 9.0 / 0.13 | `vsb` to ground in hold and read; 0.3 mA of strike current lifted the line by 31 mV at ss, 125 C (one-off run) |
-| follower | 6.0 / 0.13 | NMOS from vdd that lifts a released `vsb` to about vdd less a threshold |
+| N5, N6 | 1.00 / 0.13 | backup pull-downs to the word's line, wide for restoring current and low mismatch |
+| footer, one a line | 9.0 / 0.13 | holds the line at ground except while it is released; 0.3 mA of strike current lifted a column line by 31 mV at ss, 125 C (one-off run) |
+| follower, one a line | 6.0 / 0.13 | NMOS from vdd that lifts a released line to about vdd less a threshold |
+| release gate, one a line | NAND2 1.0 n, 0.5 and 2.0 p; inverter 1.0 / 2.0 | the line is released only while the row's wordline and its `rel` are both high |
 
-The release of a column (`rel0` or `rel1`) rises with the column's write select at the clock edge and falls on its own delay chain, 1.35 to 1.62 ns after the clock at ss. That is after the far-end cell's backup flip with 4-sigma threshold shifts against the write, and early enough for P to reach ground while the wordline is still high. In the other cells of a released column the low backup node follows `vsb` up through its N5 or N6, whose source it shares, so the backup state holds.
+`rel0` and `rel1` rise with the write select at the clock edge and fall on a chain of six long-channel stages from the wordline enable `wlen`. The row's assist releases the line once the row's wordline is up, so the line of the written word rises about 0.21 ns after the far-end wordline at ss and is grounded again 0.89 to 1.15 ns after it (scratch `cellwrite` runs at ss, 2026-12-24). That is after the far-end cell's backup flip, with or without 4-sigma threshold shifts against the write, at every corner and both temperature ends (`release_margin`), and early enough for P to reach ground while the wordline is still high. The row's other word keeps its line grounded and sees an ordinary read disturb, and every other row keeps both lines grounded.
 
-The published cell (Seyedi, Aunet and Kjeldsberg, see Documents) pulls P and PB up with NMOS followers and keeps the backup sources at ground. In bulk SG13G2 its backup pair is not written at ss, 1.08 V, -40 C, and at tt the write takes 4.81 ns of a 5 ns pulse (`benches/published`). Lazel pulls P and PB up with PMOS devices. With the backup sources at ground that cost the critical charge (the first cut reached only 1.08 to 1.14 times the 6T cell), and the column write assist restores it, as `doc/design_notes.md` records.
+The published cell (Seyedi, Aunet and Kjeldsberg, see Documents) pulls P and PB up with NMOS followers and keeps the backup sources at ground. In bulk SG13G2 its backup pair is not written at ss, 1.08 V, -40 C, and at tt the write takes 4.81 ns of a 5 ns pulse (`benches/published`). Lazel pulls P and PB up with PMOS devices. With the backup sources at ground that cost the critical charge (the first cut reached only 1.08 to 1.14 times the 6T cell), and the write assist restores it, as `doc/design_notes.md` records. The first assist released one line per column, down all 16 rows, for every write, and a cell on a released column line upset at 2.2 to 4.6 fC in the design review's one-cell runs, below the 6T cell. The two lines a row release only the written word.
 
 ## Results
 

@@ -50,7 +50,7 @@ Bit b of word `addr` sits in row `addr[4:1]` and column 2b + `addr[0]`, so cells
 
 ## Timing
 
-The clock runs at 100 MHz with a 50% duty cycle. While `clk` is low the bitlines and the sense amplifiers are precharged and the input latches are transparent, so the address is decoded ahead of the edge. At the rising edge the latches close and the selected wordline rises for the whole high phase. A read raises sense enable as the AND of `clk` and a delayed copy of it, so sense enable falls with `clk`, and the set-reset output latch holds `dout` until the next read. A write pulls one line of each selected pair low through the column mux, and releases the written columns' `vsb` lines from the write enable to a delayed edge.
+The clock runs at 100 MHz with a 50% duty cycle. While `clk` is low the bitlines and the sense amplifiers are precharged and the input latches are transparent, so the address is decoded ahead of the edge. At the rising edge the latches close and the selected wordline rises for the whole high phase. A read raises sense enable as the AND of `clk` and a delayed copy of it, so sense enable falls with `clk`, and the set-reset output latch holds `dout` until the next read. A write pulls one line of each selected pair low through the column mux, and the written word's own `vsb` line is released from the wordline's rise to a delayed edge of the wordline enable. No other line is released.
 
 | Parameter | Value |
 |---|---|
@@ -64,7 +64,7 @@ Inputs must not move inside the setup and hold window, because the address is pr
 
 ## Cell
 
-In the stored 1 state Q = P = 1 and QB = PB = 0. The main pair N1 and N2 pulls Q and QB down, P1 and P2 (gated by PB and P) pull them up, and the access devices N7 and N8 connect them to BL and BLB. The backup pair N5 and N6 (gated by PB and P) pulls P and PB down to the column's line `vsb`, and P4 (gated by QB) and P3 (gated by Q) pull them up. Half-cell A holds N1, P1, N7, P4 and N5, and half-cell B is its mirror.
+In the stored 1 state Q = P = 1 and QB = PB = 0. The main pair N1 and N2 pulls Q and QB down, P1 and P2 (gated by PB and P) pull them up, and the access devices N7 and N8 connect them to BL and BLB. The backup pair N5 and N6 (gated by PB and P) pulls P and PB down to its word's line, and P4 (gated by QB) and P3 (gated by Q) pull them up. Each row has two lines: `vsb0` joins the backup sources of its even columns (the word with `addr[0]` = 0) and `vsb1` those of its odd columns. Half-cell A holds N1, P1, N7, P4 and N5, and half-cell B is its mirror.
 
 | Device | W / L (um) | Role |
 |---|---|---|
@@ -72,18 +72,20 @@ In the stored 1 state Q = P = 1 and QB = PB = 0. The main pair N1 and N2 pulls Q
 | P1, P2 | 0.15 / 0.30 | main pull-ups, weak so that the access device wins a write |
 | N7, N8 | 0.40 / 0.13 | access devices |
 | P4, P3 | 0.40 / 0.13 | pull P and PB up, weak against N5 and N6 so that a strike at a main node cannot lift a backup node |
-| N5, N6 | 1.00 / 0.13 | backup pull-downs to `vsb`, wide for restoring current and for low threshold mismatch in the write |
-| footer (each column) | 9.0 / 0.13 | holds `vsb` at ground in hold and read |
-| follower (each column) | 6.0 / 0.13 | lifts a released `vsb` to about vdd less an NMOS threshold |
+| N5, N6 | 1.00 / 0.13 | backup pull-downs to the word's line, wide for restoring current and for low threshold mismatch in the write |
+| footer (each line) | 9.0 / 0.13 | holds the line at ground except while it is released |
+| follower (each line) | 6.0 / 0.13 | lifts a released line to about vdd less an NMOS threshold |
+| release gate (each line) | NAND2 and inverter | releases the line only while the row's wordline and `rel0` or `rel1` are both high |
 
 The 6T baseline keeps N1, N2, P1, P2, N7 and N8 with the same sizes, so the ratio of critical charges measures the hardening alone.
 
 ### Changes from the published Nwise cell
 
-The cell is taken from "Nwise and Pwise: 10T Radiation Hardened SRAM Cells for Space Applications With High Reliability Requirements" (A. Seyedi, S. Aunet, P. G. Kjeldsberg, IEEE Access, vol. 10, 2022), Section III, where it is drawn in 28 nm FD-SOI at 1 V. We changed three things.
+The cell is taken from "Nwise and Pwise: 10T Radiation Hardened SRAM Cells for Space Applications With High Reliability Requirements" (A. Seyedi, S. Aunet, P. G. Kjeldsberg, IEEE Access, vol. 10, 2022), Section III, where it is drawn in 28 nm FD-SOI at 1 V. We changed four things.
 
 - **PMOS pull-ups for P and PB.** The published cell pulls P and PB up with NMOS devices (N4 gated by Q, N3 gated by QB). In bulk SG13G2 a write of 0 lifts QB only to vdd less a threshold, PB then rises through the NMOS follower against N6, whose gate P is still high, and N5 never turns on. The published cell, simulated on the kit (`make published`, `benches/published/`), kept its old backup data at ss, 1.08 V, -40 C and took 4.81 ns of a 5 ns wordline pulse at tt. Lazel pulls P up with P4 and PB with P3.
-- **Backup write assist.** One ratio of P3 to N6 cannot serve both the strike and the write. A falling strike at Q turns P3 on against N6, and a write of 0 needs the same P3 to lift PB against the same N6. With P3 at 2.0 um against N6 at 0.4 um the cell wrote at every corner but its lowest critical charge was only 1.08 to 1.14 times the 6T cell's. Lazel sizes the cell for the strike and helps the write from the column: the backup pair's sources sit on a per-column line `vsb`, which a `backup_assist` block grounds in hold and read and lifts to about vdd less an NMOS threshold while the column is written. The written cell's N6 then sits near its threshold and the weak P3 can flip the backup pair.
+- **Backup write assist.** One ratio of P3 to N6 cannot serve both the strike and the write. A falling strike at Q turns P3 on against N6, and a write of 0 needs the same P3 to lift PB against the same N6. With P3 at 2.0 um against N6 at 0.4 um the cell wrote at every corner but its lowest critical charge was only 1.08 to 1.14 times the 6T cell's. Lazel sizes the cell for the strike and helps the write from the backup pair's sources: they sit on a line that a `backup_assist` block grounds in hold and read and lifts to about vdd less an NMOS threshold while the cell is written. The written cell's N6 then sits near its threshold and the weak P3 can flip the backup pair.
+- **Two source lines a row.** The released line makes every cell on it writable from a small dip of Q, because that is how the assist works. The first assist released one line per column, down all 16 rows, for every write, and in the design review's one-cell runs an unwritten cell on a released column upset at 2.2 to 4.6 fC, below the 6T cell. Lazel gives each row two lines, one for each of its words, and each row's assist releases a line only while the row's wordline and that word's release are high, so no cell outside the written word is ever released. The published cell has no source line and no assist.
 - **Sizes.** The published cell uses 200 nm for P1, P2, N1 and N2, 170 nm for N3 and N4, 80 nm for N5 and N6 and 110 nm for N7 and N8 (its Table 1). On SG13G2 the main pair is twice the access width for read stability, P1 and P2 have a long gate so that a write wins against them, N5 and N6 are 1.0 um wide because their mismatch sets the write margin's spread under the assist, and P3 and P4 are 0.4 um wide, weak against N5 and N6, so that a strike at Q or QB cannot lift a backup node.
 
 ## Specification

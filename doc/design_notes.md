@@ -226,3 +226,14 @@ The first write deck held the written row's wordline high for 2 ns around the st
 The half-selected cell is weaker than in hold at ss, 125 C (45.95 fC against 55.42 fC, QB storing 0), because the strike lands while the bitline on its 0 side is still high and works with the read disturb. Its ratio to the 6T cell's hold charge is still 6.97 there. The figure depends on the strike's instant: at fs, 125 C strikes at 1.2, 1.3, 1.5, 2.0 and 2.6 ns gave 63.2, 59.2, 61.0, 78.1 and 78.8 fC, so the 1.5 ns strike of the bench is within about 2 fC of the lowest instant sampled.
 
 A second ngspice session in one Python process that loads the OSDI models again reports them unknown ("Unknown model type pspnqs103va"), so the kit tests of the critical-charge search share one session.
+
+## Tile drawn with two lines a row
+
+The column design's cell shared its backup pair's source diffusion and contacts with the mirrored row above or below. With lines per row that sharing would have joined every row's line of one parity in a column into one net. Each row's backup sources now sit on their own diffusion, 0.255 um in from the cell's edge, so the diffusions of neighbouring rows are 0.21 um apart, and the cell grew from 4.4 to 4.87 um in height. LVS of the tile shows the eight lines as separate nets, each with its two cells' N5 and N6, and the dummies' backup sources and P tie to vss.
+
+- The first draw put the lines' centres at computed midpoints off the 5 nm grid, and DRC flagged the lines and their vias. Centres are now rounded to 5 nm and widths to 10 nm.
+- Lines filling the whole 0.69 um gap beside the vss line came within 0.24 um of the wordline, and the wordline's wire in the tile rose from 15.6 to 25.1 fF (9.4 fF of it coupling to each line). The lines are 0.45 um wide against the vss lines: 25.7 ohm over a 131 um row (0.196 ohm/um, typical) against 67 ohm for minimum Metal3.
+- The four row assists raised the tile's critical-charge search from 75.6 to 83.9 s at tt. Each state-0 search of Q and QB now starts within 0.5 fC of its mirror's state-1 threshold and bisects on from whichever side that bracket misses, which saves about five runs a search with every result within 0.1 fC (70.3 s).
+- `signoff run --only` empties the run folder first, so it wiped a finished full run of the tile's configuration.
+
+The extraction gave 3.05 fF of wordline, 1.0 fF of bitline and 3.84 fF of each row line a cell (wire and risers), and about 4 fF a cell on the line from its transistors in hold, so a row line carries about 93 fF. The quads' wire estimates and the benches' loads take these figures in place of the column line's.
