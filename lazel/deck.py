@@ -168,9 +168,12 @@ WRITE = Timing(f"tran {STEP:g} {WRITE_STOP:g}", WRITE_STOP, (0.0, WRITE_QUIET), 
 # The bitlines and lines break the cell's symmetry, so every storage net is struck.
 HALF_SELECTED = dict(NWISE, label="write_half", struck=NWISE["storage"])
 OTHER_ROW = dict(NWISE, label="write_column", struck=NWISE["storage"])
+# The half-selected cell is symmetric: both bitlines are precharged and float alike, and both halves sit on
+# its grounded line. So only state 1 is struck, and state 0 takes state 1's charges with Q and QB, and P
+# and PB, swapped.
+MIRRORED = {"q": "qb", "qb": "q", "p": "pb", "pb": "p"}
 WRITE_INSTANCES = (
     Instance("xhalf1", state=1, **HALF_SELECTED),
-    Instance("xhalf0", state=0, **HALF_SELECTED),
     Instance("xother1", state=1, **OTHER_ROW),
     Instance("xother0", state=0, **OTHER_ROW),
 )

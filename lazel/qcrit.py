@@ -2,7 +2,7 @@ import os
 import re
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import deck, tile
@@ -268,7 +268,14 @@ def measure_write(inputs, session, cell6t_min, lines, notes):
         path.write_text(deck.write_text(inputs.header, inputs.netlist, inputs.stdcells, instances))
         session.load(path)
         bench = Bench(session, inputs.vdd, inputs.temperature, instances, deck.WRITE, deck.write_levels)
-        thresholds.update(single_searches(bench, instances, lines, notes))
+        found = single_searches(bench, instances, lines, notes)
+        thresholds.update(found)
+        if label == "write_half":
+            for (instance, node), threshold in found.items():
+                mirror = replace(instance, state=1 - instance.state)
+                lines.append(f"{mirror.figure(deck.MIRRORED[node])} = {threshold.charge:.2f}")
+            notes.append("the half-selected cell is symmetric, so its state-0 figures are state 1's with q and qb, "
+                         "and p and pb, swapped")
     (instance, node), write_min = lowest(thresholds)
     lines.append(f"nwise_write_min_fc = {write_min.charge:.2f}")
     lines.append(f"ratio_write = {write_min.charge / cell6t_min.charge:.3f}")

@@ -1,3 +1,4 @@
+import dataclasses
 import functools
 import os
 import subprocess
@@ -137,7 +138,6 @@ HOLD_THRESHOLDS = {
 }
 WRITE_THRESHOLDS = {
     ("xhalf1", "q"): 45.0, ("xhalf1", "qb"): 53.0, ("xhalf1", "pb"): 61.5,
-    ("xhalf0", "q"): 53.0, ("xhalf0", "qb"): 46.0, ("xhalf0", "p"): 61.5,
     ("xother1", "qb"): 55.4, ("xother1", "pb"): 61.4,
     ("xother0", "q"): 55.4, ("xother0", "p"): 61.4,
 }
@@ -184,7 +184,11 @@ def test_write_figures_from_known_thresholds(tmp_path):
     lines, notes, runs = run_fake(tmp_path)
     found = figures(lines)
     assert found["write_half_q_state1_fc"] == pytest.approx(45.0, abs=0.05)
-    assert found["write_half_qb_state0_fc"] == pytest.approx(46.0, abs=0.05)
+    # state 0 of the half-selected cell is state 1 mirrored
+    assert found["write_half_qb_state0_fc"] == pytest.approx(45.0, abs=0.05)
+    assert found["write_half_q_state0_fc"] == pytest.approx(53.0, abs=0.05)
+    assert found["write_half_p_state0_fc"] == pytest.approx(61.5, abs=0.05)
+    assert found["write_half_pb_state0_fc"] == 100
     assert found["write_half_pb_state1_fc"] == pytest.approx(61.5, abs=0.05)
     assert found["write_column_q_state0_fc"] == pytest.approx(55.4, abs=0.05)
     assert found["write_column_p_state0_fc"] == pytest.approx(61.4, abs=0.05)
@@ -194,8 +198,12 @@ def test_write_figures_from_known_thresholds(tmp_path):
     assert found["ratio_write"] == pytest.approx(4.5, abs=0.02)
     assert any("lowest node during a write: the half-selected cell of the written row, q in state 1" in note for note in notes)
     assert any("write_column pb in state 0 survives 100 fC, reported as at least 100 fC" in note for note in notes)
+    half, *others = deck.WRITE_INSTANCES
+    mirror = dataclasses.replace(half, state=0)
     assert [line.split(" = ")[0] for line in lines if line.startswith("write_")] == \
-        [instance.figure(node) for instance in deck.WRITE_INSTANCES for node in ("q", "qb", "p", "pb")]
+        [half.figure(node) for node in ("q", "qb", "p", "pb")] + \
+        [mirror.figure(node) for node in ("qb", "q", "pb", "p")] + \
+        [instance.figure(node) for instance in others for node in ("q", "qb", "p", "pb")]
 
 
 def test_lowest_node_in_the_other_order(tmp_path):
@@ -210,9 +218,9 @@ def test_lowest_node_in_the_other_order(tmp_path):
 
 
 def test_lowest_write_node_in_the_other_order(tmp_path):
-    # the other row's cell lowest now, and the half-selected cell's lowest in the other state
+    # the other row's cell lowest now, and then the half-selected cell's lowest at the other node
     swapped = dict(THRESHOLDS)
-    swapped[("xhalf1", "q")], swapped[("xhalf0", "qb")] = 46.0, 45.5
+    swapped[("xhalf1", "q")], swapped[("xhalf1", "qb")] = 46.0, 45.5
     swapped[("xother0", "q")] = 44.0
     lines, notes, runs = run_fake(tmp_path, swapped)
     found = figures(lines)
@@ -222,7 +230,7 @@ def test_lowest_write_node_in_the_other_order(tmp_path):
     swapped[("xother0", "q")] = 55.4
     lines, notes, runs = run_fake(tmp_path, swapped)
     assert figures(lines)["nwise_write_min_fc"] == pytest.approx(45.5, abs=0.05)
-    assert any("the half-selected cell of the written row, qb in state 0" in note for note in notes)
+    assert any("the half-selected cell of the written row, qb in state 1" in note for note in notes)
 
 
 def test_write_ratio_takes_the_lowest_6t_charge_in_hold(tmp_path):
@@ -249,8 +257,8 @@ def test_write_survivor_everywhere_is_a_bound(tmp_path):
 
 @pytest.mark.parametrize("net, volts, message", [
     ("vsb1_xhalf1", 0.0, "vsb1_xhalf1 never comes between"),  # the written word's line never released
-    ("wl_xhalf0", 0.0, "wl_xhalf0 never comes between"),  # the written row's wordline never up
-    ("vsb0_xhalf0", 0.6, "vsb0_xhalf0 leaves"),  # the half-selected cell's own line released
+    ("wl_xhalf1", 0.0, "wl_xhalf1 never comes between"),  # the written row's wordline never up
+    ("vsb0_xhalf1", 0.6, "vsb0_xhalf1 leaves"),  # the half-selected cell's own line released
     ("bl_xother1", 1.2, "bl_xother1 never comes between"),  # the written column never driven
     ("vsb1_xother0", 0.6, "vsb1_xother0 leaves"),  # another row's line released
 ])

@@ -122,9 +122,21 @@ The plot is drawn by `doc/plot_results.py` from the same run's `spec/values.csv`
 
 ![Corner tile, 6 by 6 cells with the dummy ring](doc/tile_layout.png)
 
-`layout/lazel_layout.py` draws the Nwise cell, the 6T cell and the corner tile with klayout.db, under the kit's ordinary DRC rules, and writes their GDS to `build/layout/` (`make layout`). The Nwise cell is 8.2 um by 4.4 um. Half-cell B is half-cell A turned through 180 degrees, so Q and QB sit in opposite corners and P in a third, and rows and columns are mirrored so that bitline, `vsb` and vdd contacts are shared. Every cell has its own well and substrate taps. The dummy ring holds each dummy in state 0 with its wordline at ground, Q at ground and P on its column's `vsb`, so a released line draws no current through a dummy. Every storage net of the 16 cells is labelled in the tile's top cell as `xr{row}c{column}_{node}`, the name that the tile's schematic gives it, so benches probe the same net in the schematic and the extraction. The plot is drawn by `doc/plot_tile_layout.py`.
+`layout/lazel_layout.py` draws the Nwise cell, the 6T cell and the corner tile with klayout.db, under the kit's ordinary DRC rules, and writes their GDS to `build/layout/` (`make layout`). The Nwise cell is 8.2 um by 4.87 um. Half-cell B is half-cell A turned through 180 degrees, so Q and QB sit in opposite corners and P in a third, and rows and columns are mirrored so that bitline and vdd contacts are shared. Each row carries its wordline and its two lines `vsb0` and `vsb1` horizontally in Metal3, the lines 0.45 um wide (0.196 ohm/um, 25.7 ohm over a 16-cell row). The backup sources of neighbouring rows sit on diffusions of their own, 0.21 um apart, so that the rows' lines stay separate nets, and that cost 0.47 um of cell height against the column design. Every cell has its own well and substrate taps. The dummy ring holds each dummy in state 0 with its wordline at ground, Q at ground and P and its backup sources on vss; the tile rows' lines pass the dummy columns to the tile's ports, and LVS shows the tile's eight lines as eight nets. Every storage net of the 16 cells is labelled in the tile's top cell as `xr{row}c{column}_{node}`, the name that the tile's schematic gives it, so benches probe the same net in the schematic and the extraction. The plot is drawn by `doc/plot_tile_layout.py`.
 
-`signoff/nwise_tile.toml` judges the drawn tile and 6T cell on their own: DRC, LVS, the critical charge of the tile's cell at row 3, column 3 against the drawn 6T cell at every corner, and the spacing of Q's diffusion from P's and QB's.
+The extraction gives 3.05 fF of wordline, 1.0 fF of bitline and 3.84 fF of each row line a cell, with about 4 fF more a cell on a line from its transistors in hold, so a row line carries about 93 fF. The quads' wire estimates and the benches' loads take these figures.
+
+| Storage diffusions | Spacing (um) |
+|---|---|
+| Q-P | 3.255 |
+| Q-PB | 2.73 |
+| QB-P | 2.73 |
+| Q-QB | 4.542 |
+| P-PB | 3.955 |
+
+Q-PB and QB-P cannot move further apart in this cell. P's drain on N5 and QB's drain on N2 and N8 lie side by side in the band along the cell's bottom edge, as Q's and PB's do along the top, one on each side of the cell's centre line. Their distance is twice the distance from N5's diffusion edge to the centre line plus the difference of the N5 and N1 widths (2 x 1.265 + 1.0 - 0.8 um). That 1.265 um holds N5's gate riser, the line's riser and half the wordline pad, each at the least Metal2 spacing, so only a wider cell moves the pair apart. The gap is horizontal, so raising N5 out of the band buys little (a full micrometre of vertical offset adds 0.18 um), and folding N5 into two fingers would add about 0.5 um of spacing for about 0.5 um of cell height.
+
+`signoff/nwise_tile.toml` judges the drawn tile and 6T cell on their own: DRC, LVS, the critical charge of the tile's cell at row 3, column 3 against the drawn 6T cell at every corner and at both temperature ends, and the five spacings. Only the lowest node sets the ratio, so the tile's search bisects the node that has been lowest at every corner and its mirror, and tries each other node once at the lowest charge found so far; a node that holds there is printed as holding at that bound.
 
 ## Ports and timing
 

@@ -13,25 +13,25 @@ Every figure below names the run that made it and its source:
 ```
                  addr[4:1]                    16 wordlines
   clk cs we  +--------------+  wlen   +-------------+     +-------------------------------+
- addr din -->| input_latch  |-------->| row_decoder |---->|  lazel_array 16 x 16 Nwise     |
-             |   x15        |         +-------------+     |  15 nwise_quad + nwise_tile    |
-             +--------------+                             |  (tile: rows 12-15, cols 12-15,|
-                 |   hold                                 |   drawn and extracted)         |
-                 v                                        +-------------------------------+
-          +----------------+  pc_n, sae, wen,              | 16 bitline pairs | 16 vsb lines
-   clk -->| timing_control |--------------------------->+-------------------------------+
-          +----------------+  rs0_n rs1_n ws0 ws1       | precharge x8, column_mux x8,  |
-                  |           rel0 rel1 --------------->| backup_assist x8               |
-                  |                                     +-------------------------------+
-                  |                                        | dl, dlb           ^ wd, wdb
-                  |                                 +-------------+    +--------------+
-                  +-------------------------------->| sense_amp x8|    | write_driver |<-- din latches
-                                                    +-------------+    |      x8      |
-                                                           | so, sob   +--------------+
-                                                    +---------------+
-                                                    | output_latch  |--> dout[7:0]
-                                                    |      x8       |
-                                                    +---------------+
+ addr din -->| input_latch  |-------->| row_decoder |---->|  lazel_array 16 x 16 Nwise    |
+             |   x15        |         +-------------+     |  15 nwise_quad + nwise_tile   |
+             +--------------+         | backup_     |====>|  (tile: rows 12-15,           |
+                 |   hold             | assist x16  |     |   cols 12-15, drawn and       |
+                 v                    +-------------+     |   extracted)                  |
+          +----------------+              ^   32 vsb lines+-------------------------------+
+   clk -->| timing_control |--rel0 rel1---+                  | 16 bitline pairs
+          +----------------+  pc_n, sae, wen,              +-------------------------------+
+                  |           rs0_n rs1_n ws0 ws1 -------->| precharge x8, column_mux x8   |
+                  |                                        +-------------------------------+
+                  |                                           | dl, dlb           ^ wd, wdb
+                  |                                    +-------------+    +--------------+
+                  +----------------------------------->| sense_amp x8|    | write_driver |<-- din latches
+                                                       +-------------+    |      x8      |
+                                                              | so, sob   +--------------+
+                                                       +---------------+
+                                                       | output_latch  |--> dout[7:0]
+                                                       |      x8       |
+                                                       +---------------+
 ```
 
 Bit b of word `addr` sits in row `addr[4:1]` and column 2b + `addr[0]`, so cells that are neighbours on a row belong to different words, and a strike that upsets two neighbouring cells leaves one wrong bit in each of two words. Word 31 holds the slowest cell, at row 15, column 15, at the far end of its wordline and of its bitlines.
@@ -117,7 +117,7 @@ The project's own rows in the same run: the smallest bitline split at sense enab
 
 ## Critical charge
 
-A strike is Messenger's double-exponential current with 50 ps rise and 200 ps collection time constants, injected in hold with the wordline held low by its driver, both bitlines precharged, and `vsb` grounded through its footer with the column's load. A node storing 1 is pulled down and a node storing 0 pulled up. The search bisects the charge between 0 and 100 fC to 0.1 fC and reports a node that survives 100 fC as at least 100 fC. The cell counts as upset when any storage node ends on the wrong side of vdd/2, 5 ns after the strike.
+A strike is Messenger's double-exponential current with 50 ps rise and 200 ps collection time constants, injected in hold with the wordline held low by its driver, both bitlines precharged, and the cell's row line grounded through its footer with the line's load. A node storing 1 is pulled down and a node storing 0 pulled up. The search bisects the charge between 0 and 100 fC to 0.1 fC and reports a node that survives 100 fC as at least 100 fC. The cell counts as upset when any storage node ends on the wrong side of vdd/2, 5 ns after the strike.
 
 ![Critical charge of every struck node](qcrit_nodes.png)
 
