@@ -2,7 +2,7 @@
 
 Lazel is a 32-word by 8-bit radiation-hardened SRAM macro for the register file of a space processor, on IHP SG13G2 with sg13_lv devices at 1.2 V. Its 256 cells are Nwise 10T cells adapted to bulk CMOS, in a 16 by 16 array with hand-written periphery. A plain 6T cell with the same main pair, loads and access devices stands beside it as the baseline for critical charge.
 
-The cell's backup pair N5 and N6 takes its sources from one of two lines, `vsb0` and `vsb1`, that run along each row, one for each of the row's two words. A `backup_assist` block beside each wordline driver holds both lines at ground in hold and read, and lifts the written word's line to about vdd less an NMOS threshold only while the row's wordline and that line's release (`rel0` or `rel1`) are high. That lets the cell be sized for the strike alone: P3 and P4 are weak against N5 and N6, so a strike at a main node cannot lift a backup node, and the write flips the backup pair only while N6 sits near its threshold on the released line. No cell outside the written word is ever on a released line. The lowest single-node critical charge is @@RATIO_HOLD times the 6T cell's in hold and @@RATIO_WRITE times during a write, on the schematic, and @@TILE_RATIO times on the drawn tile.
+The cell's backup pair N5 and N6 takes its sources from one of two lines, `vsb0` and `vsb1`, that run along each row, one for each of the row's two words. A `backup_assist` block beside each wordline driver holds both lines at ground in hold and read, and lifts the written word's line to about vdd less an NMOS threshold only while the row's wordline and that line's release (`rel0` or `rel1`) are high. That lets the cell be sized for the strike alone: P3 and P4 are weak against N5 and N6, so a strike at a main node cannot lift a backup node, and the write flips the backup pair only while N6 sits near its threshold on the released line. No cell outside the written word is ever on a released line. The lowest single-node critical charge is 7.7 to 9.7 times the 6T cell's in hold and 4.0 to 9.5 times during a write, on the schematic, and 6.0 to 8.0 times on the drawn tile.
 
 Every block is a SPICE subcircuit in `spice/`. The 4 by 4 corner tile that holds the slowest cell (rows 12 to 15, columns 12 to 15) is drawn by `layout/lazel_layout.py` with its dummy ring, and its extraction replaces the tile's schematic in every macro bench. The rest of the array and the periphery are simulated as schematics with estimated wire loads. A real-number SystemVerilog model in `model/` takes its figures from block runs at each corner, a March C- self-test controller in `rtl/` goes through the kit's stock OpenROAD flow, and `doc/datasheet.md` gathers the figures. What is open stands in `signoff/pending`.
 
@@ -53,66 +53,75 @@ The published cell (Seyedi, Aunet and Kjeldsberg, see Documents) pulls P and PB 
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit 1970c71 (signoff 1.6c), copied from its `build/signoff/lazel/spec/table.md` and `build/signoff/nwise_tile/spec/table.md`. That run ended SIGNOFF PASS for both configurations, and the CI runs of 8018894 and 5007f0d, which change only documents and a comment, gave the same figures to the last digit with exit status 0. In all three, nine of the ten checkerboard runs finished in their first run; ss, pattern 1 stopped at 96.8 ns with 'timestep too small', and its figures come from its second run at reltol=5e-4. In the Netlist column, "schematic, extracted tile" marks the macro benches, which hold the drawn tile's extraction in the array and schematics elsewhere; signoff's own table calls those rows schematic. Rows marked stretch gate nothing. `doc/datasheet.md` gives the figures by corner, node and block.
+The figures below are from `.ci/run` on a clean clone of commit 1463a56 (signoff 1.6c), copied from its `build/signoff/lazel/spec/table.md` and `build/signoff/nwise_tile/spec/table.md`. That run ended SIGNOFF PASS for both configurations. All ten checkerboard runs finished at their first run. In the Netlist column, "schematic, extracted tile" marks the macro benches, which hold the drawn tile's extraction in the array and schematics elsewhere; signoff's own table calls those rows schematic. Rows marked stretch gate nothing. The per-node critical charges and the model's terms are in `doc/datasheet.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | checkerboard and inverse written and read back, typical corner | at least 256 | 256 | bits | tt pattern=0 | 256 | 256 | met | schematic, extracted tile |
 | checkerboard and inverse written and read back, every corner | at least 256 | 256 | bits | tt pattern=0 | 256 | 256 | met | schematic, extracted tile |
-| read access, clock to data out, slow corner | at most 5 | 1.5752 | ns | ss temp=125 | 1.4066 | 1.5752 | met | schematic, extracted tile |
-| write completion, clock to all four storage nodes past half supply, slow corner | at most 4 | 1.8766 | ns | ss temp=125 | 1.752 | 1.8766 | met | schematic, extracted tile |
+| read access, clock to data out, slow corner | at most 5 | 1.6093 | ns | ss temp=125 | 1.4245 | 1.6093 | met | schematic, extracted tile |
+| write completion, clock to all four storage nodes past half supply, slow corner | at most 4 | 2.1344 | ns | ss temp=125 | 1.9931 | 2.1344 | met | schematic, extracted tile |
 | lowest single-node critical charge, Nwise over the 6T baseline | at least 1.5 | 7.682 |  | ss temp=-40 | 7.682 | 9.737 | met | schematic |
 | double-node strikes on Q-P, QB-P and Q-QB at half the lowest single-node charge, upsets | at most 0 | 4 | upsets | tt | 3 | 4 | missed (stretch) | schematic |
-| power at 100 MHz, alternating read and write, typical | at most 0.4 | 0.28339 | mW | tt | 0.28339 | 0.28339 | met | schematic, extracted tile |
+| power at 100 MHz, alternating read and write, typical | at most 0.4 | 0.24413 | mW | tt | 0.24413 | 0.24413 | met | schematic, extracted tile |
 | both stored states retained at 0.7 V, typical, 27 C | at least 2 | 2 | states | tt | 2 | 2 | met (stretch) | schematic |
-| model read access against the transistors with the extracted tile | at most 10 | 0.7524 | % | fs | 0.3817 | 0.7524 | met | model against schematic, extracted tile |
+| model read access against the transistors with the extracted tile | at most 10 | 0.6972 | % | fs | 0.3431 | 0.6972 | met | model against schematic, extracted tile |
 | self-checking bench of the controller around the model, failures | at most 0 | 0 | failures | tt | 0 | 0 | met | model and RTL |
 | outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met | RTL |
 | routing violations after the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met | layout (flow) |
 | worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.4138 | ns | tt | 0.4138 | 0.4138 | met | layout (flow) |
 | worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.1732 | ns | tt | 0.1732 | 0.1732 | met | layout (flow) |
-| macro supply current with the clock high and no access, after writes and reads | no limit | 0.48353 | uA | ss temp=125 | 0.48353 | 0.48353 | measured (stretch) | schematic, extracted tile |
-| smallest bitline split at sense enable over the reads of word 31 | at least 120 | 403.56 | mV | sf pattern=1 | 403.56 | 725.51 | met | schematic, extracted tile |
+| smallest bitline split at sense enable over the reads of word 31 | at least 120 | 281.63 | mV | sf pattern=0 | 281.63 | 636.9 | met | schematic, extracted tile |
 | a different byte in each of the 32 words, no two bits alike, written and read back | at least 256 | 256 | bits | tt | 256 | 256 | met | schematic, extracted tile |
 | lowest single-node critical charge of the Nwise cell | no limit | 99.17 | fC | tt temp=-40 | 55.42 | 100 | measured (stretch) | schematic |
-| lowest single-node critical charge of the 6T baseline | no limit | 10.4 | fC | tt temp=-40 | 6.49 | 12.94 | measured (stretch) | schematic |
-| cells upset on a column's vsb line by 100 fC at each node of one cell, both states | at most 0 | 0 | cells | tt temp=-40 | 0 | 0 | met | schematic |
+| lowest single-node critical charge of the 6T baseline | no limit | 10.4 | fC | tt temp=-40 | 6.59 | 12.94 | measured (stretch) | schematic |
+| lowest critical charge of an unwritten Nwise cell during a write (half-selected cell of the written row, cell of another row on the written column) over the 6T cell's lowest in hold | at least 1.5 | 3.993 |  | ss temp=125 | 3.993 | 9.545 | met | schematic |
+| lowest critical charge of the unwritten Nwise cells while the written word's line is released | no limit | 99.27 | fC | tt temp=-40 | 26.32 | 100 | measured (stretch) | schematic |
+| cells upset on a row line by 100 fC at each struck node of its far cell, both states, and at the line's footer and follower gates | at most 0 | 0 | cells | tt temp=-40 | 0 | 0 | met | schematic |
 | one cell holds 1 from its DC state, all four storage nodes within 10% of their rails | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | met | schematic |
 | one cell written with 0 and then 1 from the DC hold state, all four storage nodes past half supply | at least 2 | 2 | values | tt temp=-40 | 2 | 2 | met | schematic |
-| one cell, wordline at 50% to the last of the four storage nodes past half supply | at most 1.4 | 1.0839 | ns | ss temp=125 | 0.46234 | 1.0839 | met | schematic |
-| level of the far-end column's vsb line just before its release ends, lower of the two writes | at least 450 | 514.52 | mV | ss temp=-40 | 514.52 | 904.68 | met | schematic |
-| release edge at 50% to vsb at 90% of that level, slower of the two writes | at most 0.2 | 0.4414 | ns | ss temp=125 | 0.18183 | 0.4414 | missed (stretch) | schematic |
-| one cell through its column's periphery, clk at 50% to the last of the four storage nodes past half supply | at most 3 | 1.8059 | ns | ss temp=125 | 0.7718 | 1.8059 | met (stretch) | schematic |
-| one cell written with 0 and then 1, with N6 4 sigma lower and N5 and P3 4 sigma higher in threshold | at least 2 | 2 | values | fs shift=4 temp=125 | 2 | 2 | met | schematic |
-| one cell written with 0 and then 1, with N6 4 sigma lower and N5 and P3 4 sigma higher in threshold, slow corner | at least 2 | 2 | values | ss shift=4 temp=125 | 2 | 2 | met | schematic |
+| one cell, wordline at 50% to the last of the four storage nodes past half supply | at most 1.4 | 1.2455 | ns | ss temp=125 | 0.53269 | 1.2455 | met | schematic |
+| level of the written word's row line at its far end just before the release ends, lower of the two writes | at least 450 | 617.38 | mV | sf temp=-40 | 617.38 | 950.92 | met | schematic |
+| release edge at 50% to vsb at 90% of that level, slower of the two writes | at most 0.2 | 0.25495 | ns | ss temp=125 | 0.10035 | 0.25495 | missed (stretch) | schematic |
+| far-end cell through the real periphery, clk at 50% to the last of the four storage nodes past half supply | at most 3 | 2.0637 | ns | ss temp=125 | 0.87926 | 2.0637 | met (stretch) | schematic |
+| one cell written with 0 and then 1, with N6 4 sigma lower and N5 and P3 4 sigma higher in threshold | at least 2 | 2 | values | tt shift=4 temp=-40 | 2 | 2 | met | schematic |
+| far-end cell's backup flip to the end of its line's release, tighter of the two writes | at least 0.2 | 0.34784 | ns | ff temp=-40 | 0.34784 | 0.8086 | met | schematic |
+| far-end cell's backup flip to the end of its line's release, with the 4-sigma shifts against the write | at least 0.2 | 0.34554 | ns | ff shift=4 temp=-40 | 0.34554 | 0.79921 | met | schematic |
+| cells of the written row's other word and of other rows on the written column that changed in two writes | at most 0 | 0 | cells | tt temp=-40 | 0 | 0 | met | schematic |
+| unwritten cells that changed in two writes, with the 4-sigma shifts against the write of the far-end cell | at most 0 | 0 | cells | tt shift=4 temp=-40 | 0 | 0 | met | schematic |
 | sense amplifier and output latch read 1 and 0 from 120 mV of split | at least 2 | 2 | reads | tt | 2 | 2 | met | schematic |
 | sense enable to data out at 50%, 120 mV of split, slow corner | at most 0.5 | 0.32143 | ns | ss temp=125 | 0.31933 | 0.32143 | met | schematic |
 | sense enable to so or sob at 50%, 120 mV of split, slow corner | at most 0.3 | 0.20907 | ns | ss temp=-40 | 0.20505 | 0.20907 | met | schematic |
 | so or sob to data out at 50%, slow corner | at most 0.2 | 0.11639 | ns | ss temp=125 | 0.11025 | 0.11639 | met | schematic |
 | peak of the losing sense amplifier output while it resolves | at most 300 | 144.15 | mV | ff | 34.597 | 144.15 | met | schematic |
 
-| Checkerboard run (CI run of 1970c71) | tt p0 | tt p1 | ss p0 | ss p1 | ff p0 | ff p1 | sf p0 | sf p1 | fs p0 | fs p1 |
+| Checkerboard run (CI run of 1463a56) | tt p0 | tt p1 | ss p0 | ss p1 | ff p0 | ff p1 | sf p0 | sf p1 | fs p0 | fs p1 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | bits correct | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 |
-| smallest split at sense enable, mV | 623.1 | 622.1 | 538.6 | 544.9 | 725.5 | 725.0 | 410.4 | 403.6 | 588.9 | 588.4 |
+| smallest split at sense enable, mV | 532.1 | 533.0 | 458.7 | 460.4 | 636.3 | 636.9 | 281.6 | 282.2 | 540.6 | 534.8 |
 
-| Goal (CI run of 1970c71, 50 samples) | Figure | Limit |
+| Goal (CI run of 1463a56, 50 samples) | Figure | Limit |
 |---|---|---|
 | RSNM mean minus 4 sigma, ss, -40 C / 125 C | 262.5 / 202.4 mV | at least 60 mV |
-| write margin mean minus 4 sigma, ss, -40 C / 125 C | 231.6 / 321.7 mV | at least 100 mV |
-| read margin, worst of six (tt, ss at both ends, ff, sf, fs) | 290.2 mV (ss, -40 C); the others 292.2 to 302.7 mV | at least 0 mV |
+| write margin mean minus 4 sigma, ss, -40 C / 125 C | 181.9 / 310.0 mV | at least 100 mV |
+| read margin, worst of six (tt, ss at both ends, ff, sf, fs) | 188.6 mV (ss, -40 C); the others 189.7 to 194.6 mV | at least 0 mV |
 
 The drawn tile's own configuration ran in the same CI run and ended SIGNOFF PASS:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| lowest single-node critical charge of the drawn Nwise cell over the 6T baseline's | at least 1.5 | 6.162 |  | sf | 6.162 | 7.912 | met | extracted |
-| spacing of Q's diffusion from P's in the drawn Nwise cell | no limit | 3.04 | um | tt | 3.04 | 3.04 | measured (stretch) | layout |
-| spacing of Q's diffusion from QB's in the drawn Nwise cell | no limit | 4.193 | um | tt | 4.193 | 4.193 | measured (stretch) | layout |
+| lowest single-node critical charge of the drawn Nwise cell over the 6T baseline's, extracted | at least 1.5 | 6.213 |  | sf | 6.213 | 7.968 | met | extracted |
+| lowest single-node critical charge of the drawn Nwise cell over the 6T baseline's at -40 C, extracted | at least 1.5 | 6.039 |  | ss temp=-40 | 6.039 | 7.824 | met | extracted |
+| lowest single-node critical charge of the drawn Nwise cell over the 6T baseline's at 125 C, extracted | at least 1.5 | 6.319 |  | sf temp=125 | 6.319 | 7.392 | met | extracted |
+| spacing of Q's diffusion from P's in the drawn Nwise cell | no limit | 3.255 | um | tt | 3.255 | 3.255 | measured (stretch) | layout |
+| spacing of Q's diffusion from PB's in the drawn Nwise cell | no limit | 2.73 | um | tt | 2.73 | 2.73 | measured (stretch) | layout |
+| spacing of QB's diffusion from P's in the drawn Nwise cell | no limit | 2.73 | um | tt | 2.73 | 2.73 | measured (stretch) | layout |
+| spacing of Q's diffusion from QB's in the drawn Nwise cell | no limit | 4.542 | um | tt | 4.542 | 4.542 | measured (stretch) | layout |
+| spacing of P's diffusion from PB's in the drawn Nwise cell | no limit | 3.955 | um | tt | 3.955 | 3.955 | measured (stretch) | layout |
 
-The tile's ratio is 6.16 to 7.91 over the five corners (worst at sf). DRC has no error and LVS matches for `nwise_tile` and `cell_6t`, and the planted layout fault (`tests/faults/p4_drain_contact.patch`, a dropped contact on P4's drain) fails LVS.
+The tile's ratio is 6.21 to 7.97 at the five corners' own temperatures (worst at sf, -40 C) and 6.04 to 7.82 at the other ends (worst at ss, -40 C). DRC has no error and LVS matches for `nwise_tile` and `cell_6t`, with the tile's eight row lines as eight nets, and the planted layout fault (`tests/faults/p4_drain_contact.patch`, a dropped contact on P4's drain) fails LVS.
 
-The critical-charge ratio is 7.7 to 9.7 over both temperature ends of every corner, against the limit of 1.5. The Nwise cell's Q node storing 1 survives the full 100 fC everywhere, and its lowest node is a main node storing 0 struck up, at 55 to 100 fC. The double-node stretch row counts 3 or 4 upsets at every corner, because half of that charge on Q and QB writes the main pair outright (`doc/design_notes.md`). Power at tt rose from the first cut's 0.179 mW to 0.283 mW with the write assist, whose release chain switches every cycle and whose followers lift eight lines in each write. Sense enable comes 0.30 ns after the far-end wordline at tt (0.48 ns at ss, 125 C), when the split is 400 to 730 mV over the corners, three to six times what the amplifier needs.
+The critical-charge ratio in hold is 7.68 to 9.74 over both temperature ends of every corner, against the limit of 1.5. The Nwise cell's Q node storing 1 survives the full 100 fC in hold everywhere, and its lowest node is a main node storing 0 struck up, at 55 to 100 fC. During a write the unwritten cells keep 53 to 100 fC everywhere but at ss, 125 C, where the half-selected cell's Q storing 1 upsets at 26.3 fC: the ratio to the 6T cell's hold charge is 3.99 there and 7.53 to 9.55 elsewhere, so the row (at least 1.5) is met and the design target of 5 is missed at that one point (`doc/design_notes.md`). The double-node stretch row counts 3 or 4 upsets at every corner, because half of the lowest charge on Q and QB writes the main pair outright. Power at tt is 0.244 mW, against 0.283 mW with the column lines, because a write lifts one line instead of eight. Read access at ss is 1.61 ns and write 2.13 ns. The split at sense enable is 282 to 637 mV over the corners, lowest at sf, because the extracted wordline (3.05 fF a cell against the estimate of 1.9) delays the far-end wordline while sense enable keeps its delay from the clock.
 
 ![Lowest single-node critical charge at each corner](doc/qcrit.png)
 
@@ -158,7 +167,7 @@ Inputs are latched while `hold` is low, that is from a delayed copy of the falli
 
 | Command | What it does |
 |---|---|
-| `make` | regenerates the macro decks, then runs the checkerboard bench and the critical-charge search at tt |
+| `make` | regenerates the macro decks and draws the tile, then runs the checkerboard bench and the critical-charge search at tt |
 | `make layout` | draws the tile and the cells into `build/layout/` |
 | `make check` | the project's own tests (`python3 -m pytest -q tests`), then `make layout` and `signoff run` on every configuration in `signoff/` |
 | `make test` | the project's own tests alone |
@@ -172,7 +181,7 @@ Inputs are latched while `hold` is low, that is from a delayed copy of the falli
 | `make published` | the published cell's write, which fails (kept as a design note) |
 | `.ci/run` | installs the Python packages into `build/venv` and runs `make check` |
 
-The macro decks (`checkerboard`, `distinct`, `access`, `power`) are written by `benches/stimulus.py`; edit the generator and run `make decks`, never the decks. The checkerboard and distinct decks run through `python3 -m lazel.macro NAME`, which joins the deck to signoff's header and netlist (the drawn tile's extraction and the listed blocks) and the rest of the macro from `spice/`, runs it, and runs it once more at reltol=5e-4 after a 'timestep too small' stop, printing a note with the first run's stop time. Such a stop is a runaway Newton iterate of the PSP 103 devices, which have no voltage limiting (`doc/design_notes.md`). The critical-charge search is the Python package `lazel/` (`python3 -m lazel.qcrit`, and `--tile` for the drawn tile), run by signoff once for each corner and temperature. Its bisections to 0.1 fC share their runs, because the cells of the hold deck are independent: every run strikes each cell that still has a search.
+The macro decks (`checkerboard`, `distinct`, `access`, `power`) are written by `benches/stimulus.py`; edit the generator and run `make decks`, never the decks. The checkerboard and distinct decks run through `python3 -m lazel.macro NAME`, which joins the deck to signoff's header and netlist (the drawn tile's extraction and the listed blocks) and the rest of the macro from `spice/`, runs it, and runs it once more at reltol=5e-4 after a 'timestep too small' stop, printing a note with the first run's stop time. Such a stop is a runaway Newton iterate of the PSP 103 devices, which have no voltage limiting (`doc/design_notes.md`). The critical-charge search is the Python package `lazel/` (`python3 -m lazel.qcrit`, and `--tile` for the drawn tile), run by signoff once for each corner and temperature. Its bisections to 0.1 fC share their runs, because the cells of the hold deck are independent: every run strikes each cell that still has a search. The same bench strikes the cells that a write leaves unwritten while the written word's line is released: the half-selected cell of the written row (wordline high for the whole high phase, bitlines precharged and then floating, its own line grounded, the row's other line released for 2 ns) and a cell of another row on the written column (its bitline driven low through the mux's write device), at every storage node in both states, 0.5 ns into the release. The half-selected cell is symmetric, so its state 0 takes state 1's charges mirrored. The bench then strikes the far cell of a row line with 100 fC at each node, and the line's footer and follower gates, beside the line's other seven cells on a distributed line, and counts every cell that changed.
 
 ## Real-number model
 
@@ -200,6 +209,7 @@ The node `pb` in state s takes the charge of `p` in state 1-s, and `qb-pb` and `
 
 ## Run times
 
+- The whole of `.ci/run` on the clean clone of 1463a56, the first with the row lines, took 53.0 minutes of wall time and 277.7 core-minutes (276.3 user, 1.4 system, measured with `time`) on 8 cores with an empty HOME, exit status 0 and SIGNOFF PASS for both configurations; `make characterise` and the crossings' last runs shared the host with it for its first ten minutes. By the run folders' file times the checkerboard took 153.0 core-minutes (15.3 minutes a run against 12.0 to 12.4 in the run of 1970c71, with 5% more devices and a slower host), the model bench 20.0, the tile's critical-charge search 16.1 (11 runs, against 6.9 for 5), the distinct deck 16.0, the write margin 13.0, the cells' critical-charge search 12.8 (against 5.8), the offset search 12.0 and the cell write bench 9.2 (20 runs, against 5.1 for 10). The new benches, the write search, the row-line check, the tile's other temperature ends and the 4-sigma writes at every corner, added about 20 core-minutes on this host, over the 10 core-minutes allowed them, and CI stays under 60 minutes of wall time. The budget of 200 core-minutes stands in `signoff/pending` as out of reach.
 - The whole of `.ci/run` on the clean clone of 5007f0d, the last commit run, took 51.9 minutes of wall time and 274.7 core-minutes (273.6 user, 1.1 system) on 8 cores, exit status 0 and SIGNOFF PASS for both configurations with the same figures. Its checkerboard runs took 15.0 to 16.4 minutes each (22.6 for ss, pattern 1 with its second run), so the host was slower still. That is far over the budget of 200 core-minutes, which stands in `signoff/pending`.
 - The whole of `.ci/run` on the clean clone of 8018894 took 48.9 minutes of wall time and 256.1 core-minutes (255.1 user, 1.0 system) with the same circuit, benches and figures as 1970c71 an hour earlier, exit status 0 and SIGNOFF PASS for both configurations. Its checkerboard runs took 13.1 to 15.3 minutes each (20.5 for ss, pattern 1 with its second run) against 12.0 to 12.4, so the host ran about a fifth slower than in the run before.
 - The whole of `.ci/run` on the clean clone of 1970c71 took 39.5 minutes of wall time and 211.8 core-minutes (211.0 user, 0.8 system, measured with `time`) on 8 cores with eight runs at once, SIGNOFF PASS for both configurations. That is over the budget of 200 core-minutes that lets a 2-core machine finish within 120 minutes, and stands in `signoff/pending`. By the run folders' file times, the checkerboard took 126.5 core-minutes (12.0 to 12.4 minutes a run, and 17.3 for ss, pattern 1 with its stop and second run), the model bench 16.2, the distinct deck 12.8, the offset search 10.7, the write margin 7.8, the cells' critical-charge search 5.8 and the cell write bench 5.1.

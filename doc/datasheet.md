@@ -90,19 +90,19 @@ The cell is taken from "Nwise and Pwise: 10T Radiation Hardened SRAM Cells for S
 
 ## Specification
 
-The binding rows of the specification, from `.ci/run` on a clean clone of commit 1970c71 (signoff 1.6c, configuration `signoff/lazel.toml`, SIGNOFF PASS). "Where" is the corner of the worst value: tt is 1.2 V, 27 C; ss 1.08 V, 125 C; ff 1.32 V, -40 C; sf 1.08 V, -40 C; fs 1.08 V, 125 C, and `temp=` moves the temperature alone.
+The binding rows of the specification, from `.ci/run` on a clean clone of commit 1463a56 (signoff 1.6c, configuration `signoff/lazel.toml`, SIGNOFF PASS). "Where" is the corner of the worst value: tt is 1.2 V, 27 C; ss 1.08 V, 125 C; ff 1.32 V, -40 C; sf 1.08 V, -40 C; fs 1.08 V, 125 C, and `temp=` moves the temperature alone.
 
 | Row | Limit | Worst | Where | Range over the runs | Source |
 |---|---|---|---|---|---|
 | checkerboard and its inverse written and read back, every word, every corner | 256 bits | 256 bits | every corner, both patterns | 256 | schematic, extracted tile |
-| read access, clk to `dout`, slow corner | at most 5 ns | 1.575 ns | ss, 125 C | 1.407 to 1.575 ns | schematic, extracted tile |
-| write, clk to all four storage nodes of the slowest cell, slow corner | at most 4 ns | 1.877 ns | ss, 125 C | 1.752 to 1.877 ns | schematic, extracted tile |
+| read access, clk to `dout`, slow corner | at most 5 ns | 1.609 ns | ss, 125 C | 1.425 to 1.609 ns | schematic, extracted tile |
+| write, clk to all four storage nodes of the slowest cell, slow corner | at most 4 ns | 2.134 ns | ss, 125 C | 1.993 to 2.134 ns | schematic, extracted tile |
 | lowest single-node critical charge, Nwise over 6T | at least 1.5 | 7.68 | ss, -40 C | 7.68 to 9.74 | schematic |
-| the same, drawn tile's cell at row 3, column 3 against the drawn 6T cell | at least 1.5 | 6.16 | sf | 6.16 to 7.91 (`signoff/nwise_tile.toml`) | extracted |
+| the same, drawn tile's cell at row 3, column 3 against the drawn 6T cell | at least 1.5 | 6.04 | ss, -40 C | 6.04 to 7.97 at both ends of every corner (`signoff/nwise_tile.toml`) | extracted |
 | RSNM, mean less 4 sigma of 50 samples, ss, 1.08 V | at least 60 mV | 262.5 mV at -40 C, 202.4 mV at 125 C | | | schematic |
-| write margin, mean less 4 sigma of 50 samples, ss, 1.08 V | at least 100 mV | 231.6 mV at -40 C, 321.7 mV at 125 C | | | schematic |
-| power at 100 MHz, alternating read and write, typical | at most 0.4 mW | 0.283 mW | tt | | schematic, extracted tile |
-| model read access against the transistors | at most 10% | 0.75% | fs | 0.38 to 0.75% | model against schematic, extracted tile |
+| write margin, mean less 4 sigma of 50 samples, ss, 1.08 V | at least 100 mV | 181.9 mV at -40 C, 310.0 mV at 125 C | | | schematic |
+| power at 100 MHz, alternating read and write, typical | at most 0.4 mW | 0.244 mW | tt | | schematic, extracted tile |
+| model read access against the transistors | at most 10% | 0.70% | fs | 0.34 to 0.70% | model against schematic, extracted tile |
 | self-test controller's testbench around the model | 0 failures | 0 | | | model and RTL |
 | controller outputs unknown after reset | 0 | 0 | | | RTL |
 | routing violations after the stock OpenROAD flow | 0 | 0 | | | layout (flow) |
@@ -113,7 +113,7 @@ The binding rows of the specification, from `.ci/run` on a clean clone of commit
 
 The double-node stretch row is missed at every corner. Half of the lowest single-node charge on Q and QB together writes the main pair outright in both states, Q-P storing 1 upsets too, and at some corners QB-P storing 0 (`doc/design_notes.md`). The pair charges below give the margin of each pair.
 
-The project's own rows in the same run: the smallest bitline split at sense enable over the reads of word 31 is 403.6 mV (sf, pattern 1; at least 120 mV), a different byte in each word reads back with 256 bits at tt, no cell of a column upsets when one of its cells takes 100 fC at any node, and the far-end cell holds, writes (worst 1.084 ns from the wordline, at most 1.4 ns) and writes with 4-sigma threshold shifts against it at fs and ss, 125 C. The released `vsb` line reaches at least 514.5 mV (at least 450 mV). The read margin goals, the split scaled to a mean less 4 sigma cell current less the sense amplifier's 4-sigma offset, are 290.2 mV at worst (ss, -40 C) and 292.2 to 302.7 mV at tt, ss 125 C, ff, sf and fs, against at least 0 mV. The split at sense enable is 403.6 to 725.5 mV over the corners' checkerboard runs (sf lowest), three to six times the 120 mV that the amplifier needs, because sense enable follows the far-end wordline by a fixed delay (0.30 ns at tt, 0.48 ns at ss) and the 16-cell bitlines fall fast.
+The project's own rows in the same run: the smallest bitline split at sense enable over the reads of word 31 is 281.6 mV (sf, pattern 0; at least 120 mV), a different byte in each word reads back with 256 bits at tt, and no cell of a row line upsets when the line's far cell takes 100 fC at any node or the line's footer or follower gate is struck. The far-end cell holds and writes at every corner and both ends, with and without 4-sigma threshold shifts against it (worst 1.246 ns from the wordline, at most 1.4 ns). Its backup pair flips at least 0.348 ns before its line's release ends (ff, -40 C; 0.346 ns with the shifts; at least 0.2 ns), no cell of the row's other word or of another row on the written column changes in either write, and the released line reaches at least 617.4 mV at its far end (at least 450 mV). The unwritten cells' lowest critical charge during a write is 3.99 times the 6T cell's lowest in hold at ss, 125 C and 7.53 to 9.55 times elsewhere (at least 1.5). The read margin goals, the split scaled to a mean less 4 sigma cell current less the sense amplifier's 4-sigma offset, are 188.6 mV at worst (ss, -40 C) and 189.7 to 194.6 mV at tt, ss 125 C, ff, sf and fs, against at least 0 mV. The split at sense enable is 281.6 to 636.9 mV over the corners' checkerboard runs (sf lowest), because sense enable follows the clock by a fixed delay while the extracted wordline load delays the far-end wordline.
 
 ## Critical charge
 
@@ -124,27 +124,55 @@ A strike is Messenger's double-exponential current with 50 ps rise and 200 ps co
 | Node, stored state | tt -40 / 125 C | ss -40 / 125 C | ff -40 / 125 C | sf -40 / 125 C | fs -40 / 125 C |
 |---|---|---|---|---|---|
 | Nwise Q storing 1 (QB storing 0) | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
-| Nwise Q storing 0 (QB storing 1) | 99.2 / 77.0 | 64.9 / 55.4 | ≥100 / 94.8 | 69.4 / 58.4 | 81.4 / 64.3 (QB 81.3 / 64.4) |
+| Nwise Q storing 0 (QB storing 1) | 99.2 / 77.0 | 64.9 / 55.4 | ≥100 / 94.8 | 69.4 / 58.4 | 81.4 / 64.3 |
 | Nwise P storing 1 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
-| Nwise P storing 0 | ≥100 / 90.5 | 70.6 / 61.4 | ≥100 / ≥100 | 75.8 / 65.8 | 90.1 / 74.7 |
-| 6T Q storing 1 (QB storing 0) | 10.4 / 8.35 | 8.54 / 6.59 (QB 8.45 / 6.49) | 12.9 / 10.9 | 8.94 / 7.18 | 8.45 / 6.79 (QB 8.35 / 6.79) |
-| 6T Q storing 0 (QB storing 1) | ≥100 / 80.5 | 80.0 / 61.3 (QB 79.8 / 61.3) | ≥100 / 95.8 | 80.5 / 62.9 (QB 80.3 / 62.9) | 92.5 / 67.9 (QB 92.3 / 67.9) |
-| ratio of the lowest nodes | 9.54 / 9.22 | 7.68 / 8.53 | 7.73 / 8.70 | 7.76 / 8.13 | 9.74 / 9.47 |
+| Nwise P storing 0 | ≥100 / 90.5 | 70.6 / 61.4 | ≥100 / ≥100 | 75.8 / 65.9 | 90.1 / 74.7 |
+| 6T Q storing 1 (QB storing 0) | 10.4 / 8.35 | 8.45 / 6.59 | 12.9 / 10.9 | 8.94 / 7.18 | 8.45 / 6.79 |
+| 6T Q storing 0 (QB storing 1) | ≥100 / 80.5 | 80.0 / 61.3 | ≥100 / 95.8 | 80.5 / 62.9 | 92.5 / 67.9 |
+| ratio of the lowest nodes | 9.54 / 9.22 | 7.68 / 8.41 | 7.73 / 8.70 | 7.76 / 8.13 | 9.74 / 9.47 |
 
-All in fC, schematic, from the `qcrit` bench of the same CI run. The search strikes Q, QB and P in both states. Q and QB came out equal with the state exchanged (QB storing 1 as Q storing 0, and so on), as the cell's symmetry says, so they share a line, except where the brackets give QB one 0.1 fC step apart. The search strikes every cell of its deck in each run, and the other cells' strikes move the time points a little. A main node storing 1 survives the full 100 fC, because P3 and P4 are too weak to lift a backup node and the backup pair restores it. The lowest Nwise node is a main node storing 0 struck up, which N1 or N2 alone holds down, so its charge follows the main pull-down's width and falls with temperature. The 6T cell loses a node storing 1 at 6.5 to 12.9 fC.
+All in fC, schematic, from the `qcrit` bench of the same CI run. The search strikes Q, QB and P in both states. Q and QB came out equal with the state exchanged (QB storing 1 as Q storing 0, and so on), as the cell's symmetry says, so they share a line. The search strikes every cell of its deck in each run, and the other cells' strikes move the time points a little. A main node storing 1 survives the full 100 fC, because P3 and P4 are too weak to lift a backup node and the backup pair restores it. The lowest Nwise node is a main node storing 0 struck up, which N1 or N2 alone holds down, so its charge follows the main pull-down's width and falls with temperature. The 6T cell loses a node storing 1 at 6.5 to 12.9 fC.
+
+### During a write
+
+A write releases only the written word's line. The same bench strikes the two cells that the write leaves unwritten while that line is released: the half-selected cell of the written row (wordline high for 4 ns, bitlines precharged and then floating, its own line grounded, the row's other line released for 2 ns) and a cell of another row on the written column (wordline low, its bitline driven low through the mux's write device). Every storage node is struck in both states, 0.5 ns into the release, and judged 5 ns later. The half-selected cell is symmetric, so its state 0 takes state 1's charges with Q and QB, and P and PB, swapped.
+
+![Critical charge of the unwritten cells during a write](qcrit_write.png)
+
+| Node, stored state | tt -40 / 125 C | ss -40 / 125 C | ff -40 / 125 C | sf -40 / 125 C | fs -40 / 125 C |
+|---|---|---|---|---|---|
+| half-selected, Q storing 1 | ≥100 / ≥100 | 81.7 / 26.3 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
+| half-selected, Q storing 0 | ≥100 / 74.5 | 63.6 / 53.5 | ≥100 / ≥100 | 67.5 / 55.1 | 78.7 / 59.0 |
+| half-selected, QB storing 1 | ≥100 / 74.5 | 63.6 / 53.5 | ≥100 / ≥100 | 67.5 / 55.1 | 78.7 / 59.0 |
+| half-selected, QB storing 0 | ≥100 / ≥100 | 81.7 / 26.3 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
+| half-selected, P storing 1 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
+| half-selected, P storing 0 | ≥100 / 90.3 | 71.0 / 61.6 | ≥100 / ≥100 | 76.0 / 65.9 | 90.5 / 74.6 |
+| half-selected, PB storing 1 | ≥100 / 90.3 | 71.0 / 61.6 | ≥100 / ≥100 | 76.0 / 65.9 | 90.5 / 74.6 |
+| half-selected, PB storing 0 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
+| other row, Q storing 1 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
+| other row, Q storing 0 | 99.3 / 77.0 | 65.0 / 55.4 | ≥100 / 94.7 | 69.4 / 58.4 | 81.5 / 64.4 |
+| other row, QB storing 1 | 99.3 / 77.1 | 64.9 / 55.4 | ≥100 / 94.7 | 69.4 / 58.4 | 81.5 / 64.4 |
+| other row, QB storing 0 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
+| other row, P storing 1 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
+| other row, P storing 0 | ≥100 / 90.5 | 70.6 / 61.4 | ≥100 / ≥100 | 75.8 / 65.9 | 90.1 / 74.7 |
+| other row, PB storing 1 | ≥100 / 90.5 | 70.6 / 61.4 | ≥100 / ≥100 | 75.8 / 65.9 | 90.1 / 74.7 |
+| other row, PB storing 0 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
+| ratio of the lowest to the 6T cell's lowest in hold | 9.54 / 8.92 | 7.53 / 3.99 | 7.73 / 8.70 | 7.56 / 7.68 | 9.42 / 8.70 |
+
+All in fC, schematic, same CI run. The cell of another row on the written column is as hard as in hold. The half-selected cell keeps its hold figures within 2 to 12 fC except at ss, 125 C, where Q storing 1, struck down while the wordline is high and its bitline floats, upsets at 26.3 fC: the access device on the QB side then helps the strike as a read disturb. The ratio there, 3.99, meets the row and misses the design target of 5 (`doc/design_notes.md`).
 
 The model bench searches the double-node charges at each corner's own temperature (charge on each node, fC, schematic, same CI run):
 
 | Pair, stored state | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Nwise Q-P, storing 1 | 22.6 | 13.9 | 34.8 | 15.1 | 16.7 |
-| Nwise Q-P, storing 0 | 97.8 | 60.3 | ≥100 | 77.8 | 67.7 |
-| Nwise QB-P, storing 1 | 72.1 | 43.1 | ≥100 | 49.4 | 51.7 |
-| Nwise QB-P, storing 0 | 45.3 | 25.4 | 66.7 | 22.7 | 34.5 |
-| Nwise Q-QB, either state | 8.84 | 5.81 | 12.7 | 7.67 | 6.40 |
+| Nwise Q-P, storing 1 | 22.5 | 14.0 | 34.8 | 15.1 | 16.8 |
+| Nwise Q-P, storing 0 | 97.9 | 60.3 | ≥100 | 77.8 | 67.6 |
+| Nwise QB-P, storing 1 | 72.1 | 43.1 | ≥100 | 49.5 | 51.7 |
+| Nwise QB-P, storing 0 | 45.4 | 25.3 | 66.7 | 22.7 | 34.5 |
+| Nwise Q-QB, either state | 8.84 | 5.81 | 12.7 | 7.67 | 6.4 |
 | 6T Q-QB, either state | 7.28 | 4.74 | 10.9 | 6.01 | 5.42 |
 
-The pair Q-QB is the cell's weakness in bulk silicon: a strike that drives Q down and QB up together writes the main pair before the backup pair can restore it, at about the charge that upsets the 6T cell. In the drawn cell Q's diffusion is 4.19 um from QB's and 3.04 um from P's (the tile's own configuration, same CI run), to make a strike that reaches both less likely.
+The pair Q-QB is the cell's weakness in bulk silicon: a strike that drives Q down and QB up together writes the main pair before the backup pair can restore it, at about the charge that upsets the 6T cell. In the drawn cell Q's diffusion is 4.54 um from QB's, 3.26 um from P's and 2.73 um from PB's, QB's 2.73 um from P's, and P's 3.96 um from PB's (the tile's own configuration, same CI run), to make a strike that reaches two nodes less likely.
 
 ## Read and write over the corners
 
@@ -152,25 +180,25 @@ The pair Q-QB is the cell's weakness in bulk silicon: a strike that drives Q dow
 
 | Figure | tt | ss, 125 C | ff, -40 C | sf, -40 C | fs, 125 C | Source |
 |---|---|---|---|---|---|---|
-| read access of word 31, clk to `dout` | 0.974 | 1.556 | 0.655 | 1.134 | 1.300 | schematic, extracted tile |
-| write of word 31, clk to the last storage node | 1.169 | 1.848 | 0.790 | 1.418 | 1.566 | schematic, extracted tile |
-| model read access | 0.968 | 1.545 | 0.652 | 1.130 | 1.290 | model |
+| read access of word 31, clk to `dout` | 0.994 | 1.590 | 0.667 | 1.160 | 1.325 | schematic, extracted tile |
+| write of word 31, clk to the last storage node | 1.327 | 2.096 | 0.896 | 1.610 | 1.775 | schematic, extracted tile |
+| model read access | 0.989 | 1.581 | 0.664 | 1.156 | 1.316 | model |
 
-All in ns, from the model bench's run of the macro's access deck at reltol=3e-4 in the same CI run. The `access` bench, at the function decks' reltol=1e-3, gives the specification's rows at ss: read 1.407 ns at -40 C and 1.575 ns at 125 C, write 1.752 and 1.877 ns. At ff and fs, 125 C, `make characterise` (commit 52df8a4) read 0.823 and 1.304 ns and wrote 1.029 and 1.592 ns. Against the delayed clock of seven stages before commit 0da3dc3, which found 600 to 870 mV of split, read access is 0.19 to 0.45 ns shorter at every corner (model bench), and write time is the same within 0.02 ns (`doc/design_notes.md`).
+All in ns, from the model bench's run of the macro's access deck at reltol=3e-4 in the same CI run. The `access` bench, at the function decks' reltol=1e-3, gives the specification's rows at ss: read 1.425 ns at -40 C and 1.609 ns at 125 C, write 1.993 and 2.134 ns. At ff and fs, 125 C, `make characterise` (commit 1f22c9b) read 0.844 and 1.339 ns and wrote 1.147 and 1.798 ns. Against the column lines (CI run of 1970c71) the write is 0.18 to 0.26 ns longer, because the release now ends on a chain from the wordline enable and P falls only once the line is grounded again, and the read is 0.01 to 0.03 ns longer with the extracted wordline load.
 
 ## Energy and standby current
 
 | Figure | Corner | Value | Source | Run |
 |---|---|---|---|---|
-| power at 100 MHz, alternating write and read | tt | 0.283 mW | schematic, extracted tile | CI of 1970c71 |
-| energy per read | tt | 1.99 pJ | schematic, extracted tile | `make characterise`, commit 52df8a4 |
-| energy per write | tt | 3.58 pJ | schematic, extracted tile | `make characterise`, commit 52df8a4 |
-| supply current, clock running, `cs` low | tt | 31.2 uA | schematic, extracted tile | `make characterise`, commit 52df8a4 |
-| standby current, clock high, no access | tt | 0.209 uA | schematic, extracted tile | CI of 1970c71 (model bench) |
-| standby current, clock high, no access | ff, 1.32 V, 125 C | 10.1 uA | schematic, extracted tile | `make characterise`, commit 52df8a4 |
-| standby current, clock high, no access | fs, 1.08 V, 125 C | 2.80 uA | schematic, extracted tile | `make characterise`, commit 52df8a4 |
+| power at 100 MHz, alternating write and read | tt | 0.244 mW | schematic, extracted tile | CI of 1463a56 |
+| energy per read | tt | 2.28 pJ | schematic, extracted tile | `make characterise`, commit 1f22c9b |
+| energy per write | tt | 2.47 pJ | schematic, extracted tile | `make characterise`, commit 1f22c9b |
+| supply current, clock running, `cs` low | tt | 34.9 uA | schematic, extracted tile | `make characterise`, commit 1f22c9b |
+| standby current, clock high, no access | tt | 0.254 uA | schematic, extracted tile | CI of 1463a56 (model bench) |
+| standby current, clock high, no access | ff, 1.32 V, 125 C | 12.1 uA | schematic, extracted tile | `make characterise`, commit 1f22c9b |
+| standby current, clock high, no access | fs, 1.08 V, 125 C | 3.37 uA | schematic, extracted tile | `make characterise`, commit 1f22c9b |
 
-The standby figures are averages of the supply current in the last idle cycle of the access deck, with the clock high, from 3 ns after the rising edge to 0.5 ns before the falling one, after writes and reads of word 31, never an operating point. At ss, 125 C the same deck gives 0.484 uA at reltol=1e-3 (`access` bench) and 0.493 uA at 3e-4 (model bench), and at fs, 125 C 2.80 and 2.79 uA. Before commit e26968a the window began 1.5 ns after the edge, while the edge's supply current was still settling, and those figures (0.685 uA at ss, 125 C) are not comparable (`doc/design_notes.md`). A write costs more than a read because the write assist lifts and grounds eight `vsb` lines and the written bitlines swing fully.
+The standby figures are averages of the supply current in the last idle cycle of the access deck, with the clock high, from 3 ns after the rising edge to 0.5 ns before the falling one, after writes and reads of word 31, never an operating point. At ss, 125 C the same deck gives 0.597 uA at reltol=1e-3 (`access` bench) and 0.606 uA at 3e-4 (model bench), and at fs, 125 C 3.37 and 3.39 uA, in the CI run of 1463a56. The 16 row assists hold 32 followers off against 16 with the column lines, which adds their leakage. A write now lifts and grounds one line, so it costs 2.47 pJ against 3.58 pJ with the column lines, while the control lines' wire estimates and the extracted wordline load raise a read from 1.99 to 2.28 pJ.
 
 ## Strike campaigns
 
@@ -199,21 +227,21 @@ All figures in this section come from the model (`make campaigns` at commit e583
 - a strike upsets a bit when its charge reaches the struck node's critical charge in the stored state, or each node's charge reaches the pair's critical charge;
 - an input that moves within 1.0 ns before or 0.3 ns after a rising edge that starts an access makes that access's word unknown.
 
-The parameters come from block runs at each corner by the model bench (same CI run, schematic):
+The parameters come from block runs at each corner by the model bench (CI run of 1463a56, schematic). The read-path deck carries the control lines' wire estimates of the macro; without them the model read 3.6% fast at tt (scratch run).
 
 | Parameter | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| t_se, clk to sense enable (ns) | 0.760 | 1.205 | 0.517 | 0.854 | 1.025 |
-| t_sa, sense enable to sense amplifier output (ns) | 0.141 | 0.230 | 0.090 | 0.189 | 0.177 |
-| t_out, sense amplifier output to `dout` (ns) | 0.068 | 0.110 | 0.045 | 0.087 | 0.088 |
-| t_wl, clk to far-end wordline (ns) | 0.460 | 0.727 | 0.312 | 0.586 | 0.593 |
+| t_se, clk to sense enable (ns) | 0.772 | 1.226 | 0.525 | 0.867 | 1.043 |
+| t_sa, sense enable to sense amplifier output (ns) | 0.149 | 0.246 | 0.094 | 0.203 | 0.185 |
+| t_out, sense amplifier output to `dout` (ns) | 0.068 | 0.109 | 0.045 | 0.086 | 0.088 |
+| t_wl, clk to far-end wordline (ns) | 0.512 | 0.811 | 0.344 | 0.645 | 0.661 |
 | C_bl, bitline capacitance (fF) | 29.8 | 30.4 | 29.4 | 30.0 | 30.2 |
 | I_read, cell read current (uA) | 109.3 | 58.5 | 179.7 | 68.2 | 81.3 |
-| slack, t_se - t_wl - C_bl ΔV_s / I_read (ns) | 0.267 | 0.416 | 0.185 | 0.215 | 0.387 |
-| model read access (ns) | 0.968 | 1.545 | 0.652 | 1.130 | 1.290 |
-| error against the transistors (%) | 0.63 | 0.71 | 0.48 | 0.38 | 0.75 |
+| slack, t_se - t_wl - C_bl ΔV_s / I_read (ns) | 0.227 | 0.353 | 0.161 | 0.169 | 0.337 |
+| model read access (ns) | 0.989 | 1.581 | 0.664 | 1.156 | 1.316 |
+| error against the transistors (%) | 0.45 | 0.59 | 0.47 | 0.34 | 0.70 |
 
-The transistors' read access is the macro's access deck with the extracted tile, at reltol=3e-4. The function decks' reltol=1e-3 would read 1.2% slower at tt (0.986 against 0.974 ns, scratch run of the bench's access deck, 2026-12-24); with the seven-stage delayed clock before commit 0da3dc3 it was 3.2%, all of it in the sense enable delay (`doc/design_notes.md`). The planted fault `tests/faults/sense_tail_length.patch`, a sense amplifier tail drawn 1.3 um long for 0.13 um, moves the model's t_sa at tt from 0.141 to 0.322 ns and t_se from 0.760 to 0.837 ns, through the tail's larger gate on sense enable (scratch `signoff sim` of the model bench at tt on a patched copy of commit 1970c71), and the `sense_resolve` row catches it at ss.
+The transistors' read access is the macro's access deck with the extracted tile, at reltol=3e-4. With the column lines, the function decks' reltol=1e-3 read 1.2% slower at tt (0.986 against 0.974 ns, scratch run of the bench's access deck, 2026-12-24); with the seven-stage delayed clock before commit 0da3dc3 it was 3.2%, all of it in the sense enable delay (`doc/design_notes.md`). The planted fault `tests/faults/sense_tail_length.patch`, a sense amplifier tail drawn 1.3 um long for 0.13 um, moves the model's t_sa at tt from 0.141 to 0.322 ns and t_se from 0.760 to 0.837 ns, through the tail's larger gate on sense enable (scratch `signoff sim` of the model bench at tt on a patched copy of commit 1970c71), and the `sense_resolve` row catches it at ss.
 
 ## Self-test controller
 
@@ -240,11 +268,11 @@ The controller went through OpenROAD-flow-scripts on ihp-sg13g2 at 100 MHz in th
 
 ![Corner tile, 6 by 6 cells with the dummy ring](tile_layout.png)
 
-`layout/lazel_layout.py` draws the Nwise cell, the 6T cell and the 4 by 4 corner tile with its ring of dummy cells with klayout.db, under the kit's ordinary DRC rules. The Nwise cell is 8.2 um by 4.4 um. Half-cell B is half-cell A turned through 180 degrees, so Q and QB sit in opposite corners and P in a third, and neighbouring rows and columns are mirrored to share bitline, `vsb` and vdd contacts. In the tile's own configuration (`signoff/nwise_tile.toml`, same CI run) DRC finds no error, LVS matches for the tile and the 6T cell, and the critical-charge ratio of the extracted cell at row 3, column 3 against the drawn 6T cell is 6.16 to 7.91 over the five corners. The extraction replaces the array corner in every macro bench above. The rest of the array and the periphery are schematics with estimated wire loads.
+`layout/lazel_layout.py` draws the Nwise cell, the 6T cell and the 4 by 4 corner tile with its ring of dummy cells with klayout.db, under the kit's ordinary DRC rules. The Nwise cell is 8.2 um by 4.87 um. Half-cell B is half-cell A turned through 180 degrees, so Q and QB sit in opposite corners and P in a third, and neighbouring rows and columns are mirrored to share bitline and vdd contacts. Each row carries its wordline and its two lines `vsb0` and `vsb1` in Metal3, the lines 0.45 um wide (25.7 ohm over a 16-cell row), and the backup sources of neighbouring rows sit on diffusions of their own, which took the cell 0.47 um taller than with column lines. In the tile's own configuration (`signoff/nwise_tile.toml`, same CI run) DRC finds no error, LVS matches for the tile and the 6T cell with the tile's eight lines as eight nets, and the critical-charge ratio of the extracted cell at row 3, column 3 against the drawn 6T cell is 6.04 to 7.97 at both temperature ends of every corner (6.21 to 7.97 at the corners' own temperatures). The extraction replaces the array corner in every macro bench above. The rest of the array and the periphery are schematics with estimated wire loads.
 
 ## Runs
 
-- CI: `.ci/run` on a clean clone of commit 1970c71, 8 cores, both configurations SIGNOFF PASS. Every row above without another run named comes from it. The CI runs of 8018894 and 5007f0d, which change only documents and a comment, gave the same figures.
-- `make characterise` at commit 52df8a4: energy per access, and access figures at ff and fs, 125 C (`doc/characterisation.csv`, `doc/energy.md`).
-- `make campaigns` at commit e583e1b (`doc/campaigns.md`), with the parameters in `model/params/` from `make model-params` on the sources of commit 0da3dc3; the model bench in the CI run of 1970c71 wrote the same five files to the last digit.
+- CI: `.ci/run` on a clean clone of commit 1463a56, 8 cores, both configurations SIGNOFF PASS. Every row above without another run named comes from it.
+- `make characterise` at commit 1f22c9b: energy per access, and access figures at ff and fs, 125 C (`doc/characterisation.csv`, `doc/energy.md`).
+- `make campaigns` at commit e583e1b (`doc/campaigns.md`), with the parameters in `model/params/` from `make model-params` on the sources of commit 0da3dc3, before the row lines. Those campaigns strike cells in hold only, whose critical charges the row lines left the same within 0.1 fC (CI run of 1463a56), and they were not run again; the model's timing terms in `model/params/` are those of the column lines.
 - The plots are drawn by `doc/plot_datasheet.py` (`make plots RUN=...`), `model/campaigns.py` and `doc/plot_tile_layout.py`.

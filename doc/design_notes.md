@@ -223,7 +223,7 @@ Over five runs (tt at two tolerances, ss at both ends, sf -40 C) form (b) took -
 
 The first write deck held the written row's wordline high for 2 ns around the strike. In the macro it stays high for the whole high phase, and with the wordline held to 5 ns the half-selected cell's Q storing 1 fell from 94.7 to 86.5 fC at ss, -40 C, while the lowest node (QB storing 0, 63.2 fC) did not move (scratch `signoff sim` runs). The deck now holds the wordline and keeps the bitlines floating for 4 ns, and releases the other word's line for 2 ns, longer than the macro's 0.7 to 1.2 ns.
 
-The half-selected cell is weaker than in hold at ss, 125 C (45.95 fC against 55.42 fC, QB storing 0), because the strike lands while the bitline on its 0 side is still high and works with the read disturb. Its ratio to the 6T cell's hold charge is still 6.97 there. The figure depends on the strike's instant: at fs, 125 C strikes at 1.2, 1.3, 1.5, 2.0 and 2.6 ns gave 63.2, 59.2, 61.0, 78.1 and 78.8 fC, so the 1.5 ns strike of the bench is within about 2 fC of the lowest instant sampled.
+With the wordline held for 2 ns the half-selected cell was weaker than in hold at ss, 125 C (45.95 fC against 55.42 fC, QB storing 0), because the strike lands while the bitline on its 0 side is still high and works with the read disturb. With the wordline held for the whole phase the CI run of 1463a56 found Q storing 1 of the half-selected cell upset at 26.3 fC there (81.7 fC at ss, -40 C, and at least 100 fC at every other corner and end): struck down while the wordline stays high, Q is not restored by the precharged bitline, and the access device on the QB side lifts QB from its floating bitline. The ratio to the 6T cell's hold charge is 3.99 there, which meets the row's 1.5 and misses the design target of 5. Not yet mended: a shorter wordline pulse for writes, or a stronger pull-down against the access device on the half-selected word, are the candidates, and each moves the write and read rows. The figure depends on the strike's instant: at fs, 125 C strikes at 1.2, 1.3, 1.5, 2.0 and 2.6 ns gave 63.2, 59.2, 61.0, 78.1 and 78.8 fC, so the 1.5 ns strike of the bench is within about 2 fC of the lowest instant sampled.
 
 A second ngspice session in one Python process that loads the OSDI models again reports them unknown ("Unknown model type pspnqs103va"), so the kit tests of the critical-charge search share one session.
 
@@ -237,3 +237,7 @@ The column design's cell shared its backup pair's source diffusion and contacts 
 - `signoff run --only` empties the run folder first, so it wiped a finished full run of the tile's configuration.
 
 The extraction gave 3.05 fF of wordline, 1.0 fF of bitline and 3.84 fF of each row line a cell (wire and risers), and about 4 fF a cell on the line from its transistors in hold, so a row line carries about 93 fF. The quads' wire estimates and the benches' loads take these figures in place of the column line's.
+
+## CI with the row lines
+
+The CI run of 1463a56 passed both configurations in 53.0 minutes of wall time and took 277.7 core-minutes (276.3 user, 1.4 system). Its checkerboard runs took 15.3 minutes each against 12.0 to 12.4 in the run of 1970c71: the macro has 5% more devices (16 row assists of 16 devices against 8 column assists of 8) and the host ran slower, as in the runs of 8018894 and 5007f0d. The new benches took about 20 core-minutes more on this host, over the 10 allowed them: the cells' critical-charge search 12.8 against 5.8 core-minutes (the write search and the row-line check), the cell write bench 9.2 against 5.1 (the 4-sigma writes at every corner and both ends), and the tile's search 16.1 against 6.9 (six more runs for the other temperature ends). Two savings went in before the run: the tile's search bisects only the lowest node and its mirror and tries the others once at the lowest charge found (46 runs against 56 a corner), and the half-selected cell's state 0 takes state 1's charges mirrored. The budget of 200 core-minutes stays in `signoff/pending` as out of reach, and the new benches' share is written there with it.
