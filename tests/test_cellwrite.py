@@ -41,10 +41,10 @@ def test_cellwrite_fails_without_the_cell(tmp_path):
 # RELEASE
 @pytest.mark.parametrize("assist", ["backup_assist_low_second.sp", "backup_assist_low_first.sp"])
 def test_cellwrite_takes_the_lower_and_slower_release(tmp_path, assist):
-    values, output = run(tmp_path, "cellwrite.sp", {"spice/backup_assist.sp": assist})
-    # The line is probed at its far end, which the eight written cells' backup currents lift by about
-    # 10 mV through the line's resistance.
-    assert values["vsb_mv"] == pytest.approx(0.4 * 1200, abs=20)
+    # The line is probed at its far end, which real cells' backup currents would lift through the line's
+    # resistance, so the cells are stand-ins that draw nothing from it.
+    values, output = run(tmp_path, "cellwrite.sp", {"spice/backup_assist.sp": assist, "spice/nwise_cell.sp": "cell_state_zero.sp"})
+    assert values["vsb_mv"] == pytest.approx(0.4 * 1200, abs=5)
     assert 0.5 < values["vsb_rise_ns"] < 0.6
 
 

@@ -216,7 +216,7 @@ The strike campaigns run on the model (`make campaigns`, `doc/campaigns.md`), wi
 
 Each entry is wrong bits / words with more than one wrong bit, after 1,280 random strikes at each corner's parameters. Single-node strikes never left a word of the Nwise macro with two wrong bits, so a single-error-correcting code over the word would have corrected every word of these campaigns, while the 6T macro held 45 to 77 such words.
 
-All figures in this section come from the model (`make campaigns` at commit e583e1b). Every cell of the model carries the same critical charges, so these figures hold no spread between cells, and a double-node strike is taken inside one cell. The interleave of `addr[0]` puts the two cells of a row pair in different words, so a strike across two neighbouring cells leaves one wrong bit in each of two words.
+All figures in this section come from the model (`make campaigns` at commit e583e1b), and every strike in them falls on a cell in hold; the critical charges of the unwritten cells during a write are not in the model yet. Every cell of the model carries the same critical charges, so these figures hold no spread between cells, and a double-node strike is taken inside one cell. The interleave of `addr[0]` puts the two cells of a row pair in different words, so a strike across two neighbouring cells leaves one wrong bit in each of two words.
 
 ## Real-number model
 
