@@ -6,8 +6,8 @@ from .search import HIGH, LOW, RESOLUTION, SearchError, Threshold, answer, bisec
 
 ROWS = COLUMNS = 4
 STRUCK = (3, 3)  # row and column of the array's slowest cell inside the tile
-# The cell's halves are mirrors, so a node in state 0 is searched first around the threshold of its mirror
-# in state 1, within GUIDE_SPAN fC either side.
+# The cell's halves are mirrors, so a node whose mirror has been searched is tried first around the mirror's
+# threshold, within GUIDE_SPAN fC either side.
 MIRROR = {(0, "q"): (1, "qb"), (0, "qb"): (1, "q"), (1, "qb"): (0, "q"), (1, "q"): (0, "qb")}
 # Search order: the node that has been lowest at every corner first, then its mirror, so that the others
 # are mostly tried once at the lowest charge found.
@@ -140,28 +140,19 @@ def text(header, netlist, stdcells, net):
 def guided(upsets, guess, low=LOW, high=HIGH, resolution=RESOLUTION, span=GUIDE_SPAN):
     """The charge at which upsets(charge) turns true, to within resolution, trying guess +- span first.
 
-    A guess that misses still brackets the threshold from one side, so the bisection goes on from there.
+    A guess that misses still brackets the threshold from one side, and the bisection goes on from there.
+    upsets must recall its trials, because the bisection tries the bracket's ends again.
     """
     if answer(upsets(low), low):
         raise SearchError(f"the cell upsets at {low:g} fC, so it does not hold its state")
     below, above = max(low, guess - span), min(high, guess + span)
     if answer(upsets(below), below):
-        high = below
-    elif not answer(upsets(above), above):
-        if above >= high:
-            return Threshold(high, True)
-        low = above
-        if not answer(upsets(high), high):
-            return Threshold(high, True)
-    else:
-        low, high = below, above
-    while high - low > resolution:
-        middle = (low + high) / 2
-        if answer(upsets(middle), middle):
-            high = middle
-        else:
-            low = middle
-    return Threshold((low + high) / 2, False)
+        return bisect(upsets, low, below, resolution)
+    if answer(upsets(above), above):
+        return bisect(upsets, below, above, resolution)
+    if above >= high:
+        return Threshold(high, True)
+    return bisect(upsets, above, high, resolution)
 
 
 class TileBench:
