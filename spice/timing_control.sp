@@ -29,17 +29,25 @@ xd2cp vdd d2 vdd vdd sg13_lv_pmos w=0.48u l=0.40u as=0.144p ad=0.144p ps=1.56u p
 xd3n cd d2 vss vss sg13_lv_nmos w=0.50u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ sharp edge into the gates below
 xd3p cd d2 vdd vdd sg13_lv_pmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
 
-* HOLD AND PRECHARGE, HIGH FROM THE RISING EDGE UNTIL THE DELAYED FALL
+* PRECHARGE, OFF FROM THE RISING EDGE UNTIL THE DELAYED FALL
 xh0a holdn ci vss vss sg13_lv_nmos w=0.50u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xh0b holdn cd vss vss sg13_lv_nmos w=0.50u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xh0c holdn ci hs vdd sg13_lv_pmos w=2.00u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4.6u  $ NOR stack, doubled
 xh0d hs cd vdd vdd sg13_lv_pmos w=2.00u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4.6u
-xh1n hold holdn vss vss sg13_lv_nmos w=1.50u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u  $ 15 latch gates
-xh1p hold holdn vdd vdd sg13_lv_pmos w=3.00u l=0.13u as=0.90p ad=0.90p ps=6.6u pd=6.6u
-xh2n holdb hold vss vss sg13_lv_nmos w=1.50u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u
-xh2p holdb hold vdd vdd sg13_lv_pmos w=3.00u l=0.13u as=0.90p ad=0.90p ps=6.6u pd=6.6u
 xh3n pc_n holdn vss vss sg13_lv_nmos w=2.00u l=0.13u as=0.60p ad=0.60p ps=4.6u pd=4.6u  $ 40 um of precharge gates
 xh3p pc_n holdn vdd vdd sg13_lv_pmos w=4.00u l=0.13u as=1.20p ad=1.20p ps=8.6u pd=8.6u
+
+* LATCH ENABLES, HELD FROM THE RISING EDGE UNTIL PRECHARGE STARTS
+* holdb is a NOR of the clock pin itself and pc_n, so the latches close one stage after the edge: taken
+* after the clock buffer and two more stages, they held a 0.36 ns hold at tt and about 0.55 ns at ss
+* against the 0.3 ns of the datasheet. The delayed clock is left unloaded, since it times sense enable
+* (doc/design_notes.md).
+xk0a holdb clk vss vss sg13_lv_nmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u  $ 15 latch gates and their wire in one stage; small, the clock pin's load
+xk0b holdb pc_n vss vss sg13_lv_nmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u
+xk0c holdb clk ks vdd sg13_lv_pmos w=0.60u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u  $ reopens the latches well within the low phase
+xk0d ks pc_n vdd vdd sg13_lv_pmos w=0.60u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xk1n hold holdb vss vss sg13_lv_nmos w=1.50u l=0.13u as=0.45p ad=0.45p ps=3.6u pd=3.6u  $ 15 latch gates
+xk1p hold holdb vdd vdd sg13_lv_pmos w=3.00u l=0.13u as=0.90p ad=0.90p ps=6.6u pd=6.6u
 
 * WORDLINE ENABLE
 xw0a wlenn ci w0 vss sg13_lv_nmos w=1.00u l=0.13u as=0.30p ad=0.30p ps=2.6u pd=2.6u

@@ -1,8 +1,10 @@
+import os
 from pathlib import Path
 
 import pytest
 
 from lazel import model
+from lazel.model import ModelError
 from lazel.macro import RunError
 from lazel.qcrit import InputError, Inputs
 
@@ -137,8 +139,11 @@ def test_measure_prints_parameters_and_the_error(tmp_path):
     inputs.header.write_text("* header\n")
     inputs.netlist.write_text("")
     charges = lambda inputs: ({"QCRIT_Q_S1_FC": 100.0}, [], 3)
-    lines, notes = model.measure(inputs, "tt", canned, charges, harness(GOOD.replace("1.2330", "1.2600")))
+    window = lambda: {"setup_ns": 0.25, "hold_ns": -0.01}
+    lines, notes = model.measure(inputs, "tt", canned, charges, harness(GOOD.replace("1.2330", "1.2600")), window)
     values = dict(line.split(" = ") for line in lines)
+    assert (values["t_setup_ns"], values["t_hold_ns"]) == ("0.25", "0")
+    assert notes[0] == "the input window's hold is -0.01 ns, taken as 0 by the model"
     assert float(values["read_error_pct"]) == pytest.approx(5.0)
     assert float(values["split_time_ns"]) == pytest.approx(0.06)
     assert float(values["read_slack_ns"]) == pytest.approx(1.0 - 0.41 - 0.06)
@@ -153,7 +158,32 @@ def test_measure_fails_when_a_block_run_fails(tmp_path):
     inputs.netlist.write_text("")
     broken = lambda name, text: "c_bl_ff = 3.0e+01\nmeas failed\n" if name == "bitline" else canned(name, text)
     with pytest.raises(RunError):
-        model.measure(inputs, "tt", broken, lambda inputs: ({}, [], 0), harness(GOOD))
+        model.measure(inputs, "tt", broken, lambda inputs: ({}, [], 0), harness(GOOD),
+                      lambda: {"setup_ns": 0.25, "hold_ns": 0.02})
+
+
+# INPUT WINDOW
+def test_window_figures_are_read_once_each():
+    found = model.window_figures("address_setup_ns = 0.2\nsetup_ns = 0.2500\nhold_ns = 0.0300\nlatch_close_ns = 0.1\n")
+    assert found == {"setup_ns": 0.25, "hold_ns": 0.03}
+    assert model.window_parameters(found) == {"T_SETUP_NS": 0.25, "T_HOLD_NS": 0.03}
+    assert model.window_parameters({"setup_ns": -0.05, "hold_ns": 0.3}) == {"T_SETUP_NS": 0.0, "T_HOLD_NS": 0.3}
+
+
+@pytest.mark.parametrize("output, message", [
+    ("setup_ns = 0.25\n", "hold_ns 0 times"),
+    ("setup_ns = 0.25\nhold_ns = 0.03\nhold_ns = 0.04\n", "hold_ns 2 times"),
+    ("setup_ns = fast\nhold_ns = 0.03\n", "setup_ns = 'fast'"),
+    ("setup_ns = 250\nhold_ns = 0.03\n", "setup_ns of 250 ns"),
+])
+def test_garbled_window_output_fails(output, message):
+    with pytest.raises(ModelError, match=message):
+        model.window_figures(output)
+
+
+def test_window_bench_that_fails_stops_the_model(tmp_path):
+    with pytest.raises(ModelError, match="input-window bench failed: window failed: SIGNOFF_HEADER"):
+        model.input_window({"PATH": os.environ["PATH"]}, tmp_path)
 
 
 def test_main_fails_without_signoff_inputs(capsys):
