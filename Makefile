@@ -4,8 +4,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 KLAYOUT ?= klayout
 
-.PHONY: all decks layout test check signoff published crossings campaigns model-params bist flow characterise \
-	characterise-config characterise-energy-tt characterise-access-ff characterise-access-fs plots clean
+# CHARACTERISATION RUNS
+# Every run is independent, so make -j runs them side by side.
+ACCESS_RUNS := characterise-access-ff characterise-access-fs characterise-access-ff-m40 characterise-access-ss-m40 \
+	characterise-access-ss-125
+WINDOW_RUNS := $(foreach corner,tt ss ff sf fs,characterise-window-$(corner)-m40 characterise-window-$(corner)-125)
+
+.PHONY: all decks layout test check signoff published crossings campaigns model-params bist flow constraints \
+	characterise characterise-config characterise-energy-tt $(ACCESS_RUNS) $(WINDOW_RUNS) plots clean
 
 all: decks layout
 	$(SIGNOFF) sim signoff/lazel.toml checkerboard --corner tt --out build/signoff/main-checkerboard -j $(JOBS)
@@ -51,11 +57,14 @@ bist:
 flow:
 	$(PYTHON) -m lazel.flow
 
+# Not a step of flow, so that the SDC moves only when the figures are collected again.
+constraints:
+	$(PYTHON) flow/constraints.py --characterisation doc/characterisation.csv --out flow/lazel_bist_macro.sdc
+
 # CHARACTERISATION
-# The three runs are independent, so make -j3 runs them side by side.
 CHARACTERISE_CONFIG := build/characterise/characterise.toml
 
-characterise: characterise-energy-tt characterise-access-ff characterise-access-fs
+characterise: characterise-energy-tt $(ACCESS_RUNS) $(WINDOW_RUNS)
 	$(PYTHON) doc/characterise.py collect --runs build/signoff --out doc/characterisation.csv
 
 characterise-config: layout
@@ -69,6 +78,19 @@ characterise-access-ff: characterise-config
 
 characterise-access-fs: characterise-config
 	$(SIGNOFF) sim $(CHARACTERISE_CONFIG) access --corner fs --at temp=125 --out build/signoff/characterise-access-fs -j $(JOBS)
+
+characterise-access-ff-m40: characterise-config
+	$(SIGNOFF) sim $(CHARACTERISE_CONFIG) access --corner ff --at temp=-40 --out build/signoff/$@ -j $(JOBS)
+
+characterise-access-ss-m40: characterise-config
+	$(SIGNOFF) sim $(CHARACTERISE_CONFIG) access --corner ss --at temp=-40 --out build/signoff/$@ -j $(JOBS)
+
+characterise-access-ss-125: characterise-config
+	$(SIGNOFF) sim $(CHARACTERISE_CONFIG) access --corner ss --at temp=125 --out build/signoff/$@ -j $(JOBS)
+
+# The name's last word is the temperature end, m40 for -40 C.
+$(WINDOW_RUNS): characterise-window-%: characterise-config
+	$(SIGNOFF) sim $(CHARACTERISE_CONFIG) window --corner $(word 1,$(subst -, ,$*)) --at temp=$(subst m,-,$(word 2,$(subst -, ,$*))) --out build/signoff/$@ -j $(JOBS)
 
 # matplotlib is installed in the venv that .ci/run makes, not in the system's Python.
 PLOT_PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,$(PYTHON))

@@ -22,6 +22,13 @@ ENERGY_ROWS = {
     "energy_reads": ("energy.bits_correct", "bits", 40, "bits read back right in the energy deck's five reads"),
 }
 
+# ROWS ADDED FOR THE INPUT-WINDOW BENCH
+# name: (figure, unit, about)
+WINDOW_ROWS = {
+    "datasheet_setup": ("window.setup_ns", "ns", "input setup before the rising clock edge at which the access still takes the right word"),
+    "datasheet_hold": ("window.hold_ns", "ns", "input hold after the rising clock edge at which the access still takes the right word"),
+}
+
 # ROWS OF signoff/lazel.toml READ FROM THE ACCESS DECK
 ACCESS_ROWS = {
     "standby_current": ("access.standby_current_ua", "uA"),
@@ -35,7 +42,13 @@ RUNS = {
     "characterise-energy-tt": ("tt", None, list(ENERGY_ROWS)),
     "characterise-access-ff": ("ff", 125, list(ACCESS_ROWS)),
     "characterise-access-fs": ("fs", 125, list(ACCESS_ROWS)),
+    "characterise-access-ff-m40": ("ff", -40, list(ACCESS_ROWS)),
+    "characterise-access-ss-m40": ("ss", -40, list(ACCESS_ROWS)),
+    "characterise-access-ss-125": ("ss", 125, list(ACCESS_ROWS)),
 }
+for corner in ("tt", "ss", "ff", "sf", "fs"):
+    for end in (-40, 125):
+        RUNS[f"characterise-window-{corner}-{'m40' if end < 0 else end}"] = (corner, end, list(WINDOW_ROWS))
 
 
 class CharacterisationError(RuntimeError):
@@ -45,6 +58,8 @@ class CharacterisationError(RuntimeError):
 def figure_and_unit(row):
     if row in ENERGY_ROWS:
         return ENERGY_ROWS[row][:2]
+    if row in WINDOW_ROWS:
+        return WINDOW_ROWS[row][:2]
     return ACCESS_ROWS[row]
 
 
@@ -55,6 +70,10 @@ def config_text():
         if least is not None:
             lines.append(f"min = {least}")
         lines.append("stretch = true")
+    # The window bench itself is in signoff/lazel.toml; only its datasheet rows are added here.
+    for name, (figure, unit, about) in WINDOW_ROWS.items():
+        lines += ["", "[[spec]]", f'name = "{name}"', f'about = "{about}"', f'figure = "{figure}"', f'unit = "{unit}"',
+                  "stretch = true"]
     return "\n".join(lines) + "\n"
 
 
@@ -159,7 +178,7 @@ def csv_text(records, made_at):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
-    config = commands.add_parser("config", help="write the configuration that adds the energy deck to signoff/lazel.toml")
+    config = commands.add_parser("config", help="write the configuration that adds the energy deck and the datasheet rows to signoff/lazel.toml")
     config.add_argument("out")
     gather = commands.add_parser("collect", help="collect the runs' spec/values.csv")
     gather.add_argument("--runs", default=str(ROOT / "build/signoff"), help="folder that holds the run folders")

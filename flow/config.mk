@@ -7,6 +7,7 @@ export PLATFORM = ihp-sg13g2
 
 export VERILOG_FILES = $(FLOW_DIR)/../rtl/lazel_bist.sv
 export SDC_FILE = $(FLOW_DIR)/lazel_bist.sdc
+export LAZEL_MACRO_SDC ?= $(FLOW_DIR)/lazel_bist_macro.sdc
 
 # CORNERS
 export CORNERS = slow fast

@@ -11,13 +11,9 @@ set_output_delay -clock clk -max 2.0 $results
 set_output_delay -clock clk -min 0.0 $results
 
 # MACRO PORTS
-# The macro latches its inputs at the rising edge and needs them from 1.0 ns before it to 0.3 ns
-# after it. Its read word is valid 5 ns after the edge at worst and moves no earlier than 1 ns after it.
-set macro_inputs [get_ports {mem_cs mem_we mem_addr* mem_din*}]
-set_output_delay -clock clk -max 1.0 $macro_inputs
-set_output_delay -clock clk -min -0.3 $macro_inputs
-set_input_delay -clock clk -max 5.0 [get_ports mem_dout*]
-set_input_delay -clock clk -min 1.0 [get_ports mem_dout*]
+# ORFS reads a copy of this file from its results folder, so the generated part is found by a path
+# that config.mk and lazel/flow.py set, not beside this file.
+source $::env(LAZEL_MACRO_SDC)
 
 # DRIVE AND LOAD
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs -no_clocks]

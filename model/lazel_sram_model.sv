@@ -57,6 +57,7 @@ module lazel_sram_model #(
   logic [BITS-1:0]  stuck_mask [0:WORDS-1];
   logic [BITS-1:0]  stuck_value [0:WORDS-1];
   logic [WORDS-1:0] victims [0:WORDS-1];
+  logic [WORDS*BITS-1:0] flips [0:WORDS*BITS-1];  // cells inverted when a cell's stored bit changes
 
   integer timing_violations = 0;
 
@@ -80,6 +81,8 @@ module lazel_sram_model #(
       stuck_value[word] = '0;
       victims[word] = '0;
     end
+    for (int position = 0; position < WORDS * BITS; position++)
+      flips[position] = '0;
     dout = 'x;
     read_pending = 1'b0;
     hold_checked = 1'b1;
@@ -99,10 +102,14 @@ module lazel_sram_model #(
   endtask
 
   task automatic write_word(input integer address, input logic [BITS-1:0] data);
+    logic [BITS-1:0] previous;
+
+    previous = memory[address];
     store(address, data);
     for (int victim = 0; victim < WORDS; victim++)
       if (victims[address][victim])
         store(victim, data);
+    flip_coupled(address, previous);
   endtask
 
   // An unknown address may have written any word.
@@ -308,12 +315,41 @@ module lazel_sram_model #(
     victims[aggressor][victim] = 1'b1;
   endtask
 
+  task automatic couple_bit(input integer aggressor, input integer aggressor_bit, input integer victim,
+                            input integer victim_bit);
+    check_cell(aggressor, aggressor_bit);
+    check_cell(victim, victim_bit);
+    if (aggressor == victim)
+      $fatal(1, "%m: a bit coupling needs two words, got word %0d twice", aggressor);
+    flips[aggressor * BITS + aggressor_bit][victim * BITS + victim_bit] = 1'b1;
+  endtask
+
+  // Only a write that changes a known bit inverts its victims, so the first write after power-up
+  // triggers nothing.
+  task automatic flip_coupled(input integer address, input logic [BITS-1:0] previous);
+    integer word, bit_index;
+
+    for (int aggressor_bit = 0; aggressor_bit < BITS; aggressor_bit++)
+      if (flips[address * BITS + aggressor_bit] != '0
+          && !$isunknown({previous[aggressor_bit], memory[address][aggressor_bit]})
+          && previous[aggressor_bit] != memory[address][aggressor_bit])
+        for (int position = 0; position < WORDS * BITS; position++)
+          if (flips[address * BITS + aggressor_bit][position]) begin
+            word = position / BITS;
+            bit_index = position % BITS;
+            if (!stuck_mask[word][bit_index])
+              memory[word][bit_index] = ~memory[word][bit_index];
+          end
+  endtask
+
   task automatic clear_faults();
     for (int word = 0; word < WORDS; word++) begin
       stuck_mask[word] = '0;
       stuck_value[word] = '0;
       victims[word] = '0;
     end
+    for (int position = 0; position < WORDS * BITS; position++)
+      flips[position] = '0;
   endtask
 
 endmodule

@@ -1,6 +1,8 @@
 import csv
 import importlib.util
 import io
+import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -17,12 +19,32 @@ spec.loader.exec_module(characterise)
 TEMPERATURES = {"tt": 27.0, "ss": 125.0, "ff": -40.0, "sf": -40.0, "fs": 125.0}
 
 
-def make_runs(folder, energy=None, access_ff=None, access_fs=None, extracted=True):
-    """Three run folders as make characterise leaves them, from the test cases or the given texts."""
-    access = (CASES / "characterise_access_values.csv").read_text()
-    texts = {"characterise-energy-tt": (CASES / "characterise_energy_values.csv").read_text() if energy is None else energy,
-             "characterise-access-ff": access if access_ff is None else access_ff,
-             "characterise-access-fs": access.replace("ff temp", "fs temp") if access_fs is None else access_fs}
+ENERGY = (CASES / "characterise_energy_values.csv").read_text()
+ACCESS = (CASES / "characterise_access_values.csv").read_text()
+WINDOW = (CASES / "characterise_window_values.csv").read_text()
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+
+def placed(text, corner, temperature):
+    """A case written at ff, 125 C moved to another corner and temperature."""
+    return text.replace("ff temp=125.0", f"{corner} temp={temperature}")
+
+
+def make_runs(folder, extracted=True, **changes):
+    """The run folders as make characterise leaves them, from the test cases; changes replace a folder's
+    values.csv by name (with _ for -), and False leaves it out."""
+    texts = {"characterise-energy-tt": ENERGY,
+             "characterise-access-ff": ACCESS,
+             "characterise-access-fs": placed(ACCESS, "fs", "125.0"),
+             "characterise-access-ff-m40": placed(ACCESS, "ff", "-40"),
+             "characterise-access-ss-m40": placed(ACCESS, "ss", "-40"),
+             "characterise-access-ss-125": placed(ACCESS, "ss", "125")}
+    for corner in CORNERS:
+        texts[f"characterise-window-{corner}-m40"] = placed(WINDOW, corner, "-40")
+        texts[f"characterise-window-{corner}-125"] = placed(WINDOW, corner, "125.0")
+    for name, text in changes.items():
+        assert name.replace("_", "-") in texts, name
+        texts[name.replace("_", "-")] = text
     for name, text in texts.items():
         (folder / name / "spec").mkdir(parents=True)
         (folder / name / "netlists").mkdir()
@@ -38,20 +60,21 @@ def make_runs(folder, energy=None, access_ff=None, access_fs=None, extracted=Tru
 def test_collect_gives_every_figure_with_its_corner_and_temperature(tmp_path):
     records = characterise.collect(make_runs(tmp_path), TEMPERATURES)
     table = [(record["figure"], record["corner"], record["temperature"], record["value"], record["unit"]) for record in records]
+    access = [[("access.standby_current_ua", corner, temperature, "6.5", "uA"),
+               ("access.read_ns", corner, temperature, "1.125", "ns"),
+               ("access.write_ns", corner, temperature, "0.875", "ns")]
+              for corner, temperature in [("ff", "125"), ("fs", "125"), ("ff", "-40"), ("ss", "-40"), ("ss", "125")]]
+    window = [[("window.setup_ns", corner, temperature, "0.4375", "ns"), ("window.hold_ns", corner, temperature, "0.3125", "ns")]
+              for corner in CORNERS for temperature in ("-40", "125")]
     assert table == [
         ("energy.read_energy_pj", "tt", "27", "2.5", "pJ"),
         ("energy.write_energy_pj", "tt", "27", "3.75", "pJ"),
         ("energy.standby_current_ua", "tt", "27", "31.25", "uA"),
         ("energy.bits_correct", "tt", "27", "40.0", "bits"),
-        ("access.standby_current_ua", "ff", "125", "6.5", "uA"),
-        ("access.read_ns", "ff", "125", "1.125", "ns"),
-        ("access.write_ns", "ff", "125", "0.875", "ns"),
-        ("access.standby_current_ua", "fs", "125", "6.5", "uA"),
-        ("access.read_ns", "fs", "125", "1.125", "ns"),
-        ("access.write_ns", "fs", "125", "0.875", "ns"),
-    ]
+    ] + sum(access, []) + sum(window, [])
     assert {record["netlist"] for record in records} == {"schematic, extracted tile"}
     assert records[0]["run"] == str(tmp_path / "characterise-energy-tt")
+    assert records[-1]["run"] == str(tmp_path / "characterise-window-fs-125")
 
 
 def test_netlist_stays_schematic_without_the_extraction(tmp_path):
@@ -74,25 +97,27 @@ def test_corner_temperatures_come_from_the_limits():
 
 
 @pytest.mark.parametrize("change, message", [
-    (dict(access_fs=False), "characterise-access-fs/spec/values.csv is missing"),
-    (dict(energy="row,where,value,unit\nread_energy,tt,2.5,pJ\n"), "has the columns"),
-    (dict(energy="row,where,value,unit,netlist\nread_energy,tt,2.5,pJ\n"), "wrong number of fields"),
-    (dict(energy=(CASES / "characterise_energy_values.csv").read_text().replace("write_energy,", "write_power,")),
-     "0 values of write_energy at tt"),
-    (dict(access_ff=(CASES / "characterise_access_values.csv").read_text().replace("temp=125.0", "temp=-40.0")),
-     "0 values of standby_current at ff, 125 C"),
-    (dict(access_ff=(CASES / "characterise_access_values.csv").read_text().replace("ff temp", "fs temp")),
-     "0 values of standby_current at ff, 125 C"),
-    (dict(energy=(CASES / "characterise_energy_values.csv").read_text() + "read_energy,tt,2.6,pJ,schematic\n"),
-     "2 values of read_energy"),
-    (dict(energy=(CASES / "characterise_energy_values.csv").read_text().replace("3.75", "3.7.5")), "reads '3.7.5', not a number"),
-    (dict(energy=(CASES / "characterise_energy_values.csv").read_text().replace("3.75", "nan")), "reads 'nan', not a number"),
-    (dict(energy=(CASES / "characterise_energy_values.csv").read_text().replace("40.0,bits", "inf,bits")),
-     "reads 'inf', not a number"),
-    (dict(energy=(CASES / "characterise_energy_values.csv").read_text().replace("31.25,uA", "31.25,nA")), "in 'nA', not uA"),
-    (dict(energy=(CASES / "characterise_energy_values.csv").read_text().replace("40.0,bits", "39.0,bits")),
-     "did not read back its data"),
-    (dict(access_fs=(CASES / "characterise_access_values.csv").read_text().replace("ff temp", "xx temp")), "names no corner"),
+    (dict(characterise_access_fs=False), "characterise-access-fs/spec/values.csv is missing"),
+    (dict(characterise_window_sf_m40=False), "characterise-window-sf-m40/spec/values.csv is missing"),
+    (dict(characterise_energy_tt="row,where,value,unit\nread_energy,tt,2.5,pJ\n"), "has the columns"),
+    (dict(characterise_energy_tt="row,where,value,unit,netlist\nread_energy,tt,2.5,pJ\n"), "wrong number of fields"),
+    (dict(characterise_energy_tt=ENERGY.replace("write_energy,", "write_power,")), "0 values of write_energy at tt"),
+    (dict(characterise_access_ff=ACCESS.replace("temp=125.0", "temp=-40.0")), "0 values of standby_current at ff, 125 C"),
+    (dict(characterise_access_ff=ACCESS.replace("ff temp", "fs temp")), "0 values of standby_current at ff, 125 C"),
+    (dict(characterise_access_ss_m40=placed(ACCESS, "ss", "125")), "0 values of standby_current at ss, -40 C"),
+    (dict(characterise_window_tt_125=placed(WINDOW, "tt", "-40")), "0 values of datasheet_setup at tt, 125 C"),
+    (dict(characterise_window_fs_m40=placed(WINDOW, "sf", "-40")), "0 values of datasheet_setup at fs, -40 C"),
+    (dict(characterise_window_ff_125=WINDOW.replace("datasheet_hold,", "window_hold,")), "0 values of datasheet_hold at ff"),
+    (dict(characterise_window_ff_125=WINDOW + "datasheet_hold,ff temp=125.0,0.5,ns,schematic\n"), "2 values of datasheet_hold"),
+    (dict(characterise_window_ff_125=WINDOW.replace("0.3125", "0.31.25")), "reads '0.31.25', not a number"),
+    (dict(characterise_window_ff_125=WINDOW.replace("0.3125,ns", "312.5,ps")), "in 'ps', not ns"),
+    (dict(characterise_energy_tt=ENERGY + "read_energy,tt,2.6,pJ,schematic\n"), "2 values of read_energy"),
+    (dict(characterise_energy_tt=ENERGY.replace("3.75", "3.7.5")), "reads '3.7.5', not a number"),
+    (dict(characterise_energy_tt=ENERGY.replace("3.75", "nan")), "reads 'nan', not a number"),
+    (dict(characterise_energy_tt=ENERGY.replace("40.0,bits", "inf,bits")), "reads 'inf', not a number"),
+    (dict(characterise_energy_tt=ENERGY.replace("31.25,uA", "31.25,nA")), "in 'nA', not uA"),
+    (dict(characterise_energy_tt=ENERGY.replace("40.0,bits", "39.0,bits")), "did not read back its data"),
+    (dict(characterise_access_fs=ACCESS.replace("ff temp", "xx temp")), "names no corner"),
 ])
 def test_missing_or_garbled_input_fails(tmp_path, change, message):
     make_runs(tmp_path, **change)
@@ -110,7 +135,7 @@ def test_command_fails_on_a_missing_run(tmp_path):
 
 # CONFIGURATION
 
-def test_configuration_adds_the_energy_deck_and_its_rows(tmp_path):
+def test_configuration_adds_the_energy_deck_and_the_datasheet_rows(tmp_path):
     subprocess.run([sys.executable, str(ROOT / "doc/characterise.py"), "config", str(tmp_path / "c/characterise.toml")], check=True)
     config = tomllib.loads((tmp_path / "c/characterise.toml").read_text())
     assert config["include"] == "signoff/lazel.toml"
@@ -119,7 +144,9 @@ def test_configuration_adds_the_energy_deck_and_its_rows(tmp_path):
     assert figures == {"read_energy": ("energy.read_energy_pj", "pJ", None),
                        "write_energy": ("energy.write_energy_pj", "pJ", None),
                        "idle_current": ("energy.standby_current_ua", "uA", None),
-                       "energy_reads": ("energy.bits_correct", "bits", 40)}
+                       "energy_reads": ("energy.bits_correct", "bits", 40),
+                       "datasheet_setup": ("window.setup_ns", "ns", None),
+                       "datasheet_hold": ("window.hold_ns", "ns", None)}
     assert all(row["stretch"] for row in config["spec"])
 
 
@@ -128,3 +155,30 @@ def test_access_rows_exist_in_the_macro_configuration():
     for row, (figure, unit) in characterise.ACCESS_ROWS.items():
         assert f'name = "{row}"\n' in text
         assert f'figure = "{figure}"' in text
+
+
+def test_datasheet_rows_do_not_take_the_name_of_a_row_of_the_macro():
+    names = set(re.findall(r'(?m)^name = "(\w+)"', (ROOT / "signoff/lazel.toml").read_text()
+                           + (ROOT / "signoff/lazel.limits.toml").read_text()))
+    assert names and not names & (set(characterise.ENERGY_ROWS) | set(characterise.WINDOW_ROWS))
+
+
+# MAKE TARGETS
+
+def test_make_characterise_runs_every_folder_at_its_corner_and_temperature():
+    environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    done = subprocess.run(["make", "-n", "--no-print-directory", "characterise", "SIGNOFF=signoff", "PYTHON=python3",
+                           "KLAYOUT=klayout", "JOBS=1"], cwd=ROOT, env=environment, capture_output=True, text=True,
+                          check=True)
+    runs = {}
+    for line in done.stdout.splitlines():
+        found = re.match(r"signoff sim (\S+) (\w+) --corner (\w+)( --at temp=(-?\d+))? --out build/signoff/(\S+) -j 1$", line)
+        if found:
+            config, bench, corner, _, temperature, folder = found.groups()
+            assert config == "build/characterise/characterise.toml" and folder not in runs
+            runs[folder] = (bench, corner, None if temperature is None else int(temperature))
+    assert runs == {folder: ("energy" if "energy" in folder else "window" if "window" in folder else "access", corner, temperature)
+                    for folder, (corner, temperature, rows) in characterise.RUNS.items()}
+    assert runs["characterise-window-sf-m40"] == ("window", "sf", -40)
+    assert runs["characterise-access-ss-125"] == ("access", "ss", 125)
+    assert done.stdout.rstrip().endswith("doc/characterise.py collect --runs build/signoff --out doc/characterisation.csv")

@@ -107,6 +107,10 @@ module lazel_bist_tb;
     int   stuck_from;       // operation index at which the bit sticks
     int   aggressor;        // -1 for none
     int   victim;
+    int   flip_aggressor;   // -1 for none
+    int   flip_aggressor_bit;
+    int   flip_victim;
+    int   flip_victim_bit;
   } fault_t;
 
   function automatic fault_t no_fault();
@@ -117,24 +121,49 @@ module lazel_bist_tb;
     fault.stuck_from = 0;
     fault.aggressor = -1;
     fault.victim = 0;
+    fault.flip_aggressor = -1;
+    fault.flip_aggressor_bit = 0;
+    fault.flip_victim = 0;
+    fault.flip_victim_bit = 0;
     return fault;
   endfunction
+
+  // The reference starts from the words that the model holds when a case starts, since a coupled bit
+  // can flip on the first write of a word that an earlier case left at the other value.
+  logic [7:0] start_words [WORDS];
+
+  task automatic forget_words();
+    for (int addr = 0; addr < WORDS; addr++)
+      start_words[addr] = 'x;
+  endtask
+
+  task automatic take_words();
+    for (int addr = 0; addr < WORDS; addr++)
+      start_words[addr] = memory.memory[addr];
+  endtask
 
   task automatic predict(input fault_t fault, output bit fails, output op_t first, output logic [7:0] bits);
     logic [7:0] word [WORDS];
     logic [7:0] stuck_mask;
+    logic       previous;
     op_t        op;
 
     fails = 1'b0;
     first = '0;
     bits = '0;
     stuck_mask = 8'h01 << fault.stuck_bit;
+    for (int addr = 0; addr < WORDS; addr++)
+      word[addr] = start_words[addr];
     for (int index = 0; index < OPS; index++) begin
       op = march[index];
       if (op.write) begin
+        previous = word[op.addr][fault.flip_aggressor_bit];
         word[op.addr] = op.data;
         if (op.addr == fault.aggressor)
           word[fault.victim] = op.data;
+        if (op.addr == fault.flip_aggressor && !$isunknown(previous)
+            && previous != word[op.addr][fault.flip_aggressor_bit])
+          word[fault.flip_victim][fault.flip_victim_bit] = ~word[fault.flip_victim][fault.flip_victim_bit];
       end else if (!fails && word[op.addr] !== op.data) begin
         fails = 1'b1;
         first = op;
@@ -215,6 +244,9 @@ module lazel_bist_tb;
       memory.stick(fault.stuck_addr, fault.stuck_bit, fault.stuck_value);
     if (fault.aggressor >= 0)
       memory.couple(fault.aggressor, fault.victim);
+    if (fault.flip_aggressor >= 0)
+      memory.couple_bit(fault.flip_aggressor, fault.flip_aggressor_bit, fault.flip_victim, fault.flip_victim_bit);
+    take_words();
     violations = memory.timing_violations;
     accesses = 0;
 
@@ -277,6 +309,16 @@ module lazel_bist_tb;
     return fault;
   endfunction
 
+  function automatic fault_t bit_coupled(input int aggressor, input int aggressor_bit, input int victim,
+                                         input int victim_bit);
+    fault_t fault = no_fault();
+    fault.flip_aggressor = aggressor;
+    fault.flip_aggressor_bit = aggressor_bit;
+    fault.flip_victim = victim;
+    fault.flip_victim_bit = victim_bit;
+    return fault;
+  endfunction
+
   // A hung case ends the run with no figure.
   initial begin
     repeat (20 * TIMEOUT_CYCLES) @(posedge clk);
@@ -300,6 +342,7 @@ module lazel_bist_tb;
     run_case("fault_free", no_fault(), 0.0, 0);
 
     // The reference must place each fault where the controller has to report it.
+    forget_words();
     predict(stuck(13, 5, 1'b1), fails, first, bits);
     case_name = "reference";
     check(fails && first.addr == 13 && first.element == 1 && first.background == 0 && bits == 8'h20,
@@ -310,12 +353,20 @@ module lazel_bist_tb;
     check(fails && first.addr == 24 && first.element == 4 && first.background == 1, "late stuck-at-0 not seen by r1 down");
     predict(stuck(3, 4, 1'b1, OPS - WORDS), fails, first, bits);
     check(fails && first.addr == 3 && first.element == 5 && first.background == 1, "late stuck-at-1 not seen by the last r0");
+    predict(bit_coupled(6, 2, 25, 5), fails, first, bits);
+    check(fails && first.addr == 25 && first.element == 1 && first.background == 0 && bits == 8'h20,
+          "bit 2 of word 6 flipping bit 5 of word 25 predicted elsewhere than r0 of word 25 in the first up element");
+    predict(bit_coupled(27, 0, 11, 6), fails, first, bits);
+    check(fails && first.addr == 11 && first.element == 2 && first.background == 0 && bits == 8'h40,
+          "bit 0 of word 27 flipping bit 6 of word 11 predicted elsewhere than r1 of word 11 in the second up element");
 
     run_case("stuck_at_1", stuck(13, 5, 1'b1), 0.0, 0);
     run_case("stuck_at_0", stuck(22, 0, 1'b0), 0.0, 0);
     run_case("rerun_after_fail", no_fault(), 0.0, 0);
     run_case("coupled_up", coupled(5, 18), 0.0, 0);
     run_case("coupled_down", coupled(20, 7), 0.0, 0);
+    run_case("bit_coupled_up", bit_coupled(6, 2, 25, 5), 0.0, 0);
+    run_case("bit_coupled_down", bit_coupled(27, 0, 11, 6), 0.0, 0);
     run_case("checkerboard_only", stuck(9, 2, 1'b1, OPS / 2), 0.0, 0);
     check(fail_background === 1'b1, "a fault that sticks after the solid pass must fail in the checkerboard");
     run_case("late_in_r1_down", stuck(24, 7, 1'b0, OPS - 3 * WORDS), 0.0, 0);
