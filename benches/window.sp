@@ -104,6 +104,14 @@ cwl12 wl12 0 58f
 cwl13 wl13 0 58f
 cwl14 wl14 0 58f
 
+* STATES BEFORE THE EDGE
+* Hints for the operating point, which failed its gmin stepping at sf, -40 C without them. The moved
+* inputs are left out, because they start low or high by the trial.
+.nodeset v(clk)=0 v(hold)=0 v(holdb)={vdd} v(pc_n)=0 v(csq)={vdd} v(csqb)=0 v(weq)={vdd} v(weqb)=0 v(wlen)=0
+.nodeset v(a2)={vdd} v(a2b)=0 v(a3)={vdd} v(a3b)=0 v(a4)={vdd} v(a4b)=0 v(d0)=0 v(d0b)={vdd} v(d6)=0 v(d6b)={vdd}
+.nodeset v(xtiming.ci)=0 v(xtiming.clkn)={vdd} v(xtiming.cd)=0 v(xtiming.holdn)={vdd} v(sae)=0 v(wen)=0
+.nodeset v(rel0)=0 v(rel1)=0
+
 .options reltol=1e-3
 
 .save v(clk) v(addr1) v(din7) v(hold) v(holdb) v(wlen) v(wl14) v(wl15) v(ws0) v(ws1) v(wen) v(d7) v(d7b)
