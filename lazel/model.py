@@ -12,6 +12,7 @@ import re
 import subprocess
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 from . import deck, macro
@@ -106,26 +107,72 @@ def split_time_ns(c_bl_ff, i_read_ua, dv_mv=DV_SENSE_MV):
 
 
 def critical_charges(inputs, session_class=Session):
-    """Single-node and double-node critical charges of both cells in both states, in fC, by parameter name."""
-    found, notes = {}, []
-    path = inputs.folder / "qcrit.sp"
-    path.write_text(deck.text(inputs.header, inputs.netlist, inputs.stdcells))
+    """Single-node and double-node critical charges in fC by parameter name: both cells in hold, and the
+    Nwise cells that a write leaves unwritten, half-selected in the written row (QCRIT_HALF) and in another
+    row on a written column (QCRIT_COLUMN), from the searches of lazel.qcrit's decks."""
+    found, notes, spent = {}, [], []
+    pairs = (*deck.PAIRS, ("qb", "pb"), ("q", "pb"))
+    order = deck.NWISE["storage"]
+
+    def name(prefix, nodes, state):
+        return f"{prefix}_{''.join(node.upper() for node in nodes)}_S{state}_FC"
+
+    def keep(prefix, instance, nodes, threshold, state=None):
+        state = instance.state if state is None else state
+        key = name(prefix, nodes, state)
+        if key in found:
+            raise SearchError(f"{key} was searched twice")
+        found[key] = threshold.charge
+        if threshold.survived:
+            notes.append(f"{key}: {'-'.join(nodes)} survives {threshold.charge:g} fC, kept as the top of the range")
+
+    def search(session, bench, strikes, part):
+        runs, started = session.runs, time.process_time()
+        thresholds = search_together(bench, strikes)
+        spent.append(f"{part} {session.runs - runs} runs in {time.process_time() - started:.1f} s")
+        return thresholds
+
     with session_class(inputs.folder / "qcrit.log") as session:
         session.initialise(inputs.spiceinit)
+
+        # HOLD
+        # PB is struck on its own rather than taken as P's mirror, and so are the pairs on it.
+        instances = tuple(replace(instance, struck=instance.storage) for instance in deck.INSTANCES)
+        path = inputs.folder / "qcrit.sp"
+        path.write_text(deck.text(inputs.header, inputs.netlist, inputs.stdcells, instances))
         session.load(path)
-        bench = Bench(session, inputs.vdd, inputs.temperature)
-        strikes = {instance: [(node,) for node in instance.struck] + (list(deck.PAIRS) if instance.label == "nwise" else [("q", "qb")])
-                   for instance in deck.INSTANCES}
-        thresholds = search_together(bench, strikes)
+        bench = Bench(session, inputs.vdd, inputs.temperature, instances)
+        strikes = {instance: [(node,) for node in instance.struck] + (list(pairs) if instance.label == "nwise" else [("q", "qb")])
+                   for instance in instances}
+        thresholds = search(session, bench, strikes, "hold")
         for instance, groups in strikes.items():
-            prefix = "QCRIT" if instance.label == "nwise" else "QCRIT6"
             for nodes in groups:
-                name = f"{prefix}_{''.join(node.upper() for node in nodes)}_S{instance.state}_FC"
-                threshold = thresholds[(instance, nodes)]
-                found[name] = threshold.charge
-                if threshold.survived:
-                    notes.append(f"{name}: {'-'.join(nodes)} survives {threshold.charge:g} fC, kept as the top of the range")
+                keep("QCRIT" if instance.label == "nwise" else "QCRIT6", instance, nodes, thresholds[(instance, nodes)])
+
+        # UNWRITTEN CELLS DURING A WRITE
+        for label, prefix in (("write_half", "QCRIT_HALF"), ("write_column", "QCRIT_COLUMN")):
+            instances = tuple(instance for instance in deck.WRITE_INSTANCES if instance.label == label)
+            path = inputs.folder / f"{label}.sp"
+            path.write_text(deck.write_text(inputs.header, inputs.netlist, inputs.stdcells, instances))
+            session.load(path)
+            bench = Bench(session, inputs.vdd, inputs.temperature, instances, deck.WRITE, deck.write_levels)
+            strikes = {instance: [(node,) for node in instance.struck] + list(pairs) for instance in instances}
+            thresholds = search(session, bench, strikes, label)
+            for instance, groups in strikes.items():
+                for nodes in groups:
+                    keep(prefix, instance, nodes, thresholds[(instance, nodes)])
+                    # The half-selected cell is struck in state 1 alone, as in lazel.qcrit.
+                    if label == "write_half":
+                        mirrored = tuple(sorted((deck.MIRRORED[node] for node in nodes), key=order.index))
+                        keep(prefix, instance, mirrored, thresholds[(instance, nodes)], 1 - instance.state)
         runs = session.runs
+
+    missing = [key for key in (name(prefix, nodes, state) for prefix in ("QCRIT", "QCRIT_HALF", "QCRIT_COLUMN")
+                               for nodes in [(node,) for node in order] + list(pairs) for state in (0, 1))
+               if key not in found]
+    if missing:
+        raise SearchError(f"no search gave {', '.join(missing)}")
+    notes.append("critical-charge search CPU time: " + ", ".join(spent))
     return found, notes, runs
 
 

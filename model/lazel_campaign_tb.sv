@@ -1,4 +1,4 @@
-// Strike campaigns over every cell of the model: a swept charge and a seeded random spectrum.
+// Strike campaigns over every cell of the model, swept in each activity and drawn at random under a workload.
 `timescale 1ns/1ps
 
 module lazel_campaign_tb #(
@@ -10,6 +10,7 @@ module lazel_campaign_tb #(
   localparam int  BITS = 8;
   localparam int  NODES = HARDENED ? 4 : 2;
   localparam int  PAIRS = HARDENED ? 5 : 1;
+  localparam int  ACTIVITIES = 4;  // hold, half, column, written
 
   logic       clk = 1'b0;
   logic       cs = 1'b0;
@@ -27,11 +28,14 @@ module lazel_campaign_tb #(
   );
 
   // SETTINGS
+  string  mode = "";
   real    step_fc = 1.0;    // sweep step
   real    mean_fc = 20.0;   // mean of the exponential spectrum
   integer seed = 1;
   integer runs = 20;
   integer strikes = 64;     // strikes in each run, with no scrubbing between them
+  string  workload = "";
+  real    fractions [ACTIVITIES];  // of the time that a cell spends in each activity
 
   // CLOCK
   initial forever begin
@@ -42,6 +46,7 @@ module lazel_campaign_tb #(
   // TARGETS
   string node_names [4] = '{"q", "qb", "p", "pb"};
   string pair_names [5] = '{"q-qb", "q-p", "qb-p", "qb-pb", "q-pb"};
+  string activity_names [ACTIVITIES] = '{"hold", "half", "column", "written"};
 
   function automatic string node_name(input integer index);
     return node_names[index];
@@ -51,12 +56,16 @@ module lazel_campaign_tb #(
     return pair_names[index];
   endfunction
 
-  task automatic hit(input bit double, input integer address, input integer bit_index, input integer target,
-                     input real charge_fc, output bit upset);
+  function automatic string activity_name(input integer index);
+    return activity_names[index];
+  endfunction
+
+  task automatic hit(input bit double, input integer address, input integer bit_index, input integer activity,
+                     input integer target, input real charge_fc, output bit upset);
     if (double)
-      dut.strike_pair(address, bit_index, pair_name(target), charge_fc, upset);
+      dut.strike_pair_during(address, bit_index, activity_name(activity), pair_name(target), charge_fc, upset);
     else
-      dut.strike(address, bit_index, node_name(target), charge_fc, upset);
+      dut.strike_during(address, bit_index, activity_name(activity), node_name(target), charge_fc, upset);
   endtask
 
   // PORT ACCESS
@@ -122,13 +131,15 @@ module lazel_campaign_tb #(
   endtask
 
   // CHARGE SWEEP
-  task automatic sweep(input bit double);
+  // The written activity is left out, since no bench judges a strike on a cell that is being written.
+  task automatic sweep(input integer activity, input bit double);
     integer steps, upsets, bits_wrong, words_wrong, words_multiple;
     real charge_fc;
-    string kind, name;
+    string kind, name, doing;
     bit upset;
 
     kind = double ? "double" : "single";
+    doing = activity_name(activity);
 
     steps = $rtoi(dut.QCRIT_RANGE_FC / step_fc + 1.0e-6);
     for (int k = 1; k <= steps; k++) begin
@@ -139,7 +150,7 @@ module lazel_campaign_tb #(
           upsets = 0;
           for (int word = 0; word < WORDS; word++)
             for (int b = 0; b < BITS; b++) begin
-              hit(double, word, b, target, charge_fc, upset);
+              hit(double, word, b, activity, target, charge_fc, upset);
               upsets += upset;
             end
           check(1'b0, state, bits_wrong, words_wrong, words_multiple);
@@ -149,19 +160,24 @@ module lazel_campaign_tb #(
             name = pair_name(target);
           else
             name = node_name(target);
-          $display("campaign sweep kind=%s target=%s state=%0d charge_fc=%.3f cells=%0d upsets=%0d read_wrong=%0d",
-                   kind, name, state, charge_fc, WORDS * BITS, upsets, bits_wrong);
+          $display("campaign sweep activity=%s kind=%s target=%s state=%0d charge_fc=%.3f cells=%0d upsets=%0d read_wrong=%0d",
+                   doing, kind, name, state, charge_fc, WORDS * BITS, upsets, bits_wrong);
         end
       end
     end
   endtask
 
   // RANDOM SPECTRUM
+  task automatic draw_uniform(inout integer state, output real uniform);
+    uniform = ($unsigned($random(state)) + 0.5) / 4294967296.0;
+  endtask
+
   // Exponential charge with mean_fc, drawn again above the range so that no strike leaves the model's range.
   task automatic draw_charge(inout integer state, output real charge_fc);
     real uniform;
+
     do begin
-      uniform = ($unsigned($random(state)) + 0.5) / 4294967296.0;
+      draw_uniform(state, uniform);
       charge_fc = -mean_fc * $ln(uniform);
     end while (charge_fc > dut.QCRIT_RANGE_FC);
   endtask
@@ -170,10 +186,31 @@ module lazel_campaign_tb #(
     index = $unsigned($random(state)) % count;
   endtask
 
+  // What the struck cell is doing, drawn from the workload's fractions of time.
+  task automatic draw_activity(inout integer state, output integer activity);
+    real uniform, total;
+
+    draw_uniform(state, uniform);
+    total = 0.0;
+    activity = ACTIVITIES - 1;
+    for (int index = 0; index < ACTIVITIES; index++) begin
+      total += fractions[index];
+      if (uniform < total) begin
+        activity = index;
+        break;
+      end
+    end
+    // a draw above the rounded sum of the fractions goes to the last activity that has time
+    while (fractions[activity] == 0.0)
+      activity--;
+  endtask
+
   task automatic random_campaign(input bit double);
     integer state, upsets, bits_wrong, words_wrong, words_multiple;
     integer total_wrong, total_words, total_multiple;
-    integer address, bit_index, target;
+    integer address, bit_index, target, activity;
+    integer drawn [ACTIVITIES];
+    integer flipped [ACTIVITIES];
     real charge_fc;
     string kind;
     bit upset;
@@ -184,28 +221,63 @@ module lazel_campaign_tb #(
     total_wrong = 0;
     total_words = 0;
     total_multiple = 0;
+    for (int index = 0; index < ACTIVITIES; index++) begin
+      drawn[index] = 0;
+      flipped[index] = 0;
+    end
     for (int run = 0; run < runs; run++) begin
       fill(1'b1, 1'b0);
       for (int strike = 0; strike < strikes; strike++) begin
         draw_index(state, WORDS, address);
         draw_index(state, BITS, bit_index);
         draw_index(state, double ? PAIRS : NODES, target);
+        draw_activity(state, activity);
         draw_charge(state, charge_fc);
-        hit(double, address, bit_index, target, charge_fc, upset);
-        upsets += upset;
+        drawn[activity]++;
+        // A cell being written is set again by the write, and no bench judges a strike there, so the strike
+        // is counted and not applied.
+        if (activity_name(activity) != "written") begin
+          hit(double, address, bit_index, activity, target, charge_fc, upset);
+          upsets += upset;
+          flipped[activity] += upset;
+        end
       end
       check(1'b1, 1'b0, bits_wrong, words_wrong, words_multiple);
       total_wrong += bits_wrong;
       total_words += words_wrong;
       total_multiple += words_multiple;
     end
-    $display("campaign random kind=%s seed=%0d mean_fc=%.3f runs=%0d strikes=%0d upsets=%0d bits_wrong=%0d words_wrong=%0d words_multiple=%0d",
-             kind, seed, mean_fc, runs, strikes, upsets, total_wrong, total_words, total_multiple);
+    $display({"campaign random workload=%s kind=%s seed=%0d mean_fc=%.3f runs=%0d strikes=%0d ",
+              "hold_strikes=%0d half_strikes=%0d column_strikes=%0d written_strikes=%0d ",
+              "hold_upsets=%0d half_upsets=%0d column_upsets=%0d upsets=%0d ",
+              "bits_wrong=%0d words_wrong=%0d words_multiple=%0d"},
+             workload, kind, seed, mean_fc, runs, strikes, drawn[0], drawn[1], drawn[2], drawn[3],
+             flipped[0], flipped[1], flipped[2], upsets, total_wrong, total_words, total_multiple);
+  endtask
+
+  task automatic read_workload();
+    real hold, half, column, written, total;
+
+    if (!$value$plusargs("workload=%s", workload) || workload == "")
+      $fatal(1, "a random campaign needs +workload=NAME");
+    if (!$value$plusargs("hold=%f", hold) || !$value$plusargs("half=%f", half)
+        || !$value$plusargs("column=%f", column) || !$value$plusargs("written=%f", written))
+      $fatal(1, "workload %s needs +hold, +half, +column and +written", workload);
+    fractions = '{hold, half, column, written};
+    total = 0.0;
+    for (int index = 0; index < ACTIVITIES; index++) begin
+      if (fractions[index] < 0.0 || fractions[index] > 1.0)
+        $fatal(1, "workload %s gives %s a fraction of %f", workload, activity_name(index), fractions[index]);
+      total += fractions[index];
+    end
+    if (total < 1.0 - 1.0e-9 || total > 1.0 + 1.0e-9)
+      $fatal(1, "the fractions of workload %s add up to %.9f, not 1", workload, total);
   endtask
 
   initial begin : run
     string cell_name;
 
+    void'($value$plusargs("mode=%s", mode));
     void'($value$plusargs("step_fc=%f", step_fc));
     void'($value$plusargs("mean_fc=%f", mean_fc));
     void'($value$plusargs("seed=%d", seed));
@@ -214,10 +286,20 @@ module lazel_campaign_tb #(
 
     cell_name = HARDENED ? "nwise" : "6t";
     $display("campaign cell cell=%s range_fc=%.3f step_fc=%.3f", cell_name, dut.QCRIT_RANGE_FC, step_fc);
-    sweep(1'b0);
-    sweep(1'b1);
-    random_campaign(1'b0);
-    random_campaign(1'b1);
+    if (mode == "sweep") begin
+      for (int activity = 0; activity < ACTIVITIES - 1; activity++) begin
+        sweep(activity, 1'b0);
+        sweep(activity, 1'b1);
+      end
+    end else if (mode == "random") begin
+      read_workload();
+      $display("campaign workload name=%s hold=%.9f half=%.9f column=%.9f written=%.9f", workload,
+               fractions[0], fractions[1], fractions[2], fractions[3]);
+      random_campaign(1'b0);
+      random_campaign(1'b1);
+    end else begin
+      $fatal(1, "+mode is '%s', not sweep or random", mode);
+    end
     $display("campaign timing_violations count=%0d", dut.timing_violations);
     $display("campaign done");
     $finish(0);

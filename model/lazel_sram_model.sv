@@ -12,25 +12,75 @@ module lazel_sram_model #(
   parameter real I_READ_UA       = 60.0,
   parameter real T_SETUP_NS      = 1.0,
   parameter real T_HOLD_NS       = 0.3,
-  parameter real QCRIT_Q_S1_FC   = 100.0,
-  parameter real QCRIT_Q_S0_FC   = 65.0,
-  parameter real QCRIT_QB_S1_FC  = 65.0,
-  parameter real QCRIT_QB_S0_FC  = 100.0,
-  parameter real QCRIT_P_S1_FC   = 100.0,
-  parameter real QCRIT_P_S0_FC   = 80.0,
-  parameter real QCRIT_QP_S1_FC  = 40.0,
-  parameter real QCRIT_QP_S0_FC  = 30.0,
-  parameter real QCRIT_QBP_S1_FC = 25.0,
-  parameter real QCRIT_QBP_S0_FC = 50.0,
-  parameter real QCRIT_QQB_S1_FC = 20.0,
-  parameter real QCRIT_QQB_S0_FC = 20.0,
-  parameter real QCRIT6_Q_S1_FC  = 12.0,
-  parameter real QCRIT6_Q_S0_FC  = 10.5,
-  parameter real QCRIT6_QB_S1_FC = 10.5,
-  parameter real QCRIT6_QB_S0_FC = 12.0,
-  parameter real QCRIT6_QQB_S1_FC = 8.0,
-  parameter real QCRIT6_QQB_S0_FC = 8.0,
-  parameter real QCRIT_RANGE_FC  = 100.0
+  // Critical charges in fC by node or pair, stored state and what the cell is doing. -1 marks a charge
+  // that the params file did not set, and a strike that needs it stops the run.
+  // hold
+  parameter real QCRIT_Q_S1_FC           = -1.0,
+  parameter real QCRIT_Q_S0_FC           = -1.0,
+  parameter real QCRIT_QB_S1_FC          = -1.0,
+  parameter real QCRIT_QB_S0_FC          = -1.0,
+  parameter real QCRIT_P_S1_FC           = -1.0,
+  parameter real QCRIT_P_S0_FC           = -1.0,
+  // PB and the pairs on it are searched on their own. On the schematic they equal P's mirror, and with the
+  // extracted 3.50 fF on P and 3.79 fF on PB added they stayed within 0.2 fC of it (ss, 125 C).
+  parameter real QCRIT_PB_S1_FC          = -1.0,
+  parameter real QCRIT_PB_S0_FC          = -1.0,
+  parameter real QCRIT_QP_S1_FC          = -1.0,
+  parameter real QCRIT_QP_S0_FC          = -1.0,
+  parameter real QCRIT_QBP_S1_FC         = -1.0,
+  parameter real QCRIT_QBP_S0_FC         = -1.0,
+  parameter real QCRIT_QQB_S1_FC         = -1.0,
+  parameter real QCRIT_QQB_S0_FC         = -1.0,
+  parameter real QCRIT_QBPB_S1_FC        = -1.0,
+  parameter real QCRIT_QBPB_S0_FC        = -1.0,
+  parameter real QCRIT_QPB_S1_FC         = -1.0,
+  parameter real QCRIT_QPB_S0_FC         = -1.0,
+  // half-selected in the written row: wordline high, bitlines floating, own line grounded
+  parameter real QCRIT_HALF_Q_S1_FC      = -1.0,
+  parameter real QCRIT_HALF_Q_S0_FC      = -1.0,
+  parameter real QCRIT_HALF_QB_S1_FC     = -1.0,
+  parameter real QCRIT_HALF_QB_S0_FC     = -1.0,
+  parameter real QCRIT_HALF_P_S1_FC      = -1.0,
+  parameter real QCRIT_HALF_P_S0_FC      = -1.0,
+  parameter real QCRIT_HALF_PB_S1_FC     = -1.0,
+  parameter real QCRIT_HALF_PB_S0_FC     = -1.0,
+  parameter real QCRIT_HALF_QP_S1_FC     = -1.0,
+  parameter real QCRIT_HALF_QP_S0_FC     = -1.0,
+  parameter real QCRIT_HALF_QBP_S1_FC    = -1.0,
+  parameter real QCRIT_HALF_QBP_S0_FC    = -1.0,
+  parameter real QCRIT_HALF_QQB_S1_FC    = -1.0,
+  parameter real QCRIT_HALF_QQB_S0_FC    = -1.0,
+  parameter real QCRIT_HALF_QBPB_S1_FC   = -1.0,
+  parameter real QCRIT_HALF_QBPB_S0_FC   = -1.0,
+  parameter real QCRIT_HALF_QPB_S1_FC    = -1.0,
+  parameter real QCRIT_HALF_QPB_S0_FC    = -1.0,
+  // another row on a written column: wordline low, one bitline driven low
+  parameter real QCRIT_COLUMN_Q_S1_FC    = -1.0,
+  parameter real QCRIT_COLUMN_Q_S0_FC    = -1.0,
+  parameter real QCRIT_COLUMN_QB_S1_FC   = -1.0,
+  parameter real QCRIT_COLUMN_QB_S0_FC   = -1.0,
+  parameter real QCRIT_COLUMN_P_S1_FC    = -1.0,
+  parameter real QCRIT_COLUMN_P_S0_FC    = -1.0,
+  parameter real QCRIT_COLUMN_PB_S1_FC   = -1.0,
+  parameter real QCRIT_COLUMN_PB_S0_FC   = -1.0,
+  parameter real QCRIT_COLUMN_QP_S1_FC   = -1.0,
+  parameter real QCRIT_COLUMN_QP_S0_FC   = -1.0,
+  parameter real QCRIT_COLUMN_QBP_S1_FC  = -1.0,
+  parameter real QCRIT_COLUMN_QBP_S0_FC  = -1.0,
+  parameter real QCRIT_COLUMN_QQB_S1_FC  = -1.0,
+  parameter real QCRIT_COLUMN_QQB_S0_FC  = -1.0,
+  parameter real QCRIT_COLUMN_QBPB_S1_FC = -1.0,
+  parameter real QCRIT_COLUMN_QBPB_S0_FC = -1.0,
+  parameter real QCRIT_COLUMN_QPB_S1_FC  = -1.0,
+  parameter real QCRIT_COLUMN_QPB_S0_FC  = -1.0,
+  // 6T baseline, hold only
+  parameter real QCRIT6_Q_S1_FC          = -1.0,
+  parameter real QCRIT6_Q_S0_FC          = -1.0,
+  parameter real QCRIT6_QB_S1_FC         = -1.0,
+  parameter real QCRIT6_QB_S0_FC         = -1.0,
+  parameter real QCRIT6_QQB_S1_FC        = -1.0,
+  parameter real QCRIT6_QQB_S0_FC        = -1.0,
+  parameter real QCRIT_RANGE_FC          = 100.0
 ) (
   input  logic       clk,
   input  logic       cs,
@@ -214,14 +264,13 @@ module lazel_sram_model #(
     return "6T";
   endfunction
 
-  // A node in state s is the mirror of its partner in state 1-s, so pb and the pairs on pb map onto p.
   function automatic real node_charge(input string node, input logic state);
     string kind;
     if (HARDENED) begin
       if (node == "q") return state ? QCRIT_Q_S1_FC : QCRIT_Q_S0_FC;
       if (node == "qb") return state ? QCRIT_QB_S1_FC : QCRIT_QB_S0_FC;
       if (node == "p") return state ? QCRIT_P_S1_FC : QCRIT_P_S0_FC;
-      if (node == "pb") return node_charge("p", ~state);
+      if (node == "pb") return state ? QCRIT_PB_S1_FC : QCRIT_PB_S0_FC;
     end else begin
       if (node == "q") return state ? QCRIT6_Q_S1_FC : QCRIT6_Q_S0_FC;
       if (node == "qb") return state ? QCRIT6_QB_S1_FC : QCRIT6_QB_S0_FC;
@@ -237,13 +286,56 @@ module lazel_sram_model #(
       if (pair == "q-p") return state ? QCRIT_QP_S1_FC : QCRIT_QP_S0_FC;
       if (pair == "qb-p") return state ? QCRIT_QBP_S1_FC : QCRIT_QBP_S0_FC;
       if (pair == "q-qb") return state ? QCRIT_QQB_S1_FC : QCRIT_QQB_S0_FC;
-      if (pair == "qb-pb") return pair_charge("q-p", ~state);
-      if (pair == "q-pb") return pair_charge("qb-p", ~state);
+      if (pair == "qb-pb") return state ? QCRIT_QBPB_S1_FC : QCRIT_QBPB_S0_FC;
+      if (pair == "q-pb") return state ? QCRIT_QPB_S1_FC : QCRIT_QPB_S0_FC;
     end else begin
       if (pair == "q-qb") return state ? QCRIT6_QQB_S1_FC : QCRIT6_QQB_S0_FC;
     end
     kind = cell_name();
     $fatal(1, "%m: no characterised pair '%s' in the %s cell", pair, kind);
+    return 0.0;
+  endfunction
+
+  // Nodes and pairs of an unwritten Nwise cell during a write, its target already checked.
+  function automatic real half_charge(input string target, input logic state);
+    if (target == "q") return state ? QCRIT_HALF_Q_S1_FC : QCRIT_HALF_Q_S0_FC;
+    if (target == "qb") return state ? QCRIT_HALF_QB_S1_FC : QCRIT_HALF_QB_S0_FC;
+    if (target == "p") return state ? QCRIT_HALF_P_S1_FC : QCRIT_HALF_P_S0_FC;
+    if (target == "pb") return state ? QCRIT_HALF_PB_S1_FC : QCRIT_HALF_PB_S0_FC;
+    if (target == "q-p") return state ? QCRIT_HALF_QP_S1_FC : QCRIT_HALF_QP_S0_FC;
+    if (target == "qb-p") return state ? QCRIT_HALF_QBP_S1_FC : QCRIT_HALF_QBP_S0_FC;
+    if (target == "q-qb") return state ? QCRIT_HALF_QQB_S1_FC : QCRIT_HALF_QQB_S0_FC;
+    if (target == "qb-pb") return state ? QCRIT_HALF_QBPB_S1_FC : QCRIT_HALF_QBPB_S0_FC;
+    return state ? QCRIT_HALF_QPB_S1_FC : QCRIT_HALF_QPB_S0_FC;
+  endfunction
+
+  function automatic real column_charge(input string target, input logic state);
+    if (target == "q") return state ? QCRIT_COLUMN_Q_S1_FC : QCRIT_COLUMN_Q_S0_FC;
+    if (target == "qb") return state ? QCRIT_COLUMN_QB_S1_FC : QCRIT_COLUMN_QB_S0_FC;
+    if (target == "p") return state ? QCRIT_COLUMN_P_S1_FC : QCRIT_COLUMN_P_S0_FC;
+    if (target == "pb") return state ? QCRIT_COLUMN_PB_S1_FC : QCRIT_COLUMN_PB_S0_FC;
+    if (target == "q-p") return state ? QCRIT_COLUMN_QP_S1_FC : QCRIT_COLUMN_QP_S0_FC;
+    if (target == "qb-p") return state ? QCRIT_COLUMN_QBP_S1_FC : QCRIT_COLUMN_QBP_S0_FC;
+    if (target == "q-qb") return state ? QCRIT_COLUMN_QQB_S1_FC : QCRIT_COLUMN_QQB_S0_FC;
+    if (target == "qb-pb") return state ? QCRIT_COLUMN_QBPB_S1_FC : QCRIT_COLUMN_QBPB_S0_FC;
+    return state ? QCRIT_COLUMN_QPB_S1_FC : QCRIT_COLUMN_QPB_S0_FC;
+  endfunction
+
+  // The 6T baseline has no search during a write, so it keeps its hold charges in every activity. That is
+  // not a bound: a one-off run of a half-selected 6T cell put Q storing 1 at 30.5 fC at tt, 27 C and at
+  // 4.7 fC at ss, 125 C, against 9.3 and 6.6 fC in hold.
+  function automatic real critical_charge(input string activity, input string target, input bit pair,
+                                          input logic state);
+    real held;
+
+    held = pair ? pair_charge(target, state) : node_charge(target, state);
+    if (activity == "hold" || !HARDENED && (activity == "half" || activity == "column"))
+      return held;
+    if (activity == "half")
+      return half_charge(target, state);
+    if (activity == "column")
+      return column_charge(target, state);
+    $fatal(1, "%m: no activity '%s'; a cell is in hold, half or column", activity);
     return 0.0;
   endfunction
 
@@ -257,6 +349,8 @@ module lazel_sram_model #(
     upset = 1'b0;
     if (charge_fc < 0.0)
       $fatal(1, "%m: negative charge %.3f fC on %s", charge_fc, target);
+    if (critical < 0.0)
+      $fatal(1, "%m: the params file sets no critical charge for %s", target);
 
     stored = memory[address][bit_index];
     if ($isunknown(stored) || stuck_mask[address][bit_index])
@@ -282,16 +376,30 @@ module lazel_sram_model #(
       $fatal(1, "%m: no bit %0d in a word", bit_index);
   endtask
 
+  // activity is what the struck cell is doing: hold, half (half-selected in the written row) or column
+  // (another row on a written column).
+  task automatic strike_during(input integer address, input integer bit_index, input string activity,
+                               input string node, input real charge_fc, output bit upset);
+    check_cell(address, bit_index);
+    hit(address, bit_index, {node, " in ", activity},
+        critical_charge(activity, node, 1'b0, memory[address][bit_index]), charge_fc, upset);
+  endtask
+
+  task automatic strike_pair_during(input integer address, input integer bit_index, input string activity,
+                                    input string pair, input real charge_fc, output bit upset);
+    check_cell(address, bit_index);
+    hit(address, bit_index, {pair, " in ", activity},
+        critical_charge(activity, pair, 1'b1, memory[address][bit_index]), charge_fc, upset);
+  endtask
+
   task automatic strike(input integer address, input integer bit_index, input string node, input real charge_fc,
                         output bit upset);
-    check_cell(address, bit_index);
-    hit(address, bit_index, node, node_charge(node, memory[address][bit_index]), charge_fc, upset);
+    strike_during(address, bit_index, "hold", node, charge_fc, upset);
   endtask
 
   task automatic strike_pair(input integer address, input integer bit_index, input string pair, input real charge_fc,
                              output bit upset);
-    check_cell(address, bit_index);
-    hit(address, bit_index, pair, pair_charge(pair, memory[address][bit_index]), charge_fc, upset);
+    strike_pair_during(address, bit_index, "hold", pair, charge_fc, upset);
   endtask
 
   // FAULT INJECTION

@@ -1,8 +1,13 @@
+import functools
 import shutil
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
+
+from lazel import deck, model
+from test_qcrit import FakeSession, inputs
 
 ROOT = Path(__file__).parent.parent
 MODEL = ROOT / "model" / "lazel_sram_model.sv"
@@ -16,25 +21,33 @@ PARAMS = {
     "C_BL_FF": 40.0, "DV_SENSE_MV": 120.0, "I_READ_UA": 60.0,
     "T_SETUP_NS": 1.0, "T_HOLD_NS": 0.3,
     "QCRIT_Q_S1_FC": 31.0, "QCRIT_Q_S0_FC": 52.0, "QCRIT_QB_S1_FC": 33.0, "QCRIT_QB_S0_FC": 54.0,
-    "QCRIT_P_S1_FC": 35.0, "QCRIT_P_S0_FC": 56.0,
+    "QCRIT_P_S1_FC": 35.0, "QCRIT_P_S0_FC": 56.0, "QCRIT_PB_S1_FC": 57.0, "QCRIT_PB_S0_FC": 36.0,
     "QCRIT_QP_S1_FC": 21.0, "QCRIT_QP_S0_FC": 42.0, "QCRIT_QBP_S1_FC": 23.0, "QCRIT_QBP_S0_FC": 44.0,
-    "QCRIT_QQB_S1_FC": 25.0, "QCRIT_QQB_S0_FC": 46.0,
+    "QCRIT_QQB_S1_FC": 25.0, "QCRIT_QQB_S0_FC": 46.0, "QCRIT_QBPB_S1_FC": 43.0, "QCRIT_QBPB_S0_FC": 22.0,
+    "QCRIT_QPB_S1_FC": 45.0, "QCRIT_QPB_S0_FC": 24.0,
     "QCRIT6_Q_S1_FC": 11.0, "QCRIT6_Q_S0_FC": 12.5, "QCRIT6_QB_S1_FC": 13.0, "QCRIT6_QB_S0_FC": 14.5,
     "QCRIT6_QQB_S1_FC": 7.0, "QCRIT6_QQB_S0_FC": 8.5,
     "QCRIT_RANGE_FC": 100.0,
 }
+# The write states: half-selected is the hold figure less 10 fC, column less 20 fC (both after the 0.5 fC
+# that sets them apart from any hold figure).
+NAMES = ("Q", "QB", "P", "PB", "QP", "QBP", "QQB", "QBPB", "QPB")
+for activity, offset in (("HALF", 10.5), ("COLUMN", 20.5)):
+    for name in NAMES:
+        for state in (0, 1):
+            PARAMS[f"QCRIT_{activity}_{name}_S{state}_FC"] = PARAMS[f"QCRIT_{name}_S{state}_FC"] - offset
 
-# (hardened, pair, target, state) -> critical charge, mirrors written out by hand
+# (hardened, pair, target, state) -> critical charge in hold, written out by hand
 CRITICAL = {
     (1, 0, "q", 1): 31.0, (1, 0, "q", 0): 52.0,
     (1, 0, "qb", 1): 33.0, (1, 0, "qb", 0): 54.0,
     (1, 0, "p", 1): 35.0, (1, 0, "p", 0): 56.0,
-    (1, 0, "pb", 1): 56.0, (1, 0, "pb", 0): 35.0,
+    (1, 0, "pb", 1): 57.0, (1, 0, "pb", 0): 36.0,
     (1, 1, "q-p", 1): 21.0, (1, 1, "q-p", 0): 42.0,
     (1, 1, "qb-p", 1): 23.0, (1, 1, "qb-p", 0): 44.0,
     (1, 1, "q-qb", 1): 25.0, (1, 1, "q-qb", 0): 46.0,
-    (1, 1, "qb-pb", 1): 42.0, (1, 1, "qb-pb", 0): 21.0,
-    (1, 1, "q-pb", 1): 44.0, (1, 1, "q-pb", 0): 23.0,
+    (1, 1, "qb-pb", 1): 43.0, (1, 1, "qb-pb", 0): 22.0,
+    (1, 1, "q-pb", 1): 45.0, (1, 1, "q-pb", 0): 24.0,
     (0, 0, "q", 1): 11.0, (0, 0, "q", 0): 12.5,
     (0, 0, "qb", 1): 13.0, (0, 0, "qb", 0): 14.5,
     (0, 1, "q-qb", 1): 7.0, (0, 1, "q-qb", 0): 8.5,
@@ -196,9 +209,9 @@ def strike_benches(tmp_path_factory):
             for hardened in (0, 1)}
 
 
-def strike(image, target, state, charge, pair=0, fails=False):
+def strike(image, target, state, charge, pair=0, fails=False, *plusargs):
     output = simulate(image, f"+target={target}", f"+state={state}", f"+charge_fc={charge}", f"+pair={pair}",
-                      fails=fails)
+                      *plusargs, fails=fails)
     return output if fails else figures(output)
 
 
@@ -265,6 +278,93 @@ def test_uncharacterised_target_fails(strike_benches, target, pair):
 
 def test_negative_charge_fails(strike_benches):
     assert "negative charge" in strike(strike_benches[1], "q", 1, -1.0, fails=True)
+
+
+# STRIKES BY ACTIVITY
+OFFSETS = {"half": 10.5, "column": 20.5}
+
+
+@pytest.fixture(scope="module")
+def activity_benches(tmp_path_factory):
+    directory = tmp_path_factory.mktemp("activity")
+    params = write_params(directory)
+    return {hardened: compile_top(directory, CASES / "model_strike_during_tb.sv", params, hardened=hardened)
+            for hardened in (0, 1)}
+
+
+def strike_during(image, activity, target, state, charge, pair=0, fails=False):
+    return strike(image, target, state, charge, pair, fails, f"+activity={activity}")
+
+
+def test_every_node_and_pair_in_each_write_activity(activity_benches):
+    misses = []
+    for activity, offset in OFFSETS.items():
+        for (hardened, pair, target, state), held in CRITICAL.items():
+            # the 6T cell keeps its hold charges
+            critical = held - offset if hardened else held
+            stored, flipped = ("ff", "f7") if state else ("00", "08")
+            below = strike_during(activity_benches[hardened], activity, target, state, round(critical - 0.1, 3), pair)
+            at = strike_during(activity_benches[hardened], activity, target, state, critical, pair)
+            if (below["upset"], below["word"], at["upset"], at["word"]) != ("0", stored, "1", flipped):
+                misses.append((activity, hardened, target, state, below, at))
+    assert misses == []
+
+
+def test_hold_activity_is_the_plain_strike(activity_benches):
+    assert strike_during(activity_benches[1], "hold", "pb", 0, 35.9)["upset"] == "0"
+    assert strike_during(activity_benches[1], "hold", "pb", 0, 36.0)["upset"] == "1"
+    # q storing 1 goes at 31 fC in hold, 20.5 fC in half and 10.5 fC on a written column
+    assert [strike_during(activity_benches[1], activity, "q", 1, 15.0)["upset"]
+            for activity in ("hold", "half", "column")] == ["0", "0", "1"]
+
+
+@pytest.mark.parametrize("activity", ["written", "Hold", ""])
+def test_unknown_activity_fails(activity_benches, activity):
+    assert "no activity" in strike_during(activity_benches[1], activity, "q", 1, 50.0, fails=True)
+
+
+def test_charge_missing_from_the_params_file_fails(tmp_path):
+    values = {name: value for name, value in PARAMS.items() if name != "QCRIT_HALF_QB_S0_FC"}
+    path = tmp_path / "params.svh"
+    path.write_text("`define LAZEL_MODEL_PARAMS " + ", ".join(f".{name}({value!r})" for name, value in values.items()) + "\n")
+    image = compile_top(tmp_path, CASES / "model_strike_during_tb.sv", path, hardened=1)
+    assert strike_during(image, "half", "qb", 1, 50.0)["upset"] == "1"
+    output = strike_during(image, "half", "qb", 0, 1.0, fails=True)
+    assert "sets no critical charge for qb in half" in output
+
+
+# CHARGES FROM THE SEARCHES
+class SearchSession(FakeSession):
+    """The qcrit fake, with the hold deck's Nwise cells struck at PB as well."""
+
+    def load(self, path):
+        super().load(path)
+        self.instances = [replace(instance, struck=instance.storage) if instance in deck.INSTANCES else instance
+                          for instance in self.instances]
+
+
+def test_critical_charges_in_each_activity(tmp_path):
+    thresholds = {("xn1", "q"): 30.0, ("xn1", "pb"): 47.0, ("xn0", "pb"): 41.0, ("xs1", "q"): 10.0,
+                  ("xhalf1", "q"): 45.0, ("xhalf1", "pb"): 61.5, ("xother0", "p"): 61.4, ("xother1", "qb"): 55.4}
+    session = functools.partial(SearchSession, thresholds=thresholds, pair=52.0)
+    found, notes, runs = model.critical_charges(inputs(tmp_path), session)
+    names = {f"{prefix}_{name}_S{state}_FC" for prefix in ("QCRIT", "QCRIT_HALF", "QCRIT_COLUMN")
+             for name in ("Q", "QB", "P", "PB", "QP", "QBP", "QQB", "QBPB", "QPB") for state in (0, 1)}
+    names |= {f"QCRIT6_{name}_S{state}_FC" for name in ("Q", "QB", "QQB") for state in (0, 1)}
+    assert set(found) == names
+    expected = {
+        "QCRIT_Q_S1_FC": 30.0, "QCRIT_PB_S1_FC": 47.0, "QCRIT_PB_S0_FC": 41.0, "QCRIT_P_S0_FC": 100.0,
+        "QCRIT6_Q_S1_FC": 10.0, "QCRIT_QQB_S0_FC": 26.0, "QCRIT_QBPB_S1_FC": 26.0,
+        # the half-selected cell's state 0 is state 1 with q and qb, and p and pb, swapped
+        "QCRIT_HALF_Q_S1_FC": 45.0, "QCRIT_HALF_QB_S0_FC": 45.0, "QCRIT_HALF_P_S0_FC": 61.5,
+        "QCRIT_HALF_PB_S1_FC": 61.5, "QCRIT_HALF_Q_S0_FC": 100.0, "QCRIT_HALF_QPB_S0_FC": 26.0,
+        "QCRIT_COLUMN_P_S0_FC": 61.4, "QCRIT_COLUMN_P_S1_FC": 100.0, "QCRIT_COLUMN_QB_S1_FC": 55.4,
+        "QCRIT_COLUMN_QB_S0_FC": 100.0,
+    }
+    assert {name: found[name] for name in expected} == pytest.approx(expected, abs=0.05)
+    assert "QCRIT_HALF_Q_S0_FC: q survives 100 fC, kept as the top of the range" in notes
+    assert any(note.startswith("critical-charge search CPU time: hold ") for note in notes)
+    assert runs > 0
 
 
 # FAULT INJECTION
