@@ -115,8 +115,8 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - 21
      - The input window (1.0 ns setup, 0.3 ns hold) was never measured. The input latches close on ``holdb`` about 0.55 ns after ``clk`` at ss, so an input that moves 0.3 ns after the edge is still taken.
      - major
-     - Not built yet: an input-window bench on the real latches and ``timing_control`` at every corner, with the model and the flow taking its figures.
-     - open; stands in ``signoff/pending`` (key ``input_window``)
+     - ``holdb`` is now a NOR of the clock pin and ``pc_n``, so the latches close one stage after the edge. The window bench (``python3 -m lazel.window``) moves an address pair and a data bit against the edge on the real latches, ``timing_control``, row decoder and kit buffers, and bisects the setup and hold of a write to word 31. The model bench runs it at its corner for the model's setup and hold, and the flow's macro-port delays come from its figures through ``doc/characterisation.csv``.
+     - rows ``input_setup`` (at most 1.0 ns) and ``input_hold`` (at most 0.3 ns) at every corner and both ends; ``read_access`` and ``write_time`` were run again
    * - 22
      - The time from the far-end cell's backup flip to the end of the release was never printed, and the 4-sigma rows ran only at fs and ss, 125 C.
      - major

@@ -241,3 +241,15 @@ The extraction gave 3.05 fF of wordline, 1.0 fF of bitline and 3.84 fF of each r
 ## CI with the row lines
 
 The CI run of 1463a56 passed both configurations in 53.0 minutes of wall time and took 277.7 core-minutes (276.3 user, 1.4 system). Its checkerboard runs took 15.3 minutes each against 12.0 to 12.4 in the run of 1970c71: the macro has 5% more devices (16 row assists of 16 devices against 8 column assists of 8) and the host ran slower, as in the runs of 8018894 and 5007f0d. The new benches took about 20 core-minutes more on this host, over the 10 allowed them: the cells' critical-charge search 12.8 against 5.8 core-minutes (the write search and the row-line check), the cell write bench 9.2 against 5.1 (the 4-sigma writes at every corner and both ends), and the tile's search 16.1 against 6.9 (six more runs for the other temperature ends). Two savings went in before the run: the tile's search bisects only the lowest node and its mirror and tries the others once at the lowest charge found (46 runs against 56 a corner), and the half-selected cell's state 0 takes state 1's charges mirrored. The budget of 200 core-minutes stays in `signoff/pending` as out of reach, and the new benches' share is written there with it.
+
+## Input hold of 0.36 ns against 0.3 ns
+
+The first run of the input-window bench (`python3 -m lazel.window`, schematic, tt) gave a hold of 0.363 ns for the data bit and 0.340 ns for the address pair, against the 0.3 ns that the datasheet, the model and the flow's constraints carried, and the latches closed 0.43 ns after the clock pin. At ss the same latches closed about 0.55 ns after the pin. `hold` and `holdb` came from the NOR of the buffered clock and its delayed copy through two more inverters, so the pass gates turned off four and five stages after the pin.
+
+Attempts, each a `signoff sim` run of the window bench on the schematic:
+- `holdb` as a NOR of the clock pin and the delayed clock `cd`, with `hold` its inverse: hold 0.004 to 0.020 ns and setup 0.15 to 0.25 ns at tt and ss -40 C, but the NOR's gate on `cd` made the delayed clock 37 ps later at ss, -40 C, and read access 43 to 49 ps slower at ss (`access`, 1.473 and 1.652 ns against 1.424 and 1.609 ns).
+- The same NOR taking `pc_n` in place of `cd`, which reopens the latches when precharge starts, as before, and leaves the delayed clock unloaded: the NOR's 1.0 um NMOS and 0.6 um PMOS on the clock pin make the pin 7 ps slower and the far-end wordline 10 ps later at ss, -40 C. Read access is 1.439 and 1.617 ns at ss, -40 C and 125 C, write 2.008 and 2.144 ns. Over the ten corner and temperature points the hold is 0.027 to 0.059 ns and the setup 0.117 to 0.271 ns. This went in.
+
+## Input-window bench cost
+
+Each trial of the window bench is one write cycle of about 420 devices, and the first version took 4 s a trial, 3.2 s of it outside the transient. Every `reset` re-read the kit's standard-cell netlist (55,000 lines, about 1 s), and the operating point took about 340 Newton iterations of gmin stepping. The bench now takes only the kit cells that the deck uses from the kit's netlist, alters the two moved sources' points between trials in place of `alterparam` and `reset`, and runs at reltol=1e-3, which moved the tt setup and hold by 11 and 12 ps against 1e-4, within one step of the search. The address and data searches share their runs, and the setup searches' first trial is the settled reference. A corner point takes 18 trials and 29 to 50 s of one core. At sf, -40 C the operating point's gmin stepping failed and ngspice fell back on source stepping, which the bench counts as a failed run; node hints on the clock, latch enables and fixed inputs let it converge.
