@@ -498,15 +498,22 @@ def cpu_seconds():
 def main(environment=None, arguments=()):
     environment = os.environ if environment is None else environment
     try:
-        if arguments:
-            raise InputError(f"unknown arguments {' '.join(arguments)}; the bench takes none")
+        arguments = list(arguments)
+        if arguments not in ([], ["--offset"]):
+            raise InputError(f"unknown arguments {' '.join(arguments)}; the only option is --offset")
         inputs = read_inputs(environment, CELLS)
         corner = environment.get("SIGNOFF_CORNER") or "unnamed"
         if not re.fullmatch(r"[A-Za-z0-9_]+", corner):
             raise InputError(f"SIGNOFF_CORNER is {corner!r}")
         with Session(inputs.folder / "failpoint_session.log") as session:
             session.initialise(inputs.spiceinit)
-            lines, notes = measure(inputs, corner, session)
+            if arguments:
+                offset = sense_offset(inputs, session)
+                lines = [f"dv_sense_mv = {offset['dv_sense_mv']:.6g}", f"offset_mean_mv = {offset['mean_mv']:.6g}",
+                         f"offset_sigma_mv = {offset['sigma_mv']:.6g}"]
+                notes = []
+            else:
+                lines, notes = measure(inputs, corner, session)
     except (InputError, RunError, ModelError, FailpointError, NgspiceError, SearchError, OSError,
             subprocess.TimeoutExpired) as error:
         print(f"failpoint failed: {error}", file=sys.stderr)

@@ -27,7 +27,6 @@ MODEL = ROOT / "model" / "lazel_sram_model.sv"
 HARNESS = ROOT / "model" / "lazel_model_read_tb.sv"
 CELLS = ("nwise_tile", "nwise_cell", "cell_6t", "backup_assist", "sense_amp", "output_latch", "timing_control",
          "row_decoder")
-DV_SENSE_MV = 120.0  # split that sense enable must find
 READ_TOLERANCE = "reltol=3e-4"
 READ_PATH = ("se1", "se0", "wl1", "wl0", "sa1", "sa0", "out1", "out0", "read1", "read0", "high1", "low1", "high0", "low0")
 
@@ -99,7 +98,7 @@ def read_path(values, vdd):
     }, 1000 * split, 1e9 * max(values["read1"], values["read0"])
 
 
-def split_time_ns(c_bl_ff, i_read_ua, dv_mv=DV_SENSE_MV):
+def split_time_ns(c_bl_ff, i_read_ua, dv_mv):
     """C_bl dV_s / I_read; fF times mV over uA is ps."""
     if c_bl_ff <= 0 or i_read_ua <= 0:
         raise ModelError(f"bitline capacitance {c_bl_ff:g} fF and read current {i_read_ua:g} uA must be positive")
@@ -176,34 +175,54 @@ def critical_charges(inputs, session_class=Session):
     return found, notes, runs
 
 
-def input_window(environment, folder):
-    """Setup and hold in ns from the input-window bench, run in a process of its own below folder.
+def side_bench(environment, folder, module, arguments=()):
+    """Figures of another command bench run in a process of its own below folder, with the same corner.
 
     libngspice holds one circuit set a process, and the critical-charge search has its own.
     """
-    own = Path(folder) / "window"
+    name = module.rsplit(".", 1)[-1]
+    own = Path(folder) / name
     own.mkdir(exist_ok=True)
-    result = subprocess.run([sys.executable, "-m", "lazel.window"], cwd=ROOT, capture_output=True, text=True,
+    result = subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT, capture_output=True, text=True,
                             env={**environment, "SIGNOFF_DIR": str(own)}, timeout=1200)
-    (own / "window.out").write_text(result.stdout + result.stderr)
+    (own / f"{name}.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise ModelError(f"the input-window bench failed: {(result.stderr.strip().splitlines() or ['no message'])[-1]}")
-    return window_figures(result.stdout)
+        raise ModelError(f"the {name} bench failed: {(result.stderr.strip().splitlines() or ['no message'])[-1]}")
+    return result.stdout
 
 
-def window_figures(output):
+def bench_figures(output, names, bench, bounds):
     found = {}
-    for name in ("setup_ns", "hold_ns"):
+    for name in names:
         values = re.findall(rf"(?m)^{name} = (\S+)$", output)
         if len(values) != 1:
-            raise ModelError(f"the input-window bench printed {name} {len(values)} times, not once")
+            raise ModelError(f"the {bench} bench printed {name} {len(values)} times, not once")
         try:
             found[name] = float(values[0])
         except ValueError:
-            raise ModelError(f"the input-window bench printed {name} = {values[0]!r}") from None
-        if not -1 < found[name] < 2:
-            raise ModelError(f"the input-window bench gave {name} of {found[name]:g} ns")
+            raise ModelError(f"the {bench} bench printed {name} = {values[0]!r}") from None
+        low, high = bounds
+        if not low < found[name] < high:
+            raise ModelError(f"the {bench} bench gave {name} of {found[name]:g}")
     return found
+
+
+def input_window(environment, folder):
+    """Setup and hold in ns from the input-window bench."""
+    return window_figures(side_bench(environment, folder, "lazel.window"))
+
+
+def window_figures(output):
+    return bench_figures(output, ("setup_ns", "hold_ns"), "input-window", (-1, 2))
+
+
+def sense_offset(environment, folder):
+    """dV_s in mV, the amplifier's mean offset plus 4 sigma over the saoffset rows' seeds."""
+    return offset_figures(side_bench(environment, folder, "lazel.failpoint", ["--offset"]))
+
+
+def offset_figures(output):
+    return bench_figures(output, ("dv_sense_mv",), "offset", (0, 1000))["dv_sense_mv"]
 
 
 def window_parameters(found):
@@ -277,10 +296,11 @@ def read_error_pct(model_ns, macro_ns):
 
 
 # BENCH
-def measure(inputs, corner, run_deck=None, charges=None, simulate_model=None, window_run=None):
+def measure(inputs, corner, run_deck=None, charges=None, simulate_model=None, window_run=None, offset_run=None):
     run_deck = run_deck or (lambda name, text: simulate(inputs.folder, name, text))
     charges = charges or critical_charges
     window_run = window_run or (lambda: input_window(os.environ, inputs.folder))
+    offset_run = offset_run or (lambda: sense_offset(os.environ, inputs.folder))
     lines, notes = [], []
 
     # READ PATH
@@ -292,8 +312,9 @@ def measure(inputs, corner, run_deck=None, charges=None, simulate_model=None, wi
     c_bl_ff = figures(run_deck("bitline", text), ("c_bl_ff",), "bitline")["c_bl_ff"]
     text = block_text(BENCHES / "iread.sp", inputs.header, inputs.netlist, inputs.stdcells)
     i_read_ua = figures(run_deck("iread", text), ("iread_ua",), "iread")["iread_ua"]
-    parameters.update(C_BL_FF=c_bl_ff, DV_SENSE_MV=DV_SENSE_MV, I_READ_UA=i_read_ua)
-    split_ns = split_time_ns(c_bl_ff, i_read_ua)
+    dv_sense_mv = offset_run()
+    parameters.update(C_BL_FF=c_bl_ff, DV_SENSE_MV=dv_sense_mv, I_READ_UA=i_read_ua)
+    split_ns = split_time_ns(c_bl_ff, i_read_ua, dv_sense_mv)
 
     # INPUT WINDOW
     found = window_run()
@@ -334,7 +355,8 @@ def main(environment=None, arguments=()):
         corner = environment.get("SIGNOFF_CORNER") or "unnamed"
         if not re.fullmatch(r"[A-Za-z0-9_]+", corner):
             raise InputError(f"SIGNOFF_CORNER is {corner!r}")
-        lines, notes = measure(inputs, corner, window_run=lambda: input_window(environment, inputs.folder))
+        lines, notes = measure(inputs, corner, window_run=lambda: input_window(environment, inputs.folder),
+                               offset_run=lambda: sense_offset(environment, inputs.folder))
     except (InputError, RunError, ModelError, NgspiceError, SearchError, OSError, subprocess.TimeoutExpired) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1

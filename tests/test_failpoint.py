@@ -269,3 +269,10 @@ def test_error_pct_is_relative_to_the_transistors_in_both_orders():
 def test_main_fails_without_signoff_inputs(capsys):
     assert failpoint.main(environment={}) == 1
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+def test_unknown_arguments_fail(capsys):
+    assert failpoint.main({}, ["--fast"]) == 1
+    assert "the only option is --offset" in capsys.readouterr().err
+    assert failpoint.main({}, ["--offset"]) == 1
+    assert "failpoint failed" in capsys.readouterr().err

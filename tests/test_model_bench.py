@@ -46,10 +46,10 @@ def test_read_path_refuses_a_missing_or_impossible_figure(change):
 
 # EQUATIONS
 def test_split_time_is_capacitance_times_split_over_current():
-    assert model.split_time_ns(30.0, 60.0) == pytest.approx(0.06)
+    assert model.split_time_ns(30.0, 60.0, 120.0) == pytest.approx(0.06)
     assert model.split_time_ns(30.0, 60.0, 240.0) == pytest.approx(0.12)
     with pytest.raises(model.ModelError):
-        model.split_time_ns(30.0, 0.0)
+        model.split_time_ns(30.0, 0.0, 120.0)
 
 
 def test_read_error_is_relative_to_the_transistors():
@@ -140,7 +140,8 @@ def test_measure_prints_parameters_and_the_error(tmp_path):
     inputs.netlist.write_text("")
     charges = lambda inputs: ({"QCRIT_Q_S1_FC": 100.0}, [], 3)
     window = lambda: {"setup_ns": 0.25, "hold_ns": -0.01}
-    lines, notes = model.measure(inputs, "tt", canned, charges, harness(GOOD.replace("1.2330", "1.2600")), window)
+    lines, notes = model.measure(inputs, "tt", canned, charges, harness(GOOD.replace("1.2330", "1.2600")), window,
+                                 lambda: 120.0)
     values = dict(line.split(" = ") for line in lines)
     assert (values["t_setup_ns"], values["t_hold_ns"]) == ("0.25", "0")
     assert notes[0] == "the input window's hold is -0.01 ns, taken as 0 by the model"
@@ -159,7 +160,7 @@ def test_measure_fails_when_a_block_run_fails(tmp_path):
     broken = lambda name, text: "c_bl_ff = 3.0e+01\nmeas failed\n" if name == "bitline" else canned(name, text)
     with pytest.raises(RunError):
         model.measure(inputs, "tt", broken, lambda inputs: ({}, [], 0), harness(GOOD),
-                      lambda: {"setup_ns": 0.25, "hold_ns": 0.02})
+                      lambda: {"setup_ns": 0.25, "hold_ns": 0.02}, lambda: 50.0)
 
 
 # INPUT WINDOW
@@ -174,7 +175,7 @@ def test_window_figures_are_read_once_each():
     ("setup_ns = 0.25\n", "hold_ns 0 times"),
     ("setup_ns = 0.25\nhold_ns = 0.03\nhold_ns = 0.04\n", "hold_ns 2 times"),
     ("setup_ns = fast\nhold_ns = 0.03\n", "setup_ns = 'fast'"),
-    ("setup_ns = 250\nhold_ns = 0.03\n", "setup_ns of 250 ns"),
+    ("setup_ns = 250\nhold_ns = 0.03\n", "setup_ns of 250"),
 ])
 def test_garbled_window_output_fails(output, message):
     with pytest.raises(ModelError, match=message):
@@ -182,8 +183,18 @@ def test_garbled_window_output_fails(output, message):
 
 
 def test_window_bench_that_fails_stops_the_model(tmp_path):
-    with pytest.raises(ModelError, match="input-window bench failed: window failed: SIGNOFF_HEADER"):
+    with pytest.raises(ModelError, match="window bench failed: window failed: SIGNOFF_HEADER"):
         model.input_window({"PATH": os.environ["PATH"]}, tmp_path)
+    with pytest.raises(ModelError, match="failpoint bench failed: failpoint failed: SIGNOFF_HEADER"):
+        model.sense_offset({"PATH": os.environ["PATH"]}, tmp_path)
+
+
+def test_offset_is_read_once():
+    assert model.offset_figures("dv_sense_mv = 53.773\noffset_mean_mv = 0.34\n") == pytest.approx(53.773)
+    for output, message in (("offset_mean_mv = 0.3\n", "dv_sense_mv 0 times"), ("dv_sense_mv = -5\n", "of -5"),
+                            ("dv_sense_mv = 50\ndv_sense_mv = 51\n", "2 times")):
+        with pytest.raises(ModelError, match=message):
+            model.offset_figures(output)
 
 
 def test_main_fails_without_signoff_inputs(capsys):
