@@ -145,13 +145,13 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - 27
      - The model's read access agrees with the transistors largely by construction, and its read-failure equation was never compared with a failing read on transistors.
      - major
-     - Not built yet: a read-path deck that moves sense enable earlier until the read fails, against the model's predicted failing point.
-     - open; stands in ``signoff/pending`` (key ``model_fail_point``)
+     - The failing-point bench (``python3 -m lazel.failpoint``) moves sense enable, driven through a kit buffer, earlier on the far-end column's read path until the read of the far-end cell fails, with the amplifier's offset of mean plus 4 sigma over the ``saoffset`` seeds set against the read, and bisects the model's own T_CLK_SE_NS in Icarus to its failing point. The model's ΔV_s is now that offset at its corner, not 120 mV.
+     - rows ``fail_point_error`` (tt) and ``fail_point_error_slow`` (ss at both ends), at most 10%
    * - 28
      - The flow's constraints say ``mem_dout`` moves no earlier than 1.0 ns, while the ff read is 0.655 ns at -40 C, and both corners are timed with typical parasitics.
      - major
-     - Not built yet: input and output delays from the measured read and input window, each corner with its own parasitics.
-     - open; stands in ``signoff/pending`` (key ``flow_measured_constraints``)
+     - ``flow/constraints.py`` (``make constraints``) writes the macro-port delays from the input window and the reads at ff and ss, both ends, in ``doc/characterisation.csv``. The platform gives one set of parasitics (one ``setRC.tcl``, an RCX rules file with one extraction corner), so both corners are timed with the one extracted SPEF, and ``lazel.flow`` prints so for each corner.
+     - rows ``flow_slack_slow`` and ``flow_slack_fast``; the test that the committed SDC is what the generator makes from the characterisation it names
    * - 29
      - Gated by the wordline, the release would start later at ss, and with the column design's end the far-end backup pair would not be written.
      - critical

@@ -372,9 +372,11 @@ module lazel_bist_tb;
     run_case("late_in_r1_down", stuck(24, 7, 1'b0, OPS - 3 * WORDS), 0.0, 0);
     run_case("late_in_last_r0", stuck(3, 4, 1'b1, OPS - WORDS), 0.0, 0);
 
+    // The window is the model's own, measured at the params file's corner.
+    check(memory.T_SETUP_NS > 0 && memory.T_HOLD_NS > 0, "the model's setup and hold window is empty");
     run_case("inputs_1.5ns_early", no_fault(), PERIOD_NS / 2 - 1.5, 0);
-    run_case("inputs_0.5ns_early", no_fault(), PERIOD_NS / 2 - 0.5, 1);
-    run_case("inputs_0.1ns_late", no_fault(), PERIOD_NS / 2 + 0.1, 1);
+    run_case("inputs_inside_setup", no_fault(), PERIOD_NS / 2 - memory.T_SETUP_NS / 2, 1);
+    run_case("inputs_inside_hold", no_fault(), PERIOD_NS / 2 + memory.T_HOLD_NS / 2, 1);
     wire_delay_ns = 0.0;
     repeat (2) @(negedge clk);
 

@@ -159,7 +159,7 @@ Q-PB and QB-P cannot move further apart in this cell. P's drain on N5 and QB's d
 | `dout[7:0]` | output | read data, held until the next read |
 | `vdd`, `vss` | supply | 1.08 V to 1.32 V |
 
-Inputs are latched while `hold` is low, that is from a delayed copy of the falling clock edge until the rising edge. They must be stable from 1.0 ns before the rising edge to 0.3 ns after it. The macro benches launch them with the falling clock edge. Sense enable is the AND of `clk` and its delayed copy, so it falls with `clk`.
+Inputs pass the input latches while `holdb` is high, from the start of precharge after the falling clock edge until the rising edge. `holdb` is a NOR of the clock pin and `pc_n`, so the latches close one gate after the rising edge. They must be stable from 1.0 ns before the rising edge to 0.3 ns after it. The input-window bench (`python3 -m lazel.window`) measures the window on the input latches, `timing_control`, the row decoder and kit buffers at every corner and both temperature ends: an address pair (`addr0` and `addr1`, which pick the column and the row) and `din7` are moved towards the edge from before it and from after it, and a bisection to 20 ps finds the latest move at which a write of word 31 still takes the right word and the right bit. The right word means that `wl15` rises no more than 10% later than with settled inputs, `wl14` stays below 10% of vdd, and only `ws1` of the two write selects is on while `wen` is. The right bit means that the latched bit stays within 10% of its rail while `wen` is on. The figures are taken between the buffered pins at half supply, on the side of the last passing trial. Over the ten points the setup is 0.117 to 0.271 ns and the hold 0.027 to 0.059 ns (`make characterise` at commit 047c966, schematic), against the datasheet's 1.0 and 0.3 ns. The macro benches launch the inputs with the falling clock edge. Sense enable is the AND of `clk` and its delayed copy, so it falls with `clk`.
 
 ## Sign-off and tests
 
@@ -176,36 +176,41 @@ Inputs are latched while `hold` is low, that is from a delayed copy of the falli
 | `make model-params` | the model bench at every corner, copied into `model/params/` |
 | `make bist` | the controller's testbench and reset test in Icarus around the model |
 | `make flow` | the controller through the stock OpenROAD flow at 100 MHz, slow and fast corners |
-| `make characterise` | energy per read and per write at tt and standby current at ff and fs, 125 C, into `doc/characterisation.csv` |
+| `make characterise` | energy per read and per write at tt, read access and standby current at ff and ss at both ends and fs at 125 C, and the input window at every corner and both ends, into `doc/characterisation.csv` |
+| `make constraints` | the flow's macro-port delays, `flow/lazel_bist_macro.sdc`, from the input window and the reads in `doc/characterisation.csv` |
 | `make plots RUN=...` | the datasheet's plots from `build/signoff/lazel/spec/values.csv` |
 | `make published` | the published cell's write, which fails (kept as a design note) |
 | `.ci/run` | installs the Python packages into `build/venv` and runs `make check` |
 
 The macro decks (`checkerboard`, `distinct`, `access`, `power`) are written by `benches/stimulus.py`; edit the generator and run `make decks`, never the decks. The checkerboard and distinct decks run through `python3 -m lazel.macro NAME`, which joins the deck to signoff's header and netlist (the drawn tile's extraction and the listed blocks) and the rest of the macro from `spice/`, runs it, and runs it once more at reltol=5e-4 after a 'timestep too small' stop, printing a note with the first run's stop time. Such a stop is a runaway Newton iterate of the PSP 103 devices, which have no voltage limiting (`doc/design_notes.md`). The critical-charge search is the Python package `lazel/` (`python3 -m lazel.qcrit`, and `--tile` for the drawn tile), run by signoff once for each corner and temperature. Its bisections to 0.1 fC share their runs, because the cells of the hold deck are independent: every run strikes each cell that still has a search. The same bench strikes the cells that a write leaves unwritten while the written word's line is released: the half-selected cell of the written row (wordline high for the whole high phase, bitlines precharged and then floating, its own line grounded, the row's other line released for 2 ns) and a cell of another row on the written column (its bitline driven low through the mux's write device), at every storage node in both states, 0.5 ns into the release. The half-selected cell is symmetric, so its state 0 takes state 1's charges mirrored. The bench then strikes the far cell of a row line with 100 fC at each node, and the line's footer and follower gates, beside the line's other seven cells on a distributed line, and counts every cell that changed.
 
+The failing-point bench (`python3 -m lazel.failpoint`, at tt and at ss at both ends) checks the model's read-failure rule on transistors. It first finds the sense amplifier's offset over the 50 seeds of the `saoffset` rows, from signoff's header with the kit's mismatch sections, and takes ΔV_s as the mean plus 4 sigma. The far-end column's read path (`benches/failpoint.sp`) then reads a 1 from the far-end cell with sense enable driven through an `sg13g2_buf_4` from an edge that a bisection to 2 ps moves earlier until `dout` is wrong. A source in series with the amplifier's `dl` input lowers it by ΔV_s less the nominal amplifier's own offset, so the amplifier needs exactly ΔV_s of split. The model in Icarus, with its terms from the same runs, is moved the same way by bisecting T_CLK_SE_NS, and the bench prints `fail_point_error_pct`.
+
 ## Real-number model
 
-`model/lazel_sram_model.sv` models the macro behind the same ports. A read gives the stored word t_se + t_sa + t_out after the rising clk edge (clk to sense enable, sense amplifier, output latch), and all eight bits unknown when t_wl + C_bl ΔV_s / I_read exceeds t_se, because sense enable would then find less than the 120 mV split. A write stores `din` at the edge. Storage powers up unknown and has no reset. An input that moves inside the 1.0 ns setup or 0.3 ns hold window of a selected edge makes that access's word unknown (both words when the address moved), and is printed and counted in `timing_violations`.
+`model/lazel_sram_model.sv` models the macro behind the same ports. A read gives the stored word t_se + t_sa + t_out after the rising clk edge (clk to sense enable, sense amplifier, output latch), and all eight bits unknown when t_wl + C_bl ΔV_s / I_read exceeds t_se, because sense enable would then find less split than ΔV_s, the amplifier's mean offset plus 4 sigma. A write stores `din` at the edge. Storage powers up unknown and has no reset. An input that moves inside the setup or hold window of a selected edge (T_SETUP_NS and T_HOLD_NS, the input-window bench's figures at the params file's corner) makes that access's word unknown (both words when the address moved), and is printed and counted in `timing_violations`.
 
 The figures come from a params file that is compiled ahead of the model and defines `LAZEL_MODEL_PARAMS`, for example `iverilog -g2012 model/params/tt.svh model/lazel_sram_model.sv TOP.sv` with `lazel_sram_model #(`LAZEL_MODEL_PARAMS) dut (...)`. The committed files `model/params/{tt,ss,ff,sf,fs}.svh` are written by the model bench (`make model-params`).
 
-The model bench (`python3 -m lazel.model`, bench `model`) runs at every corner. It simulates the far-end column's read path (`benches/model_readpath.sp`: input latches, `timing_control`, `row_decoder`, the column periphery, eight sense amplifiers and the output latch, with the far-end cell) for t_se, t_wl, t_sa and t_out, the bitline capacitance seen from the sense amplifier (`benches/model_bitline.sp`, a 20 uA sink), the cell's read current (`benches/iread.sp`), and the critical charges of every node and node pair of both cells with the search of `lazel.qcrit`. It writes the params file, runs the model's read harness in Icarus, and runs the macro's access deck with the extracted tile at reltol=3e-4, then prints `read_error_pct` against the transistors' read access of word 31. The function decks' reltol=1e-3 would make the transistors' read 1.2% slower at tt (0.986 against 0.974 ns, scratch run of the bench's access deck).
+The model bench (`python3 -m lazel.model`, bench `model`) runs at every corner. It simulates the far-end column's read path (`benches/model_readpath.sp`: input latches, `timing_control`, `row_decoder`, the column periphery, eight sense amplifiers and the output latch, with the far-end cell) for t_se, t_wl, t_sa and t_out, the bitline capacitance seen from the sense amplifier (`benches/model_bitline.sp`, a 20 uA sink), the cell's read current (`benches/iread.sp`), ΔV_s from the sense amplifier's offset over the 50 seeds of the `saoffset` rows (`python3 -m lazel.failpoint --offset`), the setup and hold from the input-window bench, and the critical charges with the searches of `lazel.qcrit`: every node and node pair of both cells in hold, and of the Nwise cell half-selected in a written row and on a written column in another row. The two side benches run in processes of their own, because libngspice holds one circuit set a process. It writes the params file, runs the model's read harness in Icarus, and runs the macro's access deck with the extracted tile at reltol=3e-4, then prints `read_error_pct` against the transistors' read access of word 31. The function decks' reltol=1e-3 would make the transistors' read 1.2% slower at tt (0.986 against 0.974 ns, scratch run of the bench's access deck).
 
 | Task | Action |
 |---|---|
-| `strike(address, bit_index, node, charge_fc, upset)` | flips the bit when the charge reaches the node's critical charge in the stored state (node `q`, `qb`, `p` or `pb`) |
-| `strike_pair(address, bit_index, pair, charge_fc, upset)` | the same for the charge on each node of `q-p`, `qb-p`, `q-qb`, `qb-pb` or `q-pb` |
+| `strike_during(address, bit_index, activity, node, charge_fc, upset)` | flips the bit when the charge reaches the node's critical charge in the stored state and the cell's activity (`hold`, `half` for half-selected, `column` for a written column; node `q`, `qb`, `p` or `pb`) |
+| `strike_pair_during(address, bit_index, activity, pair, charge_fc, upset)` | the same for the charge on each node of `q-p`, `qb-p`, `q-qb`, `qb-pb` or `q-pb` |
+| `strike(...)`, `strike_pair(...)` | the same in hold |
 | `stick(address, bit_index, value)` | the bit holds `value` whatever is written |
 | `couple(aggressor, victim)` | every write to the aggressor also writes the victim |
+| `couple_bit(aggressor, aggressor_bit, victim, victim_bit)` | a write that changes the aggressor's bit inverts the victim's bit |
 | `clear_faults()` | removes stuck bits and couplings |
 
-The node `pb` in state s takes the charge of `p` in state 1-s, and `qb-pb` and `q-pb` take those of `q-p` and `qb-p` in the opposite state. A node whose critical charge equals QCRIT_RANGE_FC survived the whole search, so it holds up to that charge, and a larger charge on it stops the run with an error. A strike at `p` or `pb` of the 6T model (HARDENED 0), at the uncharacterised pair `p-pb`, or with a negative charge is an error too. An unknown bit stays unknown and reports no upset.
+PB and the pairs `qb-pb` and `q-pb` have their own searches. On the schematic they equal the mirror of P, `qb-p` and `q-p` within 0.2 fC, and so did a hold search with the tile's extracted 3.50 fF on P and 3.79 fF on PB added (66.06 against 66.26 fC at ss, 125 C). The 6T model has only its hold charges, which it uses in every activity; no bench searches the 6T cell during a write (`doc/campaigns.md`). A node whose critical charge equals QCRIT_RANGE_FC survived the whole search, so it holds up to that charge, and a larger charge on it stops the run with an error. A strike at `p` or `pb` of the 6T model (HARDENED 0), at the uncharacterised pair `p-pb`, or with a negative charge is an error too. An unknown bit stays unknown and reports no upset.
 
 `model/lazel_model_read_tb.sv` writes word 31 with 0xFF and with 0x00, reads it back each time, and prints `model_read_ns` (the slower read, clk edge to `dout`), `model_read_fail` and `model_timing_violations`. `make campaigns` runs `model/lazel_campaign_tb.sv` on the Nwise and 6T models with every params file in `model/params/`, and is not part of `make check`. The model's own tests (`tests/test_model.py`, `tests/test_campaigns.py`) need Icarus Verilog, which `.ci/run` checks for.
 
 ## Self-test controller
 
-`rtl/lazel_bist.sv` runs March C- with a solid and a checkerboard background and reports `done`, `fail`, the first failing address, background, element and bits. Its macro-facing outputs come from falling-edge registers, half a cycle from either rising edge of the macro's clock. `rtl/tb/lazel_bist_tb.sv` checks it around the model (`model/params/tt.svh`): a fault-free memory, stuck bits and coupled words at addresses that the bench works out from a reference memory, and outputs moved inside the macro's setup and hold window, which the model turns into unknown words. It prints `failures`. `rtl/tb/lazel_bist_reset_tb.sv` prints `unknown_outputs` after reset. `python3 -m lazel.flow` runs the controller through OpenROAD-flow-scripts on ihp-sg13g2 at 100 MHz with `flow/config.mk` and `flow/lazel_bist.sdc` (output delays of 1.0 ns and -0.3 ns on the macro-facing outputs, a 5% derate), times `6_final.odb` with the slow and the fast Liberty one at a time, and prints `route_violations`, `slack_slow_ns` and `slack_fast_ns`.
+`rtl/lazel_bist.sv` runs March C- with a solid and a checkerboard background and reports `done`, `fail`, the first failing address, background, element and bits. Its macro-facing outputs come from falling-edge registers, half a cycle from either rising edge of the macro's clock. `rtl/tb/lazel_bist_tb.sv` checks it around the model (`model/params/tt.svh`): a fault-free memory, stuck bits, coupled words and single-bit coupling faults (a write that changes one bit of word A inverts one bit of word B) at addresses that the bench works out from a reference memory, and outputs moved inside the model's setup and hold window (half its setup before the edge and half its hold after it), which the model turns into unknown words, and 1.5 ns before the edge, which it takes. It prints `failures`. `rtl/tb/lazel_bist_reset_tb.sv` prints `unknown_outputs` after reset. `python3 -m lazel.flow` runs the controller through OpenROAD-flow-scripts on ihp-sg13g2 at 100 MHz with `flow/config.mk` and `flow/lazel_bist.sdc` (a 5% derate), which sources `flow/lazel_bist_macro.sdc`. That file is generated by `make constraints` from `doc/characterisation.csv`: output delays on the macro-facing outputs of the largest setup (0.272 ns, ss, 125 C) and minus the largest hold (-0.060 ns, sf, 125 C) over every corner and both ends, and an input delay on `mem_dout` from the fastest read (0.676 ns, ff, -40 C) to the slowest (1.617 ns, ss, 125 C). The flow times `6_final.odb` with the slow and the fast Liberty one at a time, and prints `route_violations`, `slack_slow_ns` and `slack_fast_ns`, and which parasitics timed each corner. The platform gives one set (one `setRC.tcl` and an RCX rules file with one extraction corner), so both corners are timed with the one extracted `6_final.spef`, as the flow prints.
 
 ## Run times
 

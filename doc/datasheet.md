@@ -60,6 +60,15 @@ The clock runs at 100 MHz with a 50% duty cycle. While `clk` is low the bitlines
 | read access, `clk` to `dout` at 50%, slow corner | at most 5 ns (specification) |
 | write, `clk` to all four storage nodes past half supply, slow corner | at most 4 ns (specification) |
 
+The input latches close one gate after the rising edge, on `holdb`, a NOR of the clock pin and `pc_n`. The input-window bench measures the window at the macro's pins on the input latches, `timing_control`, the row decoder and kit buffers, with a write of word 31 judged on its wordlines, write selects and latched data bit (README, Ports and timing). All figures in ns, schematic, from the `window` runs of `make characterise` (`doc/characterisation.csv`); the CI run's `input_setup` and `input_hold` rows give the same worst figures:
+
+| | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| setup, -40 C / 125 C | 0.164 / 0.187 | 0.237 / 0.271 | 0.117 / 0.128 | 0.200 / 0.212 | 0.213 / 0.236 |
+| hold, -40 C / 125 C | 0.031 / 0.043 | 0.035 / 0.054 | 0.030 / 0.040 | 0.040 / 0.059 | 0.027 / 0.047 |
+
+The worst is the address pair's setup and the data bit's hold. The data bit is taken until 0.04 to 0.09 ns after the edge, so its setup is negative. The 1.0 ns and 0.3 ns of the table above keep 0.73 ns and 0.24 ns of margin on these figures.
+
 Inputs must not move inside the setup and hold window, because the address is predecoded while the latches are open and a late change pulses a wrong wordline. The benches drive every input and the clock through `sg13g2_buf_2` with 100 ps edges and launch the inputs at the falling clock edge, and each `dout` bit drives an `sg13g2_buf_1` input and 5 fF.
 
 ## Cell
@@ -223,9 +232,9 @@ All figures in this section come from the model (`make campaigns` at commit e583
 `model/lazel_sram_model.sv` behaves as the macro behind the same ports:
 
 - read access t_read = t_se + t_sa + t_out, from the rising clk edge to `dout`;
-- a read fails, giving an unknown word, when t_wl + C_bl ΔV_s / I_read exceeds t_se, with ΔV_s = 120 mV;
-- a strike upsets a bit when its charge reaches the struck node's critical charge in the stored state, or each node's charge reaches the pair's critical charge;
-- an input that moves within 1.0 ns before or 0.3 ns after a rising edge that starts an access makes that access's word unknown.
+- a read fails, giving an unknown word, when t_wl + C_bl ΔV_s / I_read exceeds t_se, with ΔV_s the sense amplifier's mean offset plus 4 sigma at the corner;
+- a strike upsets a bit when its charge reaches the struck node's critical charge in the stored state and in what the cell is doing (hold, half-selected in a selected row, or on a written column), or each node's charge reaches the pair's critical charge;
+- an input that moves within the setup before or the hold after a rising edge that starts an access makes that access's word unknown, with the input-window bench's setup and hold at the corner.
 
 The parameters come from block runs at each corner by the model bench (CI run of 1463a56, schematic). The read-path deck carries the control lines' wire estimates of the macro; without them the model read 3.6% fast at tt (scratch run).
 
@@ -260,9 +269,9 @@ The transistors' read access is the macro's access deck with the extracted tile,
 | `mem_cs`, `mem_we`, `mem_addr[4:0]`, `mem_din[7:0]` | output | to the macro |
 | `mem_dout[7:0]` | input | from the macro |
 
-The macro-facing outputs come from falling-edge registers, so they move half a cycle from either rising edge, far outside the macro's 1.0 ns setup and 0.3 ns hold. Rising-edge registers would move them 0.12 to 0.2 ns after the edge at the fast corner, inside the hold window. A read is compared at the next rising edge, 10 ns after it starts, against a read access of at most 5 ns. A word with unknown bits counts as a failure.
+The macro-facing outputs come from falling-edge registers, so they move half a cycle from either rising edge, far outside the macro's 1.0 ns setup and 0.3 ns hold. Rising-edge registers would move them 0.12 to 0.2 ns after the edge at the fast corner, inside the datasheet's hold window, though outside the measured hold of at most 0.059 ns. A read is compared at the next rising edge, 10 ns after it starts, against a read access of at most 5 ns. A word with unknown bits counts as a failure.
 
-The controller went through OpenROAD-flow-scripts on ihp-sg13g2 at 100 MHz in the same CI run (`python3 -m lazel.flow`, `flow/config.mk`, `flow/lazel_bist.sdc`): 241 cells and 4,472 um² after synthesis, no routing violation, and a worst slack of 0.414 ns at the slow corner and 0.173 ns at the fast corner, both on hold, with the 5% derate. Around the model, the testbench saw the controller report stuck bits and coupled pairs of words at the addresses that its reference memory worked out, and report a failure when the controller's outputs were moved to 0.5 ns before or 0.1 ns after the edge. It counted no failure of its own checks, and no controller output was unknown after reset.
+The controller went through OpenROAD-flow-scripts on ihp-sg13g2 at 100 MHz in the same CI run (`python3 -m lazel.flow`, `flow/config.mk`, `flow/lazel_bist.sdc`): no routing violation, and a worst slack of SLACK_SLOW ns at the slow corner and SLACK_FAST ns at the fast corner, with the 5% derate. Its macro-facing outputs carry output delays of 0.272 ns (the largest setup, ss, 125 C) and -0.060 ns (minus the largest hold, sf, 125 C), and `mem_dout` input delays from 0.676 ns (the fastest read, ff, -40 C) to 1.617 ns (the slowest, ss, 125 C), all from `make characterise` through `make constraints` (`flow/lazel_bist_macro.sdc`). With the old constraints, which said `mem_dout` moves no earlier than 1.0 ns, the `mem_dout` hold slack of a scratch run was about 0.35 ns larger than it is now. The platform gives one set of parasitics, so both corners are timed with the same extracted SPEF, as the flow prints. Around the model, the testbench saw the controller report stuck bits, coupled pairs of words and single-bit coupling faults (a write that changes bit 2 of word 6 inverts bit 5 of word 25, and bit 0 of word 27 inverts bit 6 of word 11) at the addresses that its reference memory worked out, and report a failure when the controller's outputs were moved inside the model's setup or hold window. It counted no failure of its own checks, and no controller output was unknown after reset.
 
 ## Layout
 

@@ -253,3 +253,19 @@ Attempts, each a `signoff sim` run of the window bench on the schematic:
 ## Input-window bench cost
 
 Each trial of the window bench is one write cycle of about 420 devices, and the first version took 4 s a trial, 3.2 s of it outside the transient. Every `reset` re-read the kit's standard-cell netlist (55,000 lines, about 1 s), and the operating point took about 340 Newton iterations of gmin stepping. The bench now takes only the kit cells that the deck uses from the kit's netlist, alters the two moved sources' points between trials in place of `alterparam` and `reset`, and runs at reltol=1e-3, which moved the tt setup and hold by 11 and 12 ps against 1e-4, within one step of the search. The address and data searches share their runs, and the setup searches' first trial is the settled reference. A corner point takes 18 trials and 29 to 50 s of one core. At sf, -40 C the operating point's gmin stepping failed and ngspice fell back on source stepping, which the bench counts as a failed run; node hints on the clock, latch enables and fixed inputs let it converge.
+
+## Failing-point bench: offsets one digit off, and its cost
+
+The failing-point bench measures the sense amplifier's offset over the 50 seeds of the `saoffset` rows itself, because a command bench runs once a corner. Its first search placed each trial's split in Python, rounded to six digits, and 5 of 12 samples at tt came out 5e-5 mV from signoff's `saoffset` runs: ngspice reads the deck's midpoints with its own number reader, which rounds ties differently. The bench now lets ngspice work out every midpoint and source level with the deck's own commands, and all 50 offsets at tt equal those of `signoff sim ... saoffset --corner tt --samples 50` (mean 0.344 mV, sigma 13.357 mV). The ss offsets were not compared.
+
+One read trial first cost 13.6 s: a re-read of the deck on every `reset`, and an operating point of 342 iterations of gmin stepping. The sense edge and the offset source are now altered in place, the node hints come from one operating point (which then takes 4 iterations), and the idle rows' assists are left out (240 devices, no change in the failing point at tt). A trial costs about 4.3 s. The three runs take 385 s of one core against the 4 core-minutes planned for them, 60% of it in the 50 offset searches. Looser reltol (3e-4) saved 10 s a corner but moved t_wl by 3.9 ps and the error by 0.65 points, and was not kept.
+
+The model's rule is conservative by 3.9 to 4.4%: on transistors the amplifier keeps taking in split after its enable, so the far-end read still comes out right with 0 to 1 mV of split at sense enable's 50%, 20 to 35 ps before the model's failing point.
+
+## Model faults and campaigns in Icarus
+
+The single-bit coupling hook first named its locals `cell` and `before`, both SystemVerilog keywords, and Icarus stopped on them. Icarus also refuses a variable bit-select of a packed struct member and `inout` arguments on functions, and `$value$plusargs` into an element of an unpacked array, so the bench reads the bit from its own word, `draw_uniform` is a task, and the workload fractions go through scalars. The first coupling hook scanned all 256 victims for every changed bit and slowed the controller bench from 0.5 s to 9 s; it now skips aggressor bits with no victims.
+
+The params files committed before the write-state charges lack 42 parameters. The model now defaults every critical charge to -1 and stops on a strike that needs an unset one, and `model/campaigns.py` refuses such a file before it writes anything, rather than striking with a made-up default.
+
+A half-selected 6T cell, struck with the write deck's timing in a one-off run, upset at 30.5 fC at tt, 27 C and at 4.7 fC at ss, 125 C, against 9.3 and 6.6 fC in hold. The precharged bitline holds Q up at tt, and the read disturb weakens it at ss. The 6T hold charges are therefore no bound for its cells during a write, and the campaigns say so.
