@@ -288,7 +288,7 @@ OFFSETS = {"half": 10.5, "column": 20.5}
 def activity_benches(tmp_path_factory):
     directory = tmp_path_factory.mktemp("activity")
     params = write_params(directory)
-    return {hardened: compile_top(directory, CASES / "model_strike_during_tb.sv", params, hardened=hardened)
+    return {hardened: compile_top(directory, CASES / "model_strike_tb.sv", params, hardened=hardened)
             for hardened in (0, 1)}
 
 
@@ -327,7 +327,7 @@ def test_charge_missing_from_the_params_file_fails(tmp_path):
     values = {name: value for name, value in PARAMS.items() if name != "QCRIT_HALF_QB_S0_FC"}
     path = tmp_path / "params.svh"
     path.write_text("`define LAZEL_MODEL_PARAMS " + ", ".join(f".{name}({value!r})" for name, value in values.items()) + "\n")
-    image = compile_top(tmp_path, CASES / "model_strike_during_tb.sv", path, hardened=1)
+    image = compile_top(tmp_path, CASES / "model_strike_tb.sv", path, hardened=1)
     assert strike_during(image, "half", "qb", 1, 50.0)["upset"] == "1"
     output = strike_during(image, "half", "qb", 0, 1.0, fails=True)
     assert "sets no critical charge for qb in half" in output

@@ -1,4 +1,4 @@
-// One strike on bit 3 of word 9 of the model, read back through the port.
+// One strike on bit 3 of word 9 of the model, in hold or in a given activity, read back through the port.
 `timescale 1ns/1ps
 
 module model_strike_tb #(
@@ -37,11 +37,12 @@ module model_strike_tb #(
   endtask
 
   initial begin : run
-    string target, state;
+    string target, state, activity;
     real   charge_fc;
     bit    pair, upset;
 
     target = "q";
+    activity = "-";  // none given: the hold tasks themselves
     state = "1";
     charge_fc = 0.0;
     pair = 1'b0;
@@ -49,16 +50,21 @@ module model_strike_tb #(
     void'($value$plusargs("state=%s", state));
     void'($value$plusargs("charge_fc=%f", charge_fc));
     void'($value$plusargs("pair=%d", pair));
+    void'($value$plusargs("activity=%s", activity));
 
     if (state == "1")
       access(1'b1, 8'hFF);
     else if (state == "0")
       access(1'b1, 8'h00);
 
-    if (pair)
+    if (activity == "-" && pair)
       dut.strike_pair(9, 3, target, charge_fc, upset);
-    else
+    else if (activity == "-")
       dut.strike(9, 3, target, charge_fc, upset);
+    else if (pair)
+      dut.strike_pair_during(9, 3, activity, target, charge_fc, upset);
+    else
+      dut.strike_during(9, 3, activity, target, charge_fc, upset);
 
     access(1'b0, 8'h00);
     $display("upset = %0d", upset);
