@@ -211,21 +211,29 @@ The standby figures are averages of the supply current in the last idle cycle of
 
 ## Strike campaigns
 
-The strike campaigns run on the model (`make campaigns`, `doc/campaigns.md`), with the parameters of every corner in `model/params/`, over every address and bit of the Nwise and the 6T macros. At each charge from 1 to 100 fC every cell is struck once at every node or characterised pair, in both states. A seeded random campaign of 20 runs of 64 strikes, with exponentially distributed charge of mean 20 fC, counts wrong bits and words with more than one wrong bit, without scrubbing.
+The strike campaigns run on the model (`make campaigns`, `doc/campaigns.md`), with the parameters of every corner in `model/params/`, over every address and bit of the Nwise and the 6T macros. A struck cell takes the critical charges of what it is doing: hold, half-selected in a selected row (the row's other word in a write, every cell of the row in a read), or on a written column in another row. The cells of the written word itself are not struck, since the write sets them again. At each charge from 1 to 100 fC every cell is struck once at every node or characterised pair, in both states and in each activity. A seeded random campaign of 20 runs of 64 strikes, with exponentially distributed charge of mean 20 fC, draws each strike's activity from the time that a cell spends in it under a workload, and counts wrong bits and words with more than one wrong bit, without scrubbing. Charges above 100 fC, the top of the critical-charge searches, are drawn again, so the campaigns say nothing of larger charges.
+
+| Workload | hold | half-selected | written column | being written |
+|---|---|---|---|---|
+| standby, no access | 100% | 0 | 0 | 0 |
+| the controller's March C-, both backgrounds | 85.16% | 2.34% | 11.72% | 0.78% |
+| a register file written every other cycle at 100 MHz | 86.72% | 0.78% | 11.72% | 0.78% |
 
 ![Strike sweep on the model](campaigns.png)
 
+Wrong bits / words with more than one wrong bit, after 1,280 random strikes at each corner's parameters, March C- workload:
+
 | Params | Nwise single | Nwise double | 6T single | 6T double |
 |---|---|---|---|---|
-| tt | 0 / 0 | 234 / 26 | 345 / 57 | 752 / 214 |
-| ss | 35 / 0 | 376 / 61 | 413 / 77 | 822 / 239 |
-| ff | 0 / 0 | 164 / 13 | 293 / 45 | 646 / 170 |
-| sf | 15 / 0 | 344 / 54 | 357 / 60 | 779 / 223 |
-| fs | 20 / 0 | 311 / 43 | 401 / 74 | 801 / 234 |
+| tt | 2 / 0 | 246 / 31 | 366 / 68 | 729 / 199 |
+| ss | 35 / 1 | 374 / 64 | 431 / 89 | 818 / 233 |
+| ff | 0 / 0 | 171 / 22 | 319 / 56 | 627 / 163 |
+| sf | 10 / 1 | 355 / 57 | 373 / 70 | 763 / 215 |
+| fs | 12 / 1 | 330 / 50 | 417 / 86 | 787 / 224 |
 
-Each entry is wrong bits / words with more than one wrong bit, after 1,280 random strikes at each corner's parameters. Single-node strikes never left a word of the Nwise macro with two wrong bits, so a single-error-correcting code over the word would have corrected every word of these campaigns, while the 6T macro held 45 to 77 such words.
+The register-file workload gives the same figures within 1 bit, and standby within 5 bits, because the same seed draws the same cells, targets and charges and only about one strike in seven lands on a cell that is not in hold. Single-node strikes left one Nwise word with two wrong bits at ss, sf and fs, from two strikes on the same word within a run, while the 6T macro held 56 to 89 such words.
 
-All figures in this section come from the model (`make campaigns` at commit e583e1b), and every strike in them falls on a cell in hold; the critical charges of the unwritten cells during a write are not in the model yet. Every cell of the model carries the same critical charges, so these figures hold no spread between cells, and a double-node strike is taken inside one cell. The interleave of `addr[0]` puts the two cells of a row pair in different words, so a strike across two neighbouring cells leaves one wrong bit in each of two words.
+All figures in this section come from the model (`make campaigns` at commit COMMIT_CAMPAIGNS, with the parameters that `make model-params` wrote from the sources of commit 047c966, committed in 6b48a3c). The half-selected and written-column charges of the Nwise cell come from the model bench's own write searches (`lazel.qcrit`'s decks). No bench searches the 6T cell during a write, so the 6T model takes its hold charges in every activity; a one-off run found them to be no bound for a half-selected 6T cell (`doc/campaigns.md`). Every cell of the model carries the same critical charges, so these figures hold no spread between cells, and a double-node strike is taken inside one cell. The interleave of `addr[0]` puts the two cells of a row pair in different words, so a strike across two neighbouring cells leaves one wrong bit in each of two words.
 
 ## Real-number model
 
