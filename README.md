@@ -53,25 +53,25 @@ The published cell (Seyedi, Aunet and Kjeldsberg, see Documents) pulls P and PB 
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit 1463a56 (signoff 1.6c), copied from its `build/signoff/lazel/spec/table.md` and `build/signoff/nwise_tile/spec/table.md`. That run ended SIGNOFF PASS for both configurations. All ten checkerboard runs finished at their first run. In the Netlist column, "schematic, extracted tile" marks the macro benches, which hold the drawn tile's extraction in the array and schematics elsewhere; signoff's own table calls those rows schematic. Rows marked stretch gate nothing. The per-node critical charges and the model's terms are in `doc/datasheet.md`.
+The figures below are from `.ci/run` on a clean clone of commit 6b48a3c (signoff 1.6c), copied from its `build/signoff/lazel/spec/table.md` and `build/signoff/nwise_tile/spec/table.md`. That run ended SIGNOFF PASS for both configurations. All ten checkerboard runs finished at their first run. In the Netlist column, "schematic, extracted tile" marks the macro benches, which hold the drawn tile's extraction in the array and schematics elsewhere; signoff's own table calls those rows schematic. Rows marked stretch gate nothing. The per-node critical charges and the model's terms are in `doc/datasheet.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | checkerboard and inverse written and read back, typical corner | at least 256 | 256 | bits | tt pattern=0 | 256 | 256 | met | schematic, extracted tile |
 | checkerboard and inverse written and read back, every corner | at least 256 | 256 | bits | tt pattern=0 | 256 | 256 | met | schematic, extracted tile |
-| read access, clock to data out, slow corner | at most 5 | 1.6093 | ns | ss temp=125 | 1.4245 | 1.6093 | met | schematic, extracted tile |
-| write completion, clock to all four storage nodes past half supply, slow corner | at most 4 | 2.1344 | ns | ss temp=125 | 1.9931 | 2.1344 | met | schematic, extracted tile |
+| read access, clock to data out, slow corner | at most 5 | 1.6166 | ns | ss temp=125 | 1.4391 | 1.6166 | met | schematic, extracted tile |
+| write completion, clock to all four storage nodes past half supply, slow corner | at most 4 | 2.1442 | ns | ss temp=125 | 2.008 | 2.1442 | met | schematic, extracted tile |
 | lowest single-node critical charge, Nwise over the 6T baseline | at least 1.5 | 7.682 |  | ss temp=-40 | 7.682 | 9.737 | met | schematic |
 | double-node strikes on Q-P, QB-P and Q-QB at half the lowest single-node charge, upsets | at most 0 | 4 | upsets | tt | 3 | 4 | missed (stretch) | schematic |
-| power at 100 MHz, alternating read and write, typical | at most 0.4 | 0.24413 | mW | tt | 0.24413 | 0.24413 | met | schematic, extracted tile |
+| power at 100 MHz, alternating read and write, typical | at most 0.4 | 0.24 | mW | tt | 0.24 | 0.24 | met | schematic, extracted tile |
 | both stored states retained at 0.7 V, typical, 27 C | at least 2 | 2 | states | tt | 2 | 2 | met (stretch) | schematic |
-| model read access against the transistors with the extracted tile | at most 10 | 0.6972 | % | fs | 0.3431 | 0.6972 | met | model against schematic, extracted tile |
+| model read access against the transistors with the extracted tile | at most 10 | 0.6905 | % | ff | 0.2477 | 0.6905 | met | model against schematic, extracted tile |
 | self-checking bench of the controller around the model, failures | at most 0 | 0 | failures | tt | 0 | 0 | met | model and RTL |
 | outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met | RTL |
 | routing violations after the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met | layout (flow) |
-| worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.4138 | ns | tt | 0.4138 | 0.4138 | met | layout (flow) |
-| worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.1732 | ns | tt | 0.1732 | 0.1732 | met | layout (flow) |
-| smallest bitline split at sense enable over the reads of word 31 | at least 120 | 281.63 | mV | sf pattern=0 | 281.63 | 636.9 | met | schematic, extracted tile |
+| worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.4198 | ns | tt | 0.4198 | 0.4198 | met | layout (flow) |
+| worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.1778 | ns | tt | 0.1778 | 0.1778 | met | layout (flow) |
+| smallest bitline split at sense enable over the reads of word 31 | at least 120 | 276.24 | mV | sf pattern=1 | 276.24 | 624.57 | met | schematic, extracted tile |
 | a different byte in each of the 32 words, no two bits alike, written and read back | at least 256 | 256 | bits | tt | 256 | 256 | met | schematic, extracted tile |
 | lowest single-node critical charge of the Nwise cell | no limit | 99.17 | fC | tt temp=-40 | 55.42 | 100 | measured (stretch) | schematic |
 | lowest single-node critical charge of the 6T baseline | no limit | 10.4 | fC | tt temp=-40 | 6.59 | 12.94 | measured (stretch) | schematic |
@@ -80,31 +80,35 @@ The figures below are from `.ci/run` on a clean clone of commit 1463a56 (signoff
 | cells upset on a row line by 100 fC at each struck node of its far cell, both states, and at the line's footer and follower gates | at most 0 | 0 | cells | tt temp=-40 | 0 | 0 | met | schematic |
 | one cell holds 1 from its DC state, all four storage nodes within 10% of their rails | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | met | schematic |
 | one cell written with 0 and then 1 from the DC hold state, all four storage nodes past half supply | at least 2 | 2 | values | tt temp=-40 | 2 | 2 | met | schematic |
-| one cell, wordline at 50% to the last of the four storage nodes past half supply | at most 1.4 | 1.2455 | ns | ss temp=125 | 0.53269 | 1.2455 | met | schematic |
-| level of the written word's row line at its far end just before the release ends, lower of the two writes | at least 450 | 617.38 | mV | sf temp=-40 | 617.38 | 950.92 | met | schematic |
-| release edge at 50% to vsb at 90% of that level, slower of the two writes | at most 0.2 | 0.25495 | ns | ss temp=125 | 0.10035 | 0.25495 | missed (stretch) | schematic |
-| far-end cell through the real periphery, clk at 50% to the last of the four storage nodes past half supply | at most 3 | 2.0637 | ns | ss temp=125 | 0.87926 | 2.0637 | met (stretch) | schematic |
+| one cell, wordline at 50% to the last of the four storage nodes past half supply | at most 1.4 | 1.2458 | ns | ss temp=125 | 0.53256 | 1.2458 | met | schematic |
+| level of the written word's row line at its far end just before the release ends, lower of the two writes | at least 450 | 615.28 | mV | sf temp=-40 | 615.28 | 927.89 | met | schematic |
+| release edge at 50% to vsb at 90% of that level, slower of the two writes | at most 0.2 | 0.25416 | ns | ss temp=125 | 0.098592 | 0.25416 | missed (stretch) | schematic |
+| far-end cell through the real periphery, clk at 50% to the last of the four storage nodes past half supply | at most 3 | 2.0686 | ns | ss temp=125 | 0.88124 | 2.0686 | met (stretch) | schematic |
 | one cell written with 0 and then 1, with N6 4 sigma lower and N5 and P3 4 sigma higher in threshold | at least 2 | 2 | values | tt shift=4 temp=-40 | 2 | 2 | met | schematic |
-| far-end cell's backup flip to the end of its line's release, tighter of the two writes | at least 0.2 | 0.34784 | ns | ff temp=-40 | 0.34784 | 0.8086 | met | schematic |
-| far-end cell's backup flip to the end of its line's release, with the 4-sigma shifts against the write | at least 0.2 | 0.34554 | ns | ff shift=4 temp=-40 | 0.34554 | 0.79921 | met | schematic |
+| far-end cell's backup flip to the end of its line's release, tighter of the two writes | at least 0.2 | 0.34801 | ns | ff temp=-40 | 0.34801 | 0.80936 | met | schematic |
+| far-end cell's backup flip to the end of its line's release, with the 4-sigma shifts against the write | at least 0.2 | 0.34556 | ns | ff shift=4 temp=-40 | 0.34556 | 0.79991 | met | schematic |
 | cells of the written row's other word and of other rows on the written column that changed in two writes | at most 0 | 0 | cells | tt temp=-40 | 0 | 0 | met | schematic |
 | unwritten cells that changed in two writes, with the 4-sigma shifts against the write of the far-end cell | at most 0 | 0 | cells | tt shift=4 temp=-40 | 0 | 0 | met | schematic |
+| setup of the address pair and the data bit against clk, at the macro's pins, for a write that selects the right word and takes the right bit | at most 1 | 0.2711 | ns | ss temp=125 | 0.1172 | 0.2711 | met | schematic |
+| hold of the address pair and the data bit after clk, at the macro's pins, for a write that selects the right word and takes the right bit | at most 0.3 | 0.0593 | ns | sf temp=125 | 0.0265 | 0.0593 | met | schematic |
 | sense amplifier and output latch read 1 and 0 from 120 mV of split | at least 2 | 2 | reads | tt | 2 | 2 | met | schematic |
 | sense enable to data out at 50%, 120 mV of split, slow corner | at most 0.5 | 0.32143 | ns | ss temp=125 | 0.31933 | 0.32143 | met | schematic |
 | sense enable to so or sob at 50%, 120 mV of split, slow corner | at most 0.3 | 0.20907 | ns | ss temp=-40 | 0.20505 | 0.20907 | met | schematic |
 | so or sob to data out at 50%, slow corner | at most 0.2 | 0.11639 | ns | ss temp=125 | 0.11025 | 0.11639 | met | schematic |
 | peak of the losing sense amplifier output while it resolves | at most 300 | 144.15 | mV | ff | 34.597 | 144.15 | met | schematic |
+| clk to sense enable where the far-end cell's read starts to fail, model against transistors, with the amplifier's offset of mean plus 4 sigma against the read | at most 10 | 3.709 | % | tt | 3.709 | 3.709 | met | model against schematic |
+| clk to sense enable where the far-end cell's read starts to fail, model against transistors, slow corner | at most 10 | 4.452 | % | ss temp=-40 | 3.985 | 4.452 | met | model against schematic |
 
-| Checkerboard run (CI run of 1463a56) | tt p0 | tt p1 | ss p0 | ss p1 | ff p0 | ff p1 | sf p0 | sf p1 | fs p0 | fs p1 |
+| Checkerboard run (CI run of 6b48a3c) | tt p0 | tt p1 | ss p0 | ss p1 | ff p0 | ff p1 | sf p0 | sf p1 | fs p0 | fs p1 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | bits correct | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 |
-| smallest split at sense enable, mV | 532.1 | 533.0 | 458.7 | 460.4 | 636.3 | 636.9 | 281.6 | 282.2 | 540.6 | 534.8 |
+| smallest split at sense enable, mV | 528.9 | 527.6 | 452.6 | 450.9 | 624.6 | 621.9 | 276.4 | 276.2 | 522.7 | 528.1 |
 
-| Goal (CI run of 1463a56, 50 samples) | Figure | Limit |
+| Goal (CI run of 6b48a3c, 50 samples) | Figure | Limit |
 |---|---|---|
 | RSNM mean minus 4 sigma, ss, -40 C / 125 C | 262.5 / 202.4 mV | at least 60 mV |
 | write margin mean minus 4 sigma, ss, -40 C / 125 C | 181.9 / 310.0 mV | at least 100 mV |
-| read margin, worst of six (tt, ss at both ends, ff, sf, fs) | 188.6 mV (ss, -40 C); the others 189.7 to 194.6 mV | at least 0 mV |
+| read margin, worst of six (tt, ss at both ends, ff, sf, fs) | 184.1 mV (ss, -40 C); the others 185.2 to 189.8 mV | at least 0 mV |
 
 The drawn tile's own configuration ran in the same CI run and ended SIGNOFF PASS:
 
@@ -121,7 +125,7 @@ The drawn tile's own configuration ran in the same CI run and ended SIGNOFF PASS
 
 The tile's ratio is 6.21 to 7.97 at the five corners' own temperatures (worst at sf, -40 C) and 6.04 to 7.82 at the other ends (worst at ss, -40 C). DRC has no error and LVS matches for `nwise_tile` and `cell_6t`, with the tile's eight row lines as eight nets, and the planted layout fault (`tests/faults/p4_drain_contact.patch`, a dropped contact on P4's drain) fails LVS.
 
-The critical-charge ratio in hold is 7.68 to 9.74 over both temperature ends of every corner, against the limit of 1.5. The Nwise cell's Q node storing 1 survives the full 100 fC in hold everywhere, and its lowest node is a main node storing 0 struck up, at 55 to 100 fC. During a write the unwritten cells keep 53 to 100 fC everywhere but at ss, 125 C, where the half-selected cell's Q storing 1 upsets at 26.3 fC: the ratio to the 6T cell's hold charge is 3.99 there and 7.53 to 9.55 elsewhere, so the row (at least 1.5) is met and the design target of 5 is missed at that one point (`doc/design_notes.md`). The double-node stretch row counts 3 or 4 upsets at every corner, because half of the lowest charge on Q and QB writes the main pair outright. Power at tt is 0.244 mW, against 0.283 mW with the column lines, because a write lifts one line instead of eight. Read access at ss is 1.61 ns and write 2.13 ns. The split at sense enable is 282 to 637 mV over the corners, lowest at sf, because the extracted wordline (3.05 fF a cell against the estimate of 1.9) delays the far-end wordline while sense enable keeps its delay from the clock.
+The critical-charge ratio in hold is 7.68 to 9.74 over both temperature ends of every corner, against the limit of 1.5. The Nwise cell's Q node storing 1 survives the full 100 fC in hold everywhere, and its lowest node is a main node storing 0 struck up, at 55 to 100 fC. During a write the unwritten cells keep 53 to 100 fC everywhere but at ss, 125 C, where the half-selected cell's Q storing 1 upsets at 26.3 fC: the ratio to the 6T cell's hold charge is 3.99 there and 7.53 to 9.55 elsewhere, so the row (at least 1.5) is met and the design target of 5 is missed at that one point (`doc/design_notes.md`). The double-node stretch row counts 3 or 4 upsets at every corner, because half of the lowest charge on Q and QB writes the main pair outright. Power at tt is 0.240 mW, against 0.283 mW with the column lines, because a write lifts one line instead of eight. Read access at ss is 1.62 ns and write 2.14 ns. The split at sense enable is 276 to 625 mV over the corners, lowest at sf, because the extracted wordline (3.05 fF a cell against the estimate of 1.9) delays the far-end wordline while sense enable keeps its delay from the clock. The input window is 0.117 to 0.271 ns of setup and 0.027 to 0.059 ns of hold over both ends of every corner, against 1.0 and 0.3 ns, and the model's read-failing point lies within 3.7 to 4.5% of the transistors' (at most 10%), on the safe side. The controller's flow meets timing with the measured window and reads as its constraints.
 
 ![Lowest single-node critical charge at each corner](doc/qcrit.png)
 
@@ -214,6 +218,7 @@ PB and the pairs `qb-pb` and `q-pb` have their own searches. On the schematic th
 
 ## Run times
 
+- The whole of `.ci/run` on the clean clone of 6b48a3c, with the input window, the failing-point bench and the model's new terms, took 59.2 minutes of wall time and 340.0 core-minutes (338.4 user, 1.6 system, measured with `time`) on 8 cores with an empty HOME, exit status 0 and SIGNOFF PASS for both configurations; `make campaigns` (one core) shared the host with it for its first ten minutes. By the run folders' file times the checkerboard took 174.1 core-minutes (17.4 minutes a run against 15.3 in the run of 1463a56, the same decks on a slower host), the model bench 43.7 (against 20.0: it now runs the input window, the amplifier's offset over 50 seeds and the unwritten cells' searches at each corner), the distinct deck 17.6, the cells' critical-charge search 14.4, the write margin 14.3, the offset search 11.7, the cell write bench 8.6, the input window 8.1 and the failing-point bench 7.1. The two new benches took 15.2 core-minutes against the 10 allowed them. Wall time is 0.8 minutes under the bound of 60.
 - The whole of `.ci/run` on the clean clone of 1463a56, the first with the row lines, took 53.0 minutes of wall time and 277.7 core-minutes (276.3 user, 1.4 system, measured with `time`) on 8 cores with an empty HOME, exit status 0 and SIGNOFF PASS for both configurations; `make characterise` and the crossings' last runs shared the host with it for its first ten minutes. By the run folders' file times the checkerboard took 153.0 core-minutes (15.3 minutes a run against 12.0 to 12.4 in the run of 1970c71, with 5% more devices and a slower host), the model bench 20.0, the tile's critical-charge search 16.1 (11 runs, against 6.9 for 5), the distinct deck 16.0, the write margin 13.0, the cells' critical-charge search 12.8 (against 5.8), the offset search 12.0 and the cell write bench 9.2 (20 runs, against 5.1 for 10). The new benches, the write search, the row-line check, the tile's other temperature ends and the 4-sigma writes at every corner, added about 20 core-minutes on this host, over the 10 core-minutes allowed them, and CI stays under 60 minutes of wall time. The budget of 200 core-minutes stands in `signoff/pending` as out of reach.
 - The whole of `.ci/run` on the clean clone of 5007f0d, the last commit run, took 51.9 minutes of wall time and 274.7 core-minutes (273.6 user, 1.1 system) on 8 cores, exit status 0 and SIGNOFF PASS for both configurations with the same figures. Its checkerboard runs took 15.0 to 16.4 minutes each (22.6 for ss, pattern 1 with its second run), so the host was slower still. That is far over the budget of 200 core-minutes, which stands in `signoff/pending`.
 - The whole of `.ci/run` on the clean clone of 8018894 took 48.9 minutes of wall time and 256.1 core-minutes (255.1 user, 1.0 system) with the same circuit, benches and figures as 1970c71 an hour earlier, exit status 0 and SIGNOFF PASS for both configurations. Its checkerboard runs took 13.1 to 15.3 minutes each (20.5 for ss, pattern 1 with its second run) against 12.0 to 12.4, so the host ran about a fifth slower than in the run before.

@@ -99,30 +99,30 @@ The cell is taken from "Nwise and Pwise: 10T Radiation Hardened SRAM Cells for S
 
 ## Specification
 
-The binding rows of the specification, from `.ci/run` on a clean clone of commit 1463a56 (signoff 1.6c, configuration `signoff/lazel.toml`, SIGNOFF PASS). "Where" is the corner of the worst value: tt is 1.2 V, 27 C; ss 1.08 V, 125 C; ff 1.32 V, -40 C; sf 1.08 V, -40 C; fs 1.08 V, 125 C, and `temp=` moves the temperature alone.
+The binding rows of the specification, from `.ci/run` on a clean clone of commit 6b48a3c (signoff 1.6c, configuration `signoff/lazel.toml`, SIGNOFF PASS). "Where" is the corner of the worst value: tt is 1.2 V, 27 C; ss 1.08 V, 125 C; ff 1.32 V, -40 C; sf 1.08 V, -40 C; fs 1.08 V, 125 C, and `temp=` moves the temperature alone.
 
 | Row | Limit | Worst | Where | Range over the runs | Source |
 |---|---|---|---|---|---|
 | checkerboard and its inverse written and read back, every word, every corner | 256 bits | 256 bits | every corner, both patterns | 256 | schematic, extracted tile |
-| read access, clk to `dout`, slow corner | at most 5 ns | 1.609 ns | ss, 125 C | 1.425 to 1.609 ns | schematic, extracted tile |
-| write, clk to all four storage nodes of the slowest cell, slow corner | at most 4 ns | 2.134 ns | ss, 125 C | 1.993 to 2.134 ns | schematic, extracted tile |
+| read access, clk to `dout`, slow corner | at most 5 ns | 1.617 ns | ss, 125 C | 1.439 to 1.617 ns | schematic, extracted tile |
+| write, clk to all four storage nodes of the slowest cell, slow corner | at most 4 ns | 2.144 ns | ss, 125 C | 2.008 to 2.144 ns | schematic, extracted tile |
 | lowest single-node critical charge, Nwise over 6T | at least 1.5 | 7.68 | ss, -40 C | 7.68 to 9.74 | schematic |
 | the same, drawn tile's cell at row 3, column 3 against the drawn 6T cell | at least 1.5 | 6.04 | ss, -40 C | 6.04 to 7.97 at both ends of every corner (`signoff/nwise_tile.toml`) | extracted |
 | RSNM, mean less 4 sigma of 50 samples, ss, 1.08 V | at least 60 mV | 262.5 mV at -40 C, 202.4 mV at 125 C | | | schematic |
 | write margin, mean less 4 sigma of 50 samples, ss, 1.08 V | at least 100 mV | 181.9 mV at -40 C, 310.0 mV at 125 C | | | schematic |
-| power at 100 MHz, alternating read and write, typical | at most 0.4 mW | 0.244 mW | tt | | schematic, extracted tile |
-| model read access against the transistors | at most 10% | 0.70% | fs | 0.34 to 0.70% | model against schematic, extracted tile |
+| power at 100 MHz, alternating read and write, typical | at most 0.4 mW | 0.240 mW | tt | | schematic, extracted tile |
+| model read access against the transistors | at most 10% | 0.69% | ff | 0.25 to 0.69% | model against schematic, extracted tile |
 | self-test controller's testbench around the model | 0 failures | 0 | | | model and RTL |
 | controller outputs unknown after reset | 0 | 0 | | | RTL |
 | routing violations after the stock OpenROAD flow | 0 | 0 | | | layout (flow) |
-| worst slack at the slow corner, 5% derate | at least 0 ns | 0.414 ns (hold) | slow, 1.08 V, 125 C | | layout (flow) |
-| worst slack at the fast corner, 5% derate | at least 0 ns | 0.173 ns (hold) | fast, 1.32 V, -40 C | | layout (flow) |
+| worst slack at the slow corner, 5% derate | at least 0 ns | 0.420 ns | slow, 1.08 V, 125 C | | layout (flow) |
+| worst slack at the fast corner, 5% derate | at least 0 ns | 0.178 ns | fast, 1.32 V, -40 C | | layout (flow) |
 | double-node strikes (Q-P, QB-P, Q-QB) at half the lowest single-node charge, stretch | 0 upsets | 3 to 4 upsets | every corner | 3 to 4 | schematic, missed |
 | both states retained at 0.7 V, typical, 27 C, stretch | 2 states | 2 | tt | | schematic |
 
 The double-node stretch row is missed at every corner. Half of the lowest single-node charge on Q and QB together writes the main pair outright in both states, Q-P storing 1 upsets too, and at some corners QB-P storing 0 (`doc/design_notes.md`). The pair charges below give the margin of each pair.
 
-The project's own rows in the same run: the smallest bitline split at sense enable over the reads of word 31 is 281.6 mV (sf, pattern 0; at least 120 mV), a different byte in each word reads back with 256 bits at tt, and no cell of a row line upsets when the line's far cell takes 100 fC at any node or the line's footer or follower gate is struck. The far-end cell holds and writes at every corner and both ends, with and without 4-sigma threshold shifts against it (worst 1.246 ns from the wordline, at most 1.4 ns). Its backup pair flips at least 0.348 ns before its line's release ends (ff, -40 C; 0.346 ns with the shifts; at least 0.2 ns), no cell of the row's other word or of another row on the written column changes in either write, and the released line reaches at least 617.4 mV at its far end (at least 450 mV). The unwritten cells' lowest critical charge during a write is 3.99 times the 6T cell's lowest in hold at ss, 125 C and 7.53 to 9.55 times elsewhere (at least 1.5). The read margin goals, the split scaled to a mean less 4 sigma cell current less the sense amplifier's 4-sigma offset, are 188.6 mV at worst (ss, -40 C) and 189.7 to 194.6 mV at tt, ss 125 C, ff, sf and fs, against at least 0 mV. The split at sense enable is 281.6 to 636.9 mV over the corners' checkerboard runs (sf lowest), because sense enable follows the clock by a fixed delay while the extracted wordline load delays the far-end wordline.
+The project's own rows in the same run: the smallest bitline split at sense enable over the reads of word 31 is 276.2 mV (sf, pattern 1; at least 120 mV), a different byte in each word reads back with 256 bits at tt, and no cell of a row line upsets when the line's far cell takes 100 fC at any node or the line's footer or follower gate is struck. The far-end cell holds and writes at every corner and both ends, with and without 4-sigma threshold shifts against it (worst 1.246 ns from the wordline, at most 1.4 ns). Its backup pair flips at least 0.348 ns before its line's release ends (ff, -40 C; 0.346 ns with the shifts; at least 0.2 ns), no cell of the row's other word or of another row on the written column changes in either write, and the released line reaches at least 615.3 mV at its far end (at least 450 mV). The unwritten cells' lowest critical charge during a write is 3.99 times the 6T cell's lowest in hold at ss, 125 C and 7.53 to 9.55 times elsewhere (at least 1.5). The read margin goals, the split scaled to a mean less 4 sigma cell current less the sense amplifier's 4-sigma offset, are 184.1 mV at worst (ss, -40 C) and 185.2 to 189.8 mV at tt, ss 125 C, ff, sf and fs, against at least 0 mV. The split at sense enable is 276.2 to 624.6 mV over the corners' checkerboard runs (sf lowest), because sense enable follows the clock by a fixed delay while the extracted wordline load delays the far-end wordline. The input window's setup is 0.117 to 0.271 ns (worst at ss, 125 C; at most 1.0 ns) and its hold 0.027 to 0.059 ns (worst at sf, 125 C; at most 0.3 ns) over both temperature ends of every corner. The model's read-failing point, clk to sense enable, lies 3.71% from the transistors' at tt and 3.99 and 4.45% at ss, 125 C and -40 C (at most 10%).
 
 ## Critical charge
 
@@ -189,25 +189,25 @@ The pair Q-QB is the cell's weakness in bulk silicon: a strike that drives Q dow
 
 | Figure | tt | ss, 125 C | ff, -40 C | sf, -40 C | fs, 125 C | Source |
 |---|---|---|---|---|---|---|
-| read access of word 31, clk to `dout` | 0.994 | 1.590 | 0.667 | 1.160 | 1.325 | schematic, extracted tile |
-| write of word 31, clk to the last storage node | 1.327 | 2.096 | 0.896 | 1.610 | 1.775 | schematic, extracted tile |
-| model read access | 0.989 | 1.581 | 0.664 | 1.156 | 1.316 | model |
+| read access of word 31, clk to `dout` | 0.998 | 1.596 | 0.670 | 1.163 | 1.329 | schematic, extracted tile |
+| write of word 31, clk to the last storage node | 1.332 | 2.106 | 0.898 | 1.614 | 1.781 | schematic, extracted tile |
+| model read access | 0.992 | 1.586 | 0.665 | 1.160 | 1.321 | model |
 
-All in ns, from the model bench's run of the macro's access deck at reltol=3e-4 in the same CI run. The `access` bench, at the function decks' reltol=1e-3, gives the specification's rows at ss: read 1.425 ns at -40 C and 1.609 ns at 125 C, write 1.993 and 2.134 ns. At ff and fs, 125 C, `make characterise` (commit 1f22c9b) read 0.844 and 1.339 ns and wrote 1.147 and 1.798 ns. Against the column lines (CI run of 1970c71) the write is 0.18 to 0.26 ns longer, because the release now ends on a chain from the wordline enable and P falls only once the line is grounded again, and the read is 0.01 to 0.03 ns longer with the extracted wordline load.
+All in ns, from the model bench's run of the macro's access deck at reltol=3e-4 in the same CI run. The `access` bench, at the function decks' reltol=1e-3, gives the specification's rows at ss: read 1.439 ns at -40 C and 1.617 ns at 125 C, write 2.008 and 2.144 ns. At ff, 125 C and -40 C and fs, 125 C, `make characterise` (commit 047c966) read 0.844, 0.676 and 1.344 ns and wrote 1.151, 0.915 and 1.812 ns. The latch enables taken from the clock pin made the read 7 to 15 ps slower at ss than in the CI run of 1463a56, through the clock pin's larger load (`doc/design_notes.md`). Against the column lines (CI run of 1970c71) the write is 0.18 to 0.26 ns longer, because the release now ends on a chain from the wordline enable and P falls only once the line is grounded again, and the read is 0.01 to 0.03 ns longer with the extracted wordline load.
 
 ## Energy and standby current
 
 | Figure | Corner | Value | Source | Run |
 |---|---|---|---|---|
-| power at 100 MHz, alternating write and read | tt | 0.244 mW | schematic, extracted tile | CI of 1463a56 |
-| energy per read | tt | 2.28 pJ | schematic, extracted tile | `make characterise`, commit 1f22c9b |
-| energy per write | tt | 2.47 pJ | schematic, extracted tile | `make characterise`, commit 1f22c9b |
-| supply current, clock running, `cs` low | tt | 34.9 uA | schematic, extracted tile | `make characterise`, commit 1f22c9b |
-| standby current, clock high, no access | tt | 0.254 uA | schematic, extracted tile | CI of 1463a56 (model bench) |
-| standby current, clock high, no access | ff, 1.32 V, 125 C | 12.1 uA | schematic, extracted tile | `make characterise`, commit 1f22c9b |
-| standby current, clock high, no access | fs, 1.08 V, 125 C | 3.37 uA | schematic, extracted tile | `make characterise`, commit 1f22c9b |
+| power at 100 MHz, alternating write and read | tt | 0.240 mW | schematic, extracted tile | CI of 6b48a3c |
+| energy per read | tt | 2.25 pJ | schematic, extracted tile | `make characterise`, commit 047c966 |
+| energy per write | tt | 2.40 pJ | schematic, extracted tile | `make characterise`, commit 047c966 |
+| supply current, clock running, `cs` low | tt | 33.4 uA | schematic, extracted tile | `make characterise`, commit 047c966 |
+| standby current, clock high, no access | tt | 0.278 uA | schematic, extracted tile | CI of 6b48a3c (model bench) |
+| standby current, clock high, no access | ff, 1.32 V, 125 C | 12.1 uA | schematic, extracted tile | `make characterise`, commit 047c966 |
+| standby current, clock high, no access | fs, 1.08 V, 125 C | 3.42 uA | schematic, extracted tile | `make characterise`, commit 047c966 |
 
-The standby figures are averages of the supply current in the last idle cycle of the access deck, with the clock high, from 3 ns after the rising edge to 0.5 ns before the falling one, after writes and reads of word 31, never an operating point. At ss, 125 C the same deck gives 0.597 uA at reltol=1e-3 (`access` bench) and 0.606 uA at 3e-4 (model bench), and at fs, 125 C 3.37 and 3.39 uA, in the CI run of 1463a56. The 16 row assists hold 32 followers off against 16 with the column lines, which adds their leakage. A write now lifts and grounds one line, so it costs 2.47 pJ against 3.58 pJ with the column lines, while the control lines' wire estimates and the extracted wordline load raise a read from 1.99 to 2.28 pJ.
+The standby figures are averages of the supply current in the last idle cycle of the access deck, with the clock high, from 3 ns after the rising edge to 0.5 ns before the falling one, after writes and reads of word 31, never an operating point. At ss, 125 C the same deck gives 0.661 uA at reltol=1e-3 (`access` bench, CI run of 6b48a3c) and 0.648 uA at 3e-4 (model bench, same run). The 16 row assists hold 32 followers off against 16 with the column lines, which adds their leakage. A write now lifts and grounds one line, so it costs 2.40 pJ against 3.58 pJ with the column lines, while the control lines' wire estimates and the extracted wordline load raise a read from 1.99 to 2.25 pJ.
 
 ## Strike campaigns
 
@@ -244,19 +244,31 @@ All figures in this section come from the model (`make campaigns` at commit d072
 - a strike upsets a bit when its charge reaches the struck node's critical charge in the stored state and in what the cell is doing (hold, half-selected in a selected row, or on a written column), or each node's charge reaches the pair's critical charge;
 - an input that moves within the setup before or the hold after a rising edge that starts an access makes that access's word unknown, with the input-window bench's setup and hold at the corner.
 
-The parameters come from block runs at each corner by the model bench (CI run of 1463a56, schematic). The read-path deck carries the control lines' wire estimates of the macro; without them the model read 3.6% fast at tt (scratch run).
+The parameters come from block runs at each corner by the model bench (CI run of 6b48a3c, schematic; `model/params/` holds the same figures from `make model-params`). The read-path deck carries the control lines' wire estimates of the macro; without them the model read 3.6% fast at tt (scratch run).
 
 | Parameter | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| t_se, clk to sense enable (ns) | 0.772 | 1.226 | 0.525 | 0.867 | 1.043 |
+| t_se, clk to sense enable (ns) | 0.775 | 1.230 | 0.526 | 0.871 | 1.047 |
 | t_sa, sense enable to sense amplifier output (ns) | 0.149 | 0.246 | 0.094 | 0.203 | 0.185 |
-| t_out, sense amplifier output to `dout` (ns) | 0.068 | 0.109 | 0.045 | 0.086 | 0.088 |
-| t_wl, clk to far-end wordline (ns) | 0.512 | 0.811 | 0.344 | 0.645 | 0.661 |
+| t_out, sense amplifier output to `dout` (ns) | 0.068 | 0.110 | 0.045 | 0.086 | 0.088 |
+| t_wl, clk to far-end wordline (ns) | 0.515 | 0.815 | 0.346 | 0.648 | 0.666 |
 | C_bl, bitline capacitance (fF) | 29.8 | 30.4 | 29.4 | 30.0 | 30.2 |
 | I_read, cell read current (uA) | 109.3 | 58.5 | 179.7 | 68.2 | 81.3 |
-| slack, t_se - t_wl - C_bl ΔV_s / I_read (ns) | 0.227 | 0.353 | 0.161 | 0.169 | 0.337 |
-| model read access (ns) | 0.989 | 1.581 | 0.664 | 1.156 | 1.316 |
-| error against the transistors (%) | 0.45 | 0.59 | 0.47 | 0.34 | 0.70 |
+| ΔV_s, amplifier offset, mean plus 4 sigma of 50 samples (mV) | 53.8 | 50.0 | 60.3 | 46.9 | 57.3 |
+| slack, t_se - t_wl - C_bl ΔV_s / I_read (ns) | 0.246 | 0.389 | 0.171 | 0.202 | 0.360 |
+| setup, hold at the corner's own temperature (ns) | 0.164, 0.031 | 0.271, 0.054 | 0.117, 0.030 | 0.200, 0.040 | 0.236, 0.047 |
+| model read access (ns) | 0.992 | 1.586 | 0.665 | 1.160 | 1.321 |
+| error against the transistors (%) | 0.57 | 0.63 | 0.69 | 0.25 | 0.62 |
+
+The model's read-failure rule was checked against a failing read on transistors (`failpoint` bench, same CI run). Sense enable, driven through a kit buffer, was moved earlier until the far-end cell's read of 1 failed, with the amplifier's offset of mean plus 4 sigma set against the read by a source at its input. The model, with the same run's t_wl, C_bl, I_read and ΔV_s, was moved the same way in Icarus:
+
+| Corner | ΔV_s (mV) | transistors fail below (ns) | model fails below (ns) | error (%) |
+|---|---|---|---|---|
+| tt, 27 C | 53.8 | 0.510 | 0.529 | 3.71 |
+| ss, -40 C | 46.1 | 0.801 | 0.836 | 4.45 |
+| ss, 125 C | 50.0 | 0.807 | 0.839 | 3.99 |
+
+The model puts the failing point 19 to 36 ps later than the transistors do, on the safe side. On transistors the amplifier keeps taking in split after its enable rises, so at the failing point the split at sense enable's 50% is only 0 to 1 mV. The offset samples use the seeds of the `saoffset` rows, and at tt they equal that bench's 50 offsets (mean 0.34 mV, sigma 13.36 mV).
 
 The transistors' read access is the macro's access deck with the extracted tile, at reltol=3e-4. With the column lines, the function decks' reltol=1e-3 read 1.2% slower at tt (0.986 against 0.974 ns, scratch run of the bench's access deck, 2026-12-24); with the seven-stage delayed clock before commit 0da3dc3 it was 3.2%, all of it in the sense enable delay (`doc/design_notes.md`). The planted fault `tests/faults/sense_tail_length.patch`, a sense amplifier tail drawn 1.3 um long for 0.13 um, moves the model's t_sa at tt from 0.141 to 0.322 ns and t_se from 0.760 to 0.837 ns, through the tail's larger gate on sense enable (scratch `signoff sim` of the model bench at tt on a patched copy of commit 1970c71), and the `sense_resolve` row catches it at ss.
 
@@ -279,7 +291,7 @@ The transistors' read access is the macro's access deck with the extracted tile,
 
 The macro-facing outputs come from falling-edge registers, so they move half a cycle from either rising edge, far outside the macro's 1.0 ns setup and 0.3 ns hold. Rising-edge registers would move them 0.12 to 0.2 ns after the edge at the fast corner, inside the datasheet's hold window, though outside the measured hold of at most 0.059 ns. A read is compared at the next rising edge, 10 ns after it starts, against a read access of at most 5 ns. A word with unknown bits counts as a failure.
 
-The controller went through OpenROAD-flow-scripts on ihp-sg13g2 at 100 MHz in the same CI run (`python3 -m lazel.flow`, `flow/config.mk`, `flow/lazel_bist.sdc`): no routing violation, and a worst slack of SLACK_SLOW ns at the slow corner and SLACK_FAST ns at the fast corner, with the 5% derate. Its macro-facing outputs carry output delays of 0.272 ns (the largest setup, ss, 125 C) and -0.060 ns (minus the largest hold, sf, 125 C), and `mem_dout` input delays from 0.676 ns (the fastest read, ff, -40 C) to 1.617 ns (the slowest, ss, 125 C), all from `make characterise` through `make constraints` (`flow/lazel_bist_macro.sdc`). With the old constraints, which said `mem_dout` moves no earlier than 1.0 ns, the `mem_dout` hold slack of a scratch run was about 0.35 ns larger than it is now. The platform gives one set of parasitics, so both corners are timed with the same extracted SPEF, as the flow prints. Around the model, the testbench saw the controller report stuck bits, coupled pairs of words and single-bit coupling faults (a write that changes bit 2 of word 6 inverts bit 5 of word 25, and bit 0 of word 27 inverts bit 6 of word 11) at the addresses that its reference memory worked out, and report a failure when the controller's outputs were moved inside the model's setup or hold window. It counted no failure of its own checks, and no controller output was unknown after reset.
+The controller went through OpenROAD-flow-scripts on ihp-sg13g2 at 100 MHz in the same CI run (`python3 -m lazel.flow`, `flow/config.mk`, `flow/lazel_bist.sdc`): no routing violation, and a worst slack of 0.420 ns at the slow corner and 0.178 ns at the fast corner, with the 5% derate. Its macro-facing outputs carry output delays of 0.272 ns (the largest setup, ss, 125 C) and -0.060 ns (minus the largest hold, sf, 125 C), and `mem_dout` input delays from 0.676 ns (the fastest read, ff, -40 C) to 1.617 ns (the slowest, ss, 125 C), all from `make characterise` through `make constraints` (`flow/lazel_bist_macro.sdc`). With the old constraints, which said `mem_dout` moves no earlier than 1.0 ns, the `mem_dout` hold slack of a scratch run was about 0.35 ns larger than it is now. The platform gives one set of parasitics, so both corners are timed with the same extracted SPEF, as the flow prints. Around the model, the testbench saw the controller report stuck bits, coupled pairs of words and single-bit coupling faults (a write that changes bit 2 of word 6 inverts bit 5 of word 25, and bit 0 of word 27 inverts bit 6 of word 11) at the addresses that its reference memory worked out, and report a failure when the controller's outputs were moved inside the model's setup or hold window. It counted no failure of its own checks, and no controller output was unknown after reset.
 
 ## Layout
 
@@ -289,7 +301,8 @@ The controller went through OpenROAD-flow-scripts on ihp-sg13g2 at 100 MHz in th
 
 ## Runs
 
-- CI: `.ci/run` on a clean clone of commit 1463a56, 8 cores, both configurations SIGNOFF PASS. Every row above without another run named comes from it.
-- `make characterise` at commit 1f22c9b: energy per access, and access figures at ff and fs, 125 C (`doc/characterisation.csv`, `doc/energy.md`).
-- `make campaigns` at commit e583e1b (`doc/campaigns.md`), with the parameters in `model/params/` from `make model-params` on the sources of commit 0da3dc3, before the row lines. Those campaigns strike cells in hold only, whose critical charges the row lines left the same within 0.1 fC (CI run of 1463a56), and they were not run again; the model's timing terms in `model/params/` are those of the column lines.
+- CI: `.ci/run` on a clean clone of commit 6b48a3c, 8 cores, both configurations SIGNOFF PASS. Every row above without another run named comes from it.
+- `make characterise` at commit 047c966, whose circuits and benches are those of 6b48a3c: energy per access, read access at ff and ss at both ends and fs, 125 C, and the input window at every corner and both ends (`doc/characterisation.csv`, `doc/energy.md`). The window figures equal the CI run's.
+- `make model-params` on the sources of commit 047c966, committed in 6b48a3c (`model/params/`), and `make campaigns` at commit d072fc5 on those parameters (`doc/campaigns.md`).
+- `make constraints` from that characterisation (`flow/lazel_bist_macro.sdc`), used by the flow of the CI run.
 - The plots are drawn by `doc/plot_datasheet.py` (`make plots RUN=...`), `model/campaigns.py` and `doc/plot_tile_layout.py`.
