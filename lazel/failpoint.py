@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from .macro import RunError
-from .model import BENCHES, ModelError, block_text, icarus, params_text
-from .qcrit import InputError, read_inputs
+from .model import BENCHES, ModelError, block_text, icarus, params_text, printed
+from .qcrit import InputError, kit_cells, read_inputs
 from .search import SearchError, bisect
 from .session import NgspiceError, Session, collect
 
@@ -90,14 +90,7 @@ def stdcell_subset(stdcells, names, path):
 
     Parsing the whole library took about 0.15 s of every load, a third of the offset search's load time.
     """
-    text = Path(stdcells).read_text()
-    kept = []
-    for name in names:
-        found = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
-        if not found:
-            raise InputError(f"the kit's standard cells hold no {name}")
-        kept.append(found.group(0))
-    Path(path).write_text("\n".join(kept) + "\n")
+    Path(path).write_text(kit_cells(stdcells, {name.lower() for name in names}))
     return Path(path)
 
 
@@ -376,12 +369,10 @@ def fail_point(read, model_split_ns):
 
 # MODEL
 def model_fails(output):
-    values = {}
-    for name in ("model_read_fail", "model_timing_violations"):
-        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", output)
-        if len(found) != 1 or not re.fullmatch(r"\d+", found[0]):
-            raise ModelError(f"the model harness printed {name} as {found}")
-        values[name] = int(found[0])
+    values = printed(output, ("model_read_fail", "model_timing_violations"), "the model harness")
+    for name, value in values.items():
+        if value < 0 or value != int(value):
+            raise ModelError(f"the model harness printed {name} = {value:g}")
     if values["model_timing_violations"]:
         raise ModelError(f"the model harness made {values['model_timing_violations']} setup or hold violations")
     return values["model_read_fail"] != 0

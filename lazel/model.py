@@ -191,19 +191,26 @@ def side_bench(environment, folder, module, arguments=()):
     return result.stdout
 
 
-def bench_figures(output, names, bench, bounds):
+def printed(output, names, source):
+    """Figures printed once each as 'name = value' lines."""
     found = {}
     for name in names:
-        values = re.findall(rf"(?m)^{name} = (\S+)$", output)
+        values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", output)
         if len(values) != 1:
-            raise ModelError(f"the {bench} bench printed {name} {len(values)} times, not once")
+            raise ModelError(f"{source} printed {name} {len(values)} times, not once")
         try:
             found[name] = float(values[0])
         except ValueError:
-            raise ModelError(f"the {bench} bench printed {name} = {values[0]!r}") from None
-        low, high = bounds
-        if not low < found[name] < high:
-            raise ModelError(f"the {bench} bench gave {name} of {found[name]:g}")
+            raise ModelError(f"{source} printed {name} = {values[0]!r}") from None
+    return found
+
+
+def bench_figures(output, names, bench, bounds):
+    found = printed(output, names, f"the {bench} bench")
+    low, high = bounds
+    for name, value in found.items():
+        if not low < value < high:
+            raise ModelError(f"the {bench} bench gave {name} of {value:g}")
     return found
 
 
@@ -242,15 +249,7 @@ def model_read(folder, params, simulate_model=None):
     if simulate_model is None:
         simulate_model = icarus
     output = simulate_model(folder, params)
-    values = {}
-    for name in ("model_read_ns", "model_read_fail", "model_timing_violations"):
-        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", output)
-        if len(found) != 1:
-            raise ModelError(f"the model harness printed {name} {len(found)} times, not once")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise ModelError(f"the model harness printed {name} = {found[0]!r}") from None
+    values = printed(output, ("model_read_ns", "model_read_fail", "model_timing_violations"), "the model harness")
     if values["model_read_fail"] != 0:
         raise ModelError("the model's read of word 31 failed")
     if values["model_timing_violations"] != 0:

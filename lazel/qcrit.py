@@ -69,6 +69,23 @@ def stdcell_netlist(header_text):
     return stdcells
 
 
+def kit_cells(stdcells, names):
+    """The kit's own netlists of the named standard cells, in place of its whole library.
+
+    Every load or reset of a deck re-reads what it includes, and the library's 55,000 lines cost about
+    1 s of each run of the window bench.
+    """
+    text = Path(stdcells).read_text()
+    found = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)\s.*?^\.ends\b[^\n]*", text):
+        if match[1].lower() in names:
+            found[match[1].lower()] = match[0]
+    missing = sorted(set(names) - set(found))
+    if missing:
+        raise InputError(f"the kit's cell netlist {stdcells} defines no {', '.join(missing)}")
+    return "\n".join(found[name] for name in sorted(found)) + "\n"
+
+
 def read_inputs(environment, cells=CELLS):
     header = input_file(environment, "SIGNOFF_HEADER")
     netlist = input_file(environment, "SIGNOFF_NETLIST")

@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from .model import block_text
-from .qcrit import InputError, check_temperature, read_inputs
+from .qcrit import InputError, check_temperature, kit_cells, read_inputs
 from .search import SearchError, bisection
 from .session import NgspiceError, Session, collect
 
@@ -89,13 +89,6 @@ def first_crossing(waves, net, level, rising, after=0.0):
     return found[0]
 
 
-def last_crossing(waves, net, level):
-    """The last time net crosses level in either direction, or None if it never does."""
-    times, volts = waves["time"], waves[f"v({net})"]
-    found = crossings(times, volts, level, True) + crossings(times, volts, level, False)
-    return max(found) if found else None
-
-
 # CRITERIA
 def rise_delay(waves, net, vdd, clock):
     """Delay from the clock pin to net's last rise through vdd/2, which must then stay above 90% of vdd."""
@@ -115,6 +108,16 @@ def write_start(waves, vdd):
     return first_crossing(waves, "wen", 0.1 * vdd, True, after=EDGE)
 
 
+def held_while_writing(waves, vdd, high, low, low_band):
+    """high stays within SETTLED of vdd and low within low_band of ground while the write drivers are on."""
+    during = waves["time"] >= write_start(waves, vdd)
+    lowest = waves[f"v({high})"][during].min()
+    highest = waves[f"v({low})"][during].max()
+    if lowest < (1 - SETTLED) * vdd or highest > low_band * vdd:
+        return False, f"{high} falls to {lowest:.3f} V or {low} reaches {highest:.3f} V while wen is on"
+    return True, ""
+
+
 def judge_address(waves, vdd, clock, reference):
     """The right row's wordline rises in time, the wrong row's stays off, and only the right column's
     write select is on while the write drivers are."""
@@ -126,22 +129,12 @@ def judge_address(waves, vdd, clock, reference):
         return False, reason
     if delay > (1 + PUSH_OUT) * reference:
         return False, f"wl15 rises {delay * 1e9:.3f} ns after clk, against {reference * 1e9:.3f} ns settled"
-    during = waves["time"] >= write_start(waves, vdd)
-    selected = waves["v(ws1)"][during].min()
-    unselected = waves["v(ws0)"][during].max()
-    if selected < (1 - SETTLED) * vdd or unselected > QUIET * vdd:
-        return False, f"ws1 falls to {selected:.3f} V or ws0 reaches {unselected:.3f} V while wen is on"
-    return True, ""
+    return held_while_writing(waves, vdd, "ws1", "ws0", QUIET)
 
 
 def judge_data(waves, vdd):
     """Bit 7 holds 1 within the settling band from the write enable's rise to the end of the run."""
-    during = waves["time"] >= write_start(waves, vdd)
-    high = waves["v(d7)"][during].min()
-    low = waves["v(d7b)"][during].max()
-    if high < (1 - SETTLED) * vdd or low > SETTLED * vdd:
-        return False, f"the latched bit spans {high:.3f} V (d7) and {low:.3f} V (d7b) while wen is on"
-    return True, ""
+    return held_while_writing(waves, vdd, "d7", "d7b", SETTLED)
 
 
 def pin_window(waves, lane, mode, vdd, clock):
@@ -156,22 +149,6 @@ def points(trial, vdd):
     start, end = (0.0, vdd) if trial.mode == 0 else (vdd, 0.0)
     move = trial.move
     return f"0 {start:g} {move - RAMP / 2:.6g} {start:g} {move + RAMP / 2:.6g} {end:g}"
-
-
-def kit_cells(stdcells, names):
-    """The kit's own netlists of the named cells, in place of its whole library.
-
-    Every run re-reads the deck, and the library's 55,000 lines took about 1 s of each 3 s run.
-    """
-    found = {}
-    text = Path(stdcells).read_text()
-    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)\b.*?^\.ends\b[^\n]*", text):
-        if match[1].lower() in names:
-            found[match[1].lower()] = match[0]
-    missing = sorted(set(names) - set(found))
-    if missing:
-        raise WindowError(f"the kit's cell netlist {stdcells} defines no {', '.join(missing)}")
-    return "\n".join(found[name] for name in sorted(found))
 
 
 def compose(inputs):

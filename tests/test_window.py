@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from lazel import window
+from lazel.qcrit import InputError, kit_cells
 from lazel.window import (EDGE, RANGES, RESOLUTION, Trial, Verdict, WindowError, crossings, figures, judge_address,
-                          judge_data, kit_cells, pin_window, points, rise_delay, search, threshold)
+                          judge_data, pin_window, points, rise_delay, search, threshold)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.2
@@ -100,7 +101,7 @@ def test_latched_bit_that_moves_while_the_drivers_are_on_fails():
     waves = good_waves()
     waves["v(d7)"] = VDD - 0.3 * ramp(2.5e-9, 100e-12)
     passed, reason = judge_data(waves, VDD)
-    assert not passed and "d7" in reason
+    assert not passed and "d7 falls" in reason
     waves = good_waves()
     waves["v(d7)"] = ramp(1.5e-9, 100e-12)  # settles before wen
     assert judge_data(waves, VDD)[0]
@@ -217,7 +218,7 @@ def test_kit_cells_come_from_the_kit_netlist():
     text = kit_cells(CASES / "window_stdcells.spice", {"sg13g2_buf_2"})
     assert text.startswith(".subckt sg13g2_buf_2 X A VDD VSS") and text.rstrip().endswith(".ends")
     assert "sg13g2_buf_4" not in text
-    with pytest.raises(WindowError, match="defines no sg13g2_buf_8"):
+    with pytest.raises(InputError, match="defines no sg13g2_buf_8"):
         kit_cells(CASES / "window_stdcells.spice", {"sg13g2_buf_2", "sg13g2_buf_8"})
 
 

@@ -273,3 +273,7 @@ A half-selected 6T cell, struck with the write deck's timing in a one-off run, u
 ## CI with the input window and the failing point
 
 The CI run of 6b48a3c passed both configurations in 59.2 minutes of wall time and took 340.0 core-minutes (338.4 user, 1.6 system). The ten checkerboard runs took 17.4 minutes each against 15.3 in the run of 1463a56 with the same decks, so the host ran slower again, and `make campaigns` shared it for the first ten minutes. The model bench grew from 20.0 to 43.7 core-minutes, because at each corner it now runs the input window (about 40 s), the amplifier's offset over the 50 seeds of the `saoffset` rows (about 75 s) and the searches of the half-selected and written-column cells with PB (about 100 s), each for a term of the model at that corner. The two new benches took 15.2 core-minutes against the 10 allowed them: the window 8.1 and the failing point 7.1, after the savings written in their own notes. The wall time is within 0.8 minutes of the bound of 60, so the next bench must come with a saving. The cheapest ones left are the written-column pair searches in the model bench, which came out within 0.5 fC of the hold charges at tt and ss, and a read search in the failing-point bench that interpolates in place of bisecting.
+
+## Controller bench's window cases outside the measured window
+
+With the model's parameters regenerated, the controller bench failed five of its checks: its cases moved the controller's outputs to 0.5 ns before and 0.1 ns after the edge, inside the typed 1.0 ns setup and 0.3 ns hold, but outside the measured 0.164 ns setup and 0.031 ns hold at tt, so the model took both accesses. The cases now place the outputs at half the model's own setup before the edge and half its hold after it, read from the model instance, and the bench checks that the window is not empty.
