@@ -144,7 +144,7 @@ All in fC, schematic, from the `qcrit` bench of the same CI run. The search stri
 
 ### During a write
 
-A write releases only the written word's line. The same bench strikes the two cells that the write leaves unwritten while that line is released: the half-selected cell of the written row (wordline high for 4 ns, bitlines precharged and then floating, its own line grounded, the row's other line released for 2 ns) and a cell of another row on the written column (wordline low, its bitline driven low through the mux's write device). Every storage node is struck in both states, 0.5 ns into the release, and judged 5 ns later. The half-selected cell is symmetric, so its state 0 takes state 1's charges with Q and QB, and P and PB, swapped.
+A write releases only the written word's line. The cells of the written word are not struck, since a strike there belongs to the write, and a cell of another row on a read column (one bitline down by up to 0.63 V, access devices off) is not struck on its own; the written column's cell, with its bitline at ground, is the nearest state struck. The same bench strikes the two cells that the write leaves unwritten while that line is released: the half-selected cell of the written row (wordline high for 4 ns, bitlines precharged and then floating, its own line grounded, the row's other line released for 2 ns) and a cell of another row on the written column (wordline low, its bitline driven low through the mux's write device). Every storage node is struck in both states, 0.5 ns into the release, and judged 5 ns later. The half-selected cell is symmetric, so its state 0 takes state 1's charges with Q and QB, and P and PB, swapped.
 
 ![Critical charge of the unwritten cells during a write](qcrit_write.png)
 
