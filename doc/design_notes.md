@@ -277,3 +277,5 @@ The CI run of 6b48a3c passed both configurations in 59.2 minutes of wall time an
 ## Controller bench's window cases outside the measured window
 
 With the model's parameters regenerated, the controller bench failed five of its checks: its cases moved the controller's outputs to 0.5 ns before and 0.1 ns after the edge, inside the typed 1.0 ns setup and 0.3 ns hold, but outside the measured 0.164 ns setup and 0.031 ns hold at tt, so the model took both accesses. The cases now place the outputs at half the model's own setup before the edge and half its hold after it, read from the model instance, and the bench checks that the window is not empty.
+
+The CI run of b5fd56c, alone on the host, took 55.0 minutes of wall time and 315.9 core-minutes with every figure the same as in the run of 6b48a3c: checkerboard runs of 16.1 minutes each, the model bench 38.5 core-minutes, and the two new benches 13.2 (window 6.4, failing point 6.8) against their 10.
