@@ -1,6 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 JOBS ?= $(shell nproc)
 KLAYOUT ?= klayout
 
@@ -11,7 +12,7 @@ ACCESS_RUNS := characterise-access-ff characterise-access-fs characterise-access
 WINDOW_RUNS := $(foreach corner,tt ss ff sf fs,characterise-window-$(corner)-m40 characterise-window-$(corner)-125)
 
 .PHONY: all decks layout test check signoff published crossings campaigns model-params bist flow constraints \
-	characterise characterise-config characterise-energy-tt $(ACCESS_RUNS) $(WINDOW_RUNS) plots clean
+	characterise characterise-config characterise-energy-tt $(ACCESS_RUNS) $(WINDOW_RUNS) plots clean $(SIGNOFF_RUNS)
 
 all: decks layout
 	$(SIGNOFF) sim signoff/lazel.toml checkerboard --corner tt --out build/signoff/main-checkerboard -j $(JOBS)
@@ -23,12 +24,16 @@ decks:
 layout:
 	mkdir -p build/layout
 	$(KLAYOUT) -zz -r layout/lazel_layout.py -rd out=build/layout
+	$(KLAYOUT) -zz -r layout/column_slice.py -rd out=build/layout
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
-	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS); done
+# The configurations can run side by side (make -j); each runs up to JOBS simulations at once.
+signoff: $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%: layout
+	$(SIGNOFF) run signoff/$*.toml -j $(JOBS)
 
 check: test signoff
 

@@ -49,18 +49,14 @@ xrows arow1 arow1b arow2 arow2b arow3 arow3b arow4 arow4b wlen
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 chold hold 0 15f      $ 15 latch gates
 cholb holdb 0 15f
-csae sae 0 40f        $ eight sense amplifiers
+csae sae 0 62f        $ eight sense amplifiers
 crel0 rel0 0 60f      $ the release gates of the 13 assists not drawn below
 crel1 rel1 0 60f
 
 * CONTROL LINE WIRE ESTIMATES, AS IN THE MACRO
-cw_pc_n pc_n 0 26f
+* The drawn precharge, mux and driver leaves of all eight slices carry their share of pc_n, wen and the
+* selects; sae's wire and gates stand for the amplifiers that are not here.
 cw_sae sae 0 26f
-cw_wen wen 0 26f
-cw_rs0_n rs0_n 0 26f
-cw_rs1_n rs1_n 0 26f
-cw_ws0 ws0 0 26f
-cw_ws1 ws1 0 26f
 cw_rel0 rel0 0 26f
 cw_rel1 rel1 0 26f
 cw_hold hold 0 26f
@@ -70,42 +66,42 @@ cw_wlen wlen 0 26f
 * COLUMN PERIPHERY, EVERY BIT
 xpre0 bl0 blb0 bl1 blb1 pc_n vdd 0 precharge
 xmux0 bl0 blb0 bl1 blb1 rs0_n rs1_n ws0 ws1 dl0 dlb0 wd0 wdb0 vdd 0 column_mux
-xwd0 din dinb wen wd0 wdb0 vdd 0 write_driver
+xwd0 din dinb wen wd0 wdb0 dl0 dlb0 vdd 0 write_driver
 cdl0 dl0 0 5f          $ sense amplifier input
 cdlb0 dlb0 0 5f
 xpre1 bl2 blb2 bl3 blb3 pc_n vdd 0 precharge
 xmux1 bl2 blb2 bl3 blb3 rs0_n rs1_n ws0 ws1 dl1 dlb1 wd1 wdb1 vdd 0 column_mux
-xwd1 din dinb wen wd1 wdb1 vdd 0 write_driver
+xwd1 din dinb wen wd1 wdb1 dl1 dlb1 vdd 0 write_driver
 cdl1 dl1 0 5f
 cdlb1 dlb1 0 5f
 xpre2 bl4 blb4 bl5 blb5 pc_n vdd 0 precharge
 xmux2 bl4 blb4 bl5 blb5 rs0_n rs1_n ws0 ws1 dl2 dlb2 wd2 wdb2 vdd 0 column_mux
-xwd2 din dinb wen wd2 wdb2 vdd 0 write_driver
+xwd2 din dinb wen wd2 wdb2 dl2 dlb2 vdd 0 write_driver
 cdl2 dl2 0 5f
 cdlb2 dlb2 0 5f
 xpre3 bl6 blb6 bl7 blb7 pc_n vdd 0 precharge
 xmux3 bl6 blb6 bl7 blb7 rs0_n rs1_n ws0 ws1 dl3 dlb3 wd3 wdb3 vdd 0 column_mux
-xwd3 din dinb wen wd3 wdb3 vdd 0 write_driver
+xwd3 din dinb wen wd3 wdb3 dl3 dlb3 vdd 0 write_driver
 cdl3 dl3 0 5f
 cdlb3 dlb3 0 5f
 xpre4 bl8 blb8 bl9 blb9 pc_n vdd 0 precharge
 xmux4 bl8 blb8 bl9 blb9 rs0_n rs1_n ws0 ws1 dl4 dlb4 wd4 wdb4 vdd 0 column_mux
-xwd4 din dinb wen wd4 wdb4 vdd 0 write_driver
+xwd4 din dinb wen wd4 wdb4 dl4 dlb4 vdd 0 write_driver
 cdl4 dl4 0 5f
 cdlb4 dlb4 0 5f
 xpre5 bl10 blb10 bl11 blb11 pc_n vdd 0 precharge
 xmux5 bl10 blb10 bl11 blb11 rs0_n rs1_n ws0 ws1 dl5 dlb5 wd5 wdb5 vdd 0 column_mux
-xwd5 din dinb wen wd5 wdb5 vdd 0 write_driver
+xwd5 din dinb wen wd5 wdb5 dl5 dlb5 vdd 0 write_driver
 cdl5 dl5 0 5f
 cdlb5 dlb5 0 5f
 xpre6 bl12 blb12 bl13 blb13 pc_n vdd 0 precharge
 xmux6 bl12 blb12 bl13 blb13 rs0_n rs1_n ws0 ws1 dl6 dlb6 wd6 wdb6 vdd 0 column_mux
-xwd6 din dinb wen wd6 wdb6 vdd 0 write_driver
+xwd6 din dinb wen wd6 wdb6 dl6 dlb6 vdd 0 write_driver
 cdl6 dl6 0 5f
 cdlb6 dlb6 0 5f
 xpre7 bl14 blb14 bl15 blb15 pc_n vdd 0 precharge
 xmux7 bl14 blb14 bl15 blb15 rs0_n rs1_n ws0 ws1 dl7 dlb7 wd7 wdb7 vdd 0 column_mux
-xwd7 din dinb wen wd7 wdb7 vdd 0 write_driver
+xwd7 din dinb wen wd7 wdb7 dl7 dlb7 vdd 0 write_driver
 cdl7 dl7 0 5f
 cdlb7 dlb7 0 5f
 

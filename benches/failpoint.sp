@@ -44,10 +44,10 @@ xld7 low hold holdb din dinb vdd 0 input_latch
 
 * SENSE ENABLE
 * The eight amplifiers take their enable from a kit buffer whose input rises at {sense}, in place of
-* timing_control's sae, which keeps its wire load. The buffer matches the drive of sae's own inverter.
+* timing_control's sae, which keeps its wire load. The buffer matches the drive of sae's own inverter,
+* and the drawn amplifiers carry the line's wire.
 vsense sense_s 0 pwl(0 0 {sense} 0 {sense + 50p} {vdd})
 xbsense sense sense_s vdrv 0 sg13g2_buf_4
-cw_sense sense 0 26f
 
 * CONTROL AND DECODE
 xtiming clk csq weq weqb a0 a0b hold holdb pc_n wlen sae wen rs0_n rs1_n ws0 ws1 rel0 rel1 vdd 0 timing_control
@@ -55,13 +55,9 @@ xrows arow1 arow1b arow2 arow2b arow3 arow3b arow4 arow4b wlen
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 
 * CONTROL LINE WIRE ESTIMATES, AS IN THE MACRO
-cw_pc_n pc_n 0 26f
+* The drawn leaves of all eight slices carry their share of pc_n, wen and the selects; sae, which
+* drives no amplifier here, keeps its wire.
 cw_sae sae 0 26f
-cw_wen wen 0 26f
-cw_rs0_n rs0_n 0 26f
-cw_rs1_n rs1_n 0 26f
-cw_ws0 ws0 0 26f
-cw_ws1 ws1 0 26f
 cw_rel0 rel0 0 26f
 cw_rel1 rel1 0 26f
 cw_hold hold 0 26f
@@ -74,7 +70,7 @@ cw_wlen wlen 0 26f
 * input-referred offset.
 xpre7 bl14 blb14 bl15 blb15 pc_n vdd 0 precharge
 xmux7 bl14 blb14 bl15 blb15 rs0_n rs1_n ws0 ws1 dl7 dlb7 wd7 wdb7 vdd 0 column_mux
-xwd7 din dinb wen wd7 wdb7 vdd 0 write_driver
+xwd7 din dinb wen wd7 wdb7 dl7 dlb7 vdd 0 write_driver
 vshift dl7 dl7_in dc {offset}
 xsa7 dl7_in dlb7 sense so7 sob7 vdd 0 sense_amp
 xout7 so7 sob7 dout7 vdd 0 output_latch
@@ -85,25 +81,25 @@ cload7 dout7 0 5f
 * Their columns are lumped: 15 fF of wire and 16 access junctions on each bitline.
 xpre0 bl0 blb0 bl1 blb1 pc_n vdd 0 precharge
 xmux0 bl0 blb0 bl1 blb1 rs0_n rs1_n ws0 ws1 dl0 dlb0 wd0 wdb0 vdd 0 column_mux
-xwd0 din dinb wen wd0 wdb0 vdd 0 write_driver
+xwd0 din dinb wen wd0 wdb0 dl0 dlb0 vdd 0 write_driver
 xpre1 bl2 blb2 bl3 blb3 pc_n vdd 0 precharge
 xmux1 bl2 blb2 bl3 blb3 rs0_n rs1_n ws0 ws1 dl1 dlb1 wd1 wdb1 vdd 0 column_mux
-xwd1 din dinb wen wd1 wdb1 vdd 0 write_driver
+xwd1 din dinb wen wd1 wdb1 dl1 dlb1 vdd 0 write_driver
 xpre2 bl4 blb4 bl5 blb5 pc_n vdd 0 precharge
 xmux2 bl4 blb4 bl5 blb5 rs0_n rs1_n ws0 ws1 dl2 dlb2 wd2 wdb2 vdd 0 column_mux
-xwd2 din dinb wen wd2 wdb2 vdd 0 write_driver
+xwd2 din dinb wen wd2 wdb2 dl2 dlb2 vdd 0 write_driver
 xpre3 bl6 blb6 bl7 blb7 pc_n vdd 0 precharge
 xmux3 bl6 blb6 bl7 blb7 rs0_n rs1_n ws0 ws1 dl3 dlb3 wd3 wdb3 vdd 0 column_mux
-xwd3 din dinb wen wd3 wdb3 vdd 0 write_driver
+xwd3 din dinb wen wd3 wdb3 dl3 dlb3 vdd 0 write_driver
 xpre4 bl8 blb8 bl9 blb9 pc_n vdd 0 precharge
 xmux4 bl8 blb8 bl9 blb9 rs0_n rs1_n ws0 ws1 dl4 dlb4 wd4 wdb4 vdd 0 column_mux
-xwd4 din dinb wen wd4 wdb4 vdd 0 write_driver
+xwd4 din dinb wen wd4 wdb4 dl4 dlb4 vdd 0 write_driver
 xpre5 bl10 blb10 bl11 blb11 pc_n vdd 0 precharge
 xmux5 bl10 blb10 bl11 blb11 rs0_n rs1_n ws0 ws1 dl5 dlb5 wd5 wdb5 vdd 0 column_mux
-xwd5 din dinb wen wd5 wdb5 vdd 0 write_driver
+xwd5 din dinb wen wd5 wdb5 dl5 dlb5 vdd 0 write_driver
 xpre6 bl12 blb12 bl13 blb13 pc_n vdd 0 precharge
 xmux6 bl12 blb12 bl13 blb13 rs0_n rs1_n ws0 ws1 dl6 dlb6 wd6 wdb6 vdd 0 column_mux
-xwd6 din dinb wen wd6 wdb6 vdd 0 write_driver
+xwd6 din dinb wen wd6 wdb6 dl6 dlb6 vdd 0 write_driver
 cbl0 bl0 0 30f
 cblb0 blb0 0 30f
 cbl1 bl1 0 30f

@@ -26,7 +26,7 @@ xbwen wen low_s vdrv 0 sg13g2_buf_2
 * COLUMN PERIPHERY OF BIT 7
 xpre7 bl14 blb14 bl15 blb15 pc_n vdd 0 precharge
 xmux7 bl14 blb14 bl15 blb15 rs0_n rs1_n ws ws dl7 dlb7 wd7 wdb7 vdd 0 column_mux
-xwd7 low_s high_s wen wd7 wdb7 vdd 0 write_driver
+xwd7 low_s high_s wen wd7 wdb7 dl7 dlb7 vdd 0 write_driver
 xsa7 dl7 dlb7 sae so7 sob7 vdd 0 sense_amp
 cbl14 bl14 0 30f
 cblb14 blb14 0 30f

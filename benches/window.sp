@@ -68,7 +68,7 @@ cw_wlen wlen 0 26f
 * GATE LOADS OF THE COLUMN PERIPHERY
 * One device a line, as wide as the gates that the line drives in the macro, in place of the blocks.
 xgpc vdd pc_n vdd vdd sg13_lv_pmos w=40u l=0.13u as=0 ad=0 ps=0 pd=0  $ eight precharge blocks
-xgsan 0 sae 0 0 sg13_lv_nmos w=16u l=0.13u as=0 ad=0 ps=0 pd=0  $ eight amplifier tails
+xgsan 0 sae 0 0 sg13_lv_nmos w=32u l=0.13u as=0 ad=0 ps=0 pd=0  $ eight amplifier tails
 xgsap vdd sae vdd vdd sg13_lv_pmos w=12.8u l=0.13u as=0 ad=0 ps=0 pd=0  $ and their precharge devices
 xgrs0 vdd rs0_n vdd vdd sg13_lv_pmos w=16u l=0.13u as=0 ad=0 ps=0 pd=0  $ sixteen read mux gates
 xgrs1 vdd rs1_n vdd vdd sg13_lv_pmos w=16u l=0.13u as=0 ad=0 ps=0 pd=0
@@ -81,7 +81,7 @@ xgrl1n 0 rel1 0 0 sg13_lv_nmos w=16u l=0.13u as=0 ad=0 ps=0 pd=0
 xgrl1p vdd rel1 vdd vdd sg13_lv_pmos w=32u l=0.13u as=0 ad=0 ps=0 pd=0
 
 * WRITE DRIVER OF BIT 7
-xwd7 d7 d7b wen wd7 wdb7 vdd 0 write_driver
+xwd7 d7 d7b wen wd7 wdb7 vdd vdd vdd 0 write_driver  $ dl and dlb held where the precharge leaves them
 cwd7 wd7 0 20f
 cwdb7 wdb7 0 20f
 

@@ -1,4 +1,5 @@
 import math
+import re
 
 
 def gap(first, second):
@@ -66,3 +67,56 @@ def missing_nets(netlist, names):
     words = {word for line in netlist.lower().splitlines() if line[:1] not in ("*", ".", "+", "")
              for word in line.split()[1:]}
     return [name for name in names if name.lower() not in words]
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_value(text):
+    """A SPICE number such as 1.69e-15, 1.69f or 2.5fF, in base units."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.lower())
+    if not found:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(found[1]) * SCALE.get(found[2] or "", 1.0)
+
+
+def net_capacitance(netlist, nets, cells):
+    """{net: fF}: every capacitor on the net, summed over the named subcircuits of an extracted netlist.
+
+    A net of the same name in two subcircuits is one net of the slice that abuts them (dl in the mux, the
+    driver and the amplifier). Each cell must be in the netlist and each net in at least one of them."""
+    blocks, current = {}, None
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise ValueError("a .subckt line names no subcircuit")
+            current = blocks.setdefault(words[1].lower(), {"ports": {word.lower() for word in words[2:]}, "caps": []})
+        elif keyword == ".ends":
+            current = None
+        elif keyword.startswith("c") and current is not None:
+            if len(words) < 4:
+                raise ValueError(f"a capacitor without two nodes and a value: {line.strip()}")
+            current["caps"].append((words[1].lower(), words[2].lower(), spice_value(words[3])))
+    missing = [cell for cell in cells if cell.lower() not in blocks]
+    if missing:
+        raise ValueError(f"no subcircuit {', '.join(missing)} in the netlist")
+    totals = {}
+    for net in nets:
+        name = net.lower()
+        seen = [cell for cell in cells if any(name in (a, b) for a, b, _ in blocks[cell.lower()]["caps"])]
+        if not seen:
+            raise ValueError(f"no capacitor on {net} in {', '.join(cells)}")
+        totals[net] = 1e15 * sum(value for cell in cells for a, b, value in blocks[cell.lower()]["caps"]
+                                 if name in (a, b) and a != b)
+    return totals
+
+
+def mismatch_pct(first, second):
+    """Difference of two capacitances as a percentage of their mean."""
+    if first <= 0 or second <= 0:
+        raise ValueError(f"capacitances must be positive: {first}, {second}")
+    return 100 * abs(first - second) / ((first + second) / 2)

@@ -418,17 +418,19 @@ def diffusion_spacings(shapes):
     return storage_spacings(pieces, shapes.marks)
 
 
-nwise = write_cells(globals().get("out") or "build/layout")
-print(f"cell_width_um = {W:g}")
-print(f"cell_height_um = {H:g}")
-for pair, value in diffusion_spacings(nwise).items():
-    print(f"{pair}_um = {value:.3f}")
-print(f"vsb_width_um = {row_lines()[0][1]:g}")
+# The column slice script imports this one for the cell frame, so drawing runs only when it is the script.
+if __name__ == "__main__":
+    nwise = write_cells(globals().get("out") or "build/layout")
+    print(f"cell_width_um = {W:g}")
+    print(f"cell_height_um = {H:g}")
+    for pair, value in diffusion_spacings(nwise).items():
+        print(f"{pair}_um = {value:.3f}")
+    print(f"vsb_width_um = {row_lines()[0][1]:g}")
 
-# The geometry bench passes the extracted tile: every labelled storage net must be in it.
-if globals().get("netlist"):
-    with open(globals()["netlist"]) as file:
-        lost = missing_nets(file.read(), [name for *_, name in storage_nets()])
-    if lost:
-        print(f"storage nets missing from the extracted tile: {' '.join(lost[:8])}")
-        sys.exit(1)
+    # The geometry bench passes the extracted tile: every labelled storage net must be in it.
+    if globals().get("netlist"):
+        with open(globals()["netlist"]) as file:
+            lost = missing_nets(file.read(), [name for *_, name in storage_nets()])
+        if lost:
+            print(f"storage nets missing from the extracted tile: {' '.join(lost[:8])}")
+            sys.exit(1)

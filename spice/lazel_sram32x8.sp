@@ -64,53 +64,47 @@ xba15 vsb0_15 vsb1_15 wl15 rel0 rel1 vdd vss backup_assist
 xpre0 bl0 blb0 bl1 blb1 pc_n vdd vss precharge
 xmux0 bl0 blb0 bl1 blb1 rs0_n rs1_n ws0 ws1 dl0 dlb0 wd0 wdb0 vdd vss column_mux
 xsa0 dl0 dlb0 sae so0 sob0 vdd vss sense_amp
-xwd0 d0 d0b wen wd0 wdb0 vdd vss write_driver
+xwd0 d0 d0b wen wd0 wdb0 dl0 dlb0 vdd vss write_driver
 xout0 so0 sob0 dout0 vdd vss output_latch
 xpre1 bl2 blb2 bl3 blb3 pc_n vdd vss precharge
 xmux1 bl2 blb2 bl3 blb3 rs0_n rs1_n ws0 ws1 dl1 dlb1 wd1 wdb1 vdd vss column_mux
 xsa1 dl1 dlb1 sae so1 sob1 vdd vss sense_amp
-xwd1 d1 d1b wen wd1 wdb1 vdd vss write_driver
+xwd1 d1 d1b wen wd1 wdb1 dl1 dlb1 vdd vss write_driver
 xout1 so1 sob1 dout1 vdd vss output_latch
 xpre2 bl4 blb4 bl5 blb5 pc_n vdd vss precharge
 xmux2 bl4 blb4 bl5 blb5 rs0_n rs1_n ws0 ws1 dl2 dlb2 wd2 wdb2 vdd vss column_mux
 xsa2 dl2 dlb2 sae so2 sob2 vdd vss sense_amp
-xwd2 d2 d2b wen wd2 wdb2 vdd vss write_driver
+xwd2 d2 d2b wen wd2 wdb2 dl2 dlb2 vdd vss write_driver
 xout2 so2 sob2 dout2 vdd vss output_latch
 xpre3 bl6 blb6 bl7 blb7 pc_n vdd vss precharge
 xmux3 bl6 blb6 bl7 blb7 rs0_n rs1_n ws0 ws1 dl3 dlb3 wd3 wdb3 vdd vss column_mux
 xsa3 dl3 dlb3 sae so3 sob3 vdd vss sense_amp
-xwd3 d3 d3b wen wd3 wdb3 vdd vss write_driver
+xwd3 d3 d3b wen wd3 wdb3 dl3 dlb3 vdd vss write_driver
 xout3 so3 sob3 dout3 vdd vss output_latch
 xpre4 bl8 blb8 bl9 blb9 pc_n vdd vss precharge
 xmux4 bl8 blb8 bl9 blb9 rs0_n rs1_n ws0 ws1 dl4 dlb4 wd4 wdb4 vdd vss column_mux
 xsa4 dl4 dlb4 sae so4 sob4 vdd vss sense_amp
-xwd4 d4 d4b wen wd4 wdb4 vdd vss write_driver
+xwd4 d4 d4b wen wd4 wdb4 dl4 dlb4 vdd vss write_driver
 xout4 so4 sob4 dout4 vdd vss output_latch
 xpre5 bl10 blb10 bl11 blb11 pc_n vdd vss precharge
 xmux5 bl10 blb10 bl11 blb11 rs0_n rs1_n ws0 ws1 dl5 dlb5 wd5 wdb5 vdd vss column_mux
 xsa5 dl5 dlb5 sae so5 sob5 vdd vss sense_amp
-xwd5 d5 d5b wen wd5 wdb5 vdd vss write_driver
+xwd5 d5 d5b wen wd5 wdb5 dl5 dlb5 vdd vss write_driver
 xout5 so5 sob5 dout5 vdd vss output_latch
 xpre6 bl12 blb12 bl13 blb13 pc_n vdd vss precharge
 xmux6 bl12 blb12 bl13 blb13 rs0_n rs1_n ws0 ws1 dl6 dlb6 wd6 wdb6 vdd vss column_mux
 xsa6 dl6 dlb6 sae so6 sob6 vdd vss sense_amp
-xwd6 d6 d6b wen wd6 wdb6 vdd vss write_driver
+xwd6 d6 d6b wen wd6 wdb6 dl6 dlb6 vdd vss write_driver
 xout6 so6 sob6 dout6 vdd vss output_latch
 xpre7 bl14 blb14 bl15 blb15 pc_n vdd vss precharge
 xmux7 bl14 blb14 bl15 blb15 rs0_n rs1_n ws0 ws1 dl7 dlb7 wd7 wdb7 vdd vss column_mux
 xsa7 dl7 dlb7 sae so7 sob7 vdd vss sense_amp
-xwd7 d7 d7b wen wd7 wdb7 vdd vss write_driver
+xwd7 d7 d7b wen wd7 wdb7 dl7 dlb7 vdd vss write_driver
 xout7 so7 sob7 dout7 vdd vss output_latch
 
 * CONTROL LINE WIRE ESTIMATES
-* Each line spans the eight column pairs or the sixteen rows, about 131 um at 0.2 fF/um.
-cw_pc_n pc_n vss 26f
-cw_sae sae vss 26f
-cw_wen wen vss 26f
-cw_rs0_n rs0_n vss 26f
-cw_rs1_n rs1_n vss 26f
-cw_ws0 ws0 vss 26f
-cw_ws1 ws1 vss 26f
+* Each line spans the eight column pairs or the sixteen rows, about 131 um at 0.2 fF/um. The lines
+* across the column periphery are drawn in its leaves and come with their extraction.
 cw_rel0 rel0 vss 26f
 cw_rel1 rel1 vss 26f
 cw_hold hold vss 26f

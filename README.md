@@ -135,7 +135,7 @@ The plot is drawn by `doc/plot_results.py` from the same run's `spec/values.csv`
 
 ![Corner tile, 6 by 6 cells with the dummy ring](doc/tile_layout.png)
 
-`layout/lazel_layout.py` draws the Nwise cell, the 6T cell and the corner tile with klayout.db, under the kit's ordinary DRC rules, and writes their GDS to `build/layout/` (`make layout`). The Nwise cell is 8.2 um by 4.87 um. Half-cell B is half-cell A turned through 180 degrees, so Q and QB sit in opposite corners and P in a third, and rows and columns are mirrored so that bitline and vdd contacts are shared. Each row carries its wordline and its two lines `vsb0` and `vsb1` horizontally in Metal3, the lines 0.45 um wide (0.196 ohm/um, 25.7 ohm over a 16-cell row). The backup sources of neighbouring rows sit on diffusions of their own, 0.21 um apart, so that the rows' lines stay separate nets, and that cost 0.47 um of cell height against the column design. Every cell has its own well and substrate taps. The dummy ring holds each dummy in state 0 with its wordline at ground, Q at ground and P and its backup sources on vss; the tile rows' lines pass the dummy columns to the tile's ports, and LVS shows the tile's eight lines as eight nets. Every storage net of the 16 cells is labelled in the tile's top cell as `xr{row}c{column}_{node}`, the name that the tile's schematic gives it, so benches probe the same net in the schematic and the extraction. The plot is drawn by `doc/plot_tile_layout.py`.
+`layout/lazel_layout.py` draws the Nwise cell, the 6T cell and the corner tile with klayout.db, under the kit's ordinary DRC rules, and writes their GDS to `build/layout/` (`make layout`). The Nwise cell is 8.2 um by 4.87 um. Half-cell B is half-cell A turned through 180 degrees, so Q and QB sit in opposite corners and P in a third, and rows and columns are mirrored so that bitline and vdd contacts are shared. Each row carries its wordline and its two lines `vsb0` and `vsb1` horizontally in Metal3, the lines 0.45 um wide (0.196 ohm/um, 25.7 ohm over a 16-cell row). The backup sources of neighbouring rows sit on diffusions of their own, 0.21 um apart, so that the rows' lines stay separate nets, and that cost 0.47 um of cell height against the column design. Every cell has its own well and substrate taps. The dummy ring holds each dummy in state 0 with its wordline at ground, Q at ground and P and its backup sources on vss; the tile rows' lines pass the dummy columns to the tile's ports, and LVS shows the tile's eight lines as eight nets. Every storage net of the 16 cells is labelled in the tile's top cell as `xr{row}c{column}_{node}`, the name that the tile's schematic gives it, so benches probe the same net in the schematic and the extraction. The plot is drawn by `doc/plot_layout.py`.
 
 The extraction gives 3.05 fF of wordline, 1.0 fF of bitline and 3.84 fF of each row line a cell, with about 4 fF more a cell on a line from its transistors in hold, so a row line carries about 93 fF. The quads' wire estimates and the benches' loads take these figures.
 

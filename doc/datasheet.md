@@ -305,4 +305,4 @@ The controller went through OpenROAD-flow-scripts on ihp-sg13g2 at 100 MHz in th
 - `make characterise` at commit 047c966, whose circuits and benches are those of 6b48a3c: energy per access, read access at ff and ss at both ends and fs, 125 C, and the input window at every corner and both ends (`doc/characterisation.csv`, `doc/energy.md`). The window figures equal the CI run's.
 - `make model-params` on the sources of commit 047c966, committed in 6b48a3c (`model/params/`), and `make campaigns` at commit d072fc5 on those parameters (`doc/campaigns.md`).
 - `make constraints` from that characterisation (`flow/lazel_bist_macro.sdc`), used by the flow of the CI run.
-- The plots are drawn by `doc/plot_datasheet.py` (`make plots RUN=...`), `model/campaigns.py` and `doc/plot_tile_layout.py`.
+- The plots are drawn by `doc/plot_datasheet.py` (`make plots RUN=...`), `model/campaigns.py` and `doc/plot_layout.py`.

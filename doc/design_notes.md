@@ -279,3 +279,31 @@ The CI run of 6b48a3c passed both configurations in 59.2 minutes of wall time an
 With the model's parameters regenerated, the controller bench failed five of its checks: its cases moved the controller's outputs to 0.5 ns before and 0.1 ns after the edge, inside the typed 1.0 ns setup and 0.3 ns hold, but outside the measured 0.164 ns setup and 0.031 ns hold at tt, so the model took both accesses. The cases now place the outputs at half the model's own setup before the edge and half its hold after it, read from the model instance, and the bench checks that the window is not empty.
 
 The CI run of b5fd56c, alone on the host, took 55.0 minutes of wall time and 315.9 core-minutes with every figure the same as in the run of 6b48a3c: checkerboard runs of 16.1 minutes each, the model bench 38.5 core-minutes, and the two new benches 13.2 (window 6.4, failing point 6.8) against their 10.
+
+## Column slice: the write driver carries dl and dlb
+
+The slice stacks precharge, mux, write driver, amplifier and output latch, so `dl` and `dlb` pass through the write driver's leaf on their way from the mux to the amplifier. A leaf's wires are its own nets in the extraction, so `write_driver` now has the ports `dl` and `dlb`, which join nothing inside, and every instance passes the mux's pair through it. A scratch check first showed that LVS accepts such a feedthrough port on both sides. The input-window bench holds bit 7's driver without a mux and ties the two ports to `vdd`, where the precharge leaves them.
+
+## Column slice: the first amplifier was not common-centroid
+
+The first drawing placed the right half of the amplifier's core row as the mirror image of the left with outa and outb swapped. The left half is itself its own mirror with the two sides swapped, so that right half was a translated copy: IA's fingers sat at 5.41 and 10.41 um and IB's at 5.99 and 10.99 um, 0.58 um apart in centroid, and no net crossed anything. Checking the gate positions by hand showed it. The row is now the mirror image of the left half with every net kept, so each device has its fingers at mirrored places and both devices of a pair share the slice centre as centroid.
+
+## Column slice: the drawn amplifier resolved late
+
+On the first extraction the amplifier took 0.417 to 0.455 ns at ss against the 0.3 ns of `sense_resolve` (0.205 to 0.209 ns on the schematic). Each latch node carried 15 to 19 fF of wire from four full-width tracks a net, side risers running the leaf's height, and 5.9 fF between outa and outb. The common-centroid row with the tails at the outer ends and tracks only as long as their pieces gave 0.355 ns; a tail of 3.0 um in place of 2.0 gave 0.332 ns; outa's riser placed in the gap between the outa and outb diffusions, with outa's precharge device on it, gave 0.299 ns in the amplifier's own configuration and 0.294 to 0.299 ns in the macro's sense bench, whose output latch is drawn too. The tail went to 4.0 and then 5.0 um (0.289 to 0.291 ns there), and the shield lines of the next note added 2.7 fF a latch node and gave 0.308 ns. The output inverters' PMOS at 2.0 um in place of 1.2, which drive so and sob and about 19 um of wire down to the latch, brought it to 0.279 to 0.283 ns. The tail's gates load sae with 40 um in place of 16, so the cell-write bench's lumped stand-in for the amplifiers went from 40 to 62 fF and the window bench's tail load from 16 to 32 um.
+
+## Column slice: systematic offset from the amplifier's wiring
+
+With the devices matched, the drawn amplifier still showed a systematic offset: over the 50 seeds of `saoffset` at tt its mean moved between -25 and +54 mV with the order of its tracks, against 0.1 to 0.3 mV on the schematic. The offset did not follow the total capacitance of the latch nodes (16% apart with a 10.7 mV mean, 0.5% apart with -25 mV). It followed what couples into one side more than the other at the moment the amplifier fires: sae and tail, which swing the full supply, and the common fall of outa and outb, which kicks back into dl and dlb through their tracks. An input track beside outb's PMOS track gave 1.25 fF of dlb to outb against 0.59 fF of dl to outa and a 54 mV mean; a tail track beside outb's track gave 1.15 against 0.16 fF to outa. The tracks now lie in pairs with a vss line on each outer flank (outa and outb with x, tail and xb between them under the row; the latch nodes' gate tracks, the input pair and the PMOS tracks over it), and each track of a pair is drawn as the mirror image of its partner's. The mean is then 5.7 mV with a sigma of 14.6 mV (SA extracted alone, schematic output latch; the schematic gives -0.3 and 14.8 mV on the same seeds). The remaining spread of coupling is below 0.3 fF for every pair, and `slicecap` prints the wiring figures.
+
+## Column slice: faults and leaf benches
+
+The planted fault `sense_tail_length` patched only `spice/sense_amp.sp`. With the amplifier drawn, every macro bench simulates its extraction, so the patch would no longer reach the simulated circuit; it now changes the tail's length in the layout script and the schematic alike, as a slipped decimal in the design would, and LVS still matches so that `sense_resolve` is the check that catches it. The new layout fault `sense_input_finger` leaves out one input finger of the amplifier and is caught by LVS of the leaf.
+
+The first bitline-pull bench raised the far-end wordline 0.5 ns before the write enable; the cell's read then discharged the other line to about 17 mV and both far ends ended low. The wordline, `wen` and the column select now rise together. In the precharge bench, vectors made with `let` did not survive `reset`, so the two starting states are unrolled and the first one's figures carried in variables, and the check of the starting swing moved from `pc_n` at 50% to 95% because the edge couples about 20 mV into both lines by its midpoint. The loaded column of the pull bench is the mux's odd one, as the far-end column 15 is.
+
+The mux's `dl` track is longer than `dlb`'s (the outer pieces of the read devices sit on `dl`), so `dl` carries about 1.6 fF more wire than `dlb` over the slice (`slicecap`), against about 40 fF of bitline. It was left as drawn.
+
+## CI with five more configurations
+
+The five leaf configurations take about a minute each, mostly DRC on one thread, and CI's wall time was within five minutes of the bound before them. `.ci/run` now runs the tests first and then all configurations side by side (`make -j --output-sync=target signoff`), so the small ones and the tile's run share the cores with the macro's long benches.
