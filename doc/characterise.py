@@ -120,10 +120,13 @@ def read_values(path):
 
 
 def netlist_of(folder, netlist):
-    """signoff calls the macro benches' netlist schematic, though the drawn tile's extraction is in the array."""
-    if netlist == "schematic" and (folder / "netlists/nwise_tile.spice").is_file():
-        return "schematic, extracted tile"
-    return netlist
+    """signoff calls the macro benches' netlist schematic, though the drawn tile's and the column slice's
+    extractions are in the macro."""
+    if netlist != "schematic" or not (folder / "netlists/nwise_tile.spice").is_file():
+        return netlist
+    if (folder / "netlists/sense_amp.spice").is_file():
+        return "schematic, extracted tile and slice"
+    return "schematic, extracted tile"
 
 
 def collect(runs_folder, temperatures):

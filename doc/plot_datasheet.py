@@ -31,9 +31,9 @@ WRITE_ROWS = [f"qcrit_write_half_{node}" for node in WRITE_NODES] + [f"qcrit_wri
 # TIMING ROWS
 # row: (label, source)
 TIMING_ROWS = {
-    "macro_read": ("macro read access", "schematic, extracted tile"),
+    "macro_read": ("macro read access", "schematic, extracted tile and slice"),
     "model_read": ("model read access", "model"),
-    "macro_write": ("macro write time", "schematic, extracted tile"),
+    "macro_write": ("macro write time", "schematic, extracted tile and slice"),
 }
 
 # ENERGY TABLE
@@ -212,7 +212,7 @@ def plot_timing(times, run, out):
     axes.set_ylim(0, READ_LIMIT_NS * 1.2)
     axes.set_ylabel("clk to dout or to the cell (ns)", fontsize=8)
     axes.tick_params(axis="y", labelsize=7)
-    axes.set_title(f"Read access and write time, run {run}\nschematic with extracted tile, and model", fontsize=9)
+    axes.set_title(f"Read access and write time, run {run}\nschematic with extracted tile and slice, and model", fontsize=9)
     axes.legend(fontsize=7, loc="upper left")
     figure.tight_layout()
     figure.savefig(out)

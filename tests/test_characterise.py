@@ -30,7 +30,7 @@ def placed(text, corner, temperature):
     return text.replace("ff temp=125.0", f"{corner} temp={temperature}")
 
 
-def make_runs(folder, extracted=True, **changes):
+def make_runs(folder, extracted=True, slice_drawn=False, **changes):
     """The run folders as make characterise leaves them, from the test cases; changes replace a folder's
     values.csv by name (with _ for -), and False leaves it out."""
     texts = {"characterise-energy-tt": ENERGY,
@@ -52,6 +52,8 @@ def make_runs(folder, extracted=True, **changes):
             (folder / name / "spec/values.csv").write_text(text)
         if extracted:
             (folder / name / "netlists/nwise_tile.spice").write_text("* nwise_tile, extracted\n")
+        if slice_drawn:
+            (folder / name / "netlists/sense_amp.spice").write_text("* sense_amp, extracted\n")
     return folder
 
 
@@ -75,6 +77,11 @@ def test_collect_gives_every_figure_with_its_corner_and_temperature(tmp_path):
     assert {record["netlist"] for record in records} == {"schematic, extracted tile"}
     assert records[0]["run"] == str(tmp_path / "characterise-energy-tt")
     assert records[-1]["run"] == str(tmp_path / "characterise-window-fs-125")
+
+
+def test_netlist_names_the_slice_when_it_is_extracted(tmp_path):
+    records = characterise.collect(make_runs(tmp_path, slice_drawn=True), TEMPERATURES)
+    assert {record["netlist"] for record in records} == {"schematic, extracted tile and slice"}
 
 
 def test_netlist_stays_schematic_without_the_extraction(tmp_path):
