@@ -151,6 +151,37 @@ Q-PB and QB-P cannot move further apart in this cell. P's drain on N5 and QB's d
 
 `signoff/nwise_tile.toml` judges the drawn tile and 6T cell on their own: DRC, LVS, the critical charge of the tile's cell at row 3, column 3 against the drawn 6T cell at every corner and at both temperature ends, and the five spacings. Only the lowest node sets the ratio, so the tile's search bisects the node that has been lowest at every corner and its mirror, and tries each other node once at the lowest charge found so far; a node that holds there is printed as holding at that bound.
 
+### Column slice
+
+![Column slice, from the output latch at the bottom to the precharge at the top](doc/slice_layout.png)
+
+`layout/column_slice.py` draws the periphery of one bit at the pitch of its two cell columns (16.4 um), in the same style and from the same cell frame as the tile: `precharge`, `column_mux`, `write_driver`, `sense_amp` and `output_latch`, each a leaf cell with its own GDS, stacked into `column_slice` (44.2 um tall). The bitlines come down on Metal2 where the cells put them, `dl` and `dlb` run straight from the mux through the write driver to the amplifier, and `so` and `sob` from the amplifier down to the latch. The control lines (`pc_n`, `rs0_n`, `rs1_n`, `ws0`, `ws1`, `wen`, `sae`) cross every leaf on Metal3, so eight slices side by side form the macro's lines, and the macro dropped its wire estimates for them. vdd comes down Metal2 at the slice's edges and vss down Metal4 under the array's vss lines, with every leaf's rails tied to them, so the stacked slice also passes LVS as one block in a scratch check.
+
+The amplifier's input pair and latch NMOS share one core row: tail, input, x, latch, outa in each outer diffusion, and outb, latch, xb, input, tail mirrored in the inner one, with a dummy finger beside every tail piece. Every device has one finger on each side of the centre at mirrored places, so both devices of each pair have their centroid at the slice centre. The tracks under and over the row lie in pairs, outa beside outb and x beside xb, with vss lines on the outer flanks, and each track of a pair is drawn as the mirror image of its partner's, because what offset the drawn amplifier most was sae, tail and the latch nodes' common fall coupling into one side more than the other (`doc/design_notes.md`). The schematic carries the four dummy fingers, gates at vss, so that LVS matches them. With the drawn wiring the amplifier's tail is 5.0 um (2.0 um before) and its output inverters' PMOS 2.0 um (1.2 um), so that it still resolves within 0.3 ns at ss.
+
+`klayout -zz -r layout/column_slice.py -rd netlist=...` prints the extracted wiring of the slice's sensitive nets, and the `slicecap` bench of `signoff/lazel.toml` runs it on signoff's extraction of the mux, driver and amplifier:
+
+| Nets | Extracted wiring (fF) | Difference over their mean |
+|---|---|---|
+| `dl`, `dlb`, through mux, driver and amplifier | 10.39, 8.80 | 16.6% |
+| `outa`, `outb`, the amplifier's latch nodes | 13.08, 12.21 | 6.9% |
+| `x`, `xb`, the input pair's drains | 6.82, 6.36 | 6.9% |
+
+`dl` is longer than `dlb` in the mux, where the read devices' outer pieces sit on it; against about 40 fF of bitline that 1.6 fF was left as drawn. The amplifier's offset over the 50 seeds of the `saoffset` rows at tt is 5.7 mV of mean and 14.6 mV of sigma with the amplifier extracted and the output latch schematic, against -0.3 and 14.8 mV on the schematic (scratch runs of the `saoffset` deck at commit cd08e79).
+
+Each leaf has its own configuration of kind analog (`signoff/precharge.toml`, `column_mux.toml`, `write_driver.toml`, `sense_amp.toml`, `output_latch.toml`, with the macro's corners from `signoff/slice/corners.toml`): DRC under the kit's rules, LVS against `spice/`, and one row on that leaf alone, judged at ss at both temperature ends. In each configuration only its own leaf is extracted; the deck's other blocks stay schematic.
+
+| Leaf | Area (um2) | Wiring (fF) | Row, at ss at both ends | Limit | Extracted | Schematic |
+|---|---|---|---|---|---|---|
+| `precharge` | 75.6 | 9.39 | pc_n at 50% to a fully written pair equalised (within 1% of vdd, both above 90%) | at most 5 ns, the precharge phase | 0.348 ns | 0.330 ns |
+| `column_mux` | 125.2 | 22.80 | write enable to the far end of a loaded bitline at 10% of vdd | at most 0.5 ns, the write budget's bitline share | 0.345 ns | 0.331 ns |
+| `write_driver` | 81.8 | 6.72 | the same pull, with this leaf extracted | at most 0.5 ns | 0.331 ns | 0.331 ns |
+| `sense_amp` | 311.6 | 55.32 | sense enable to so or sob at 50%, 120 mV of split | at most 0.3 ns, the amplifier's share of the read budget | 0.273 ns | 0.193 ns |
+| `output_latch` | 147.8 | 12.53 | so or sob to data out at 50% | at most 0.2 ns, the rest of the 0.5 ns | 0.153 ns | 0.114 ns |
+
+The amplifier's resolve and the latch's delay come from `benches/sense.sp`; the pull from `benches/bitline_pull.sp`, a driver and mux writing the mux's odd column through a 16-cell bitline (a ladder of four quads) with the far cell storing the opposite data; the equalisation from `benches/precharge_eq.sp`, both pairs' loads with one pair at a full swing. The planted layout fault `tests/faults/sense_input_finger.patch` leaves one input finger out of the amplifier and fails LVS of `sense_amp`.
+
+
 ## Ports and timing
 
 | Port | Direction | Function |
@@ -172,8 +203,8 @@ Inputs pass the input latches while `holdb` is high, from the start of precharge
 | Command | What it does |
 |---|---|
 | `make` | regenerates the macro decks and draws the tile, then runs the checkerboard bench and the critical-charge search at tt |
-| `make layout` | draws the tile and the cells into `build/layout/` |
-| `make check` | the project's own tests (`python3 -m pytest -q tests`), then `make layout` and `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the tile, the cells and the column slice into `build/layout/` |
+| `make check` | the project's own tests (`python3 -m pytest -q tests`), then `make layout` and `signoff run` on every configuration in `signoff/` (side by side under `make -j`) |
 | `make test` | the project's own tests alone |
 | `make crossings` | each block's shortest bench at the crossings of the supply and temperature ranges, written to `doc/crossings.md` (about 30 minutes of one core) |
 | `make campaigns` | the strike campaigns on the model, written to `doc/campaigns.md` and `doc/campaigns.png` (needs matplotlib, for example `PYTHON=build/venv/bin/python`) |
@@ -184,7 +215,7 @@ Inputs pass the input latches while `holdb` is high, from the start of precharge
 | `make constraints` | the flow's macro-port delays, `flow/lazel_bist_macro.sdc`, from the input window and the reads in `doc/characterisation.csv` |
 | `make plots RUN=...` | the datasheet's plots from `build/signoff/lazel/spec/values.csv` |
 | `make published` | the published cell's write, which fails (kept as a design note) |
-| `.ci/run` | installs the Python packages into `build/venv` and runs `make check` |
+| `.ci/run` | installs the Python packages into `build/venv`, runs `make test`, then `make -j --output-sync=target signoff` |
 
 The macro decks (`checkerboard`, `distinct`, `access`, `power`) are written by `benches/stimulus.py`; edit the generator and run `make decks`, never the decks. The checkerboard and distinct decks run through `python3 -m lazel.macro NAME`, which joins the deck to signoff's header and netlist (the drawn tile's extraction and the listed blocks) and the rest of the macro from `spice/`, runs it, and runs it once more at reltol=5e-4 after a 'timestep too small' stop, printing a note with the first run's stop time. Such a stop is a runaway Newton iterate of the PSP 103 devices, which have no voltage limiting (`doc/design_notes.md`). The critical-charge search is the Python package `lazel/` (`python3 -m lazel.qcrit`, and `--tile` for the drawn tile), run by signoff once for each corner and temperature. Its bisections to 0.1 fC share their runs, because the cells of the hold deck are independent: every run strikes each cell that still has a search. The same bench strikes the cells that a write leaves unwritten while the written word's line is released: the half-selected cell of the written row (wordline high for the whole high phase, bitlines precharged and then floating, its own line grounded, the row's other line released for 2 ns) and a cell of another row on the written column (its bitline driven low through the mux's write device), at every storage node in both states, 0.5 ns into the release. The half-selected cell is symmetric, so its state 0 takes state 1's charges mirrored. The bench then strikes the far cell of a row line with 100 fC at each node, and the line's footer and follower gates, beside the line's other seven cells on a distributed line, and counts every cell that changed.
 

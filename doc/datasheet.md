@@ -297,7 +297,21 @@ The controller went through OpenROAD-flow-scripts on ihp-sg13g2 at 100 MHz in th
 
 ![Corner tile, 6 by 6 cells with the dummy ring](tile_layout.png)
 
-`layout/lazel_layout.py` draws the Nwise cell, the 6T cell and the 4 by 4 corner tile with its ring of dummy cells with klayout.db, under the kit's ordinary DRC rules. The Nwise cell is 8.2 um by 4.87 um. Half-cell B is half-cell A turned through 180 degrees, so Q and QB sit in opposite corners and P in a third, and neighbouring rows and columns are mirrored to share bitline and vdd contacts. Each row carries its wordline and its two lines `vsb0` and `vsb1` in Metal3, the lines 0.45 um wide (25.7 ohm over a 16-cell row), and the backup sources of neighbouring rows sit on diffusions of their own, which took the cell 0.47 um taller than with column lines. In the tile's own configuration (`signoff/nwise_tile.toml`, same CI run) DRC finds no error, LVS matches for the tile and the 6T cell with the tile's eight lines as eight nets, and the critical-charge ratio of the extracted cell at row 3, column 3 against the drawn 6T cell is 6.04 to 7.97 at both temperature ends of every corner (6.21 to 7.97 at the corners' own temperatures). The extraction replaces the array corner in every macro bench above. The rest of the array and the periphery are schematics with estimated wire loads.
+`layout/lazel_layout.py` draws the Nwise cell, the 6T cell and the 4 by 4 corner tile with its ring of dummy cells with klayout.db, under the kit's ordinary DRC rules. The Nwise cell is 8.2 um by 4.87 um. Half-cell B is half-cell A turned through 180 degrees, so Q and QB sit in opposite corners and P in a third, and neighbouring rows and columns are mirrored to share bitline and vdd contacts. Each row carries its wordline and its two lines `vsb0` and `vsb1` in Metal3, the lines 0.45 um wide (25.7 ohm over a 16-cell row), and the backup sources of neighbouring rows sit on diffusions of their own, which took the cell 0.47 um taller than with column lines. In the tile's own configuration (`signoff/nwise_tile.toml`, same CI run) DRC finds no error, LVS matches for the tile and the 6T cell with the tile's eight lines as eight nets, and the critical-charge ratio of the extracted cell at row 3, column 3 against the drawn 6T cell is 6.04 to 7.97 at both temperature ends of every corner (6.21 to 7.97 at the corners' own temperatures). The extraction replaces the array corner in every macro bench above.
+
+![Column slice](slice_layout.png)
+
+`layout/column_slice.py` draws one bit's column periphery at the pitch of two cell columns (16.4 um by 44.2 um): precharge, mux, write driver, sense amplifier and output latch, each a leaf, stacked with the bitlines, `dl` and `dlb` running straight through and the control lines crossing on Metal3. All eight slices of every macro bench above are these leaves' extractions. The amplifier's input pair and latch NMOS are common-centroid, one finger of each device on each side of the slice centre with dummy fingers beside the tails, and its tracks lie in mirrored pairs between vss lines. Each leaf passes DRC and LVS in its own configuration with one row at ss at both temperature ends:
+
+| Leaf | Row at ss, both ends | Limit | Extracted | Schematic |
+|---|---|---|---|---|
+| precharge | equalise a fully written pair | 5 ns | 0.348 ns | 0.330 ns |
+| column mux | write enable to the far bitline at 10% of vdd | 0.5 ns | 0.345 ns | 0.331 ns |
+| write driver | the same pull, driver extracted | 0.5 ns | 0.331 ns | 0.331 ns |
+| sense amplifier | sense enable to so or sob, 120 mV of split | 0.3 ns | 0.273 ns | 0.193 ns |
+| output latch | so or sob to data out | 0.2 ns | 0.153 ns | 0.114 ns |
+
+The rest of the array, the row periphery and the input latches are schematics with estimated wire loads.
 
 ## Runs
 
