@@ -131,8 +131,11 @@ def flow(out):
     work.mkdir(parents=True)
     make = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}", f"FLOW_HOME={flow_home}",
             f"WORK_HOME={work}", f"NUM_CORES={len(os.sched_getaffinity(0))}"]
-    # Busy-waiting OpenMP threads cost global placement 25 times its CPU time on this design.
-    env = dict(os.environ, OMP_WAIT_POLICY="PASSIVE", LAZEL_MACRO_SDC=str(MACRO_SDC))
+    # Busy-waiting OpenMP threads cost global placement 25 times its CPU time on this design. A make that
+    # runs this one in parallel (make -j signoff) would hand the stock flow its job server through
+    # MAKEFLAGS, and the flow's makefile then reached its floorplan before the step that writes its input.
+    env = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    env |= {"OMP_WAIT_POLICY": "PASSIVE", "LAZEL_MACRO_SDC": str(MACRO_SDC)}
     notes = [f"constraints: {macro_constraints()}"]
 
     run(make + ["finish"], work / "flow.log", env)

@@ -307,3 +307,5 @@ The mux's `dl` track is longer than `dlb`'s (the outer pieces of the read device
 ## CI with five more configurations
 
 The five leaf configurations take about a minute each, mostly DRC on one thread, and CI's wall time was within five minutes of the bound before them. `.ci/run` now runs the tests first and then all configurations side by side (`make -j --output-sync=target signoff`), so the small ones and the tile's run share the cores with the macro's long benches.
+
+The first CI run with the configurations side by side (62bb05d) failed two items of the macro's configuration. The flow bench stopped in the stock flow's makefile ("no rule to make target 2_1_floorplan.sdc"): `make -j signoff` passes its job server to every child through MAKEFLAGS, so the flow's own make ran in parallel, which its makefile does not allow. `lazel.flow` now runs the flow without the parent's MAKEFLAGS, and `make -j4 flow` then gave the same slack as before. The planted fault `sense_tail_length` no longer applied, because the line after the tail's size in the layout script had changed since the patch was written; it was written again against the script and checked on a copy (`sense_resolve` 0.591 ns at ss, 125 C, against 0.3).
