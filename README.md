@@ -4,7 +4,7 @@ Lazel is a 32-word by 8-bit radiation-hardened SRAM macro for the register file 
 
 The cell's backup pair N5 and N6 takes its sources from one of two lines, `vsb0` and `vsb1`, that run along each row, one for each of the row's two words. A `backup_assist` block beside each wordline driver holds both lines at ground in hold and read, and lifts the written word's line to about vdd less an NMOS threshold only while the row's wordline and that line's release (`rel0` or `rel1`) are high. That lets the cell be sized for the strike alone: P3 and P4 are weak against N5 and N6, so in hold a strike at a main node cannot lift a backup node, and the write flips the backup pair only while N6 sits near its threshold on the released line. No cell outside the written word is ever on a released line. The lowest single-node critical charge, on the schematic, is 7.68 to 9.74 times the 6T cell's lowest in hold for a cell in hold, and 3.99 to 9.55 times for the two cells that a write leaves unwritten: the half-selected cell of the written row (wordline high, bitlines floating, its own line grounded, which is also the state of every cell of a row being read, apart from the read column's mux) and a cell of another row on the written column. The lowest of those, 3.99 at ss, 125 C, is the half-selected cell. A 100 fC strike on any node of a line's far cell, or on the line's footer or follower gate, changes no cell of the line. The drawn tile's cell in hold is 6.04 to 7.97 times the drawn 6T cell. The cells being written are not struck by any bench, since a strike there belongs to the write. A cell of another row on a read column sees one bitline fall by up to 0.63 V with its own access devices off; no bench strikes that state on its own, and the nearest state struck is the written column's, with that bitline at ground. The strike campaigns of `doc/campaigns.md` give each struck cell the charges of what it is doing, drawn from the time that it spends in hold, half-selected and on a written column under a stated workload.
 
-Every block is a SPICE subcircuit in `spice/`. The 4 by 4 corner tile that holds the slowest cell (rows 12 to 15, columns 12 to 15) is drawn by `layout/lazel_layout.py` with its dummy ring, and its extraction replaces the tile's schematic in every macro bench. The rest of the array and the periphery are simulated as schematics with estimated wire loads. A real-number SystemVerilog model in `model/` takes its figures from block runs at each corner, a March C- self-test controller in `rtl/` goes through the kit's stock OpenROAD flow, and `doc/datasheet.md` gathers the figures. What is open stands in `signoff/pending`.
+Every block is a SPICE subcircuit in `spice/`. The 4 by 4 corner tile that holds the slowest cell (rows 12 to 15, columns 12 to 15) is drawn by `layout/lazel_layout.py` with its dummy ring, and its extraction replaces the tile's schematic in every macro bench. The column periphery of one bit (precharge, mux, write driver, sense amplifier and output latch) is drawn by `layout/column_slice.py`, and its leaves' extractions stand in all eight bits of every macro bench. The rest of the array, the row periphery and the input latches are simulated as schematics with estimated wire loads. A real-number SystemVerilog model in `model/` takes its figures from block runs at each corner, a March C- self-test controller in `rtl/` goes through the kit's stock OpenROAD flow, and `doc/datasheet.md` gathers the figures. What is open stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -53,26 +53,27 @@ The published cell (Seyedi, Aunet and Kjeldsberg, see Documents) pulls P and PB 
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit 6b48a3c (signoff 1.6c), copied from its `build/signoff/lazel/spec/table.md` and `build/signoff/nwise_tile/spec/table.md`. That run ended SIGNOFF PASS for both configurations. All ten checkerboard runs finished at their first run. In the Netlist column, "schematic, extracted tile" marks the macro benches, which hold the drawn tile's extraction in the array and schematics elsewhere; signoff's own table calls those rows schematic. Rows marked stretch gate nothing. The per-node critical charges and the model's terms are in `doc/datasheet.md`.
+The figures below are from `.ci/run` on a clean clone of commit a4b7325 (signoff 1.6c), copied from its `build/signoff/lazel/spec/table.md` and the other configurations' tables. That run ended SIGNOFF PASS for all seven configurations. All ten checkerboard runs finished at their first run. In the Netlist column, "schematic, extracted tile and slice" marks the macro benches, which hold the drawn tile's extraction in the array and the column slice's extraction in all eight bits, with schematics elsewhere; "extracted amplifier and latch" marks the sense bench, whose amplifier and output latch are both drawn. signoff's own table calls these rows schematic. Rows marked stretch gate nothing. The per-node critical charges and the model's terms are in `doc/datasheet.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| checkerboard and inverse written and read back, typical corner | at least 256 | 256 | bits | tt pattern=0 | 256 | 256 | met | schematic, extracted tile |
-| checkerboard and inverse written and read back, every corner | at least 256 | 256 | bits | tt pattern=0 | 256 | 256 | met | schematic, extracted tile |
-| read access, clock to data out, slow corner | at most 5 | 1.6166 | ns | ss temp=125 | 1.4391 | 1.6166 | met | schematic, extracted tile |
-| write completion, clock to all four storage nodes past half supply, slow corner | at most 4 | 2.1442 | ns | ss temp=125 | 2.008 | 2.1442 | met | schematic, extracted tile |
+| checkerboard and inverse written and read back, typical corner | at least 256 | 256 | bits | tt pattern=0 | 256 | 256 | met | schematic, extracted tile and slice |
+| checkerboard and inverse written and read back, every corner | at least 256 | 256 | bits | tt pattern=0 | 256 | 256 | met | schematic, extracted tile and slice |
+| read access, clock to data out, slow corner | at most 5 | 1.8395 | ns | ss temp=125 | 1.657 | 1.8395 | met | schematic, extracted tile and slice |
+| write completion, clock to all four storage nodes past half supply, slow corner | at most 4 | 2.1468 | ns | ss temp=125 | 2.0124 | 2.1468 | met | schematic, extracted tile and slice |
 | lowest single-node critical charge, Nwise over the 6T baseline | at least 1.5 | 7.682 |  | ss temp=-40 | 7.682 | 9.737 | met | schematic |
 | double-node strikes on Q-P, QB-P and Q-QB at half the lowest single-node charge, upsets | at most 0 | 4 | upsets | tt | 3 | 4 | missed (stretch) | schematic |
-| power at 100 MHz, alternating read and write, typical | at most 0.4 | 0.24 | mW | tt | 0.24 | 0.24 | met | schematic, extracted tile |
+| power at 100 MHz, alternating read and write, typical | at most 0.4 | 0.27308 | mW | tt | 0.27308 | 0.27308 | met | schematic, extracted tile and slice |
 | both stored states retained at 0.7 V, typical, 27 C | at least 2 | 2 | states | tt | 2 | 2 | met (stretch) | schematic |
-| model read access against the transistors with the extracted tile | at most 10 | 0.6905 | % | ff | 0.2477 | 0.6905 | met | model against schematic, extracted tile |
+| model read access against the transistors with the extracted tile | at most 10 | 0.6178 | % | fs | 0.158 | 0.6178 | met | model against schematic, extracted tile and slice |
 | self-checking bench of the controller around the model, failures | at most 0 | 0 | failures | tt | 0 | 0 | met | model and RTL |
 | outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met | RTL |
 | routing violations after the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met | layout (flow) |
 | worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.4198 | ns | tt | 0.4198 | 0.4198 | met | layout (flow) |
 | worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.1778 | ns | tt | 0.1778 | 0.1778 | met | layout (flow) |
-| smallest bitline split at sense enable over the reads of word 31 | at least 120 | 276.24 | mV | sf pattern=1 | 276.24 | 624.57 | met | schematic, extracted tile |
-| a different byte in each of the 32 words, no two bits alike, written and read back | at least 256 | 256 | bits | tt | 256 | 256 | met | schematic, extracted tile |
+| macro supply current with the clock high and no access, after writes and reads | no limit | 1.6699 | uA | ss temp=125 | 1.6699 | 1.6699 | measured (stretch) | schematic, extracted tile and slice |
+| smallest bitline split at sense enable over the reads of word 31 | at least 120 | 263.61 | mV | sf pattern=0 | 263.61 | 539.43 | met | schematic, extracted tile and slice |
+| a different byte in each of the 32 words, no two bits alike, written and read back | at least 256 | 256 | bits | tt | 256 | 256 | met | schematic, extracted tile and slice |
 | lowest single-node critical charge of the Nwise cell | no limit | 99.17 | fC | tt temp=-40 | 55.42 | 100 | measured (stretch) | schematic |
 | lowest single-node critical charge of the 6T baseline | no limit | 10.4 | fC | tt temp=-40 | 6.59 | 12.94 | measured (stretch) | schematic |
 | lowest critical charge of an unwritten Nwise cell during a write (half-selected cell of the written row, cell of another row on the written column) over the 6T cell's lowest in hold | at least 1.5 | 3.993 |  | ss temp=125 | 3.993 | 9.545 | met | schematic |
@@ -80,35 +81,93 @@ The figures below are from `.ci/run` on a clean clone of commit 6b48a3c (signoff
 | cells upset on a row line by 100 fC at each struck node of its far cell, both states, and at the line's footer and follower gates | at most 0 | 0 | cells | tt temp=-40 | 0 | 0 | met | schematic |
 | one cell holds 1 from its DC state, all four storage nodes within 10% of their rails | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | met | schematic |
 | one cell written with 0 and then 1 from the DC hold state, all four storage nodes past half supply | at least 2 | 2 | values | tt temp=-40 | 2 | 2 | met | schematic |
-| one cell, wordline at 50% to the last of the four storage nodes past half supply | at most 1.4 | 1.2458 | ns | ss temp=125 | 0.53256 | 1.2458 | met | schematic |
-| level of the written word's row line at its far end just before the release ends, lower of the two writes | at least 450 | 615.28 | mV | sf temp=-40 | 615.28 | 927.89 | met | schematic |
-| release edge at 50% to vsb at 90% of that level, slower of the two writes | at most 0.2 | 0.25416 | ns | ss temp=125 | 0.098592 | 0.25416 | missed (stretch) | schematic |
-| far-end cell through the real periphery, clk at 50% to the last of the four storage nodes past half supply | at most 3 | 2.0686 | ns | ss temp=125 | 0.88124 | 2.0686 | met (stretch) | schematic |
+| one cell, wordline at 50% to the last of the four storage nodes past half supply | at most 1.4 | 1.2461 | ns | ss temp=125 | 0.53289 | 1.2461 | met | schematic |
+| level of the written word's row line at its far end just before the release ends, lower of the two writes | at least 450 | 614.96 | mV | sf temp=-40 | 614.96 | 928.03 | met | schematic |
+| release edge at 50% to vsb at 90% of that level, slower of the two writes | at most 0.2 | 0.25501 | ns | ss temp=125 | 0.092189 | 0.25501 | missed (stretch) | schematic |
+| far-end cell through the real periphery, clk at 50% to the last of the four storage nodes past half supply | at most 3 | 2.0697 | ns | ss temp=125 | 0.88143 | 2.0697 | met (stretch) | schematic |
 | one cell written with 0 and then 1, with N6 4 sigma lower and N5 and P3 4 sigma higher in threshold | at least 2 | 2 | values | tt shift=4 temp=-40 | 2 | 2 | met | schematic |
-| far-end cell's backup flip to the end of its line's release, tighter of the two writes | at least 0.2 | 0.34801 | ns | ff temp=-40 | 0.34801 | 0.80936 | met | schematic |
-| far-end cell's backup flip to the end of its line's release, with the 4-sigma shifts against the write | at least 0.2 | 0.34556 | ns | ff shift=4 temp=-40 | 0.34556 | 0.79991 | met | schematic |
+| far-end cell's backup flip to the end of its line's release, tighter of the two writes | at least 0.2 | 0.34837 | ns | ff temp=-40 | 0.34837 | 0.81167 | met | schematic |
+| far-end cell's backup flip to the end of its line's release, with the 4-sigma shifts against the write | at least 0.2 | 0.34588 | ns | ff shift=4 temp=-40 | 0.34588 | 0.80226 | met | schematic |
 | cells of the written row's other word and of other rows on the written column that changed in two writes | at most 0 | 0 | cells | tt temp=-40 | 0 | 0 | met | schematic |
 | unwritten cells that changed in two writes, with the 4-sigma shifts against the write of the far-end cell | at most 0 | 0 | cells | tt shift=4 temp=-40 | 0 | 0 | met | schematic |
 | setup of the address pair and the data bit against clk, at the macro's pins, for a write that selects the right word and takes the right bit | at most 1 | 0.2711 | ns | ss temp=125 | 0.1172 | 0.2711 | met | schematic |
 | hold of the address pair and the data bit after clk, at the macro's pins, for a write that selects the right word and takes the right bit | at most 0.3 | 0.0593 | ns | sf temp=125 | 0.0265 | 0.0593 | met | schematic |
-| sense amplifier and output latch read 1 and 0 from 120 mV of split | at least 2 | 2 | reads | tt | 2 | 2 | met | schematic |
-| sense enable to data out at 50%, 120 mV of split, slow corner | at most 0.5 | 0.32143 | ns | ss temp=125 | 0.31933 | 0.32143 | met | schematic |
-| sense enable to so or sob at 50%, 120 mV of split, slow corner | at most 0.3 | 0.20907 | ns | ss temp=-40 | 0.20505 | 0.20907 | met | schematic |
-| so or sob to data out at 50%, slow corner | at most 0.2 | 0.11639 | ns | ss temp=125 | 0.11025 | 0.11639 | met | schematic |
-| peak of the losing sense amplifier output while it resolves | at most 300 | 144.15 | mV | ff | 34.597 | 144.15 | met | schematic |
-| clk to sense enable where the far-end cell's read starts to fail, model against transistors, with the amplifier's offset of mean plus 4 sigma against the read | at most 10 | 3.709 | % | tt | 3.709 | 3.709 | met | model against schematic |
-| clk to sense enable where the far-end cell's read starts to fail, model against transistors, slow corner | at most 10 | 4.452 | % | ss temp=-40 | 3.985 | 4.452 | met | model against schematic |
+| sense amplifier and output latch read 1 and 0 from 120 mV of split | at least 2 | 2 | reads | tt | 2 | 2 | met | extracted amplifier and latch |
+| sense enable to data out at 50%, 120 mV of split, slow corner | at most 0.5 | 0.44435 | ns | ss temp=125 | 0.43048 | 0.44435 | met | extracted amplifier and latch |
+| sense enable to so or sob at 50%, 120 mV of split, slow corner | at most 0.3 | 0.28268 | ns | ss temp=125 | 0.27855 | 0.28268 | met | extracted amplifier and latch |
+| so or sob to data out at 50%, slow corner | at most 0.2 | 0.16167 | ns | ss temp=125 | 0.15194 | 0.16167 | met | extracted amplifier and latch |
+| peak of the losing sense amplifier output while it resolves | at most 300 | 136.33 | mV | ff | 29.215 | 136.33 | met | extracted amplifier and latch |
+| extracted wiring capacitance of dl through the mux, driver and amplifier | no limit | 10.392 | fF | tt | 10.392 | 10.392 | measured (stretch) | extracted |
+| extracted wiring capacitance of dlb through the mux, driver and amplifier | no limit | 8.802 | fF | tt | 8.802 | 8.802 | measured (stretch) | extracted |
+| difference of dl's and dlb's wiring capacitance over their mean | no limit | 16.57 | % | tt | 16.57 | 16.57 | measured (stretch) | extracted |
+| extracted wiring capacitance of the amplifier's latch node outa | no limit | 13.078 | fF | tt | 13.078 | 13.078 | measured (stretch) | extracted |
+| extracted wiring capacitance of the amplifier's latch node outb | no limit | 12.206 | fF | tt | 12.206 | 12.206 | measured (stretch) | extracted |
+| difference of outa's and outb's wiring capacitance over their mean | no limit | 6.9 | % | tt | 6.9 | 6.9 | measured (stretch) | extracted |
+| difference of x's and xb's wiring capacitance over their mean | no limit | 6.91 | % | tt | 6.91 | 6.91 | measured (stretch) | extracted |
+| read current with nominal devices, the condition of the checkerboard split | no limit | 109.31 | uA | tt | 109.31 | 109.31 | measured (stretch) | schematic |
+| read current with nominal devices, the condition of the checkerboard split | no limit | 58.508 | uA | ss temp=125 | 58.508 | 58.508 | measured (stretch) | schematic |
+| read current with nominal devices, the condition of the checkerboard split | no limit | 60.661 | uA | ss temp=-40 | 60.661 | 60.661 | measured (stretch) | schematic |
+| read current with nominal devices, the condition of the checkerboard split | no limit | 179.71 | uA | ff | 179.71 | 179.71 | measured (stretch) | schematic |
+| read current with nominal devices, the condition of the checkerboard split | no limit | 68.232 | uA | sf | 68.232 | 68.232 | measured (stretch) | schematic |
+| read current with nominal devices, the condition of the checkerboard split | no limit | 81.3 | uA | fs | 81.3 | 81.3 | measured (stretch) | schematic |
+| clk to sense enable where the far-end cell's read starts to fail, model against transistors, with the amplifier's offset of mean plus 4 sigma against the read | at most 10 | 5.971 | % | tt | 5.971 | 5.971 | met | model against schematic, extracted slice |
+| clk to sense enable where the far-end cell's read starts to fail, model against transistors, slow corner | at most 10 | 9.08 | % | ss temp=-40 | 6.81 | 9.08 | met | model against schematic, extracted slice |
+| Nwise critical charge of Q with the cell storing 1 | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured (stretch) | schematic |
+| Nwise critical charge of Q with the cell storing 0 | no limit | 99.17 | fC | tt temp=-40 | 55.42 | 100 | measured (stretch) | schematic |
+| Nwise critical charge of QB with the cell storing 1 | no limit | 99.17 | fC | tt temp=-40 | 55.42 | 100 | measured (stretch) | schematic |
+| Nwise critical charge of QB with the cell storing 0 | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured (stretch) | schematic |
+| Nwise critical charge of P with the cell storing 1 | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured (stretch) | schematic |
+| Nwise critical charge of P with the cell storing 0 | no limit | 100 | fC | tt temp=-40 | 61.38 | 100 | measured (stretch) | schematic |
+| 6T critical charge of Q with the cell storing 1 | no limit | 10.4 | fC | tt temp=-40 | 6.59 | 12.94 | measured (stretch) | schematic |
+| 6T critical charge of Q with the cell storing 0 | no limit | 100 | fC | tt temp=-40 | 61.28 | 100 | measured (stretch) | schematic |
+| 6T critical charge of QB with the cell storing 1 | no limit | 100 | fC | tt temp=-40 | 61.28 | 100 | measured (stretch) | schematic |
+| 6T critical charge of QB with the cell storing 0 | no limit | 10.4 | fC | tt temp=-40 | 6.59 | 12.94 | measured (stretch) | schematic |
+| critical charge of Q of the half-selected Nwise cell of the written row, storing 1, during a write | no limit | 100 | fC | tt temp=-40 | 26.32 | 100 | measured (stretch) | schematic |
+| critical charge of Q of the half-selected Nwise cell of the written row, storing 0, during a write | no limit | 100 | fC | tt temp=-40 | 53.47 | 100 | measured (stretch) | schematic |
+| critical charge of QB of the half-selected Nwise cell of the written row, storing 1, during a write | no limit | 100 | fC | tt temp=-40 | 53.47 | 100 | measured (stretch) | schematic |
+| critical charge of QB of the half-selected Nwise cell of the written row, storing 0, during a write | no limit | 100 | fC | tt temp=-40 | 26.32 | 100 | measured (stretch) | schematic |
+| critical charge of P of the half-selected Nwise cell of the written row, storing 1, during a write | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured (stretch) | schematic |
+| critical charge of P of the half-selected Nwise cell of the written row, storing 0, during a write | no limit | 100 | fC | tt temp=-40 | 61.57 | 100 | measured (stretch) | schematic |
+| critical charge of PB of the half-selected Nwise cell of the written row, storing 1, during a write | no limit | 100 | fC | tt temp=-40 | 61.57 | 100 | measured (stretch) | schematic |
+| critical charge of PB of the half-selected Nwise cell of the written row, storing 0, during a write | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured (stretch) | schematic |
+| critical charge of Q of the Nwise cell of another row on the written column, storing 1, during a write | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured (stretch) | schematic |
+| critical charge of Q of the Nwise cell of another row on the written column, storing 0, during a write | no limit | 99.27 | fC | tt temp=-40 | 55.42 | 100 | measured (stretch) | schematic |
+| critical charge of QB of the Nwise cell of another row on the written column, storing 1, during a write | no limit | 99.27 | fC | tt temp=-40 | 55.42 | 100 | measured (stretch) | schematic |
+| critical charge of QB of the Nwise cell of another row on the written column, storing 0, during a write | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured (stretch) | schematic |
+| critical charge of P of the Nwise cell of another row on the written column, storing 1, during a write | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured (stretch) | schematic |
+| critical charge of P of the Nwise cell of another row on the written column, storing 0, during a write | no limit | 100 | fC | tt temp=-40 | 61.38 | 100 | measured (stretch) | schematic |
+| critical charge of PB of the Nwise cell of another row on the written column, storing 1, during a write | no limit | 100 | fC | tt temp=-40 | 61.38 | 100 | measured (stretch) | schematic |
+| critical charge of PB of the Nwise cell of another row on the written column, storing 0, during a write | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured (stretch) | schematic |
+| clk to sense enable, read path run | no limit | 0.83461 | ns | tt | 0.56558 | 1.3238 | measured (stretch) | model against schematic, extracted tile and slice |
+| sense enable to sense amplifier output, read path run | no limit | 0.1911 | ns | tt | 0.11531 | 0.32556 | measured (stretch) | model against schematic, extracted tile and slice |
+| sense amplifier output to dout, read path run | no limit | 0.092476 | ns | tt | 0.058789 | 0.15291 | measured (stretch) | model against schematic, extracted tile and slice |
+| clk to far-end wordline, read path run | no limit | 0.51499 | ns | tt | 0.34539 | 0.81505 | measured (stretch) | model against schematic, extracted tile and slice |
+| bitline capacitance seen from the sense amplifier | no limit | 40.419 | fF | tt | 39.814 | 41.535 | measured (stretch) | model against schematic, extracted tile and slice |
+| cell read current, wordline high, bitlines at vdd | no limit | 109.31 | uA | tt | 58.508 | 179.71 | measured (stretch) | model against schematic, extracted tile and slice |
+| sense enable less the wordline delay and the time to 120 mV of split | no limit | 0.29689 | ns | tt | 0.20495 | 0.46712 | measured (stretch) | model against schematic, extracted tile and slice |
+| read access of the real-number model | no limit | 1.118 | ns | tt | 0.74 | 1.802 | measured (stretch) | model against schematic, extracted tile and slice |
+| read access of word 31 on transistors with the extracted tile, reltol 3e-4 | no limit | 1.1206 | ns | tt | 0.74365 | 1.8117 | measured (stretch) | model against schematic, extracted tile and slice |
+| write of word 31 on transistors with the extracted tile, reltol 3e-4 | no limit | 1.3325 | ns | tt | 0.89858 | 2.1033 | measured (stretch) | model against schematic, extracted tile and slice |
+| macro supply current with the clock high and no access, after writes and reads | no limit | 0.9846 | uA | tt | 0.76556 | 4.3938 | measured (stretch) | model against schematic, extracted tile and slice |
 
-| Checkerboard run (CI run of 6b48a3c) | tt p0 | tt p1 | ss p0 | ss p1 | ff p0 | ff p1 | sf p0 | sf p1 | fs p0 | fs p1 |
+| Checkerboard run (CI run of a4b7325) | tt p0 | tt p1 | ss p0 | ss p1 | ff p0 | ff p1 | sf p0 | sf p1 | fs p0 | fs p1 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | bits correct | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 |
-| smallest split at sense enable, mV | 528.9 | 527.6 | 452.6 | 450.9 | 624.6 | 621.9 | 276.4 | 276.2 | 522.7 | 528.1 |
+| smallest split at sense enable, mV | 451.1 | 460.3 | 382.8 | 389.8 | 525.0 | 539.4 | 263.6 | 266.7 | 433.7 | 446.5 |
 
-| Goal (CI run of 6b48a3c, 50 samples) | Figure | Limit |
+| Goal (CI run of a4b7325, 50 samples) | Figure | Limit |
 |---|---|---|
 | RSNM mean minus 4 sigma, ss, -40 C / 125 C | 262.5 / 202.4 mV | at least 60 mV |
 | write margin mean minus 4 sigma, ss, -40 C / 125 C | 181.9 / 310.0 mV | at least 100 mV |
-| read margin, worst of six (tt, ss at both ends, ff, sf, fs) | 184.1 mV (ss, -40 C); the others 185.2 to 189.8 mV | at least 0 mV |
+| read margin, worst of six (tt, ss at both ends, ff, sf, fs), with the extracted amplifier's offset | 164.6 mV (fs); the others 168.4 to 173.5 mV | at least 0 mV |
+
+The read margin takes the offset of the drawn amplifier, extracted with its output latch. Beside it, the schematic's offset from the CI run of b5fd56c, over the same 50 seeds:
+
+| Amplifier offset, mean / sigma (mV) | tt | ss, 125 C | ss, -40 C | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| extracted (CI run of a4b7325) | 4.31 / 14.28 | 3.43 / 13.79 | 1.24 / 11.22 | 5.83 / 15.74 | 1.40 / 12.07 | 5.39 / 15.39 |
+| schematic (CI run of b5fd56c) | 0.34 / 13.36 | 0.27 / 12.43 | 0.82 / 11.31 | 0.36 / 15.00 | 0.61 / 11.58 | 0.22 / 14.27 |
+| read margin, extracted / schematic | 171.0 / 189.8 | 168.7 / 188.2 | 173.5 / 184.1 | 168.4 / 188.2 | 171.8 / 185.2 | 164.6 / 185.3 |
 
 The drawn tile's own configuration ran in the same CI run and ended SIGNOFF PASS:
 
@@ -125,7 +184,7 @@ The drawn tile's own configuration ran in the same CI run and ended SIGNOFF PASS
 
 The tile's ratio is 6.21 to 7.97 at the five corners' own temperatures (worst at sf, -40 C) and 6.04 to 7.82 at the other ends (worst at ss, -40 C). DRC has no error and LVS matches for `nwise_tile` and `cell_6t`, with the tile's eight row lines as eight nets, and the planted layout fault (`tests/faults/p4_drain_contact.patch`, a dropped contact on P4's drain) fails LVS.
 
-The critical-charge ratio in hold is 7.68 to 9.74 over both temperature ends of every corner, against the limit of 1.5. The Nwise cell's Q node storing 1 survives the full 100 fC in hold everywhere, and its lowest node is a main node storing 0 struck up, at 55 to 100 fC. During a write the unwritten cells keep 53 to 100 fC everywhere but at ss, 125 C, where the half-selected cell's Q storing 1 upsets at 26.3 fC: the ratio to the 6T cell's hold charge is 3.99 there and 7.53 to 9.55 elsewhere, so the row (at least 1.5) is met and the design target of 5 is missed at that one point (`doc/design_notes.md`). The double-node stretch row counts 3 or 4 upsets at every corner, because half of the lowest charge on Q and QB writes the main pair outright. Power at tt is 0.240 mW, against 0.283 mW with the column lines, because a write lifts one line instead of eight. Read access at ss is 1.62 ns and write 2.14 ns. The split at sense enable is 276 to 625 mV over the corners, lowest at sf, because the extracted wordline (3.05 fF a cell against the estimate of 1.9) delays the far-end wordline while sense enable keeps its delay from the clock. The input window is 0.117 to 0.271 ns of setup and 0.027 to 0.059 ns of hold over both ends of every corner, against 1.0 and 0.3 ns, and the model's read-failing point lies within 3.7 to 4.5% of the transistors' (at most 10%), on the safe side. The controller's flow meets timing with the measured window and reads as its constraints.
+The critical-charge ratio in hold is 7.68 to 9.74 over both temperature ends of every corner, against the limit of 1.5. The Nwise cell's Q node storing 1 survives the full 100 fC in hold everywhere, and its lowest node is a main node storing 0 struck up, at 55 to 100 fC. During a write the unwritten cells keep 53 to 100 fC everywhere but at ss, 125 C, where the half-selected cell's Q storing 1 upsets at 26.3 fC: the ratio to the 6T cell's hold charge is 3.99 there and 7.53 to 9.55 elsewhere, so the row (at least 1.5) is met and the design target of 5 is missed at that one point (`doc/design_notes.md`). The double-node stretch row counts 3 or 4 upsets at every corner, because half of the lowest charge on Q and QB writes the main pair outright. Power at tt is 0.273 mW (0.240 mW with the schematic periphery, CI run of b5fd56c), with the drawn slice's wiring and the amplifier's larger tail and output inverters. Read access at ss is 1.84 ns and write 2.15 ns (1.62 and 2.14 ns with the schematic periphery): the amplifier's tail loads sense enable with 40 um of gate in place of 16, and the drawn amplifier takes 0.07 ns more to resolve. The split at sense enable is 264 to 539 mV over the corners, lowest at sf, because the extracted wordline (3.05 fF a cell against the estimate of 1.9) delays the far-end wordline while sense enable keeps its delay from the clock. The input window is 0.117 to 0.271 ns of setup and 0.027 to 0.059 ns of hold over both ends of every corner, against 1.0 and 0.3 ns, and the model's read-failing point lies within 6.0 to 9.1% of the transistors' (at most 10%, worst at ss, -40 C; 3.7 to 4.5% with the schematic amplifier), on the safe side. The controller's flow meets timing with the measured window and reads as its constraints.
 
 ![Lowest single-node critical charge at each corner](doc/qcrit.png)
 
@@ -161,7 +220,7 @@ The amplifier's input pair and latch NMOS share one core row: tail, input, x, la
 
 `klayout -zz -r layout/column_slice.py -rd netlist=...` prints the extracted wiring of the slice's sensitive nets, and the `slicecap` bench of `signoff/lazel.toml` runs it on signoff's extraction of the mux, driver and amplifier:
 
-| Nets | Extracted wiring (fF) | Difference over their mean |
+| Nets (CI run of a4b7325) | Extracted wiring (fF) | Difference over their mean |
 |---|---|---|
 | `dl`, `dlb`, through mux, driver and amplifier | 10.39, 8.80 | 16.6% |
 | `outa`, `outb`, the amplifier's latch nodes | 13.08, 12.21 | 6.9% |
@@ -169,7 +228,7 @@ The amplifier's input pair and latch NMOS share one core row: tail, input, x, la
 
 `dl` is longer than `dlb` in the mux, where the read devices' outer pieces sit on it; against about 40 fF of bitline that 1.6 fF was left as drawn. The amplifier's offset over the 50 seeds of the `saoffset` rows at tt is 5.7 mV of mean and 14.6 mV of sigma with the amplifier extracted and the output latch schematic, against -0.3 and 14.8 mV on the schematic (scratch runs of the `saoffset` deck at commit cd08e79).
 
-Each leaf has its own configuration of kind analog (`signoff/precharge.toml`, `column_mux.toml`, `write_driver.toml`, `sense_amp.toml`, `output_latch.toml`, with the macro's corners from `signoff/slice/corners.toml`): DRC under the kit's rules, LVS against `spice/`, and one row on that leaf alone, judged at ss at both temperature ends. In each configuration only its own leaf is extracted; the deck's other blocks stay schematic.
+Each leaf has its own configuration of kind analog (`signoff/precharge.toml`, `column_mux.toml`, `write_driver.toml`, `sense_amp.toml`, `output_latch.toml`, with the macro's corners from `signoff/slice/corners.toml`): DRC under the kit's rules, LVS against `spice/`, and one row on that leaf alone, judged at ss at both temperature ends. In each configuration only its own leaf is extracted; the deck's other blocks stay schematic. The extracted figures and the areas and wiring below are from the CI run of a4b7325, where all five configurations ended SIGNOFF PASS; the schematic column is from `signoff sim CONFIG BENCH --corner ss --at temp=-40,125 --schematic` at cd08e79, the same circuits.
 
 | Leaf | Area (um2) | Wiring (fF) | Row, at ss at both ends | Limit | Extracted | Schematic |
 |---|---|---|---|---|---|---|
@@ -217,7 +276,7 @@ Inputs pass the input latches while `holdb` is high, from the start of precharge
 | `make published` | the published cell's write, which fails (kept as a design note) |
 | `.ci/run` | installs the Python packages into `build/venv`, runs `make test`, then `make -j --output-sync=target signoff` |
 
-The macro decks (`checkerboard`, `distinct`, `access`, `power`) are written by `benches/stimulus.py`; edit the generator and run `make decks`, never the decks. The checkerboard and distinct decks run through `python3 -m lazel.macro NAME`, which joins the deck to signoff's header and netlist (the drawn tile's extraction and the listed blocks) and the rest of the macro from `spice/`, runs it, and runs it once more at reltol=5e-4 after a 'timestep too small' stop, printing a note with the first run's stop time. Such a stop is a runaway Newton iterate of the PSP 103 devices, which have no voltage limiting (`doc/design_notes.md`). The critical-charge search is the Python package `lazel/` (`python3 -m lazel.qcrit`, and `--tile` for the drawn tile), run by signoff once for each corner and temperature. Its bisections to 0.1 fC share their runs, because the cells of the hold deck are independent: every run strikes each cell that still has a search. The same bench strikes the cells that a write leaves unwritten while the written word's line is released: the half-selected cell of the written row (wordline high for the whole high phase, bitlines precharged and then floating, its own line grounded, the row's other line released for 2 ns) and a cell of another row on the written column (its bitline driven low through the mux's write device), at every storage node in both states, 0.5 ns into the release. The half-selected cell is symmetric, so its state 0 takes state 1's charges mirrored. The bench then strikes the far cell of a row line with 100 fC at each node, and the line's footer and follower gates, beside the line's other seven cells on a distributed line, and counts every cell that changed.
+The macro decks (`checkerboard`, `distinct`, `access`, `power`) are written by `benches/stimulus.py`; edit the generator and run `make decks`, never the decks. The checkerboard and distinct decks run through `python3 -m lazel.macro NAME`, which joins the deck to signoff's header and netlist (the drawn tile's and slice's extractions and the listed blocks) and the rest of the macro from `spice/`, runs it, and runs it once more at reltol=5e-4 after a 'timestep too small' stop, printing a note with the first run's stop time. Such a stop is a runaway Newton iterate of the PSP 103 devices, which have no voltage limiting (`doc/design_notes.md`). The critical-charge search is the Python package `lazel/` (`python3 -m lazel.qcrit`, and `--tile` for the drawn tile), run by signoff once for each corner and temperature. Its bisections to 0.1 fC share their runs, because the cells of the hold deck are independent: every run strikes each cell that still has a search. The same bench strikes the cells that a write leaves unwritten while the written word's line is released: the half-selected cell of the written row (wordline high for the whole high phase, bitlines precharged and then floating, its own line grounded, the row's other line released for 2 ns) and a cell of another row on the written column (its bitline driven low through the mux's write device), at every storage node in both states, 0.5 ns into the release. The half-selected cell is symmetric, so its state 0 takes state 1's charges mirrored. The bench then strikes the far cell of a row line with 100 fC at each node, and the line's footer and follower gates, beside the line's other seven cells on a distributed line, and counts every cell that changed.
 
 The failing-point bench (`python3 -m lazel.failpoint`, at tt and at ss at both ends) checks the model's read-failure rule on transistors. It first finds the sense amplifier's offset over the 50 seeds of the `saoffset` rows, from signoff's header with the kit's mismatch sections, and takes ΔV_s as the mean plus 4 sigma. The far-end column's read path (`benches/failpoint.sp`) then reads a 1 from the far-end cell with sense enable driven through an `sg13g2_buf_4` from an edge that a bisection to 2 ps moves earlier until `dout` is wrong. A source in series with the amplifier's `dl` input lowers it by ΔV_s less the nominal amplifier's own offset, so the amplifier needs exactly ΔV_s of split. The model in Icarus, with its terms from the same runs, is moved the same way by bisecting T_CLK_SE_NS, and the bench prints `fail_point_error_pct`.
 
@@ -245,11 +304,12 @@ PB and the pairs `qb-pb` and `q-pb` have their own searches. On the schematic th
 
 ## Self-test controller
 
-`rtl/lazel_bist.sv` runs March C- with a solid and a checkerboard background and reports `done`, `fail`, the first failing address, background, element and bits. Its macro-facing outputs come from falling-edge registers, half a cycle from either rising edge of the macro's clock. `rtl/tb/lazel_bist_tb.sv` checks it around the model (`model/params/tt.svh`): a fault-free memory, stuck bits, coupled words and single-bit coupling faults (a write that changes one bit of word A inverts one bit of word B) at addresses that the bench works out from a reference memory, and outputs moved inside the model's setup and hold window (half its setup before the edge and half its hold after it), which the model turns into unknown words, and 1.5 ns before the edge, which it takes. It prints `failures`. `rtl/tb/lazel_bist_reset_tb.sv` prints `unknown_outputs` after reset. `python3 -m lazel.flow` runs the controller through OpenROAD-flow-scripts on ihp-sg13g2 at 100 MHz with `flow/config.mk` and `flow/lazel_bist.sdc` (a 5% derate), which sources `flow/lazel_bist_macro.sdc`. That file is generated by `make constraints` from `doc/characterisation.csv`: output delays on the macro-facing outputs of the largest setup (0.272 ns, ss, 125 C) and minus the largest hold (-0.060 ns, sf, 125 C) over every corner and both ends, and an input delay on `mem_dout` from the fastest read (0.676 ns, ff, -40 C) to the slowest (1.617 ns, ss, 125 C). The flow times `6_final.odb` with the slow and the fast Liberty one at a time, and prints `route_violations`, `slack_slow_ns` and `slack_fast_ns`, and which parasitics timed each corner. The platform gives one set (one `setRC.tcl` and an RCX rules file with one extraction corner), so both corners are timed with the one extracted `6_final.spef`, as the flow prints.
+`rtl/lazel_bist.sv` runs March C- with a solid and a checkerboard background and reports `done`, `fail`, the first failing address, background, element and bits. Its macro-facing outputs come from falling-edge registers, half a cycle from either rising edge of the macro's clock. `rtl/tb/lazel_bist_tb.sv` checks it around the model (`model/params/tt.svh`): a fault-free memory, stuck bits, coupled words and single-bit coupling faults (a write that changes one bit of word A inverts one bit of word B) at addresses that the bench works out from a reference memory, and outputs moved inside the model's setup and hold window (half its setup before the edge and half its hold after it), which the model turns into unknown words, and 1.5 ns before the edge, which it takes. It prints `failures`. `rtl/tb/lazel_bist_reset_tb.sv` prints `unknown_outputs` after reset. `python3 -m lazel.flow` runs the controller through OpenROAD-flow-scripts on ihp-sg13g2 at 100 MHz with `flow/config.mk` and `flow/lazel_bist.sdc` (a 5% derate), which sources `flow/lazel_bist_macro.sdc`. That file is generated by `make constraints` from `doc/characterisation.csv`: output delays on the macro-facing outputs of the largest setup (0.272 ns, ss, 125 C) and minus the largest hold (-0.060 ns, sf, 125 C) over every corner and both ends, and an input delay on `mem_dout` from the fastest read (0.749 ns, ff, -40 C) to the slowest (1.840 ns, ss, 125 C). The flow times `6_final.odb` with the slow and the fast Liberty one at a time, and prints `route_violations`, `slack_slow_ns` and `slack_fast_ns`, and which parasitics timed each corner. The platform gives one set (one `setRC.tcl` and an RCX rules file with one extraction corner), so both corners are timed with the one extracted `6_final.spef`, as the flow prints.
 
 ## Run times
 
-- The whole of `.ci/run` on the clean clone of b5fd56c, the last commit run (the benches' shared kit-cell and figure readers, and the commits of documents before it), took 55.0 minutes of wall time and 315.9 core-minutes (314.4 user, 1.5 system, measured with `time`) on 8 cores with an empty HOME and nothing else on the host, exit status 0, 525 tests passed and SIGNOFF PASS for both configurations. Every row gave the same figure as in the run of 6b48a3c, whose figures the tables above quote. By the run folders' file times the checkerboard took 160.7 core-minutes, the model bench 38.5, the distinct deck 16.9, the write margin 13.7, the cells' critical-charge search 13.3, the offset search 11.0, the cell write bench 8.2, the failing-point bench 6.8 and the input window 6.4. The two new benches took 13.2 core-minutes against the 10 allowed them, which stands in `signoff/pending`.
+- The whole of `.ci/run` on the clean clone of a4b7325, the last commit run (the drawn column slice, and the commits of documents after it), took 54.2 minutes of wall time and 322.4 core-minutes (320.6 user, 1.8 system, measured with `time`) on 8 cores with an empty HOME and nothing else on the host, exit status 0, 533 tests passed and SIGNOFF PASS for all seven configurations. The tests took 5.3 minutes, and the five leaf configurations and the tile's ran beside the macro's configuration, which took 46.2 minutes for its rows and 2.4 for its faults. By the run folders' file times the checkerboard took 179.8 core-minutes (18.0 minutes a run, against 16.1 with the schematic periphery in the run of b5fd56c: each drawn amplifier has 24 devices against the schematic's 15 before, and the leaves' wiring), the model bench 39.0, the distinct deck 16.1, the cells' critical-charge search 12.9, the offset search 12.8, the write margin 12.0, the cell write bench 8.5, the failing-point bench 6.9 and the input window 6.5. Each leaf configuration took under a minute, its two rows 21 to 39 s, and the `slicecap` bench a few seconds. The run of 62bb05d before it, with the same circuits, took 53.3 minutes and 315.6 core-minutes and failed two items of the macro's configuration, the flow and the tail-length fault (`doc/design_notes.md`); every row that both runs measured gave the same figure.
+- The whole of `.ci/run` on the clean clone of b5fd56c (the benches' shared kit-cell and figure readers, and the commits of documents before it) took 55.0 minutes of wall time and 315.9 core-minutes (314.4 user, 1.5 system, measured with `time`) on 8 cores with an empty HOME and nothing else on the host, exit status 0, 525 tests passed and SIGNOFF PASS for both configurations. Every row gave the same figure as in the run of 6b48a3c, whose figures the tables above quote. By the run folders' file times the checkerboard took 160.7 core-minutes, the model bench 38.5, the distinct deck 16.9, the write margin 13.7, the cells' critical-charge search 13.3, the offset search 11.0, the cell write bench 8.2, the failing-point bench 6.8 and the input window 6.4. The two new benches took 13.2 core-minutes against the 10 allowed them, which stands in `signoff/pending`.
 - The whole of `.ci/run` on the clean clone of 6b48a3c, with the input window, the failing-point bench and the model's new terms, took 59.2 minutes of wall time and 340.0 core-minutes (338.4 user, 1.6 system, measured with `time`) on 8 cores with an empty HOME, exit status 0 and SIGNOFF PASS for both configurations; `make campaigns` (one core) shared the host with it for its first ten minutes. By the run folders' file times the checkerboard took 174.1 core-minutes (17.4 minutes a run against 15.3 in the run of 1463a56, the same decks on a slower host), the model bench 43.7 (against 20.0: it now runs the input window, the amplifier's offset over 50 seeds and the unwritten cells' searches at each corner), the distinct deck 17.6, the cells' critical-charge search 14.4, the write margin 14.3, the offset search 11.7, the cell write bench 8.6, the input window 8.1 and the failing-point bench 7.1. The two new benches took 15.2 core-minutes against the 10 allowed them. Wall time is 0.8 minutes under the bound of 60.
 - The whole of `.ci/run` on the clean clone of 1463a56, the first with the row lines, took 53.0 minutes of wall time and 277.7 core-minutes (276.3 user, 1.4 system, measured with `time`) on 8 cores with an empty HOME, exit status 0 and SIGNOFF PASS for both configurations; `make characterise` and the crossings' last runs shared the host with it for its first ten minutes. By the run folders' file times the checkerboard took 153.0 core-minutes (15.3 minutes a run against 12.0 to 12.4 in the run of 1970c71, with 5% more devices and a slower host), the model bench 20.0, the tile's critical-charge search 16.1 (11 runs, against 6.9 for 5), the distinct deck 16.0, the write margin 13.0, the cells' critical-charge search 12.8 (against 5.8), the offset search 12.0 and the cell write bench 9.2 (20 runs, against 5.1 for 10). The new benches, the write search, the row-line check, the tile's other temperature ends and the 4-sigma writes at every corner, added about 20 core-minutes on this host, over the 10 core-minutes allowed them, and CI stays under 60 minutes of wall time. The budget of 200 core-minutes stands in `signoff/pending` as out of reach.
 - The whole of `.ci/run` on the clean clone of 5007f0d, the last commit run, took 51.9 minutes of wall time and 274.7 core-minutes (273.6 user, 1.1 system) on 8 cores, exit status 0 and SIGNOFF PASS for both configurations with the same figures. Its checkerboard runs took 15.0 to 16.4 minutes each (22.6 for ss, pattern 1 with its second run), so the host was slower still. That is far over the budget of 200 core-minutes, which stands in `signoff/pending`.

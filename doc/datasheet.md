@@ -3,8 +3,8 @@
 Lazel is a 32-word by 8-bit single-port SRAM macro for the register file of a space processor, on IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -40 to 125 C). Its 256 cells are Nwise 10T cells adapted to bulk CMOS, in a 16 by 16 array with hand-written periphery. A plain 6T cell with the same main pair, loads and access devices is the baseline for critical charge. A March C- self-test controller and a real-number SystemVerilog model of the macro come with it.
 
 Every figure below names the run that made it and its source:
-- *extracted* is the drawn 4 by 4 corner tile's extraction on its own,
-- *schematic, extracted tile* is the macro with that extraction in the array corner and schematics with estimated wire loads elsewhere,
+- *extracted* is the extraction of a drawn block on its own (the 4 by 4 corner tile, or a leaf of the column slice),
+- *schematic, extracted tile and slice* is the macro with the tile's extraction in the array corner and the drawn column slice's in all eight bits, and schematics with estimated wire loads elsewhere (*schematic, extracted tile* where a run had the tile alone),
 - *schematic* is a block or cell schematic with estimated wire loads,
 - *model* is the real-number model.
 
@@ -99,19 +99,19 @@ The cell is taken from "Nwise and Pwise: 10T Radiation Hardened SRAM Cells for S
 
 ## Specification
 
-The binding rows of the specification, from `.ci/run` on a clean clone of commit 6b48a3c (signoff 1.6c, configuration `signoff/lazel.toml`, SIGNOFF PASS). "Where" is the corner of the worst value: tt is 1.2 V, 27 C; ss 1.08 V, 125 C; ff 1.32 V, -40 C; sf 1.08 V, -40 C; fs 1.08 V, 125 C, and `temp=` moves the temperature alone.
+The binding rows of the specification, from `.ci/run` on a clean clone of commit a4b7325 (signoff 1.6c, configuration `signoff/lazel.toml`, SIGNOFF PASS). "Where" is the corner of the worst value: tt is 1.2 V, 27 C; ss 1.08 V, 125 C; ff 1.32 V, -40 C; sf 1.08 V, -40 C; fs 1.08 V, 125 C, and `temp=` moves the temperature alone.
 
 | Row | Limit | Worst | Where | Range over the runs | Source |
 |---|---|---|---|---|---|
-| checkerboard and its inverse written and read back, every word, every corner | 256 bits | 256 bits | every corner, both patterns | 256 | schematic, extracted tile |
-| read access, clk to `dout`, slow corner | at most 5 ns | 1.617 ns | ss, 125 C | 1.439 to 1.617 ns | schematic, extracted tile |
-| write, clk to all four storage nodes of the slowest cell, slow corner | at most 4 ns | 2.144 ns | ss, 125 C | 2.008 to 2.144 ns | schematic, extracted tile |
+| checkerboard and its inverse written and read back, every word, every corner | 256 bits | 256 bits | every corner, both patterns | 256 | schematic, extracted tile and slice |
+| read access, clk to `dout`, slow corner | at most 5 ns | 1.840 ns | ss, 125 C | 1.657 to 1.840 ns | schematic, extracted tile and slice |
+| write, clk to all four storage nodes of the slowest cell, slow corner | at most 4 ns | 2.147 ns | ss, 125 C | 2.012 to 2.147 ns | schematic, extracted tile and slice |
 | lowest single-node critical charge, Nwise over 6T | at least 1.5 | 7.68 | ss, -40 C | 7.68 to 9.74 | schematic |
 | the same, drawn tile's cell at row 3, column 3 against the drawn 6T cell | at least 1.5 | 6.04 | ss, -40 C | 6.04 to 7.97 at both ends of every corner (`signoff/nwise_tile.toml`) | extracted |
 | RSNM, mean less 4 sigma of 50 samples, ss, 1.08 V | at least 60 mV | 262.5 mV at -40 C, 202.4 mV at 125 C | | | schematic |
 | write margin, mean less 4 sigma of 50 samples, ss, 1.08 V | at least 100 mV | 181.9 mV at -40 C, 310.0 mV at 125 C | | | schematic |
-| power at 100 MHz, alternating read and write, typical | at most 0.4 mW | 0.240 mW | tt | | schematic, extracted tile |
-| model read access against the transistors | at most 10% | 0.69% | ff | 0.25 to 0.69% | model against schematic, extracted tile |
+| power at 100 MHz, alternating read and write, typical | at most 0.4 mW | 0.273 mW | tt | | schematic, extracted tile and slice |
+| model read access against the transistors | at most 10% | 0.62% | fs | 0.16 to 0.62% | model against schematic, extracted tile and slice |
 | self-test controller's testbench around the model | 0 failures | 0 | | | model and RTL |
 | controller outputs unknown after reset | 0 | 0 | | | RTL |
 | routing violations after the stock OpenROAD flow | 0 | 0 | | | layout (flow) |
@@ -122,7 +122,7 @@ The binding rows of the specification, from `.ci/run` on a clean clone of commit
 
 The double-node stretch row is missed at every corner. Half of the lowest single-node charge on Q and QB together writes the main pair outright in both states, Q-P storing 1 upsets too, and at some corners QB-P storing 0 (`doc/design_notes.md`). The pair charges below give the margin of each pair.
 
-The project's own rows in the same run: the smallest bitline split at sense enable over the reads of word 31 is 276.2 mV (sf, pattern 1; at least 120 mV), a different byte in each word reads back with 256 bits at tt, and no cell of a row line upsets when the line's far cell takes 100 fC at any node or the line's footer or follower gate is struck. The far-end cell holds and writes at every corner and both ends, with and without 4-sigma threshold shifts against it (worst 1.246 ns from the wordline, at most 1.4 ns). Its backup pair flips at least 0.348 ns before its line's release ends (ff, -40 C; 0.346 ns with the shifts; at least 0.2 ns), no cell of the row's other word or of another row on the written column changes in either write, and the released line reaches at least 615.3 mV at its far end (at least 450 mV). The unwritten cells' lowest critical charge during a write is 3.99 times the 6T cell's lowest in hold at ss, 125 C and 7.53 to 9.55 times elsewhere (at least 1.5). The read margin goals, the split scaled to a mean less 4 sigma cell current less the sense amplifier's 4-sigma offset, are 184.1 mV at worst (ss, -40 C) and 185.2 to 189.8 mV at tt, ss 125 C, ff, sf and fs, against at least 0 mV. The split at sense enable is 276.2 to 624.6 mV over the corners' checkerboard runs (sf lowest), because sense enable follows the clock by a fixed delay while the extracted wordline load delays the far-end wordline. The input window's setup is 0.117 to 0.271 ns (worst at ss, 125 C; at most 1.0 ns) and its hold 0.027 to 0.059 ns (worst at sf, 125 C; at most 0.3 ns) over both temperature ends of every corner. The model's read-failing point, clk to sense enable, lies 3.71% from the transistors' at tt and 3.99 and 4.45% at ss, 125 C and -40 C (at most 10%).
+The project's own rows in the same run: the smallest bitline split at sense enable over the reads of word 31 is 263.6 mV (sf, pattern 0; at least 120 mV), a different byte in each word reads back with 256 bits at tt, and no cell of a row line upsets when the line's far cell takes 100 fC at any node or the line's footer or follower gate is struck. The far-end cell holds and writes at every corner and both ends, with and without 4-sigma threshold shifts against it (worst 1.246 ns from the wordline, at most 1.4 ns). Its backup pair flips at least 0.348 ns before its line's release ends (ff, -40 C; 0.346 ns with the shifts; at least 0.2 ns), no cell of the row's other word or of another row on the written column changes in either write, and the released line reaches at least 615.3 mV at its far end (at least 450 mV). The unwritten cells' lowest critical charge during a write is 3.99 times the 6T cell's lowest in hold at ss, 125 C and 7.53 to 9.55 times elsewhere (at least 1.5). The read margin goals, the split scaled to a mean less 4 sigma cell current less the drawn sense amplifier's 4-sigma offset, are 164.6 mV at worst (fs) and 168.4 to 173.5 mV at tt, ss at both ends, ff and sf, against at least 0 mV (184.1 to 189.8 mV with the schematic amplifier, CI run of b5fd56c). The split at sense enable is 263.6 to 539.4 mV over the corners' checkerboard runs (sf lowest), because sense enable follows the clock by a fixed delay while the extracted wordline load delays the far-end wordline. The input window's setup is 0.117 to 0.271 ns (worst at ss, 125 C; at most 1.0 ns) and its hold 0.027 to 0.059 ns (worst at sf, 125 C; at most 0.3 ns) over both temperature ends of every corner. The model's read-failing point, clk to sense enable, lies 5.97% from the transistors' at tt and 6.81 and 9.08% at ss, 125 C and -40 C (at most 10%). The sense rows, on the drawn amplifier and output latch: both reads correct from 120 mV of split, sense enable to `dout` within 0.444 ns, the amplifier's resolve within 0.283 ns and the latch within 0.162 ns at ss (at most 0.5, 0.3 and 0.2 ns), and the losing output peaking at 136 mV (at most 300 mV).
 
 ## Critical charge
 
@@ -189,25 +189,25 @@ The pair Q-QB is the cell's weakness in bulk silicon: a strike that drives Q dow
 
 | Figure | tt | ss, 125 C | ff, -40 C | sf, -40 C | fs, 125 C | Source |
 |---|---|---|---|---|---|---|
-| read access of word 31, clk to `dout` | 0.998 | 1.596 | 0.670 | 1.163 | 1.329 | schematic, extracted tile |
-| write of word 31, clk to the last storage node | 1.332 | 2.106 | 0.898 | 1.614 | 1.781 | schematic, extracted tile |
-| model read access | 0.992 | 1.586 | 0.665 | 1.160 | 1.321 | model |
+| read access of word 31, clk to `dout` | 1.121 | 1.812 | 0.744 | 1.310 | 1.497 | schematic, extracted tile and slice |
+| write of word 31, clk to the last storage node | 1.332 | 2.103 | 0.899 | 1.613 | 1.781 | schematic, extracted tile and slice |
+| model read access | 1.118 | 1.802 | 0.740 | 1.308 | 1.488 | model |
 
-All in ns, from the model bench's run of the macro's access deck at reltol=3e-4 in the same CI run. The `access` bench, at the function decks' reltol=1e-3, gives the specification's rows at ss: read 1.439 ns at -40 C and 1.617 ns at 125 C, write 2.008 and 2.144 ns. At ff, 125 C and -40 C and fs, 125 C, `make characterise` (commit 047c966) read 0.844, 0.676 and 1.344 ns and wrote 1.151, 0.915 and 1.812 ns. The latch enables taken from the clock pin made the read 7 to 15 ps slower at ss than in the CI run of 1463a56, through the clock pin's larger load (`doc/design_notes.md`). Against the column lines (CI run of 1970c71) the write is 0.18 to 0.26 ns longer, because the release now ends on a chain from the wordline enable and P falls only once the line is grounded again, and the read is 0.01 to 0.03 ns longer with the extracted wordline load.
+All in ns, from the model bench's run of the macro's access deck at reltol=3e-4 in the same CI run. The `access` bench, at the function decks' reltol=1e-3, gives the specification's rows at ss: read 1.657 ns at -40 C and 1.840 ns at 125 C, write 2.012 and 2.147 ns. At ff, 125 C and -40 C and fs, 125 C, `make characterise` (runs at commit cd08e79, the circuits of a4b7325) read 0.927, 0.749 and 1.505 ns and wrote 1.155, 0.916 and 1.812 ns. With the drawn slice the read is 0.07 to 0.22 ns slower than with the schematic periphery (CI run of b5fd56c): sense enable now drives the tails' 40 um of gate (16 um before), and the drawn amplifier and latch resolve later; the write is within 5 ps. The latch enables taken from the clock pin made the read 7 to 15 ps slower at ss than in the CI run of 1463a56, through the clock pin's larger load (`doc/design_notes.md`). Against the column lines (CI run of 1970c71) the write is 0.18 to 0.26 ns longer, because the release now ends on a chain from the wordline enable and P falls only once the line is grounded again, and the read is 0.01 to 0.03 ns longer with the extracted wordline load.
 
 ## Energy and standby current
 
 | Figure | Corner | Value | Source | Run |
 |---|---|---|---|---|
-| power at 100 MHz, alternating write and read | tt | 0.240 mW | schematic, extracted tile | CI of 6b48a3c |
-| energy per read | tt | 2.25 pJ | schematic, extracted tile | `make characterise`, commit 047c966 |
-| energy per write | tt | 2.40 pJ | schematic, extracted tile | `make characterise`, commit 047c966 |
-| supply current, clock running, `cs` low | tt | 33.4 uA | schematic, extracted tile | `make characterise`, commit 047c966 |
-| standby current, clock high, no access | tt | 0.278 uA | schematic, extracted tile | CI of 6b48a3c (model bench) |
-| standby current, clock high, no access | ff, 1.32 V, 125 C | 12.1 uA | schematic, extracted tile | `make characterise`, commit 047c966 |
-| standby current, clock high, no access | fs, 1.08 V, 125 C | 3.42 uA | schematic, extracted tile | `make characterise`, commit 047c966 |
+| power at 100 MHz, alternating write and read | tt | 0.273 mW | schematic, extracted tile and slice | CI of a4b7325 |
+| energy per read | tt | 2.88 pJ | schematic, extracted tile and slice | `make characterise`, commit cd08e79 |
+| energy per write | tt | 2.42 pJ | schematic, extracted tile and slice | `make characterise`, commit cd08e79 |
+| supply current, clock running, `cs` low | tt | 31.7 uA | schematic, extracted tile and slice | `make characterise`, commit cd08e79 |
+| standby current, clock high, no access | tt | 0.985 uA | schematic, extracted tile and slice | CI of a4b7325 (model bench) |
+| standby current, clock high, no access | ff, 1.32 V, 125 C | 13.2 uA | schematic, extracted tile and slice | `make characterise`, commit cd08e79 |
+| standby current, clock high, no access | fs, 1.08 V, 125 C | 4.33 uA | schematic, extracted tile and slice | `make characterise`, commit cd08e79 |
 
-The standby figures are averages of the supply current in the last idle cycle of the access deck, with the clock high, from 3 ns after the rising edge to 0.5 ns before the falling one, after writes and reads of word 31, never an operating point. At ss, 125 C the same deck gives 0.661 uA at reltol=1e-3 (`access` bench, CI run of 6b48a3c) and 0.648 uA at 3e-4 (model bench, same run). The 16 row assists hold 32 followers off against 16 with the column lines, which adds their leakage. A write now lifts and grounds one line, so it costs 2.40 pJ against 3.58 pJ with the column lines, while the control lines' wire estimates and the extracted wordline load raise a read from 1.99 to 2.25 pJ.
+The standby figures are averages of the supply current in the last idle cycle of the access deck, with the clock high, from 3 ns after the rising edge to 0.5 ns before the falling one, after writes and reads of word 31, never an operating point. At ss, 125 C the same deck gives 1.67 uA at reltol=1e-3 (`access` bench, CI run of a4b7325). The 16 row assists hold 32 followers off against 16 with the column lines, which adds their leakage. With the drawn slice the standby current at tt rose from 0.278 to 0.985 uA. The devices that grew and sit off in standby are the amplifiers' tails (40 um of NMOS, 16 um before) and the output inverters' PMOS (16 um, 9.6 um before); how the rise splits between them and the slice's wiring was not measured. A write lifts and grounds one line and costs 2.42 pJ; a read costs 2.88 pJ against 2.25 pJ with the schematic periphery, most of it the larger tails' gates on sense enable and the drawn slice's wiring.
 
 ## Strike campaigns
 
@@ -233,7 +233,7 @@ Wrong bits / words with more than one wrong bit, after 1,280 random strikes at e
 
 The register-file workload gives the same figures within 1 bit, and standby within 5 bits, because the same seed draws the same cells, targets and charges and only about one strike in seven lands on a cell that is not in hold. Single-node strikes left one Nwise word with two wrong bits at ss, sf and fs, from two strikes on the same word within a run, while the 6T macro held 56 to 89 such words.
 
-All figures in this section come from the model (`make campaigns` at commit d072fc5, with the parameters that `make model-params` wrote from the sources of commit 047c966, committed in 6b48a3c). The half-selected and written-column charges of the Nwise cell come from the model bench's own write searches (`lazel.qcrit`'s decks). No bench searches the 6T cell during a write, so the 6T model takes its hold charges in every activity; a one-off run found them to be no bound for a half-selected 6T cell (`doc/campaigns.md`). Every cell of the model carries the same critical charges, so these figures hold no spread between cells, and a double-node strike is taken inside one cell. The interleave of `addr[0]` puts the two cells of a row pair in different words, so a strike across two neighbouring cells leaves one wrong bit in each of two words.
+All figures in this section come from the model (`make campaigns` at commit d072fc5, with the parameters that `make model-params` wrote from the sources of commit 047c966, committed in 6b48a3c). The campaigns were not run again with the parameters of cd08e79: their 60 critical charges a corner are the same to the last digit, and the strikes use nothing else of them. The half-selected and written-column charges of the Nwise cell come from the model bench's own write searches (`lazel.qcrit`'s decks). No bench searches the 6T cell during a write, so the 6T model takes its hold charges in every activity; a one-off run found them to be no bound for a half-selected 6T cell (`doc/campaigns.md`). Every cell of the model carries the same critical charges, so these figures hold no spread between cells, and a double-node strike is taken inside one cell. The interleave of `addr[0]` puts the two cells of a row pair in different words, so a strike across two neighbouring cells leaves one wrong bit in each of two words.
 
 ## Real-number model
 
@@ -244,33 +244,33 @@ All figures in this section come from the model (`make campaigns` at commit d072
 - a strike upsets a bit when its charge reaches the struck node's critical charge in the stored state and in what the cell is doing (hold, half-selected in a selected row, or on a written column), or each node's charge reaches the pair's critical charge;
 - an input that moves within the setup before or the hold after a rising edge that starts an access makes that access's word unknown, with the input-window bench's setup and hold at the corner.
 
-The parameters come from block runs at each corner by the model bench (CI run of 6b48a3c, schematic; `model/params/` holds the same figures from `make model-params`). The read-path deck carries the control lines' wire estimates of the macro; without them the model read 3.6% fast at tt (scratch run).
+The parameters come from block runs at each corner by the model bench (CI run of a4b7325, with the drawn slice's extraction in its read-path decks; `model/params/` holds the same figures from `make model-params` at cd08e79). The read-path deck's column periphery is the drawn slice, whose leaves carry the control lines across the periphery; the deck keeps the macro's wire estimates for the other lines. Without those estimates the model read 3.6% fast at tt (scratch run with the schematic periphery).
 
 | Parameter | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| t_se, clk to sense enable (ns) | 0.775 | 1.230 | 0.526 | 0.871 | 1.047 |
-| t_sa, sense enable to sense amplifier output (ns) | 0.149 | 0.246 | 0.094 | 0.203 | 0.185 |
-| t_out, sense amplifier output to `dout` (ns) | 0.068 | 0.110 | 0.045 | 0.086 | 0.088 |
-| t_wl, clk to far-end wordline (ns) | 0.515 | 0.815 | 0.346 | 0.648 | 0.666 |
-| C_bl, bitline capacitance (fF) | 29.8 | 30.4 | 29.4 | 30.0 | 30.2 |
+| t_se, clk to sense enable (ns) | 0.835 | 1.324 | 0.566 | 0.929 | 1.135 |
+| t_sa, sense enable to sense amplifier output (ns) | 0.191 | 0.326 | 0.115 | 0.264 | 0.232 |
+| t_out, sense amplifier output to `dout` (ns) | 0.092 | 0.153 | 0.059 | 0.116 | 0.120 |
+| t_wl, clk to far-end wordline (ns) | 0.515 | 0.815 | 0.345 | 0.648 | 0.666 |
+| C_bl, bitline capacitance (fF) | 40.4 | 41.5 | 39.8 | 40.8 | 41.1 |
 | I_read, cell read current (uA) | 109.3 | 58.5 | 179.7 | 68.2 | 81.3 |
-| ΔV_s, amplifier offset, mean plus 4 sigma of 50 samples (mV) | 53.8 | 50.0 | 60.3 | 46.9 | 57.3 |
-| slack, t_se - t_wl - C_bl ΔV_s / I_read (ns) | 0.246 | 0.389 | 0.171 | 0.202 | 0.360 |
+| ΔV_s, amplifier offset, mean plus 4 sigma of 50 samples (mV) | 61.4 | 58.6 | 68.8 | 49.7 | 67.0 |
+| slack, t_se - t_wl - C_bl ΔV_s / I_read (ns) | 0.297 | 0.467 | 0.205 | 0.251 | 0.436 |
 | setup, hold at the corner's own temperature (ns) | 0.164, 0.031 | 0.271, 0.054 | 0.117, 0.030 | 0.200, 0.040 | 0.236, 0.047 |
-| model read access (ns) | 0.992 | 1.586 | 0.665 | 1.160 | 1.321 |
-| error against the transistors (%) | 0.57 | 0.63 | 0.69 | 0.25 | 0.62 |
+| model read access (ns) | 1.118 | 1.802 | 0.740 | 1.308 | 1.488 |
+| error against the transistors (%) | 0.23 | 0.54 | 0.49 | 0.16 | 0.62 |
 
 The model's read-failure rule was checked against a failing read on transistors (`failpoint` bench, same CI run). Sense enable, driven through a kit buffer, was moved earlier until the far-end cell's read of 1 failed, with the amplifier's offset of mean plus 4 sigma set against the read by a source at its input. The model, with the same run's t_wl, C_bl, I_read and ΔV_s, was moved the same way in Icarus:
 
 | Corner | ΔV_s (mV) | transistors fail below (ns) | model fails below (ns) | error (%) |
 |---|---|---|---|---|
-| tt, 27 C | 53.8 | 0.510 | 0.529 | 3.71 |
-| ss, -40 C | 46.1 | 0.801 | 0.836 | 4.45 |
-| ss, 125 C | 50.0 | 0.807 | 0.839 | 3.99 |
+| tt, 27 C | 61.4 | 0.507 | 0.537 | 5.97 |
+| ss, -40 C | 46.1 | 0.773 | 0.844 | 9.08 |
+| ss, 125 C | 58.6 | 0.801 | 0.855 | 6.81 |
 
-The model puts the failing point 19 to 36 ps later than the transistors do, on the safe side. On transistors the amplifier keeps taking in split after its enable rises, so at the failing point the split at sense enable's 50% is only 0 to 1 mV. The offset samples use the seeds of the `saoffset` rows, and at tt they equal that bench's 50 offsets (mean 0.34 mV, sigma 13.36 mV).
+The model puts the failing point 30 to 71 ps later than the transistors do, on the safe side (19 to 36 ps with the schematic amplifier, CI run of b5fd56c). On transistors the amplifier keeps taking in split after its enable rises, and the drawn amplifier, with its larger tail, keeps doing so for longer. The offset samples use the seeds of the `saoffset` rows, and at tt ΔV_s equals those rows' mean plus 4 sigma (4.31 + 4 x 14.28 mV). C_bl grew from about 30 to 40 fF with the drawn slice, whose precharge, mux, driver and amplifier now put their extracted junctions and wiring on the line that the bitline bench loads.
 
-The transistors' read access is the macro's access deck with the extracted tile, at reltol=3e-4. With the column lines, the function decks' reltol=1e-3 read 1.2% slower at tt (0.986 against 0.974 ns, scratch run of the bench's access deck, 2026-12-24); with the seven-stage delayed clock before commit 0da3dc3 it was 3.2%, all of it in the sense enable delay (`doc/design_notes.md`). The planted fault `tests/faults/sense_tail_length.patch`, a sense amplifier tail drawn 1.3 um long for 0.13 um, moves the model's t_sa at tt from 0.141 to 0.322 ns and t_se from 0.760 to 0.837 ns, through the tail's larger gate on sense enable (scratch `signoff sim` of the model bench at tt on a patched copy of commit 1970c71), and the `sense_resolve` row catches it at ss.
+The transistors' read access is the macro's access deck with the extracted tile, at reltol=3e-4. With the column lines, the function decks' reltol=1e-3 read 1.2% slower at tt (0.986 against 0.974 ns, scratch run of the bench's access deck, 2026-12-24); with the seven-stage delayed clock before commit 0da3dc3 it was 3.2%, all of it in the sense enable delay (`doc/design_notes.md`). The planted fault `tests/faults/sense_tail_length.patch`, a sense amplifier tail drawn 1.3 um long for 0.13 um, moves the model's t_sa at tt from 0.141 to 0.322 ns and t_se from 0.760 to 0.837 ns, through the tail's larger gate on sense enable (scratch `signoff sim` of the model bench at tt on a patched copy of commit 1970c71), and the `sense_resolve` row catches it at ss. With the amplifier drawn, the fault patches the layout script and the schematic alike, and on a patched copy of a4b7325 the drawn amplifier resolved in 0.591 ns at ss, 125 C (scratch `signoff sim` of the sense bench).
 
 ## Self-test controller
 
@@ -291,7 +291,7 @@ The transistors' read access is the macro's access deck with the extracted tile,
 
 The macro-facing outputs come from falling-edge registers, so they move half a cycle from either rising edge, far outside the macro's 1.0 ns setup and 0.3 ns hold. Rising-edge registers would move them 0.12 to 0.2 ns after the edge at the fast corner, inside the datasheet's hold window, though outside the measured hold of at most 0.059 ns. A read is compared at the next rising edge, 10 ns after it starts, against a read access of at most 5 ns. A word with unknown bits counts as a failure.
 
-The controller went through OpenROAD-flow-scripts on ihp-sg13g2 at 100 MHz in the same CI run (`python3 -m lazel.flow`, `flow/config.mk`, `flow/lazel_bist.sdc`): no routing violation, and a worst slack of 0.420 ns at the slow corner and 0.178 ns at the fast corner, with the 5% derate. Its macro-facing outputs carry output delays of 0.272 ns (the largest setup, ss, 125 C) and -0.060 ns (minus the largest hold, sf, 125 C), and `mem_dout` input delays from 0.676 ns (the fastest read, ff, -40 C) to 1.617 ns (the slowest, ss, 125 C), all from `make characterise` through `make constraints` (`flow/lazel_bist_macro.sdc`). With the old constraints, which said `mem_dout` moves no earlier than 1.0 ns, the `mem_dout` hold slack of a scratch run was about 0.35 ns larger than it is now. The platform gives one set of parasitics, so both corners are timed with the same extracted SPEF, as the flow prints. Around the model, the testbench saw the controller report stuck bits, coupled pairs of words and single-bit coupling faults (a write that changes bit 2 of word 6 inverts bit 5 of word 25, and bit 0 of word 27 inverts bit 6 of word 11) at the addresses that its reference memory worked out, and report a failure when the controller's outputs were moved inside the model's setup or hold window. It counted no failure of its own checks, and no controller output was unknown after reset.
+The controller went through OpenROAD-flow-scripts on ihp-sg13g2 at 100 MHz in the same CI run (`python3 -m lazel.flow`, `flow/config.mk`, `flow/lazel_bist.sdc`): no routing violation, and a worst slack of 0.420 ns at the slow corner and 0.178 ns at the fast corner, with the 5% derate. Its macro-facing outputs carry output delays of 0.272 ns (the largest setup, ss, 125 C) and -0.060 ns (minus the largest hold, sf, 125 C), and `mem_dout` input delays from 0.749 ns (the fastest read, ff, -40 C) to 1.840 ns (the slowest, ss, 125 C), all from `make characterise` through `make constraints` (`flow/lazel_bist_macro.sdc`). With the old constraints, which said `mem_dout` moves no earlier than 1.0 ns, the `mem_dout` hold slack of a scratch run was about 0.35 ns larger than it is now. The platform gives one set of parasitics, so both corners are timed with the same extracted SPEF, as the flow prints. Around the model, the testbench saw the controller report stuck bits, coupled pairs of words and single-bit coupling faults (a write that changes bit 2 of word 6 inverts bit 5 of word 25, and bit 0 of word 27 inverts bit 6 of word 11) at the addresses that its reference memory worked out, and report a failure when the controller's outputs were moved inside the model's setup or hold window. It counted no failure of its own checks, and no controller output was unknown after reset.
 
 ## Layout
 
@@ -301,7 +301,7 @@ The controller went through OpenROAD-flow-scripts on ihp-sg13g2 at 100 MHz in th
 
 ![Column slice](slice_layout.png)
 
-`layout/column_slice.py` draws one bit's column periphery at the pitch of two cell columns (16.4 um by 44.2 um): precharge, mux, write driver, sense amplifier and output latch, each a leaf, stacked with the bitlines, `dl` and `dlb` running straight through and the control lines crossing on Metal3. All eight slices of every macro bench above are these leaves' extractions. The amplifier's input pair and latch NMOS are common-centroid, one finger of each device on each side of the slice centre with dummy fingers beside the tails, and its tracks lie in mirrored pairs between vss lines. Each leaf passes DRC and LVS in its own configuration with one row at ss at both temperature ends:
+`layout/column_slice.py` draws one bit's column periphery at the pitch of two cell columns (16.4 um by 44.2 um): precharge, mux, write driver, sense amplifier and output latch, each a leaf, stacked with the bitlines, `dl` and `dlb` running straight through and the control lines crossing on Metal3. All eight slices of every macro bench above are these leaves' extractions. The amplifier's input pair and latch NMOS are common-centroid, one finger of each device on each side of the slice centre with dummy fingers beside the tails, and its tracks lie in mirrored pairs between vss lines. Each leaf passes DRC and LVS in its own configuration with one row at ss at both temperature ends (CI run of a4b7325; the schematic column from scratch runs of the same benches with `--schematic`):
 
 | Leaf | Row at ss, both ends | Limit | Extracted | Schematic |
 |---|---|---|---|---|
@@ -315,8 +315,8 @@ The rest of the array, the row periphery and the input latches are schematics wi
 
 ## Runs
 
-- CI: `.ci/run` on a clean clone of commit 6b48a3c, 8 cores, both configurations SIGNOFF PASS. Every row above without another run named comes from it.
-- `make characterise` at commit 047c966, whose circuits and benches are those of 6b48a3c: energy per access, read access at ff and ss at both ends and fs, 125 C, and the input window at every corner and both ends (`doc/characterisation.csv`, `doc/energy.md`). The window figures equal the CI run's.
-- `make model-params` on the sources of commit 047c966, committed in 6b48a3c (`model/params/`), and `make campaigns` at commit d072fc5 on those parameters (`doc/campaigns.md`).
+- CI: `.ci/run` on a clean clone of commit a4b7325, 8 cores, all seven configurations SIGNOFF PASS. Every row above without another run named comes from it. The schematic amplifier's figures quoted beside the drawn one's come from the CI run of b5fd56c.
+- `make characterise` on the sources of commit cd08e79 (collected at 40ff5c9, as its header says), whose circuits and benches are those of a4b7325: energy per access, read access at ff and ss at both ends and fs, 125 C, and the input window at every corner and both ends (`doc/characterisation.csv`, `doc/energy.md`). The window figures equal the CI run's.
+- `make model-params` at commit cd08e79 (`model/params/`, committed in 62bb05d), and `make campaigns` at commit d072fc5 on the parameters of commit 047c966, whose critical charges are the same (`doc/campaigns.md`).
 - `make constraints` from that characterisation (`flow/lazel_bist_macro.sdc`), used by the flow of the CI run.
 - The plots are drawn by `doc/plot_datasheet.py` (`make plots RUN=...`), `model/campaigns.py` and `doc/plot_layout.py`.
