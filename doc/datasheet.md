@@ -268,7 +268,7 @@ The model's read-failure rule was checked against a failing read on transistors 
 | ss, -40 C | 46.1 | 0.773 | 0.844 | 9.08 |
 | ss, 125 C | 58.6 | 0.801 | 0.855 | 6.81 |
 
-The model puts the failing point 30 to 71 ps later than the transistors do, on the safe side (19 to 36 ps with the schematic amplifier, CI run of b5fd56c). On transistors the amplifier keeps taking in split after its enable rises, and the drawn amplifier, with its larger tail, keeps doing so for longer. The offset samples use the seeds of the `saoffset` rows, and at tt ΔV_s equals those rows' mean plus 4 sigma (4.31 + 4 x 14.28 mV). C_bl grew from about 30 to 40 fF with the drawn slice, whose precharge, mux, driver and amplifier now put their extracted junctions and wiring on the line that the bitline bench loads.
+The model puts the failing point 30 to 71 ps later than the transistors do, on the safe side (19 to 36 ps with the schematic amplifier, CI run of b5fd56c). On transistors the amplifier keeps taking in split after its enable rises; that the drawn amplifier, with its larger tail, does so for longer is a likely cause of the larger gap, not a measured one. The offset samples use the seeds of the `saoffset` rows, and at tt ΔV_s equals those rows' mean plus 4 sigma (4.31 + 4 x 14.28 mV). C_bl grew from about 30 to 40 fF with the drawn slice, whose precharge, mux, driver and amplifier now put their extracted junctions and wiring on the line that the bitline bench loads.
 
 The transistors' read access is the macro's access deck with the extracted tile, at reltol=3e-4. With the column lines, the function decks' reltol=1e-3 read 1.2% slower at tt (0.986 against 0.974 ns, scratch run of the bench's access deck, 2026-12-24); with the seven-stage delayed clock before commit 0da3dc3 it was 3.2%, all of it in the sense enable delay (`doc/design_notes.md`). The planted fault `tests/faults/sense_tail_length.patch`, a sense amplifier tail drawn 1.3 um long for 0.13 um, moves the model's t_sa at tt from 0.141 to 0.322 ns and t_se from 0.760 to 0.837 ns, through the tail's larger gate on sense enable (scratch `signoff sim` of the model bench at tt on a patched copy of commit 1970c71), and the `sense_resolve` row catches it at ss. With the amplifier drawn, the fault patches the layout script and the schematic alike, and on a patched copy of a4b7325 the drawn amplifier resolved in 0.591 ns at ss, 125 C (scratch `signoff sim` of the sense bench).
 
