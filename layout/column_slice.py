@@ -116,7 +116,9 @@ def straps(s, height):
 
 
 def rail(s, y, net, tap=True, spans=((0.30, SLICE - 0.30),)):
-    """A supply rail on Metal1 across the slice, tied to its straps, over a well or substrate tap in spans."""
+    """A supply rail on Metal1 across the slice, tied to its straps, over a well or substrate tap in spans.
+
+    Returns the rail's port label."""
     hline(s, METAL1, -0.15, SLICE + 0.15, y, RAIL)
     if net == "vdd":
         for x in (0, SLICE):
@@ -132,11 +134,18 @@ def rail(s, y, net, tap=True, spans=((0.30, SLICE - 0.30),)):
             s.cut(CONT, x, y)
         if net == "vss":
             s.rect(PSD, left - 0.18, y - 0.33, right + 0.18, y + 0.33)
+    return METAL1, net, 0.5, y
 
 
 def through(s, x, y1, y2):
     """A Metal2 line that crosses a leaf from edge to edge."""
     vline(s, METAL2, x, y1, y2)
+
+
+def columns():
+    """The pair's two columns: a map of column 0's places onto the column, its bitlines and its select."""
+    yield (lambda x: x), "bl0", "blb0", "0"
+    yield (lambda x: round(SLICE - x, 3)), "bl1", "blb1", "1"
 
 
 # LEAVES
@@ -147,11 +156,8 @@ def precharge():
     pull_y, pull_w = 1.00, 1.00
     eq_y, eq_w = 2.75, 0.50
     height = 4.50
-    rail(s, 0.45, "vdd")
-    pins.append((METAL1, "vdd", 0.5, 0.45))
-    for mirror in (False, True):
-        at = (lambda x: SLICE - x) if mirror else (lambda x: x)
-        bl, blb = ("bl1", "blb1") if mirror else ("bl0", "blb0")
+    pins.append(rail(s, 0.45, "vdd"))
+    for at, bl, blb, _ in columns():
         x_bl, x_blb = BITLINES[bl], BITLINES[blb]
         # pull-ups: bitline, gate, vdd ... vdd, gate, bitline bar
         g1 = at(gate_after(BITLINES["bl0"], 0.13))
@@ -183,8 +189,7 @@ def precharge():
     via2(s, CENTRE, y_line)
     control(s, y_line)
     pins.append((METAL3, "pc_n", 0.5, y_line))
-    rail(s, height - 0.25, "vss", tap=False)
-    pins.append((METAL1, "vss", 0.5, height - 0.25))
+    pins.append(rail(s, height - 0.25, "vss", tap=False))
     s.rect(NWELL, -0.2, 0.0, SLICE + 0.2, height - 0.55)
     for name, x in BITLINES.items():
         through(s, x, 0, height)
@@ -199,16 +204,12 @@ def column_mux():
     write_y, write_w = 1.90, 1.50
     read_y, read_w = 5.00, 1.00
     height = 7.45
-    rail(s, 0.45, "vss")
-    pins.append((METAL1, "vss", 0.5, 0.45))
+    pins.append(rail(s, 0.45, "vss"))
 
     # one device per bitline, its inner piece on dl/dlb (read) or wd/wdb (write)
     tracks = {"wd": 1.00, "wdb": 1.50, "dl": 4.15, "dlb": 4.65}
     spans = {net: [] for net in tracks}
-    for mirror in (False, True):
-        at = (lambda x: SLICE - x) if mirror else (lambda x: x)
-        bl, blb = ("bl1", "blb1") if mirror else ("bl0", "blb0")
-        select = "1" if mirror else "0"
+    for at, bl, blb, select in columns():
         g_bl = gate_after(BITLINES["bl0"], 0.13)
         g_blb = round(BITLINES["blb0"] - STEP - 0.065, 3)
         inner_bl = contact_after(g_bl, 0.13)
@@ -247,8 +248,7 @@ def column_mux():
     for name, x in BITLINES.items():
         vline(s, METAL2, x, write_y + write_w / 2 - 0.2, height)
         pins.append((METAL2, name, x, height - 0.1))
-    rail(s, height - 0.45, "vdd")
-    pins.append((METAL1, "vdd", 0.5, height - 0.45))
+    pins.append(rail(s, height - 0.45, "vdd"))
     s.rect(NWELL, -0.2, 3.90, SLICE + 0.2, height)
     straps(s, height)
     return s, height, pins
@@ -259,8 +259,7 @@ def write_driver():
     pins = []
     y, width = 1.30, 2.00
     height = 4.90
-    rail(s, 0.45, "vss")
-    pins.append((METAL1, "vss", 0.5, 0.45))
+    pins.append(rail(s, 0.45, "vss"))
     enable, data = driver_gates()
     row(s, y, width, [(WD, "wd"), (CENTRE, "vss"), (WDB, "wdb")],
         [(data, 0.13, "dinb", -1), (enable, 0.13, "wen", 1),
@@ -283,8 +282,7 @@ def write_driver():
     for net, x in (("dl", DL), ("dlb", DLB)):
         through(s, x, 0, height)
         pins.append((METAL2, net, x, height - 0.1))
-    rail(s, height - 0.45, "vdd", tap=False)
-    pins.append((METAL1, "vdd", 0.5, height - 0.45))
+    pins.append(rail(s, height - 0.45, "vdd", tap=False))
     straps(s, height)
     return s, height, pins
 
@@ -355,9 +353,7 @@ def sense_amp():
         vline(s, METAL2, x, min(y, tracks[net]), max(y, tracks[net]))
         reach(net, x)
 
-    rail(s, 0.45, "vss")
-    rail(s, y_vdd, "vdd")
-    pins += [(METAL1, "vss", 0.5, 0.45), (METAL1, "vdd", 0.5, y_vdd)]
+    pins += [rail(s, 0.45, "vss"), rail(s, y_vdd, "vdd")]
     s.rect(NWELL, -0.2, tracks["vss_h"] - 0.20, SLICE + 0.2, height)
     s.rect(PSD, 0.60, pmos_y - 0.45, SLICE - 0.60, pmos_y + 2.30)
 
@@ -500,9 +496,7 @@ def output_latch():
     nmos_y, pmos_y, heads, height = 1.10, 6.10, 4.20, 8.80
     tracks = {"keep": 2.35, "dout": 2.80, "son": 3.25, "so": 3.70, "sob": 4.70, "doutb": 5.15, "hold": 5.60}
     spans = {net: [] for net in tracks}
-    rail(s, 0.45, "vss")
-    rail(s, height - 0.45, "vdd")
-    pins += [(METAL1, "vss", 0.5, 0.45), (METAL1, "vdd", 0.5, height - 0.45)]
+    pins += [rail(s, 0.45, "vss"), rail(s, height - 0.45, "vdd")]
     s.rect(NWELL, -0.2, pmos_y - 0.35, SLICE + 0.2, height)
 
     def link(x, ys, net=None, edge=None):
