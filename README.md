@@ -308,7 +308,8 @@ PB and the pairs `qb-pb` and `q-pb` have their own searches. On the schematic th
 
 ## Run times
 
-- The whole of `.ci/run` on the clean clone of a4b7325, the last commit run (the drawn column slice, and the commits of documents after it), took 54.2 minutes of wall time and 322.4 core-minutes (320.6 user, 1.8 system, measured with `time`) on 8 cores with an empty HOME and nothing else on the host, exit status 0, 533 tests passed and SIGNOFF PASS for all seven configurations. The tests took 5.3 minutes, and the five leaf configurations and the tile's ran beside the macro's configuration, which took 46.2 minutes for its rows and 2.4 for its faults. By the run folders' file times the checkerboard took 179.8 core-minutes (18.0 minutes a run, against 16.1 with the schematic periphery in the run of b5fd56c: each drawn amplifier has 24 devices against the schematic's 15 before, and the leaves' wiring), the model bench 39.0, the distinct deck 16.1, the cells' critical-charge search 12.9, the offset search 12.8, the write margin 12.0, the cell write bench 8.5, the failing-point bench 6.9 and the input window 6.5. Each leaf configuration took under a minute, its two rows 21 to 39 s, and the `slicecap` bench a few seconds. The run of 62bb05d before it, with the same circuits, took 53.3 minutes and 315.6 core-minutes and failed two items of the macro's configuration, the flow and the tail-length fault (`doc/design_notes.md`); every row that both runs measured gave the same figure.
+- The whole of `.ci/run` on the clean clone of 4e523ec, the last commit run (the slice script's leaves sharing their rail labels and column loop, with the drawn GDS unchanged), took 58.1 minutes of wall time and 346.5 core-minutes (344.6 user, 1.9 system, measured with `time`) on 8 cores with an empty HOME, exit status 0, 533 tests passed and SIGNOFF PASS for all seven configurations, with every row's figure the same as in the run of a4b7325. The macro's rows took 50.0 minutes and its faults 2.2; by the run folders' file times the checkerboard took 187.1 core-minutes (18.7 minutes a run), the model bench 46.4, the failing-point bench 7.6 and the input window 7.4, the same decks 4 to 19% slower than in the run of a4b7325 on the same host, so the host ran slower. Wall time is 1.9 minutes under the bound of 60, so the next bench must come with a saving.
+- The whole of `.ci/run` on the clean clone of a4b7325 (the drawn column slice) took 54.2 minutes of wall time and 322.4 core-minutes (320.6 user, 1.8 system, measured with `time`) on 8 cores with an empty HOME and nothing else on the host, exit status 0, 533 tests passed and SIGNOFF PASS for all seven configurations. The tests took 5.3 minutes, and the five leaf configurations and the tile's ran beside the macro's configuration, which took 46.2 minutes for its rows and 2.4 for its faults. By the run folders' file times the checkerboard took 179.8 core-minutes (18.0 minutes a run, against 16.1 with the schematic periphery in the run of b5fd56c: each drawn amplifier has 24 devices against the schematic's 15 before, and the leaves' wiring), the model bench 39.0, the distinct deck 16.1, the cells' critical-charge search 12.9, the offset search 12.8, the write margin 12.0, the cell write bench 8.5, the failing-point bench 6.9 and the input window 6.5. Each leaf configuration took under a minute, its two rows 21 to 39 s, and the `slicecap` bench a few seconds. The run of 62bb05d before it, with the same circuits, took 53.3 minutes and 315.6 core-minutes and failed two items of the macro's configuration, the flow and the tail-length fault (`doc/design_notes.md`); every row that both runs measured gave the same figure.
 - The whole of `.ci/run` on the clean clone of b5fd56c (the benches' shared kit-cell and figure readers, and the commits of documents before it) took 55.0 minutes of wall time and 315.9 core-minutes (314.4 user, 1.5 system, measured with `time`) on 8 cores with an empty HOME and nothing else on the host, exit status 0, 525 tests passed and SIGNOFF PASS for both configurations. Every row gave the same figure as in the run of 6b48a3c, whose figures the tables above quote. By the run folders' file times the checkerboard took 160.7 core-minutes, the model bench 38.5, the distinct deck 16.9, the write margin 13.7, the cells' critical-charge search 13.3, the offset search 11.0, the cell write bench 8.2, the failing-point bench 6.8 and the input window 6.4. The two new benches took 13.2 core-minutes against the 10 allowed them, which stands in `signoff/pending`.
 - The whole of `.ci/run` on the clean clone of 6b48a3c, with the input window, the failing-point bench and the model's new terms, took 59.2 minutes of wall time and 340.0 core-minutes (338.4 user, 1.6 system, measured with `time`) on 8 cores with an empty HOME, exit status 0 and SIGNOFF PASS for both configurations; `make campaigns` (one core) shared the host with it for its first ten minutes. By the run folders' file times the checkerboard took 174.1 core-minutes (17.4 minutes a run against 15.3 in the run of 1463a56, the same decks on a slower host), the model bench 43.7 (against 20.0: it now runs the input window, the amplifier's offset over 50 seeds and the unwritten cells' searches at each corner), the distinct deck 17.6, the cells' critical-charge search 14.4, the write margin 14.3, the offset search 11.7, the cell write bench 8.6, the input window 8.1 and the failing-point bench 7.1. The two new benches took 15.2 core-minutes against the 10 allowed them. Wall time is 0.8 minutes under the bound of 60.
 - The whole of `.ci/run` on the clean clone of 1463a56, the first with the row lines, took 53.0 minutes of wall time and 277.7 core-minutes (276.3 user, 1.4 system, measured with `time`) on 8 cores with an empty HOME, exit status 0 and SIGNOFF PASS for both configurations; `make characterise` and the crossings' last runs shared the host with it for its first ten minutes. By the run folders' file times the checkerboard took 153.0 core-minutes (15.3 minutes a run against 12.0 to 12.4 in the run of 1970c71, with 5% more devices and a slower host), the model bench 20.0, the tile's critical-charge search 16.1 (11 runs, against 6.9 for 5), the distinct deck 16.0, the write margin 13.0, the cells' critical-charge search 12.8 (against 5.8), the offset search 12.0 and the cell write bench 9.2 (20 runs, against 5.1 for 10). The new benches, the write search, the row-line check, the tile's other temperature ends and the 4-sigma writes at every corner, added about 20 core-minutes on this host, over the 10 core-minutes allowed them, and CI stays under 60 minutes of wall time. The budget of 200 core-minutes stands in `signoff/pending` as out of reach.

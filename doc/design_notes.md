@@ -310,4 +310,4 @@ The five leaf configurations take about a minute each, mostly DRC on one thread,
 
 The first CI run with the configurations side by side (62bb05d) failed two items of the macro's configuration. The flow bench stopped in the stock flow's makefile ("no rule to make target 2_1_floorplan.sdc"): `make -j signoff` passes its job server to every child through MAKEFLAGS, so the flow's own make ran in parallel, which its makefile does not allow. `lazel.flow` now runs the flow without the parent's MAKEFLAGS, and `make -j4 flow` then gave the same slack as before. The planted fault `sense_tail_length` no longer applied, because the line after the tail's size in the layout script had changed since the patch was written; it was written again against the script and checked on a copy (`sense_resolve` 0.591 ns at ss, 125 C, against 0.3).
 
-The CI run of a4b7325, with both fixed, passed all seven configurations in 54.2 minutes of wall time and 322.4 core-minutes, every figure the same as in the run of 62bb05d. The checkerboard runs took 18.0 minutes each against 16.1 with the schematic periphery: each drawn amplifier simulates 24 devices against 15, and the extracted leaves add their wiring to every net of the slice. The leaf configurations took under a minute each beside the macro's. With the drawn slice the read access at ss is 1.66 to 1.84 ns (1.44 to 1.62 before), the power at tt 0.273 mW (0.240), the standby current at tt 0.985 uA (0.278), and the model's read-failing point lies 6.0 to 9.1% from the transistors' (3.7 to 4.5%), still within 10% and on the safe side. The model's rule ends the split at sense enable, and the larger gap suggests that the drawn amplifier, with its larger tail, takes in split for longer after its enable; that was not measured.
+The CI run of a4b7325, with both fixed, passed all seven configurations in 54.2 minutes of wall time and 322.4 core-minutes, every figure the same as in the run of 62bb05d. The checkerboard runs took 18.0 minutes each against 16.1 with the schematic periphery: each drawn amplifier simulates 24 devices against 15, and the extracted leaves add their wiring to every net of the slice. The leaf configurations took under a minute each beside the macro's. With the drawn slice the read access at ss is 1.66 to 1.84 ns (1.44 to 1.62 before), the power at tt 0.273 mW (0.240), the standby current at tt 0.985 uA (0.278), and the model's read-failing point lies 6.0 to 9.1% from the transistors' (3.7 to 4.5%), still within 10% and on the safe side. The model's rule ends the split at sense enable, and the larger gap suggests that the drawn amplifier, with its larger tail, takes in split for longer after its enable; that was not measured. The last CI run, of 4e523ec with the same circuits and decks, took 58.1 minutes and 346.5 core-minutes on a slower host, 1.9 minutes under the bound of 60: the next bench must bring a saving with it.
