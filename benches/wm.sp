@@ -1,8 +1,9 @@
 Lazel write margin of the Nwise cell, one 5 ns wordline pulse
+.include ../spice/nwise_cell.sp
 .include ../spice/backup_assist.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param level=0 side=1
+.param side=1
 
 * SUPPLY
 vsupply vdd 0 {vdd}
@@ -25,8 +26,8 @@ cvsb_other vsb_other 0 89f
 * BITLINES
 * With side = 1 the cell stores 1 and BL is lowered to the trial level. With side = -1 the
 * cell stores 0 and BLB is lowered. The other line stays at vdd.
-vbl bl_source 0 pwl(0 {vdd} 0.5n {vdd} 0.6n {side > 0 ? level : vdd})
-vblb blb_source 0 pwl(0 {vdd} 0.5n {vdd} 0.6n {side > 0 ? vdd : level})
+vbl bl_source 0 pwl(0 {vdd} 0.5n {vdd} 0.6n {vdd})
+vblb blb_source 0 pwl(0 {vdd} 0.5n {vdd} 0.6n {vdd})
 rbl bl_source bl 200
 rblb blb_source blb 200
 cbl bl 0 15f
@@ -45,26 +46,37 @@ let sign = vector(2)
 let sign[0] = 1
 let sign[1] = -1
 
+* The trial level moves the low-going line's source in place. The ends of the range are tried only
+* where the search ran into them, since a cell that is not written at 0 V leaves every trial unwritten
+* and one that is written at vdd leaves every trial written.
 let k = 0
 while k lt 2
   let side = sign[k]
   alterparam side = $&side
+  reset
   let stored = (1 + side) / 2
   let low = 0
   let high = supply
-  let count = -2
-  while count lt steps
-    if count eq -2
-      let trial = low
+  let count = 0
+  while count le steps
+    if count lt steps
+      let trial = (low + high) / 2
     else
-      if count eq -1
-        let trial = high
+      if low eq 0
+        let trial = 0
       else
-        let trial = (low + high) / 2
+        if high eq supply
+          let trial = supply
+        else
+          break
+        end
       end
     end
-    alterparam level = $&trial
-    reset
+    if side gt 0
+      alter @vbl[pwl] = [ 0 $&supply 0.5n $&supply 0.6n $&trial ]
+    else
+      alter @vblb[pwl] = [ 0 $&supply 0.5n $&supply 0.6n $&trial ]
+    end
     tran 50p 11.2n
 
     * Hold before the wordline rises, every node within 10% of its rail
@@ -83,24 +95,19 @@ while k lt 2
     end
     let flipped = (side * (v(xc.q)[e] - half) lt 0) * (side * (v(xc.p)[e] - half) lt 0)
     let flipped = flipped * (side * (v(xc.qb)[e] - half) gt 0) * (side * (v(xc.pb)[e] - half) gt 0)
-    if count eq -2
-      if flipped eq 0
-        echo "wm: the stored $&stored is not overwritten with its bitline at 0 V"
-        let high = 0
-        let count = steps
+    if count lt steps
+      if flipped eq 1
+        let low = trial
+      else
+        let high = trial
       end
     else
-      if count eq -1
-        if flipped eq 1
-          echo "wm: the stored $&stored flips with both bitlines at vdd, search range broken"
-          quit 1
-        end
-      else
-        if flipped eq 1
-          let low = trial
-        else
-          let high = trial
-        end
+      if (trial eq 0) * (flipped eq 0)
+        echo "wm: the stored $&stored is not overwritten with its bitline at 0 V"
+      end
+      if (trial gt 0) * (flipped eq 1)
+        echo "wm: the stored $&stored flips with both bitlines at vdd, search range broken"
+        quit 1
       end
     end
     let count = count + 1
