@@ -311,3 +311,11 @@ The five leaf configurations take about a minute each, mostly DRC on one thread,
 The first CI run with the configurations side by side (62bb05d) failed two items of the macro's configuration. The flow bench stopped in the stock flow's makefile ("no rule to make target 2_1_floorplan.sdc"): `make -j signoff` passes its job server to every child through MAKEFLAGS, so the flow's own make ran in parallel, which its makefile does not allow. `lazel.flow` now runs the flow without the parent's MAKEFLAGS, and `make -j4 flow` then gave the same slack as before. The planted fault `sense_tail_length` no longer applied, because the line after the tail's size in the layout script had changed since the patch was written; it was written again against the script and checked on a copy (`sense_resolve` 0.591 ns at ss, 125 C, against 0.3).
 
 The CI run of a4b7325, with both fixed, passed all seven configurations in 54.2 minutes of wall time and 322.4 core-minutes, every figure the same as in the run of 62bb05d. The checkerboard runs took 18.0 minutes each against 16.1 with the schematic periphery: each drawn amplifier simulates 24 devices against 15, and the extracted leaves add their wiring to every net of the slice. The leaf configurations took under a minute each beside the macro's. With the drawn slice the read access at ss is 1.66 to 1.84 ns (1.44 to 1.62 before), the power at tt 0.273 mW (0.240), the standby current at tt 0.985 uA (0.278), and the model's read-failing point lies 6.0 to 9.1% from the transistors' (3.7 to 4.5%), still within 10% and on the safe side. The model's rule ends the split at sense enable, and the larger gap suggests that the drawn amplifier, with its larger tail, takes in split for longer after its enable; that was not measured. The last CI run, of 4e523ec with the same circuits and decks, took 58.1 minutes and 346.5 core-minutes on a slower host, 1.9 minutes under the bound of 60: the next bench must bring a saving with it.
+
+## Write margin of the drawn cell
+
+The `wm` rows simulate the schematic cell, and the drawn cell was simulated only in the critical-charge search of the tile and in the macro decks, whose writes pull the bitline to ground. Its own configuration, `signoff/nwise_cell.toml`, now runs the same deck on the extraction of the drawn cell over the same 50 samples at ss, 1.08 V. On the circuit of 47df479 the drawn cell missed both goals: mean 75.2 and sigma 40.1 mV at -40 C (mean minus 4 sigma -85.4 mV), and 174.7 and 35.6 mV at 125 C (32.4 mV), against 247.7 and 16.5 mV and 359.9 and 12.5 mV on the schematic.
+
+The drawn cell carries about 3.5 fF of wiring on each backup node: 0.99 fF from P to QB and from PB to Q, 0.60 fF from P to PB, and the rest to the rails, the bitlines, the wordline and `vsb`. With the released line at about vdd less a threshold, N6 stays near its threshold and fights the weak P3, so PB rises slowly, and while QB sits near 0.5 V P4 holds P at vdd. The backup pair does not flip during the release. It is decided in a race when the line is grounded again: N6, whose gate P stands at vdd or above, pulls PB down while N5, whose gate is PB, pulls P down. With the bitline raised, at -40 C, PB has not risen far enough by the end of the release and the cell returns to its old value. In the deck with the drawn cell's nominal devices at ss, -40 C (scratch runs), taking all wiring off P and PB gave 276 mV against 103 mV, halving it 196 mV, and grounding only the couplings from P to QB and from PB to Q 77 mV, so it is the load on the backup nodes and not one coupling that slows them.
+
+The deck's release is the shortest that the macro gives at ss. The far-end cell in a scratch copy of `cellwrite`, with the drawn cell, its bitline held at the trial level and the other seven cells of its word written with the data that they already hold, gave 100 to 150 mV at ss, -40 C, where the deck gives 103 mV. With those seven cells flipping, their backup nodes discharge into the line and lift it early, and the far cell's margin came out at 200 to 250 mV, so the deck stands for the write that changes one bit of a word.
