@@ -353,6 +353,8 @@ let lowest = supply
 let slowest_vsb = 0
 let margins = 0
 let tightest = 1
+let windows = 0
+let shortest = 1
 let w = 0
 while w lt 2
   let begin = start[w]
@@ -373,6 +375,14 @@ while w lt 2
   let wordline_at = at_margin_wl
   let release_at = at_margin_rise
   let return_at = at_margin_fall
+
+  * Release window, the far-end wordline at 50% to the end of the line's release
+  if (wordline_at gt 0) * (return_at gt wordline_at)
+    let windows = windows + 1
+    if return_at - wordline_at lt shortest
+      let shortest = return_at - wordline_at
+    end
+  end
 
   * Level of the line's far end just before the release ends, and its 90% time from the release edge
   if (release_at gt 0) * (return_at gt release_at)
@@ -595,6 +605,12 @@ if margins eq 2
   print release_margin_ns
 else
   echo "cellwrite: the backup flip and the release's end found in $&margins of 2 writes, no release margin"
+end
+if windows eq 2
+  let release_window_ns = shortest * 1e9
+  print release_window_ns
+else
+  echo "cellwrite: the wordline and the release's end found in $&windows of 2 writes, no release window"
 end
 if released eq 2
   let vsb_mv = lowest * 1000

@@ -15,12 +15,13 @@ cwordline wl 0 49f
 
 * RELEASE OF THE ROW'S LINE
 * The assist releases the line while the wordline and rel are both high. In the macro rel rises with the
-* clock, ahead of the wordline, and its end reaches the footer 0.89 ns after the far-end wordline at ss,
-* -40 C, the shortest release at ss (cellwrite), so rel falls here at the time that gives that end.
+* clock, ahead of the wordline, and the footer's gate is back at half supply 0.91 ns after the far-end
+* wordline at ss, -40 C, the shortest release at ss. Here it is 0.88 ns after the wordline at both
+* temperature ends, and the cellwrite bench holds the macro's release to at least 0.89 ns.
 vrelease release_in 0 pwl(0 0 0.8n 0 0.9n {vdd} 1.91n {vdd} 2.01n 0)
 xrelease release release_in vdd 0 sg13g2_buf_2
 xassist vsb_other vsb wl 0 release vdd 0 backup_assist
-cvsb vsb 0 89f             $ wire and the line's other seven cells, lumped
+cvsb vsb 0 89f             $ wire and the line's other seven cells, which hold the written data and so lift the line least
 cvsb_other vsb_other 0 89f
 
 * BITLINES

@@ -255,7 +255,7 @@ def write_text(header, netlist, stdcells, instances=WRITE_INSTANCES):
 LINE_COLUMNS = tuple(range(1, 16, 2))
 STRUCK_COLUMN = LINE_COLUMNS[-1]
 FAR_END = f"l{SEGMENTS}"
-ASSIST_STRIKES = (("foot1", 1), ("lift1", 0))  # gate nets of the line's footer and follower, and their levels in hold
+ASSIST_STRIKES = (("foot1", 1),)  # gate net of the line's footer and pull-up, and its level in hold
 
 
 def neighbour_name(column):

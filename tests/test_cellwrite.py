@@ -19,9 +19,9 @@ def test_cellwrite_writes_both_values(tmp_path):
     assert values["hold_ok"] == 1
     assert values["write_ok"] == 2
     assert 0.1 < values["write_cell_ns"] < values["write_clk_ns"] < 3
-    assert 0.2 < values["release_margin_ns"] < values["write_cell_ns"]
+    assert 0.2 < values["release_margin_ns"] < values["release_window_ns"] < values["write_cell_ns"]
     assert values["unwritten_flips"] == 0
-    assert 500 < values["vsb_mv"] < 1000
+    assert 1100 < values["vsb_mv"] <= 1200
     assert "shift_n6_mv" not in values
 
 
@@ -54,7 +54,9 @@ def test_cellwrite_without_a_release_loses_the_write(tmp_path):
     assert values["write_ok"] == 0
     assert "the line released in 0 of 2 writes" in output
     assert "found in 0 of 2 writes, no release margin" in output
+    assert "the wordline and the release's end found in 0 of 2 writes, no release window" in output
     assert "vsb_mv" not in values and "vsb_rise_ns" not in values and "release_margin_ns" not in values
+    assert "release_window_ns" not in values
 
 
 def release_ending(after_ns):
@@ -72,6 +74,7 @@ def test_cellwrite_release_margin_follows_the_release_end(tmp_path):
     late, _ = run(tmp_path / "late", "cellwrite.sp", edits=release_ending(2.5))
     assert early["write_ok"] == late["write_ok"] == 2
     assert late["release_margin_ns"] - early["release_margin_ns"] == pytest.approx(0.5, abs=0.03)
+    assert late["release_window_ns"] - early["release_window_ns"] == pytest.approx(0.5, abs=0.03)
 
 
 # UNWRITTEN CELLS

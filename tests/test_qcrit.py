@@ -125,7 +125,6 @@ class FakeSession:
                 waves[f"v({cell.net(name)})"] = self.wave(cell.net(name), [level, level, level, end])
         waves[f"v({deck.FAR_END})"] = self.wave(deck.FAR_END, [0, 0, 0.025, 0])
         waves["v(xassist.foot1)"] = self.wave("xassist.foot1", [1, 1, 0.5 if node == "foot1" else 1, 1])
-        waves["v(xassist.lift1)"] = self.wave("xassist.lift1", [0, 0, 0.25 if node == "lift1" else 0, 0])
         assert set(waves) == {"time", *names}
         return waves
 
@@ -175,9 +174,9 @@ def test_figures_from_known_thresholds(tmp_path):
     assert all(" = " not in note for note in notes)
     # The cells share their runs, so the longest lane sets their number: xn0 has three searches of twelve
     # trials, of which the last two skip the trial without charge. Then six pairs. The half-selected
-    # cells' lanes take 12 + 11 + 1 + 11 trials, and the other row's 2 + 11 + 1 + 11. Then eight strikes
+    # cells' lanes take 12 + 11 + 1 + 11 trials, and the other row's 2 + 11 + 1 + 11. Then seven strikes
     # on the row line.
-    assert runs == (3 * 12 - 2 + 6) + 35 + 25 + 8
+    assert runs == (3 * 12 - 2 + 6) + 35 + 25 + 7
 
 
 def test_write_figures_from_known_thresholds(tmp_path):
@@ -331,7 +330,6 @@ def test_neighbour_upsets_are_counted(tmp_path):
     assert any("at p of the far cell storing 0: 2 of 7 neighbours upset (xc1, xc13)" in note for note in notes)
     assert any("at the assist's foot1, which fell to 0.60 V: 2 of 8 cells of the line upset (xc5, xc15)" in note
                for note in notes)
-    assert any("at the assist's lift1, which rose to 0.30 V: 0 of 8 cells of the line upset" in note for note in notes)
     assert any("far end of the line peaked at 30 mV" in note for note in notes)
 
 
@@ -345,8 +343,8 @@ def test_neighbour_strikes_cover_every_node_in_both_states(tmp_path):
     line = [values for values in sessions(tmp_path)[0].asked if "struck_state" in values]
     struck = {(values["struck_state"], node) for values in line for node in (*deck.NWISE["struck"], *ASSIST_LEVELS)
               if values[deck.neighbour_parameter(node)] != 0}
-    assert struck == {(state, node) for state in (0, 1) for node in ("q", "qb", "p")} | {(1, "foot1"), (1, "lift1")}
-    assert len(line) == 8
+    assert struck == {(state, node) for state in (0, 1) for node in ("q", "qb", "p")} | {(1, "foot1")}
+    assert len(line) == 7
 
 
 def test_row_line_deck_has_a_distributed_line_to_the_far_cell():
@@ -368,8 +366,8 @@ def test_row_line_not_grounded_before_the_strike_fails(tmp_path):
 
 
 def test_assist_not_holding_before_the_strike_fails(tmp_path):
-    with pytest.raises(SearchError, match="xassist.lift1"):
-        run_fake(tmp_path, levels={"xassist.lift1": 0.6})
+    with pytest.raises(SearchError, match="xassist.foot1"):
+        run_fake(tmp_path, levels={"xassist.foot1": 0.6})
 
 
 def hold_bench(**options):

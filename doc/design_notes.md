@@ -319,3 +319,12 @@ The `wm` rows simulate the schematic cell, and the drawn cell was simulated only
 The drawn cell carries about 3.5 fF of wiring on each backup node: 0.99 fF from P to QB and from PB to Q, 0.60 fF from P to PB, and the rest to the rails, the bitlines, the wordline and `vsb`. With the released line at about vdd less a threshold, N6 stays near its threshold and fights the weak P3, so PB rises slowly, and while QB sits near 0.5 V P4 holds P at vdd. The backup pair does not flip during the release. It is decided in a race when the line is grounded again: N6, whose gate P stands at vdd or above, pulls PB down while N5, whose gate is PB, pulls P down. With the bitline raised, at -40 C, PB has not risen far enough by the end of the release and the cell returns to its old value. In the deck with the drawn cell's nominal devices at ss, -40 C (scratch runs), taking all wiring off P and PB gave 276 mV against 103 mV, halving it 196 mV, and grounding only the couplings from P to QB and from PB to Q 77 mV, so it is the load on the backup nodes and not one coupling that slows them.
 
 The deck's release is the shortest that the macro gives at ss. The far-end cell in a scratch copy of `cellwrite`, with the drawn cell, its bitline held at the trial level and the other seven cells of its word written with the data that they already hold, gave 100 to 150 mV at ss, -40 C, where the deck gives 103 mV. With those seven cells flipping, their backup nodes discharge into the line and lift it early, and the far cell's margin came out at 200 to 250 mV, so the deck stands for the write that changes one bit of a word.
+
+Three ways to a larger margin were tried on the drawn cell's nominal devices in the deck at ss, -40 C (scratch runs, 2026-12-25), against 103 mV:
+- A longer release: 192 mV with 0.2 ns more and 215 mV with 0.3 ns more. P crosses half supply only after the line is grounded, so the release's end sets the cell's write time, which at ss, 125 C was 1.246 ns against the 1.4 ns of `cell_write_time`. The release could grow by about 0.15 ns, not enough.
+- Sizes: P3 and P4 at 0.5 and 0.6 um gave 193 and 227 mV, N5 and N6 at 0.8 and 0.6 um 160 and 199 mV, and at 1.2 um 41 mV; access devices at 0.5 and 0.6 um gave 73 and 49 mV, because QB then rises less against N2. Every size that helps moves the ratio of P3 to N6 that the strike at Q rests on.
+- Less wiring on P and PB: halving it gave 196 mV. The backup nodes' wires are already short, between the storage diffusions that the cell keeps apart.
+
+The assist now pulls the released line to vdd with a 6 um PMOS, gated by the footer's gate, in place of the NMOS follower and the inverter that drove it. N6 is then off while the line is released, whatever P does, so P3 lifts PB alone and PB stands near vdd when the line is grounded again. The race at the end then goes the right way with the bitline well above ground. With the drawn cell over the 50 samples the goals came out at 167.1 mV at -40 C (mean 228.2, sigma 15.3 mV) and 240.9 mV at 125 C (304.5 and 15.9 mV), and the schematic's at 281.0 mV (320.0 and 9.7 mV) and 359.0 mV (405.1 and 11.5 mV), all from `signoff sim` on the working tree. The spread fell with the mean because the flip no longer waits on N6's threshold. In hold the pull-up is off and the footer holds the line, as before. The cell write bench held every row at every corner and both temperature ends, both 4-sigma runs included: the release margin grew (0.364 ns at worst, ff, -40 C), the write time at ss, 125 C rose from 1.246 to 1.296 ns because the line now falls from vdd, and the line's 90% time, a stretch row, from 0.255 to 0.266 ns. The critical-charge searches gave the same hold charges, and the half-selected cell's lowest moved from 26.32 to 26.22 fC at ss, 125 C (ratio 3.978). A 100 fC strike on the gate of the footer and pull-up, now one net, took it down to 0.53 V at worst and upset no cell of the line. A 4 um pull-up wrote as well but took 0.305 ns to bring the line to 90%.
+
+The cell write bench now prints the release window, the far-end wordline at 50% to the footer's gate back at 50%: 0.908 ns at ss, -40 C and 1.170 ns at 125 C. The write margin deck gives its cell 0.88 ns, and the row `release_window` holds the macro's to at least 0.89 ns at ss, so that the deck never has a longer release than the macro.
