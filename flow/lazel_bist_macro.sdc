@@ -5,6 +5,6 @@ set macro_inputs [get_ports {mem_cs mem_we mem_addr* mem_din*}]
 set_output_delay -clock clk -max 0.272 $macro_inputs
 set_output_delay -clock clk -min -0.060 $macro_inputs
 
-# slowest read 1.83952 ns at ss, 125 C, fastest read 0.749396 ns at ff, -40 C
+# slowest read 1.83953 ns at ss, 125 C, fastest read 0.749398 ns at ff, -40 C
 set_input_delay -clock clk -max 1.840 [get_ports mem_dout*]
 set_input_delay -clock clk -min 0.749 [get_ports mem_dout*]
