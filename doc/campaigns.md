@@ -32,7 +32,7 @@ March C- writes and reads in half its cycles each, so a register file that is re
 
 ## Run
 
-- `make campaigns` (`model/campaigns.py`) on commit d072fc5, with a clean working tree, with Icarus Verilog version 13.0 (stable) (v13_0).
+- `make campaigns` (`model/campaigns.py`) on commit c83c010, with a clean working tree, with Icarus Verilog version 13.0 (stable) (v13_0).
 - Sweep: each of the 256 cells struck once at every node and every characterised pair, in both stored states (every word written 0x00 or 0xFF through the port) and in each of hold, half-selected and written column, at 1 fC steps up to the params file's QCRIT_RANGE_FC. The upsets that the model reported were checked against the bits read back wrong through the port, and agreed.
 - Random: for each workload, 20 runs of 64 strikes each on a physical checkerboard, with no scrubbing inside a run and every word read back at its end. Cell and node (or pair) are uniform, the struck cell's activity is drawn from the workload's fractions, and the charge is exponential with a mean of 20 fC. Charges above QCRIT_RANGE_FC (100 fC) are drawn again, so the spectrum is the exponential cut at 100 fC and the campaigns say nothing of larger charges. The seed is 1 for every workload, so the workloads share their cells, targets and charges and differ only in the activities drawn.
 
@@ -89,9 +89,9 @@ Lowest swept charge that upset a cell, stored 1 and stored 0, and the fraction o
 | Nwise | single | p | none / none | none / none | none / none |
 | Nwise | single | pb | none / none | none / none | none / none |
 | Nwise | double | q-qb | 13 fC, 100.0% / 13 fC, 100.0% | 27 fC, 100.0% / 27 fC, 100.0% | 13 fC, 100.0% / 13 fC, 100.0% |
-| Nwise | double | q-p | 35 fC, 100.0% / none | 41 fC, 100.0% / none | 35 fC, 100.0% / none |
+| Nwise | double | q-p | 35 fC, 100.0% / none | 42 fC, 100.0% / none | 35 fC, 100.0% / none |
 | Nwise | double | qb-p | none / 67 fC, 100.0% | none / none | none / 67 fC, 100.0% |
-| Nwise | double | qb-pb | none / 35 fC, 100.0% | none / 41 fC, 100.0% | none / 36 fC, 100.0% |
+| Nwise | double | qb-pb | none / 35 fC, 100.0% | none / 42 fC, 100.0% | none / 36 fC, 100.0% |
 | Nwise | double | q-pb | 67 fC, 100.0% / none | none / none | 66 fC, 100.0% / none |
 | 6T | single | q | 13 fC, 100.0% / none | as hold | as hold |
 | 6T | single | qb | none / 13 fC, 100.0% | as hold | as hold |
@@ -396,8 +396,8 @@ Lowest swept charge that upset a cell, stored 1 and stored 0, and the fraction o
 
 | Cell | Strike | Target | hold | half-selected | written column |
 |---|---|---|---|---|---|
-| Nwise | single | q | none / 93 fC, 100.0% | none / 94 fC, 100.0% | none / 93 fC, 100.0% |
-| Nwise | single | qb | 93 fC, 100.0% / none | 94 fC, 100.0% / none | 93 fC, 100.0% / none |
+| Nwise | single | q | none / 93 fC, 100.0% | none / 93 fC, 100.0% | none / 93 fC, 100.0% |
+| Nwise | single | qb | 93 fC, 100.0% / none | 93 fC, 100.0% / none | 93 fC, 100.0% / none |
 | Nwise | single | p | none / none | none / none | none / none |
 | Nwise | single | pb | none / none | none / none | none / none |
 | Nwise | double | q-qb | 9 fC, 100.0% / 9 fC, 100.0% | 16 fC, 100.0% / 16 fC, 100.0% | 9 fC, 100.0% / 9 fC, 100.0% |
