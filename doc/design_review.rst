@@ -182,3 +182,8 @@ The plan was reviewed before design work began, and a second reading of the plan
      - minor
      - The neighbour check strikes both gates with 100 fC and counts every cell of the line that changed.
      - row ``neighbour_upsets``
+   * - 35
+     - The drawn cell's write margin missed 100 mV at ss, since its wired backup nodes flipped too slowly.
+     - major
+     - A PMOS pulls the released line to vdd, replacing the follower of cases 16 and 31.
+     - ``signoff/nwise_cell.toml`` goals; row ``release_window``

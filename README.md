@@ -2,7 +2,7 @@
 
 Lazel is a 32-word by 8-bit radiation-hardened SRAM macro for the register file of a space processor, on IHP SG13G2 with sg13_lv devices at 1.2 V. Its 256 cells are Nwise 10T cells adapted to bulk CMOS, in a 16 by 16 array with hand-written periphery. A plain 6T cell with the same main pair, loads and access devices stands beside it as the baseline for critical charge.
 
-The cell's backup pair N5 and N6 takes its sources from one of two lines, `vsb0` and `vsb1`, that run along each row, one for each of the row's two words. A `backup_assist` block beside each wordline driver holds both lines at ground in hold and read, and lifts the written word's line to about vdd less an NMOS threshold only while the row's wordline and that line's release (`rel0` or `rel1`) are high. That lets the cell be sized for the strike alone: P3 and P4 are weak against N5 and N6, so in hold a strike at a main node cannot lift a backup node, and the write flips the backup pair only while N6 sits near its threshold on the released line. No cell outside the written word is ever on a released line. The lowest single-node critical charge, on the schematic, is 7.68 to 9.74 times the 6T cell's lowest in hold for a cell in hold, and 3.99 to 9.55 times for the two cells that a write leaves unwritten: the half-selected cell of the written row (wordline high, bitlines floating, its own line grounded, which is also the state of every cell of a row being read, apart from the read column's mux) and a cell of another row on the written column. The lowest of those, 3.99 at ss, 125 C, is the half-selected cell. A 100 fC strike on any node of a line's far cell, or on the line's footer or follower gate, changes no cell of the line. The drawn tile's cell in hold is 6.04 to 7.97 times the drawn 6T cell. The cells being written are not struck by any bench, since a strike there belongs to the write. A cell of another row on a read column sees one bitline fall by up to 0.63 V with its own access devices off; no bench strikes that state on its own, and the nearest state struck is the written column's, with that bitline at ground. The strike campaigns of `doc/campaigns.md` give each struck cell the charges of what it is doing, drawn from the time that it spends in hold, half-selected and on a written column under a stated workload.
+The cell's backup pair N5 and N6 takes its sources from one of two lines, `vsb0` and `vsb1`, that run along each row, one for each of the row's two words. A `backup_assist` block beside each wordline driver holds both lines at ground in hold and read, and pulls the written word's line up to vdd only while the row's wordline and that line's release (`rel0` or `rel1`) are high. That lets the cell be sized for the strike alone: P3 and P4 are weak against N5 and N6, so in hold a strike at a main node cannot lift a backup node, and the write flips the backup pair only while the released line holds N6 off. No cell outside the written word is ever on a released line. The lowest single-node critical charge, on the schematic, is 7.68 to 9.74 times the 6T cell's lowest in hold for a cell in hold, and 3.99 to 9.55 times for the two cells that a write leaves unwritten: the half-selected cell of the written row (wordline high, bitlines floating, its own line grounded, which is also the state of every cell of a row being read, apart from the read column's mux) and a cell of another row on the written column. The lowest of those, 3.99 at ss, 125 C, is the half-selected cell. A 100 fC strike on any node of a line's far cell, or on the gate of the line's footer and pull-up, changes no cell of the line. The drawn tile's cell in hold is 6.04 to 7.97 times the drawn 6T cell. The cells being written are not struck by any bench, since a strike there belongs to the write. A cell of another row on a read column sees one bitline fall by up to 0.63 V with its own access devices off; no bench strikes that state on its own, and the nearest state struck is the written column's, with that bitline at ground. The strike campaigns of `doc/campaigns.md` give each struck cell the charges of what it is doing, drawn from the time that it spends in hold, half-selected and on a written column under a stated workload.
 
 Every block is a SPICE subcircuit in `spice/`. The 4 by 4 corner tile that holds the slowest cell (rows 12 to 15, columns 12 to 15) is drawn by `layout/lazel_layout.py` with its dummy ring, and its extraction replaces the tile's schematic in every macro bench. The column periphery of one bit (precharge, mux, write driver, sense amplifier and output latch) is drawn by `layout/column_slice.py`, and its leaves' extractions stand in all eight bits of every macro bench. The rest of the array, the row periphery and the input latches are simulated as schematics with estimated wire loads. A real-number SystemVerilog model in `model/` takes its figures from block runs at each corner, a March C- self-test controller in `rtl/` goes through the kit's stock OpenROAD flow, and `doc/datasheet.md` gathers the figures. What is open stands in `signoff/pending`.
 
@@ -44,10 +44,10 @@ Bit b of word `addr` sits in row `addr[4:1]` and column 2b + `addr[0]`, so neigh
 | P4, P3 | 0.40 / 0.13 | pull P and PB up, gated by QB and Q; weak against N5 and N6 |
 | N5, N6 | 1.00 / 0.13 | backup pull-downs to the word's line, wide for restoring current and low mismatch |
 | footer, one a line | 9.0 / 0.13 | holds the line at ground except while it is released; 0.3 mA of strike current lifted a column line by 31 mV at ss, 125 C (one-off run) |
-| follower, one a line | 6.0 / 0.13 | NMOS from vdd that lifts a released line to about vdd less a threshold |
-| release gate, one a line | NAND2 1.0 n, 0.5 and 2.0 p; inverter 1.0 / 2.0 | the line is released only while the row's wordline and its `rel` are both high |
+| pull-up, one a line | 6.0 / 0.13 | PMOS gated with the footer, pulls a released line to vdd so that the written cell's N6 is off |
+| release gate, one a line | NAND2 1.0 n, 0.5 and 2.0 p | drives the footer and the pull-up; the line is released only while the row's wordline and its `rel` are both high |
 
-`rel0` and `rel1` rise with the write select at the clock edge and fall on a chain of six long-channel stages from the wordline enable `wlen`. The row's assist releases the line once the row's wordline is up, so the line of the written word rises about 0.21 ns after the far-end wordline at ss and is grounded again 0.89 to 1.15 ns after it (scratch `cellwrite` runs at ss, 2026-12-24). That is after the far-end cell's backup flip, with or without 4-sigma threshold shifts against the write, at every corner and both temperature ends (`release_margin`), and early enough for P to reach ground while the wordline is still high. The row's other word keeps its line grounded and sees an ordinary read disturb, and every other row keeps both lines grounded.
+`rel0` and `rel1` rise with the write select at the clock edge and fall on a chain of six long-channel stages from the wordline enable `wlen`. The row's assist releases the line once the row's wordline is up, and the footer's gate is back at half supply 0.908 ns after the far-end wordline at ss, -40 C and 1.170 ns after it at 125 C (`release_window`, scratch `cellwrite` runs at ss on af47203). While the line is at vdd the written cell's N6 is off, so the weak P3 lifts PB towards vdd, while P4 holds P up. The backup pair flips when the line is grounded again: N5, whose gate PB now stands near vdd, pulls P down, and P2 then lifts QB. PB crosses half supply before the release ends, with or without 4-sigma threshold shifts against the write, at every corner and both temperature ends (`release_margin`), and the line is grounded early enough for P to reach ground while the wordline is still high. The row's other word keeps its line grounded and sees an ordinary read disturb, and every other row keeps both lines grounded.
 
 The published cell (Seyedi, Aunet and Kjeldsberg, see Documents) pulls P and PB up with NMOS followers and keeps the backup sources at ground. In bulk SG13G2 its backup pair is not written at ss, 1.08 V, -40 C, and at tt the write takes 4.81 ns of a 5 ns pulse (`benches/published`). Lazel pulls P and PB up with PMOS devices. With the backup sources at ground that cost the critical charge (the first cut reached only 1.08 to 1.14 times the 6T cell), and the write assist restores it, as `doc/design_notes.md` records. The first assist released one line per column, down all 16 rows, for every write, and a cell on a released column line upset at 2.2 to 4.6 fC in the design review's one-cell runs, below the 6T cell. The two lines a row release only the written word.
 
@@ -158,8 +158,11 @@ The figures below are from `.ci/run` on a clean clone of commit a4b7325 (signoff
 | Goal (CI run of a4b7325, 50 samples) | Figure | Limit |
 |---|---|---|
 | RSNM mean minus 4 sigma, ss, -40 C / 125 C | 262.5 / 202.4 mV | at least 60 mV |
-| write margin mean minus 4 sigma, ss, -40 C / 125 C | 181.9 / 310.0 mV | at least 100 mV |
+| write margin mean minus 4 sigma, ss, -40 C / 125 C, schematic cell (`signoff/lazel.toml`) | 281.0 / 359.0 mV | at least 100 mV |
+| write margin mean minus 4 sigma, ss, -40 C / 125 C, drawn cell extracted (`signoff/nwise_cell.toml`) | 167.1 / 240.9 mV | at least 100 mV |
 | read margin, worst of six (tt, ss at both ends, ff, sf, fs), with the extracted amplifier's offset | 164.6 mV (fs); the others 168.4 to 173.5 mV | at least 0 mV |
+
+Both write margin goals come from the same deck, `benches/wm.sp`, with the cell's row line lumped and the real assist. Its release ends 0.88 ns after the wordline at 50% (the footer's gate back at half supply) at both temperature ends, the shortest that the macro gives at ss, whose release ends 0.908 ns after the far-end wordline at -40 C and 1.170 ns after it at 125 C (`release_window`, at least 0.89 ns). The line's other seven cells are taken as holding the written data, which lifts the line least.
 
 The read margin takes the offset of the drawn amplifier, extracted with its output latch. Beside it, the schematic's offset from the CI run of b5fd56c, over the same 50 seeds:
 

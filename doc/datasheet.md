@@ -81,10 +81,10 @@ In the stored 1 state Q = P = 1 and QB = PB = 0. The main pair N1 and N2 pulls Q
 | P1, P2 | 0.15 / 0.30 | main pull-ups, weak so that the access device wins a write |
 | N7, N8 | 0.40 / 0.13 | access devices |
 | P4, P3 | 0.40 / 0.13 | pull P and PB up, weak against N5 and N6 so that a strike at a main node cannot lift a backup node |
-| N5, N6 | 1.00 / 0.13 | backup pull-downs to the word's line, wide for restoring current and for low threshold mismatch in the write |
+| N5, N6 | 1.00 / 0.13 | backup pull-downs to the word's line, wide for restoring current and low threshold mismatch |
 | footer (each line) | 9.0 / 0.13 | holds the line at ground except while it is released |
-| follower (each line) | 6.0 / 0.13 | lifts a released line to about vdd less an NMOS threshold |
-| release gate (each line) | NAND2 and inverter | releases the line only while the row's wordline and `rel0` or `rel1` are both high |
+| pull-up (each line) | 6.0 / 0.13 PMOS | pulls a released line to vdd, so that the written cell's N6 is off |
+| release gate (each line) | NAND2 | drives the footer and the pull-up, and releases the line only while the row's wordline and `rel0` or `rel1` are both high |
 
 The 6T baseline keeps N1, N2, P1, P2, N7 and N8 with the same sizes, so the ratio of critical charges measures the hardening alone.
 
@@ -93,9 +93,9 @@ The 6T baseline keeps N1, N2, P1, P2, N7 and N8 with the same sizes, so the rati
 The cell is taken from "Nwise and Pwise: 10T Radiation Hardened SRAM Cells for Space Applications With High Reliability Requirements" (A. Seyedi, S. Aunet, P. G. Kjeldsberg, IEEE Access, vol. 10, 2022), Section III, where it is drawn in 28 nm FD-SOI at 1 V. We changed four things.
 
 - **PMOS pull-ups for P and PB.** The published cell pulls P and PB up with NMOS devices (N4 gated by Q, N3 gated by QB). In bulk SG13G2 a write of 0 lifts QB only to vdd less a threshold, PB then rises through the NMOS follower against N6, whose gate P is still high, and N5 never turns on. The published cell, simulated on the kit (`make published`, `benches/published/`), kept its old backup data at ss, 1.08 V, -40 C and took 4.81 ns of a 5 ns wordline pulse at tt. Lazel pulls P up with P4 and PB with P3.
-- **Backup write assist.** One ratio of P3 to N6 cannot serve both the strike and the write. A falling strike at Q turns P3 on against N6, and a write of 0 needs the same P3 to lift PB against the same N6. With P3 at 2.0 um against N6 at 0.4 um the cell wrote at every corner but its lowest critical charge was only 1.08 to 1.14 times the 6T cell's. Lazel sizes the cell for the strike and helps the write from the backup pair's sources: they sit on a line that a `backup_assist` block grounds in hold and read and lifts to about vdd less an NMOS threshold while the cell is written. The written cell's N6 then sits near its threshold and the weak P3 can flip the backup pair.
+- **Backup write assist.** One ratio of P3 to N6 cannot serve both the strike and the write. A falling strike at Q turns P3 on against N6, and a write of 0 needs the same P3 to lift PB against the same N6. With P3 at 2.0 um against N6 at 0.4 um the cell wrote at every corner but its lowest critical charge was only 1.08 to 1.14 times the 6T cell's. Lazel sizes the cell for the strike and helps the write from the backup pair's sources: they sit on a line that a `backup_assist` block grounds in hold and read and pulls up to vdd while the cell is written. The written cell's N6 is then off, the weak P3 lifts PB, and the backup pair flips when the line is grounded again.
 - **Two source lines a row.** The released line makes every cell on it writable from a small dip of Q, because that is how the assist works. The first assist released one line per column, down all 16 rows, for every write, and in the design review's one-cell runs an unwritten cell on a released column upset at 2.2 to 4.6 fC, below the 6T cell. Lazel gives each row two lines, one for each of its words, and each row's assist releases a line only while the row's wordline and that word's release are high, so no cell outside the written word is ever released. The published cell has no source line and no assist.
-- **Sizes.** The published cell uses 200 nm for P1, P2, N1 and N2, 170 nm for N3 and N4, 80 nm for N5 and N6 and 110 nm for N7 and N8 (its Table 1). On SG13G2 the main pair is twice the access width for read stability, P1 and P2 have a long gate so that a write wins against them, N5 and N6 are 1.0 um wide because their mismatch sets the write margin's spread under the assist, and P3 and P4 are 0.4 um wide, weak against N5 and N6, so that a strike at Q or QB cannot lift a backup node.
+- **Sizes.** The published cell uses 200 nm for P1, P2, N1 and N2, 170 nm for N3 and N4, 80 nm for N5 and N6 and 110 nm for N7 and N8 (its Table 1). On SG13G2 the main pair is twice the access width for read stability, P1 and P2 have a long gate so that a write wins against them, N5 and N6 are 1.0 um wide for their restoring current and low mismatch, and P3 and P4 are 0.4 um wide, weak against N5 and N6, so that a strike at Q or QB cannot lift a backup node.
 
 ## Specification
 
@@ -109,7 +109,8 @@ The binding rows of the specification, from `.ci/run` on a clean clone of commit
 | lowest single-node critical charge, Nwise over 6T | at least 1.5 | 7.68 | ss, -40 C | 7.68 to 9.74 | schematic |
 | the same, drawn tile's cell at row 3, column 3 against the drawn 6T cell | at least 1.5 | 6.04 | ss, -40 C | 6.04 to 7.97 at both ends of every corner (`signoff/nwise_tile.toml`) | extracted |
 | RSNM, mean less 4 sigma of 50 samples, ss, 1.08 V | at least 60 mV | 262.5 mV at -40 C, 202.4 mV at 125 C | | | schematic |
-| write margin, mean less 4 sigma of 50 samples, ss, 1.08 V | at least 100 mV | 181.9 mV at -40 C, 310.0 mV at 125 C | | | schematic |
+| write margin, mean less 4 sigma of 50 samples, ss, 1.08 V, with the write margin deck's release of 0.88 ns | at least 100 mV | 281.0 mV at -40 C, 359.0 mV at 125 C | | | schematic cell |
+| the same, drawn cell | at least 100 mV | 167.1 mV at -40 C, 240.9 mV at 125 C | | | extracted cell (`signoff/nwise_cell.toml`) |
 | power at 100 MHz, alternating read and write, typical | at most 0.4 mW | 0.273 mW | tt | | schematic, extracted tile and slice |
 | model read access against the transistors | at most 10% | 0.62% | fs | 0.16 to 0.62% | model against schematic, extracted tile and slice |
 | self-test controller's testbench around the model | 0 failures | 0 | | | model and RTL |
@@ -120,9 +121,11 @@ The binding rows of the specification, from `.ci/run` on a clean clone of commit
 | double-node strikes (Q-P, QB-P, Q-QB) at half the lowest single-node charge, stretch | 0 upsets | 3 to 4 upsets | every corner | 3 to 4 | schematic, missed |
 | both states retained at 0.7 V, typical, 27 C, stretch | 2 states | 2 | tt | | schematic |
 
+The write margin is searched on one cell with its row's real assist, its wordline and release from kit buffers and its row line lumped with the line's other seven cells holding the written data (`benches/wm.sp`). The release ends 0.88 ns after the wordline reaches half supply at both temperature ends, the shortest that the macro gives at ss: the cell write bench's far-end cell sees 0.908 ns at -40 C and 1.170 ns at 125 C, and its row `release_window` holds that to at least 0.89 ns.
+
 The double-node stretch row is missed at every corner. Half of the lowest single-node charge on Q and QB together writes the main pair outright in both states, Q-P storing 1 upsets too, and at some corners QB-P storing 0 (`doc/design_notes.md`). The pair charges below give the margin of each pair.
 
-The project's own rows in the same run: the smallest bitline split at sense enable over the reads of word 31 is 263.6 mV (sf, pattern 0; at least 120 mV), a different byte in each word reads back with 256 bits at tt, and no cell of a row line upsets when the line's far cell takes 100 fC at any node or the line's footer or follower gate is struck. The far-end cell holds and writes at every corner and both ends, with and without 4-sigma threshold shifts against it (worst 1.246 ns from the wordline, at most 1.4 ns). Its backup pair flips at least 0.348 ns before its line's release ends (ff, -40 C; 0.346 ns with the shifts; at least 0.2 ns), no cell of the row's other word or of another row on the written column changes in either write, and the released line reaches at least 615.3 mV at its far end (at least 450 mV). The unwritten cells' lowest critical charge during a write is 3.99 times the 6T cell's lowest in hold at ss, 125 C and 7.53 to 9.55 times elsewhere (at least 1.5). The read margin goals, the split scaled to a mean less 4 sigma cell current less the drawn sense amplifier's 4-sigma offset, are 164.6 mV at worst (fs) and 168.4 to 173.5 mV at tt, ss at both ends, ff and sf, against at least 0 mV (184.1 to 189.8 mV with the schematic amplifier, CI run of b5fd56c). The split at sense enable is 263.6 to 539.4 mV over the corners' checkerboard runs (sf lowest), because sense enable follows the clock by a fixed delay while the extracted wordline load delays the far-end wordline. The input window's setup is 0.117 to 0.271 ns (worst at ss, 125 C; at most 1.0 ns) and its hold 0.027 to 0.059 ns (worst at sf, 125 C; at most 0.3 ns) over both temperature ends of every corner. The model's read-failing point, clk to sense enable, lies 5.97% from the transistors' at tt and 6.81 and 9.08% at ss, 125 C and -40 C (at most 10%). The sense rows, on the drawn amplifier and output latch: both reads correct from 120 mV of split, sense enable to `dout` within 0.444 ns, the amplifier's resolve within 0.283 ns and the latch within 0.162 ns at ss (at most 0.5, 0.3 and 0.2 ns), and the losing output peaking at 136 mV (at most 300 mV).
+The project's own rows in the same run: the smallest bitline split at sense enable over the reads of word 31 is 263.6 mV (sf, pattern 0; at least 120 mV), a different byte in each word reads back with 256 bits at tt, and no cell of a row line upsets when the line's far cell takes 100 fC at any node or the gate of the line's footer and pull-up is struck. The far-end cell holds and writes at every corner and both ends, with and without 4-sigma threshold shifts against it (worst 1.246 ns from the wordline, at most 1.4 ns). Its backup pair flips at least 0.348 ns before its line's release ends (ff, -40 C; 0.346 ns with the shifts; at least 0.2 ns), no cell of the row's other word or of another row on the written column changes in either write, and the released line reaches at least 615.3 mV at its far end (at least 450 mV). The unwritten cells' lowest critical charge during a write is 3.99 times the 6T cell's lowest in hold at ss, 125 C and 7.53 to 9.55 times elsewhere (at least 1.5). The read margin goals, the split scaled to a mean less 4 sigma cell current less the drawn sense amplifier's 4-sigma offset, are 164.6 mV at worst (fs) and 168.4 to 173.5 mV at tt, ss at both ends, ff and sf, against at least 0 mV (184.1 to 189.8 mV with the schematic amplifier, CI run of b5fd56c). The split at sense enable is 263.6 to 539.4 mV over the corners' checkerboard runs (sf lowest), because sense enable follows the clock by a fixed delay while the extracted wordline load delays the far-end wordline. The input window's setup is 0.117 to 0.271 ns (worst at ss, 125 C; at most 1.0 ns) and its hold 0.027 to 0.059 ns (worst at sf, 125 C; at most 0.3 ns) over both temperature ends of every corner. The model's read-failing point, clk to sense enable, lies 5.97% from the transistors' at tt and 6.81 and 9.08% at ss, 125 C and -40 C (at most 10%). The sense rows, on the drawn amplifier and output latch: both reads correct from 120 mV of split, sense enable to `dout` within 0.444 ns, the amplifier's resolve within 0.283 ns and the latch within 0.162 ns at ss (at most 0.5, 0.3 and 0.2 ns), and the losing output peaking at 136 mV (at most 300 mV).
 
 ## Critical charge
 
@@ -207,7 +210,7 @@ All in ns, from the model bench's run of the macro's access deck at reltol=3e-4 
 | standby current, clock high, no access | ff, 1.32 V, 125 C | 13.2 uA | schematic, extracted tile and slice | `make characterise`, commit cd08e79 |
 | standby current, clock high, no access | fs, 1.08 V, 125 C | 4.33 uA | schematic, extracted tile and slice | `make characterise`, commit cd08e79 |
 
-The standby figures are averages of the supply current in the last idle cycle of the access deck, with the clock high, from 3 ns after the rising edge to 0.5 ns before the falling one, after writes and reads of word 31, never an operating point. At ss, 125 C the same deck gives 1.67 uA at reltol=1e-3 (`access` bench, CI run of a4b7325). The 16 row assists hold 32 followers off against 16 with the column lines, which adds their leakage. With the drawn slice the standby current at tt rose from 0.278 to 0.985 uA. The devices that grew and sit off in standby are the amplifiers' tails (40 um of NMOS, 16 um before) and the output inverters' PMOS (16 um, 9.6 um before); how the rise splits between them and the slice's wiring was not measured. A write lifts and grounds one line and costs 2.42 pJ; a read costs 2.88 pJ against 2.25 pJ with the schematic periphery, most of it the larger tails' gates on sense enable and the drawn slice's wiring.
+The standby figures are averages of the supply current in the last idle cycle of the access deck, with the clock high, from 3 ns after the rising edge to 0.5 ns before the falling one, after writes and reads of word 31, never an operating point. At ss, 125 C the same deck gives 1.67 uA at reltol=1e-3 (`access` bench, CI run of a4b7325). The 16 row assists hold 32 pull-ups off, which adds their leakage. With the drawn slice the standby current at tt rose from 0.278 to 0.985 uA. The devices that grew and sit off in standby are the amplifiers' tails (40 um of NMOS, 16 um before) and the output inverters' PMOS (16 um, 9.6 um before); how the rise splits between them and the slice's wiring was not measured. A write lifts and grounds one line and costs 2.42 pJ; a read costs 2.88 pJ against 2.25 pJ with the schematic periphery, most of it the larger tails' gates on sense enable and the drawn slice's wiring.
 
 ## Strike campaigns
 
