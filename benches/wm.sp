@@ -39,6 +39,8 @@ xc bl blb wl vsb vdd 0 nwise_cell
 .ic v(xc.q)={vdd*(1+side)/2} v(xc.p)={vdd*(1+side)/2} v(xc.qb)={vdd*(1-side)/2} v(xc.pb)={vdd*(1-side)/2}
 
 .control
+* one thread a run: signoff runs the samples side by side
+set num_threads=1
 let supply = @vsupply[dc]
 let half = supply / 2
 let steps = 10
