@@ -2,7 +2,7 @@
 
 Lazel is a 32-word by 8-bit radiation-hardened SRAM macro for the register file of a space processor, on IHP SG13G2 with sg13_lv devices at 1.2 V. Its 256 cells are Nwise 10T cells adapted to bulk CMOS, in a 16 by 16 array with hand-written periphery. A plain 6T cell with the same main pair, loads and access devices stands beside it as the baseline for critical charge.
 
-The cell's backup pair N5 and N6 takes its sources from one of two lines, `vsb0` and `vsb1`, that run along each row, one for each of the row's two words. A `backup_assist` block beside each wordline driver holds both lines at ground in hold and read, and pulls the written word's line up to vdd only while the row's wordline and that line's release (`rel0` or `rel1`) are high. That lets the cell be sized for the strike alone: P3 and P4 are weak against N5 and N6, so in hold a strike at a main node cannot lift a backup node, and the write flips the backup pair only while the released line holds N6 off. No cell outside the written word is ever on a released line. The lowest single-node critical charge, on the schematic, is 7.68 to 9.74 times the 6T cell's lowest in hold for a cell in hold, and 3.99 to 9.55 times for the two cells that a write leaves unwritten: the half-selected cell of the written row (wordline high, bitlines floating, its own line grounded, which is also the state of every cell of a row being read, apart from the read column's mux) and a cell of another row on the written column. The lowest of those, 3.99 at ss, 125 C, is the half-selected cell. A 100 fC strike on any node of a line's far cell, or on the gate of the line's footer and pull-up, changes no cell of the line. The drawn tile's cell in hold is 6.04 to 7.97 times the drawn 6T cell. The cells being written are not struck by any bench, since a strike there belongs to the write. A cell of another row on a read column sees one bitline fall by up to 0.63 V with its own access devices off; no bench strikes that state on its own, and the nearest state struck is the written column's, with that bitline at ground. The strike campaigns of `doc/campaigns.md` give each struck cell the charges of what it is doing, drawn from the time that it spends in hold, half-selected and on a written column under a stated workload.
+The cell's backup pair N5 and N6 takes its sources from one of two lines, `vsb0` and `vsb1`, that run along each row, one for each of the row's two words. A `backup_assist` block beside each wordline driver holds both lines at ground in hold and read, and pulls the written word's line up to vdd only while the row's wordline and that line's release (`rel0` or `rel1`) are high. That lets the cell be sized for the strike alone: P3 and P4 are weak against N5 and N6, so in hold a strike at a main node cannot lift a backup node, and the write flips the backup pair only while the released line holds N6 off. No cell outside the written word is ever on a released line. The lowest single-node critical charge, on the schematic, is 7.68 to 9.74 times the 6T cell's lowest in hold for a cell in hold, and 3.98 to 9.55 times for the two cells that a write leaves unwritten: the half-selected cell of the written row (wordline high, bitlines floating, its own line grounded, which is also the state of every cell of a row being read, apart from the read column's mux) and a cell of another row on the written column. The lowest of those, 3.98 at ss, 125 C, is the half-selected cell. A 100 fC strike on any node of a line's far cell, or on the gate of the line's footer and pull-up, changes no cell of the line. The drawn tile's cell in hold is 6.04 to 7.97 times the drawn 6T cell. The cells being written are not struck by any bench, since a strike there belongs to the write. A cell of another row on a read column sees one bitline fall by up to 0.63 V with its own access devices off; no bench strikes that state on its own, and the nearest state struck is the written column's, with that bitline at ground. The strike campaigns of `doc/campaigns.md` give each struck cell the charges of what it is doing, drawn from the time that it spends in hold, half-selected and on a written column under a stated workload.
 
 Every block is a SPICE subcircuit in `spice/`. The 4 by 4 corner tile that holds the slowest cell (rows 12 to 15, columns 12 to 15) is drawn by `layout/lazel_layout.py` with its dummy ring, and its extraction replaces the tile's schematic in every macro bench. The column periphery of one bit (precharge, mux, write driver, sense amplifier and output latch) is drawn by `layout/column_slice.py`, and its leaves' extractions stand in all eight bits of every macro bench. The rest of the array, the row periphery and the input latches are simulated as schematics with estimated wire loads. A real-number SystemVerilog model in `model/` takes its figures from block runs at each corner, a March C- self-test controller in `rtl/` goes through the kit's stock OpenROAD flow, and `doc/datasheet.md` gathers the figures. What is open stands in `signoff/pending`.
 
@@ -47,56 +47,57 @@ Bit b of word `addr` sits in row `addr[4:1]` and column 2b + `addr[0]`, so neigh
 | pull-up, one a line | 6.0 / 0.13 | PMOS gated with the footer, pulls a released line to vdd so that the written cell's N6 is off |
 | release gate, one a line | NAND2 1.0 n, 0.5 and 2.0 p | drives the footer and the pull-up; the line is released only while the row's wordline and its `rel` are both high |
 
-`rel0` and `rel1` rise with the write select at the clock edge and fall on a chain of six long-channel stages from the wordline enable `wlen`. The row's assist releases the line once the row's wordline is up, and the footer's gate is back at half supply 0.908 ns after the far-end wordline at ss, -40 C and 1.170 ns after it at 125 C (`release_window`, scratch `cellwrite` runs at ss on af47203). While the line is at vdd the written cell's N6 is off, so the weak P3 lifts PB towards vdd, while P4 holds P up. The backup pair flips when the line is grounded again: N5, whose gate PB now stands near vdd, pulls P down, and P2 then lifts QB. PB crosses half supply before the release ends, with or without 4-sigma threshold shifts against the write, at every corner and both temperature ends (`release_margin`), and the line is grounded early enough for P to reach ground while the wordline is still high. The row's other word keeps its line grounded and sees an ordinary read disturb, and every other row keeps both lines grounded.
+`rel0` and `rel1` rise with the write select at the clock edge and fall on a chain of six long-channel stages from the wordline enable `wlen`. The row's assist releases the line once the row's wordline is up, and the footer's gate is back at half supply 0.908 ns after the far-end wordline at ss, -40 C and 1.170 ns after it at 125 C (`release_window`, CI run of 9345712). While the line is at vdd the written cell's N6 is off, so the weak P3 lifts PB towards vdd, while P4 holds P up. The backup pair flips when the line is grounded again: N5, whose gate PB now stands near vdd, pulls P down, and P2 then lifts QB. PB crosses half supply before the release ends, with or without 4-sigma threshold shifts against the write, at every corner and both temperature ends (`release_margin`), and the line is grounded early enough for P to reach ground while the wordline is still high. The row's other word keeps its line grounded and sees an ordinary read disturb, and every other row keeps both lines grounded.
 
 The published cell (Seyedi, Aunet and Kjeldsberg, see Documents) pulls P and PB up with NMOS followers and keeps the backup sources at ground. In bulk SG13G2 its backup pair is not written at ss, 1.08 V, -40 C, and at tt the write takes 4.81 ns of a 5 ns pulse (`benches/published`). Lazel pulls P and PB up with PMOS devices. With the backup sources at ground that cost the critical charge (the first cut reached only 1.08 to 1.14 times the 6T cell), and the write assist restores it, as `doc/design_notes.md` records. The first assist released one line per column, down all 16 rows, for every write, and a cell on a released column line upset at 2.2 to 4.6 fC in the design review's one-cell runs, below the 6T cell. The two lines a row release only the written word.
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit a4b7325 (signoff 1.6c), copied from its `build/signoff/lazel/spec/table.md` and the other configurations' tables. That run ended SIGNOFF PASS for all seven configurations. All ten checkerboard runs finished at their first run. In the Netlist column, "schematic, extracted tile and slice" marks the macro benches, which hold the drawn tile's extraction in the array and the column slice's extraction in all eight bits, with schematics elsewhere; "extracted amplifier and latch" marks the sense bench, whose amplifier and output latch are both drawn. signoff's own table calls these rows schematic. Rows marked stretch gate nothing. The per-node critical charges and the model's terms are in `doc/datasheet.md`.
+The figures below are from `.ci/run` on a clean clone of commit 9345712 (signoff 1.6c), copied from its `build/signoff/lazel/spec/table.md` and the other configurations' tables, leaving out the mean and sigma rows behind the goals, whose results the Goal table gives. That run ended SIGNOFF PASS for all eight configurations. Nine of the ten checkerboard runs finished at their first run; fs, pattern 0 stopped with 'timestep too small' at 162.2 ns, and its figures come from its second run at reltol=5e-4, as `lazel.macro` does after such a stop. In the Netlist column, "schematic, extracted tile and slice" marks the macro benches, which hold the drawn tile's extraction in the array and the column slice's extraction in all eight bits, with schematics elsewhere; "extracted amplifier and latch" marks the sense bench, whose amplifier and output latch are both drawn. signoff's own table calls these rows schematic. Rows marked stretch gate nothing. The per-node critical charges and the model's terms are in `doc/datasheet.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| checkerboard and inverse written and read back, typical corner | at least 256 | 256 | bits | tt pattern=0 | 256 | 256 | met | schematic, extracted tile and slice |
-| checkerboard and inverse written and read back, every corner | at least 256 | 256 | bits | tt pattern=0 | 256 | 256 | met | schematic, extracted tile and slice |
-| read access, clock to data out, slow corner | at most 5 | 1.8395 | ns | ss temp=125 | 1.657 | 1.8395 | met | schematic, extracted tile and slice |
-| write completion, clock to all four storage nodes past half supply, slow corner | at most 4 | 2.1468 | ns | ss temp=125 | 2.0124 | 2.1468 | met | schematic, extracted tile and slice |
-| lowest single-node critical charge, Nwise over the 6T baseline | at least 1.5 | 7.682 |  | ss temp=-40 | 7.682 | 9.737 | met | schematic |
-| double-node strikes on Q-P, QB-P and Q-QB at half the lowest single-node charge, upsets | at most 0 | 4 | upsets | tt | 3 | 4 | missed (stretch) | schematic |
-| power at 100 MHz, alternating read and write, typical | at most 0.4 | 0.27308 | mW | tt | 0.27308 | 0.27308 | met | schematic, extracted tile and slice |
-| both stored states retained at 0.7 V, typical, 27 C | at least 2 | 2 | states | tt | 2 | 2 | met (stretch) | schematic |
-| model read access against the transistors with the extracted tile | at most 10 | 0.6178 | % | fs | 0.158 | 0.6178 | met | model against schematic, extracted tile and slice |
+| checkerboard and inverse written and read back, typical corner | at least 256 | 256 | bits | tt pattern=0 | 256 | 256 | met on the schematic | schematic, extracted tile and slice |
+| checkerboard and inverse written and read back, every corner | at least 256 | 256 | bits | tt pattern=0 | 256 | 256 | met on the schematic | schematic, extracted tile and slice |
+| read access, clock to data out, slow corner | at most 5 | 1.8395 | ns | ss temp=125 | 1.6569 | 1.8395 | met on the schematic | schematic, extracted tile and slice |
+| write completion, clock to all four storage nodes past half supply, slow corner | at most 4 | 2.2028 | ns | ss temp=125 | 2.0731 | 2.2028 | met on the schematic | schematic, extracted tile and slice |
+| lowest single-node critical charge, Nwise over the 6T baseline | at least 1.5 | 7.682 |  | ss temp=-40 | 7.682 | 9.737 | met on the schematic | schematic |
+| double-node strikes on Q-P, QB-P and Q-QB at half the lowest single-node charge, upsets | at most 0 | 4 | upsets | tt | 3 | 4 | missed on the schematic (stretch) | schematic |
+| power at 100 MHz, alternating read and write, typical | at most 0.4 | 0.27571 | mW | tt | 0.27571 | 0.27571 | met on the schematic | schematic, extracted tile and slice |
+| both stored states retained at 0.7 V, typical, 27 C | at least 2 | 2 | states | tt | 2 | 2 | met on the schematic (stretch) | schematic |
+| model read access against the transistors with the extracted tile | at most 10 | 0.6178 | % | fs | 0.158 | 0.6178 | met on the schematic | model against schematic, extracted tile and slice |
 | self-checking bench of the controller around the model, failures | at most 0 | 0 | failures | tt | 0 | 0 | met | model and RTL |
 | outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met | RTL |
 | routing violations after the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met | layout (flow) |
 | worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.4198 | ns | tt | 0.4198 | 0.4198 | met | layout (flow) |
 | worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.1778 | ns | tt | 0.1778 | 0.1778 | met | layout (flow) |
-| macro supply current with the clock high and no access, after writes and reads | no limit | 1.6699 | uA | ss temp=125 | 1.6699 | 1.6699 | measured (stretch) | schematic, extracted tile and slice |
-| smallest bitline split at sense enable over the reads of word 31 | at least 120 | 263.61 | mV | sf pattern=0 | 263.61 | 539.43 | met | schematic, extracted tile and slice |
-| a different byte in each of the 32 words, no two bits alike, written and read back | at least 256 | 256 | bits | tt | 256 | 256 | met | schematic, extracted tile and slice |
-| lowest single-node critical charge of the Nwise cell | no limit | 99.17 | fC | tt temp=-40 | 55.42 | 100 | measured (stretch) | schematic |
-| lowest single-node critical charge of the 6T baseline | no limit | 10.4 | fC | tt temp=-40 | 6.59 | 12.94 | measured (stretch) | schematic |
-| lowest critical charge of an unwritten Nwise cell during a write (half-selected cell of the written row, cell of another row on the written column) over the 6T cell's lowest in hold | at least 1.5 | 3.993 |  | ss temp=125 | 3.993 | 9.545 | met | schematic |
-| lowest critical charge of the unwritten Nwise cells while the written word's line is released | no limit | 99.27 | fC | tt temp=-40 | 26.32 | 100 | measured (stretch) | schematic |
-| cells upset on a row line by 100 fC at each struck node of its far cell, both states, and at the line's footer and follower gates | at most 0 | 0 | cells | tt temp=-40 | 0 | 0 | met | schematic |
-| one cell holds 1 from its DC state, all four storage nodes within 10% of their rails | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | met | schematic |
-| one cell written with 0 and then 1 from the DC hold state, all four storage nodes past half supply | at least 2 | 2 | values | tt temp=-40 | 2 | 2 | met | schematic |
-| one cell, wordline at 50% to the last of the four storage nodes past half supply | at most 1.4 | 1.2461 | ns | ss temp=125 | 0.53289 | 1.2461 | met | schematic |
-| level of the written word's row line at its far end just before the release ends, lower of the two writes | at least 450 | 614.96 | mV | sf temp=-40 | 614.96 | 928.03 | met | schematic |
-| release edge at 50% to vsb at 90% of that level, slower of the two writes | at most 0.2 | 0.25501 | ns | ss temp=125 | 0.092189 | 0.25501 | missed (stretch) | schematic |
-| far-end cell through the real periphery, clk at 50% to the last of the four storage nodes past half supply | at most 3 | 2.0697 | ns | ss temp=125 | 0.88143 | 2.0697 | met (stretch) | schematic |
-| one cell written with 0 and then 1, with N6 4 sigma lower and N5 and P3 4 sigma higher in threshold | at least 2 | 2 | values | tt shift=4 temp=-40 | 2 | 2 | met | schematic |
-| far-end cell's backup flip to the end of its line's release, tighter of the two writes | at least 0.2 | 0.34837 | ns | ff temp=-40 | 0.34837 | 0.81167 | met | schematic |
-| far-end cell's backup flip to the end of its line's release, with the 4-sigma shifts against the write | at least 0.2 | 0.34588 | ns | ff shift=4 temp=-40 | 0.34588 | 0.80226 | met | schematic |
-| cells of the written row's other word and of other rows on the written column that changed in two writes | at most 0 | 0 | cells | tt temp=-40 | 0 | 0 | met | schematic |
-| unwritten cells that changed in two writes, with the 4-sigma shifts against the write of the far-end cell | at most 0 | 0 | cells | tt shift=4 temp=-40 | 0 | 0 | met | schematic |
-| setup of the address pair and the data bit against clk, at the macro's pins, for a write that selects the right word and takes the right bit | at most 1 | 0.2711 | ns | ss temp=125 | 0.1172 | 0.2711 | met | schematic |
-| hold of the address pair and the data bit after clk, at the macro's pins, for a write that selects the right word and takes the right bit | at most 0.3 | 0.0593 | ns | sf temp=125 | 0.0265 | 0.0593 | met | schematic |
-| sense amplifier and output latch read 1 and 0 from 120 mV of split | at least 2 | 2 | reads | tt | 2 | 2 | met | extracted amplifier and latch |
-| sense enable to data out at 50%, 120 mV of split, slow corner | at most 0.5 | 0.44435 | ns | ss temp=125 | 0.43048 | 0.44435 | met | extracted amplifier and latch |
-| sense enable to so or sob at 50%, 120 mV of split, slow corner | at most 0.3 | 0.28268 | ns | ss temp=125 | 0.27855 | 0.28268 | met | extracted amplifier and latch |
-| so or sob to data out at 50%, slow corner | at most 0.2 | 0.16167 | ns | ss temp=125 | 0.15194 | 0.16167 | met | extracted amplifier and latch |
-| peak of the losing sense amplifier output while it resolves | at most 300 | 136.33 | mV | ff | 29.215 | 136.33 | met | extracted amplifier and latch |
+| macro supply current with the clock high and no access, after writes and reads | no limit | 1.6509 | uA | ss temp=125 | 1.6509 | 1.6509 | measured on the schematic (stretch) | schematic, extracted tile and slice |
+| smallest bitline split at sense enable over the reads of word 31 | at least 120 | 263.61 | mV | sf pattern=0 | 263.61 | 539.43 | met on the schematic | schematic, extracted tile and slice |
+| a different byte in each of the 32 words, no two bits alike, written and read back | at least 256 | 256 | bits | tt | 256 | 256 | met on the schematic | schematic, extracted tile and slice |
+| lowest single-node critical charge of the Nwise cell | no limit | 99.17 | fC | tt temp=-40 | 55.42 | 100 | measured on the schematic (stretch) | schematic |
+| lowest single-node critical charge of the 6T baseline | no limit | 10.4 | fC | tt temp=-40 | 6.59 | 12.94 | measured on the schematic (stretch) | schematic |
+| lowest critical charge of an unwritten Nwise cell during a write (half-selected cell of the written row, cell of another row on the written column) over the 6T cell's lowest in hold | at least 1.5 | 3.978 |  | ss temp=125 | 3.978 | 9.545 | met on the schematic | schematic |
+| lowest critical charge of the unwritten Nwise cells while the written word's line is released | no limit | 99.27 | fC | tt temp=-40 | 26.22 | 100 | measured on the schematic (stretch) | schematic |
+| cells upset on a row line by 100 fC at each struck node of its far cell, both states, and at the gate of the line's footer and pull-up | at most 0 | 0 | cells | tt temp=-40 | 0 | 0 | met on the schematic | schematic |
+| one cell holds 1 from its DC state, all four storage nodes within 10% of their rails | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | met on the schematic | schematic |
+| one cell written with 0 and then 1 from the DC hold state, all four storage nodes past half supply | at least 2 | 2 | values | tt temp=-40 | 2 | 2 | met on the schematic | schematic |
+| one cell, wordline at 50% to the last of the four storage nodes past half supply | at most 1.4 | 1.2961 | ns | ss temp=125 | 0.5542 | 1.2961 | met on the schematic | schematic |
+| level of the written word's row line at its far end just before the release ends, lower of the two writes | at least 450 | 1048.6 | mV | fs temp=125 | 1048.6 | 1320 | met on the schematic | schematic |
+| release edge at 50% to vsb at 90% of that level, slower of the two writes | at most 0.2 | 0.266 | ns | ss temp=125 | 0.10966 | 0.266 | missed on the schematic (stretch) | schematic |
+| far-end cell through the real periphery, clk at 50% to the last of the four storage nodes past half supply | at most 3 | 2.1199 | ns | ss temp=125 | 0.90301 | 2.1199 | met on the schematic (stretch) | schematic |
+| one cell written with 0 and then 1, with N6 4 sigma lower and N5 and P3 4 sigma higher in threshold | at least 2 | 2 | values | tt shift=4 temp=-40 | 2 | 2 | met on the schematic | schematic |
+| far-end cell's backup flip to the end of its line's release, tighter of the two writes | at least 0.2 | 0.36403 | ns | ff temp=-40 | 0.36403 | 0.84868 | met on the schematic | schematic |
+| far-end wordline at 50% to the end of its line's release, shorter of the two writes, at least the release of the write margin deck | at least 0.89 | 0.90754 | ns | ss temp=-40 | 0.90754 | 1.1697 | met on the schematic | schematic |
+| far-end cell's backup flip to the end of its line's release, with the 4-sigma shifts against the write | at least 0.2 | 0.36233 | ns | ff shift=4 temp=-40 | 0.36233 | 0.84292 | met on the schematic | schematic |
+| cells of the written row's other word and of other rows on the written column that changed in two writes | at most 0 | 0 | cells | tt temp=-40 | 0 | 0 | met on the schematic | schematic |
+| unwritten cells that changed in two writes, with the 4-sigma shifts against the write of the far-end cell | at most 0 | 0 | cells | tt shift=4 temp=-40 | 0 | 0 | met on the schematic | schematic |
+| setup of the address pair and the data bit against clk, at the macro's pins, for a write that selects the right word and takes the right bit | at most 1 | 0.2711 | ns | ss temp=125 | 0.1172 | 0.2711 | met on the schematic | schematic |
+| hold of the address pair and the data bit after clk, at the macro's pins, for a write that selects the right word and takes the right bit | at most 0.3 | 0.0593 | ns | sf temp=125 | 0.0265 | 0.0593 | met on the schematic | schematic |
+| sense amplifier and output latch read 1 and 0 from 120 mV of split | at least 2 | 2 | reads | tt | 2 | 2 | met on the schematic | extracted amplifier and latch |
+| sense enable to data out at 50%, 120 mV of split, slow corner | at most 0.5 | 0.44435 | ns | ss temp=125 | 0.43048 | 0.44435 | met on the schematic | extracted amplifier and latch |
+| sense enable to so or sob at 50%, 120 mV of split, slow corner | at most 0.3 | 0.28268 | ns | ss temp=125 | 0.27855 | 0.28268 | met on the schematic | extracted amplifier and latch |
+| so or sob to data out at 50%, slow corner | at most 0.2 | 0.16167 | ns | ss temp=125 | 0.15194 | 0.16167 | met on the schematic | extracted amplifier and latch |
+| peak of the losing sense amplifier output while it resolves | at most 300 | 136.33 | mV | ff | 29.215 | 136.33 | met on the schematic | extracted amplifier and latch |
 | extracted wiring capacitance of dl through the mux, driver and amplifier | no limit | 10.392 | fF | tt | 10.392 | 10.392 | measured (stretch) | extracted |
 | extracted wiring capacitance of dlb through the mux, driver and amplifier | no limit | 8.802 | fF | tt | 8.802 | 8.802 | measured (stretch) | extracted |
 | difference of dl's and dlb's wiring capacitance over their mean | no limit | 16.57 | % | tt | 16.57 | 16.57 | measured (stretch) | extracted |
@@ -104,58 +105,58 @@ The figures below are from `.ci/run` on a clean clone of commit a4b7325 (signoff
 | extracted wiring capacitance of the amplifier's latch node outb | no limit | 12.206 | fF | tt | 12.206 | 12.206 | measured (stretch) | extracted |
 | difference of outa's and outb's wiring capacitance over their mean | no limit | 6.9 | % | tt | 6.9 | 6.9 | measured (stretch) | extracted |
 | difference of x's and xb's wiring capacitance over their mean | no limit | 6.91 | % | tt | 6.91 | 6.91 | measured (stretch) | extracted |
-| read current with nominal devices, the condition of the checkerboard split | no limit | 109.31 | uA | tt | 109.31 | 109.31 | measured (stretch) | schematic |
-| read current with nominal devices, the condition of the checkerboard split | no limit | 58.508 | uA | ss temp=125 | 58.508 | 58.508 | measured (stretch) | schematic |
-| read current with nominal devices, the condition of the checkerboard split | no limit | 60.661 | uA | ss temp=-40 | 60.661 | 60.661 | measured (stretch) | schematic |
-| read current with nominal devices, the condition of the checkerboard split | no limit | 179.71 | uA | ff | 179.71 | 179.71 | measured (stretch) | schematic |
-| read current with nominal devices, the condition of the checkerboard split | no limit | 68.232 | uA | sf | 68.232 | 68.232 | measured (stretch) | schematic |
-| read current with nominal devices, the condition of the checkerboard split | no limit | 81.3 | uA | fs | 81.3 | 81.3 | measured (stretch) | schematic |
-| clk to sense enable where the far-end cell's read starts to fail, model against transistors, with the amplifier's offset of mean plus 4 sigma against the read | at most 10 | 5.971 | % | tt | 5.971 | 5.971 | met | model against schematic, extracted slice |
-| clk to sense enable where the far-end cell's read starts to fail, model against transistors, slow corner | at most 10 | 9.08 | % | ss temp=-40 | 6.81 | 9.08 | met | model against schematic, extracted slice |
-| Nwise critical charge of Q with the cell storing 1 | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured (stretch) | schematic |
-| Nwise critical charge of Q with the cell storing 0 | no limit | 99.17 | fC | tt temp=-40 | 55.42 | 100 | measured (stretch) | schematic |
-| Nwise critical charge of QB with the cell storing 1 | no limit | 99.17 | fC | tt temp=-40 | 55.42 | 100 | measured (stretch) | schematic |
-| Nwise critical charge of QB with the cell storing 0 | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured (stretch) | schematic |
-| Nwise critical charge of P with the cell storing 1 | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured (stretch) | schematic |
-| Nwise critical charge of P with the cell storing 0 | no limit | 100 | fC | tt temp=-40 | 61.38 | 100 | measured (stretch) | schematic |
-| 6T critical charge of Q with the cell storing 1 | no limit | 10.4 | fC | tt temp=-40 | 6.59 | 12.94 | measured (stretch) | schematic |
-| 6T critical charge of Q with the cell storing 0 | no limit | 100 | fC | tt temp=-40 | 61.28 | 100 | measured (stretch) | schematic |
-| 6T critical charge of QB with the cell storing 1 | no limit | 100 | fC | tt temp=-40 | 61.28 | 100 | measured (stretch) | schematic |
-| 6T critical charge of QB with the cell storing 0 | no limit | 10.4 | fC | tt temp=-40 | 6.59 | 12.94 | measured (stretch) | schematic |
-| critical charge of Q of the half-selected Nwise cell of the written row, storing 1, during a write | no limit | 100 | fC | tt temp=-40 | 26.32 | 100 | measured (stretch) | schematic |
-| critical charge of Q of the half-selected Nwise cell of the written row, storing 0, during a write | no limit | 100 | fC | tt temp=-40 | 53.47 | 100 | measured (stretch) | schematic |
-| critical charge of QB of the half-selected Nwise cell of the written row, storing 1, during a write | no limit | 100 | fC | tt temp=-40 | 53.47 | 100 | measured (stretch) | schematic |
-| critical charge of QB of the half-selected Nwise cell of the written row, storing 0, during a write | no limit | 100 | fC | tt temp=-40 | 26.32 | 100 | measured (stretch) | schematic |
-| critical charge of P of the half-selected Nwise cell of the written row, storing 1, during a write | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured (stretch) | schematic |
-| critical charge of P of the half-selected Nwise cell of the written row, storing 0, during a write | no limit | 100 | fC | tt temp=-40 | 61.57 | 100 | measured (stretch) | schematic |
-| critical charge of PB of the half-selected Nwise cell of the written row, storing 1, during a write | no limit | 100 | fC | tt temp=-40 | 61.57 | 100 | measured (stretch) | schematic |
-| critical charge of PB of the half-selected Nwise cell of the written row, storing 0, during a write | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured (stretch) | schematic |
-| critical charge of Q of the Nwise cell of another row on the written column, storing 1, during a write | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured (stretch) | schematic |
-| critical charge of Q of the Nwise cell of another row on the written column, storing 0, during a write | no limit | 99.27 | fC | tt temp=-40 | 55.42 | 100 | measured (stretch) | schematic |
-| critical charge of QB of the Nwise cell of another row on the written column, storing 1, during a write | no limit | 99.27 | fC | tt temp=-40 | 55.42 | 100 | measured (stretch) | schematic |
-| critical charge of QB of the Nwise cell of another row on the written column, storing 0, during a write | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured (stretch) | schematic |
-| critical charge of P of the Nwise cell of another row on the written column, storing 1, during a write | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured (stretch) | schematic |
-| critical charge of P of the Nwise cell of another row on the written column, storing 0, during a write | no limit | 100 | fC | tt temp=-40 | 61.38 | 100 | measured (stretch) | schematic |
-| critical charge of PB of the Nwise cell of another row on the written column, storing 1, during a write | no limit | 100 | fC | tt temp=-40 | 61.38 | 100 | measured (stretch) | schematic |
-| critical charge of PB of the Nwise cell of another row on the written column, storing 0, during a write | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured (stretch) | schematic |
-| clk to sense enable, read path run | no limit | 0.83461 | ns | tt | 0.56558 | 1.3238 | measured (stretch) | model against schematic, extracted tile and slice |
-| sense enable to sense amplifier output, read path run | no limit | 0.1911 | ns | tt | 0.11531 | 0.32556 | measured (stretch) | model against schematic, extracted tile and slice |
-| sense amplifier output to dout, read path run | no limit | 0.092476 | ns | tt | 0.058789 | 0.15291 | measured (stretch) | model against schematic, extracted tile and slice |
-| clk to far-end wordline, read path run | no limit | 0.51499 | ns | tt | 0.34539 | 0.81505 | measured (stretch) | model against schematic, extracted tile and slice |
-| bitline capacitance seen from the sense amplifier | no limit | 40.419 | fF | tt | 39.814 | 41.535 | measured (stretch) | model against schematic, extracted tile and slice |
-| cell read current, wordline high, bitlines at vdd | no limit | 109.31 | uA | tt | 58.508 | 179.71 | measured (stretch) | model against schematic, extracted tile and slice |
-| sense enable less the wordline delay and the time to 120 mV of split | no limit | 0.29689 | ns | tt | 0.20495 | 0.46712 | measured (stretch) | model against schematic, extracted tile and slice |
-| read access of the real-number model | no limit | 1.118 | ns | tt | 0.74 | 1.802 | measured (stretch) | model against schematic, extracted tile and slice |
-| read access of word 31 on transistors with the extracted tile, reltol 3e-4 | no limit | 1.1206 | ns | tt | 0.74365 | 1.8117 | measured (stretch) | model against schematic, extracted tile and slice |
-| write of word 31 on transistors with the extracted tile, reltol 3e-4 | no limit | 1.3325 | ns | tt | 0.89858 | 2.1033 | measured (stretch) | model against schematic, extracted tile and slice |
-| macro supply current with the clock high and no access, after writes and reads | no limit | 0.9846 | uA | tt | 0.76556 | 4.3938 | measured (stretch) | model against schematic, extracted tile and slice |
+| read current with nominal devices, the condition of the checkerboard split | no limit | 109.31 | uA | tt | 109.31 | 109.31 | measured on the schematic (stretch) | schematic |
+| read current with nominal devices, the condition of the checkerboard split | no limit | 58.508 | uA | ss temp=125 | 58.508 | 58.508 | measured on the schematic (stretch) | schematic |
+| read current with nominal devices, the condition of the checkerboard split | no limit | 60.661 | uA | ss temp=-40 | 60.661 | 60.661 | measured on the schematic (stretch) | schematic |
+| read current with nominal devices, the condition of the checkerboard split | no limit | 179.71 | uA | ff | 179.71 | 179.71 | measured on the schematic (stretch) | schematic |
+| read current with nominal devices, the condition of the checkerboard split | no limit | 68.232 | uA | sf | 68.232 | 68.232 | measured on the schematic (stretch) | schematic |
+| read current with nominal devices, the condition of the checkerboard split | no limit | 81.3 | uA | fs | 81.3 | 81.3 | measured on the schematic (stretch) | schematic |
+| clk to sense enable where the far-end cell's read starts to fail, model against transistors, with the amplifier's offset of mean plus 4 sigma against the read | at most 10 | 5.969 | % | tt | 5.969 | 5.969 | met on the schematic | model against schematic, extracted slice |
+| clk to sense enable where the far-end cell's read starts to fail, model against transistors, slow corner | at most 10 | 9.08 | % | ss temp=-40 | 6.81 | 9.08 | met on the schematic | model against schematic, extracted slice |
+| Nwise critical charge of Q with the cell storing 1 | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured on the schematic (stretch) | schematic |
+| Nwise critical charge of Q with the cell storing 0 | no limit | 99.17 | fC | tt temp=-40 | 55.42 | 100 | measured on the schematic (stretch) | schematic |
+| Nwise critical charge of QB with the cell storing 1 | no limit | 99.17 | fC | tt temp=-40 | 55.42 | 100 | measured on the schematic (stretch) | schematic |
+| Nwise critical charge of QB with the cell storing 0 | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured on the schematic (stretch) | schematic |
+| Nwise critical charge of P with the cell storing 1 | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured on the schematic (stretch) | schematic |
+| Nwise critical charge of P with the cell storing 0 | no limit | 100 | fC | tt temp=-40 | 61.38 | 100 | measured on the schematic (stretch) | schematic |
+| 6T critical charge of Q with the cell storing 1 | no limit | 10.4 | fC | tt temp=-40 | 6.59 | 12.94 | measured on the schematic (stretch) | schematic |
+| 6T critical charge of Q with the cell storing 0 | no limit | 100 | fC | tt temp=-40 | 61.28 | 100 | measured on the schematic (stretch) | schematic |
+| 6T critical charge of QB with the cell storing 1 | no limit | 100 | fC | tt temp=-40 | 61.28 | 100 | measured on the schematic (stretch) | schematic |
+| 6T critical charge of QB with the cell storing 0 | no limit | 10.4 | fC | tt temp=-40 | 6.59 | 12.94 | measured on the schematic (stretch) | schematic |
+| critical charge of Q of the half-selected Nwise cell of the written row, storing 1, during a write | no limit | 100 | fC | tt temp=-40 | 26.22 | 100 | measured on the schematic (stretch) | schematic |
+| critical charge of Q of the half-selected Nwise cell of the written row, storing 0, during a write | no limit | 100 | fC | tt temp=-40 | 53.47 | 100 | measured on the schematic (stretch) | schematic |
+| critical charge of QB of the half-selected Nwise cell of the written row, storing 1, during a write | no limit | 100 | fC | tt temp=-40 | 53.47 | 100 | measured on the schematic (stretch) | schematic |
+| critical charge of QB of the half-selected Nwise cell of the written row, storing 0, during a write | no limit | 100 | fC | tt temp=-40 | 26.22 | 100 | measured on the schematic (stretch) | schematic |
+| critical charge of P of the half-selected Nwise cell of the written row, storing 1, during a write | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured on the schematic (stretch) | schematic |
+| critical charge of P of the half-selected Nwise cell of the written row, storing 0, during a write | no limit | 100 | fC | tt temp=-40 | 61.57 | 100 | measured on the schematic (stretch) | schematic |
+| critical charge of PB of the half-selected Nwise cell of the written row, storing 1, during a write | no limit | 100 | fC | tt temp=-40 | 61.57 | 100 | measured on the schematic (stretch) | schematic |
+| critical charge of PB of the half-selected Nwise cell of the written row, storing 0, during a write | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured on the schematic (stretch) | schematic |
+| critical charge of Q of the Nwise cell of another row on the written column, storing 1, during a write | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured on the schematic (stretch) | schematic |
+| critical charge of Q of the Nwise cell of another row on the written column, storing 0, during a write | no limit | 99.27 | fC | tt temp=-40 | 55.42 | 100 | measured on the schematic (stretch) | schematic |
+| critical charge of QB of the Nwise cell of another row on the written column, storing 1, during a write | no limit | 99.27 | fC | tt temp=-40 | 55.42 | 100 | measured on the schematic (stretch) | schematic |
+| critical charge of QB of the Nwise cell of another row on the written column, storing 0, during a write | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured on the schematic (stretch) | schematic |
+| critical charge of P of the Nwise cell of another row on the written column, storing 1, during a write | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured on the schematic (stretch) | schematic |
+| critical charge of P of the Nwise cell of another row on the written column, storing 0, during a write | no limit | 100 | fC | tt temp=-40 | 61.38 | 100 | measured on the schematic (stretch) | schematic |
+| critical charge of PB of the Nwise cell of another row on the written column, storing 1, during a write | no limit | 100 | fC | tt temp=-40 | 61.38 | 100 | measured on the schematic (stretch) | schematic |
+| critical charge of PB of the Nwise cell of another row on the written column, storing 0, during a write | no limit | 100 | fC | tt temp=-40 | 100 | 100 | measured on the schematic (stretch) | schematic |
+| clk to sense enable, read path run | no limit | 0.83458 | ns | tt | 0.56558 | 1.3238 | measured on the schematic (stretch) | model against schematic, extracted tile and slice |
+| sense enable to sense amplifier output, read path run | no limit | 0.1911 | ns | tt | 0.11531 | 0.32556 | measured on the schematic (stretch) | model against schematic, extracted tile and slice |
+| sense amplifier output to dout, read path run | no limit | 0.092476 | ns | tt | 0.058789 | 0.15291 | measured on the schematic (stretch) | model against schematic, extracted tile and slice |
+| clk to far-end wordline, read path run | no limit | 0.51499 | ns | tt | 0.34539 | 0.81505 | measured on the schematic (stretch) | model against schematic, extracted tile and slice |
+| bitline capacitance seen from the sense amplifier | no limit | 40.419 | fF | tt | 39.814 | 41.535 | measured on the schematic (stretch) | model against schematic, extracted tile and slice |
+| cell read current, wordline high, bitlines at vdd | no limit | 109.31 | uA | tt | 58.508 | 179.71 | measured on the schematic (stretch) | model against schematic, extracted tile and slice |
+| sense enable less the wordline delay and the time to 120 mV of split | no limit | 0.29687 | ns | tt | 0.20495 | 0.46712 | measured on the schematic (stretch) | model against schematic, extracted tile and slice |
+| read access of the real-number model | no limit | 1.118 | ns | tt | 0.74 | 1.802 | measured on the schematic (stretch) | model against schematic, extracted tile and slice |
+| read access of word 31 on transistors with the extracted tile, reltol 3e-4 | no limit | 1.1206 | ns | tt | 0.74365 | 1.8117 | measured on the schematic (stretch) | model against schematic, extracted tile and slice |
+| write of word 31 on transistors with the extracted tile, reltol 3e-4 | no limit | 1.3687 | ns | tt | 0.92203 | 2.1568 | measured on the schematic (stretch) | model against schematic, extracted tile and slice |
+| macro supply current with the clock high and no access, after writes and reads | no limit | 0.97879 | uA | tt | 0.76554 | 3.5457 | measured on the schematic (stretch) | model against schematic, extracted tile and slice |
 
-| Checkerboard run (CI run of a4b7325) | tt p0 | tt p1 | ss p0 | ss p1 | ff p0 | ff p1 | sf p0 | sf p1 | fs p0 | fs p1 |
+| Checkerboard run (CI run of 9345712) | tt p0 | tt p1 | ss p0 | ss p1 | ff p0 | ff p1 | sf p0 | sf p1 | fs p0 | fs p1 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | bits correct | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 | 256 |
-| smallest split at sense enable, mV | 451.1 | 460.3 | 382.8 | 389.8 | 525.0 | 539.4 | 263.6 | 266.7 | 433.7 | 446.5 |
+| smallest split at sense enable, mV | 451.1 | 460.3 | 382.8 | 389.8 | 525.0 | 539.4 | 263.6 | 266.7 | 441.3 | 446.5 |
 
-| Goal (CI run of a4b7325, 50 samples) | Figure | Limit |
+| Goal (CI run of 9345712, 50 samples) | Figure | Limit |
 |---|---|---|
 | RSNM mean minus 4 sigma, ss, -40 C / 125 C | 262.5 / 202.4 mV | at least 60 mV |
 | write margin mean minus 4 sigma, ss, -40 C / 125 C, schematic cell (`signoff/lazel.toml`) | 281.0 / 359.0 mV | at least 100 mV |
@@ -168,7 +169,7 @@ The read margin takes the offset of the drawn amplifier, extracted with its outp
 
 | Amplifier offset, mean / sigma (mV) | tt | ss, 125 C | ss, -40 C | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| extracted (CI run of a4b7325) | 4.31 / 14.28 | 3.43 / 13.79 | 1.24 / 11.22 | 5.83 / 15.74 | 1.40 / 12.07 | 5.39 / 15.39 |
+| extracted (CI run of 9345712) | 4.31 / 14.28 | 3.43 / 13.79 | 1.24 / 11.22 | 5.83 / 15.74 | 1.40 / 12.07 | 5.39 / 15.39 |
 | schematic (CI run of b5fd56c) | 0.34 / 13.36 | 0.27 / 12.43 | 0.82 / 11.31 | 0.36 / 15.00 | 0.61 / 11.58 | 0.22 / 14.27 |
 | read margin, extracted / schematic | 171.0 / 189.8 | 168.7 / 188.2 | 173.5 / 184.1 | 168.4 / 188.2 | 171.8 / 185.2 | 164.6 / 185.3 |
 
@@ -187,7 +188,19 @@ The drawn tile's own configuration ran in the same CI run and ended SIGNOFF PASS
 
 The tile's ratio is 6.21 to 7.97 at the five corners' own temperatures (worst at sf, -40 C) and 6.04 to 7.82 at the other ends (worst at ss, -40 C). DRC has no error and LVS matches for `nwise_tile` and `cell_6t`, with the tile's eight row lines as eight nets, and the planted layout fault (`tests/faults/p4_drain_contact.patch`, a dropped contact on P4's drain) fails LVS.
 
-The critical-charge ratio in hold is 7.68 to 9.74 over both temperature ends of every corner, against the limit of 1.5. The Nwise cell's Q node storing 1 survives the full 100 fC in hold everywhere, and its lowest node is a main node storing 0 struck up, at 55 to 100 fC. During a write the unwritten cells keep 53 to 100 fC everywhere but at ss, 125 C, where the half-selected cell's Q storing 1 upsets at 26.3 fC: the ratio to the 6T cell's hold charge is 3.99 there and 7.53 to 9.55 elsewhere, so the row (at least 1.5) is met and the design target of 5 is missed at that one point (`doc/design_notes.md`). The double-node stretch row counts 3 or 4 upsets at every corner, because half of the lowest charge on Q and QB writes the main pair outright. Power at tt is 0.273 mW (0.240 mW with the schematic periphery, CI run of b5fd56c), with the drawn slice's wiring and the amplifier's larger tail and output inverters. Read access at ss is 1.84 ns and write 2.15 ns (1.62 and 2.14 ns with the schematic periphery): the amplifier's tail loads sense enable with 40 um of gate in place of 16, and the drawn amplifier takes 0.07 ns more to resolve. The split at sense enable is 264 to 539 mV over the corners, lowest at sf, because the extracted wordline (3.05 fF a cell against the estimate of 1.9) delays the far-end wordline while sense enable keeps its delay from the clock. The input window is 0.117 to 0.271 ns of setup and 0.027 to 0.059 ns of hold over both ends of every corner, against 1.0 and 0.3 ns, and the model's read-failing point lies within 6.0 to 9.1% of the transistors' (at most 10%, worst at ss, -40 C; 3.7 to 4.5% with the schematic amplifier), on the safe side. The controller's flow meets timing with the measured window and reads as its constraints.
+The drawn cell's own configuration, `signoff/nwise_cell.toml`, ran in the same CI run and ended SIGNOFF PASS. It runs `benches/wm.sp` on the extraction of the drawn `nwise_cell` (DRC clean, LVS matching its schematic) over the same 50 samples as the schematic's rows, and judges the two write margin goals on it:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| write margin of the drawn cell with nominal devices, ss, 1.08 V | at least 100 | 234.14 | mV | ss temp=-40 | 234.14 | 309.02 | met | extracted |
+| wm_drawn_cold_mean | no limit | 228.23 | mV | ss temp=-40, mean of 50 samples | 228.23 | 228.23 | measured (stretch) | extracted |
+| wm_drawn_cold_sigma | no limit | 15.287 | mV | ss temp=-40, sigma of 50 samples | 15.287 | 15.287 | measured (stretch) | extracted |
+| wm_drawn_hot_mean | no limit | 304.53 | mV | ss temp=125, mean of 50 samples | 304.53 | 304.53 | measured (stretch) | extracted |
+| wm_drawn_hot_sigma | no limit | 15.918 | mV | ss temp=125, sigma of 50 samples | 15.918 | 15.918 | measured (stretch) | extracted |
+
+signoff's figures give the two goals, mean minus 4 sigma, as 167.09 mV at -40 C and 240.86 mV at 125 C, both met. The schematic cell in the same deck gives 281.0 and 359.0 mV (the Goal table above).
+
+The critical-charge ratio in hold is 7.68 to 9.74 over both temperature ends of every corner, against the limit of 1.5. The Nwise cell's Q node storing 1 survives the full 100 fC in hold everywhere, and its lowest node is a main node storing 0 struck up, at 55 to 100 fC. During a write the unwritten cells keep 53 to 100 fC everywhere but at ss, 125 C, where the half-selected cell's Q storing 1 upsets at 26.2 fC: the ratio to the 6T cell's hold charge is 3.98 there and 7.53 to 9.55 elsewhere, so the row (at least 1.5) is met and the design target of 5 is missed at that one point (`doc/design_notes.md`). The double-node stretch row counts 3 or 4 upsets at every corner, because half of the lowest charge on Q and QB writes the main pair outright. Power at tt is 0.276 mW (0.240 mW with the schematic periphery and the follower assist, CI run of b5fd56c), with the drawn slice's wiring and the amplifier's larger tail and output inverters. Read access at ss is 1.84 ns (1.62 ns with the schematic periphery): the amplifier's tail loads sense enable with 40 um of gate in place of 16, and the drawn amplifier takes 0.07 ns more to resolve. Write at ss is 2.20 ns, 0.06 ns longer than with the follower assist (CI run of a4b7325), because the released line now falls from vdd when the release ends. The split at sense enable is 264 to 539 mV over the corners, lowest at sf, because the extracted wordline (3.05 fF a cell against the estimate of 1.9) delays the far-end wordline while sense enable keeps its delay from the clock. The input window is 0.117 to 0.271 ns of setup and 0.027 to 0.059 ns of hold over both ends of every corner, against 1.0 and 0.3 ns, and the model's read-failing point lies within 6.0 to 9.1% of the transistors' (at most 10%, worst at ss, -40 C; 3.7 to 4.5% with the schematic amplifier), on the safe side. The controller's flow meets timing with the measured window and reads as its constraints.
 
 ![Lowest single-node critical charge at each corner](doc/qcrit.png)
 
@@ -311,7 +324,9 @@ PB and the pairs `qb-pb` and `q-pb` have their own searches. On the schematic th
 
 ## Run times
 
-- The whole of `.ci/run` on the clean clone of 4e523ec, the last commit run (the slice script's leaves sharing their rail labels and column loop, with the drawn GDS unchanged), took 58.1 minutes of wall time and 346.5 core-minutes (344.6 user, 1.9 system, measured with `time`) on 8 cores with an empty HOME, exit status 0, 533 tests passed and SIGNOFF PASS for all seven configurations, with every row's figure the same as in the run of a4b7325. The macro's rows took 50.0 minutes and its faults 2.2; by the run folders' file times the checkerboard took 187.1 core-minutes (18.7 minutes a run), the model bench 46.4, the failing-point bench 7.6 and the input window 7.4, the same decks 4 to 19% slower than in the run of a4b7325 on the same host, so the host ran slower. Wall time is 1.9 minutes under the bound of 60, so the next bench must come with a saving.
+- The whole of `.ci/run` on the clean clone of 9345712 (the write margin deck on one ngspice thread; the pull-up assist and the drawn cell's configuration before it) took 81.4 minutes of wall time and 497.6 core-minutes (494.6 user, 3.0 system, measured with `time`) on 8 cores with an empty HOME, exit status 0, 540 tests passed and SIGNOFF PASS for all eight configurations. The tables above quote it. The tests took 9.7 minutes against 6.9 in the run of 9388c51 an hour before, with the same tests, and every bench took about 40% longer by its run folders' file times, so the host ran slower: the checkerboard 291.4 core-minutes (27.6 to 30.2 minutes a first run; fs, pattern 0 37.9 with its second run), the model bench 58.0, the distinct deck 25.0, the cells' critical-charge search 16.5, the offset search 16.4, the cell write bench 15.7, the input window 13.0, the failing-point bench 12.9 and the write margin 10.1; the drawn cell's write margin 48.0 and the tile's search 62.4, which run while all eight configurations share the cores. Wall time is over the 60 minutes kept so far and under the bound of 120.
+- The whole of `.ci/run` on the clean clone of 9388c51 (the pull-up assist and the drawn cell's configuration, with the write margin deck on ngspice's default of two threads) took 59.0 minutes of wall time and 350.9 core-minutes (348.7 user, 2.1 system, measured with `time`) on 8 cores with an empty HOME, exit status 0, 540 tests passed and SIGNOFF PASS for all eight configurations, and its log's notes and figures, the stretch rows' values, the goals and the read margins among them, were the same line for line as in the run of 9345712; its tables were not kept. By the run folders' file times the checkerboard took 204.4 core-minutes, the model bench 37.5, the distinct deck 17.8, the offset search 14.0, the cells' critical-charge search 12.1, the failing-point bench 10.1, the write margin 8.6 (13.2 on the circuit before), the cell write bench 7.6 and the input window 7.2; the drawn cell's write margin 32.2 and the tile's search 42.5. The drawn cell's configuration alone, on one thread and with nothing else on the host, took 13.2 minutes of user time, DRC and extraction included, over the 10 core-minutes allowed a new bench (`signoff/pending`).
+- The whole of `.ci/run` on the clean clone of 4e523ec (the slice script's leaves sharing their rail labels and column loop, with the drawn GDS unchanged), took 58.1 minutes of wall time and 346.5 core-minutes (344.6 user, 1.9 system, measured with `time`) on 8 cores with an empty HOME, exit status 0, 533 tests passed and SIGNOFF PASS for all seven configurations, with every row's figure the same as in the run of a4b7325. The macro's rows took 50.0 minutes and its faults 2.2; by the run folders' file times the checkerboard took 187.1 core-minutes (18.7 minutes a run), the model bench 46.4, the failing-point bench 7.6 and the input window 7.4, the same decks 4 to 19% slower than in the run of a4b7325 on the same host, so the host ran slower. Wall time is 1.9 minutes under the bound of 60, so the next bench must come with a saving.
 - The whole of `.ci/run` on the clean clone of a4b7325 (the drawn column slice) took 54.2 minutes of wall time and 322.4 core-minutes (320.6 user, 1.8 system, measured with `time`) on 8 cores with an empty HOME and nothing else on the host, exit status 0, 533 tests passed and SIGNOFF PASS for all seven configurations. The tests took 5.3 minutes, and the five leaf configurations and the tile's ran beside the macro's configuration, which took 46.2 minutes for its rows and 2.4 for its faults. By the run folders' file times the checkerboard took 179.8 core-minutes (18.0 minutes a run, against 16.1 with the schematic periphery in the run of b5fd56c: each drawn amplifier has 24 devices against the schematic's 15 before, and the leaves' wiring), the model bench 39.0, the distinct deck 16.1, the cells' critical-charge search 12.9, the offset search 12.8, the write margin 12.0, the cell write bench 8.5, the failing-point bench 6.9 and the input window 6.5. Each leaf configuration took under a minute, its two rows 21 to 39 s, and the `slicecap` bench a few seconds. The run of 62bb05d before it, with the same circuits, took 53.3 minutes and 315.6 core-minutes and failed two items of the macro's configuration, the flow and the tail-length fault (`doc/design_notes.md`); every row that both runs measured gave the same figure.
 - The whole of `.ci/run` on the clean clone of b5fd56c (the benches' shared kit-cell and figure readers, and the commits of documents before it) took 55.0 minutes of wall time and 315.9 core-minutes (314.4 user, 1.5 system, measured with `time`) on 8 cores with an empty HOME and nothing else on the host, exit status 0, 525 tests passed and SIGNOFF PASS for both configurations. Every row gave the same figure as in the run of 6b48a3c, whose figures the tables above quote. By the run folders' file times the checkerboard took 160.7 core-minutes, the model bench 38.5, the distinct deck 16.9, the write margin 13.7, the cells' critical-charge search 13.3, the offset search 11.0, the cell write bench 8.2, the failing-point bench 6.8 and the input window 6.4. The two new benches took 13.2 core-minutes against the 10 allowed them, which stands in `signoff/pending`.
 - The whole of `.ci/run` on the clean clone of 6b48a3c, with the input window, the failing-point bench and the model's new terms, took 59.2 minutes of wall time and 340.0 core-minutes (338.4 user, 1.6 system, measured with `time`) on 8 cores with an empty HOME, exit status 0 and SIGNOFF PASS for both configurations; `make campaigns` (one core) shared the host with it for its first ten minutes. By the run folders' file times the checkerboard took 174.1 core-minutes (17.4 minutes a run against 15.3 in the run of 1463a56, the same decks on a slower host), the model bench 43.7 (against 20.0: it now runs the input window, the amplifier's offset over 50 seeds and the unwritten cells' searches at each corner), the distinct deck 17.6, the cells' critical-charge search 14.4, the write margin 14.3, the offset search 11.7, the cell write bench 8.6, the input window 8.1 and the failing-point bench 7.1. The two new benches took 15.2 core-minutes against the 10 allowed them. Wall time is 0.8 minutes under the bound of 60.

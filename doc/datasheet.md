@@ -99,19 +99,19 @@ The cell is taken from "Nwise and Pwise: 10T Radiation Hardened SRAM Cells for S
 
 ## Specification
 
-The binding rows of the specification, from `.ci/run` on a clean clone of commit a4b7325 (signoff 1.6c, configuration `signoff/lazel.toml`, SIGNOFF PASS). "Where" is the corner of the worst value: tt is 1.2 V, 27 C; ss 1.08 V, 125 C; ff 1.32 V, -40 C; sf 1.08 V, -40 C; fs 1.08 V, 125 C, and `temp=` moves the temperature alone.
+The binding rows of the specification, from `.ci/run` on a clean clone of commit 9345712 (signoff 1.6c, configuration `signoff/lazel.toml`, SIGNOFF PASS). "Where" is the corner of the worst value: tt is 1.2 V, 27 C; ss 1.08 V, 125 C; ff 1.32 V, -40 C; sf 1.08 V, -40 C; fs 1.08 V, 125 C, and `temp=` moves the temperature alone.
 
 | Row | Limit | Worst | Where | Range over the runs | Source |
 |---|---|---|---|---|---|
 | checkerboard and its inverse written and read back, every word, every corner | 256 bits | 256 bits | every corner, both patterns | 256 | schematic, extracted tile and slice |
 | read access, clk to `dout`, slow corner | at most 5 ns | 1.840 ns | ss, 125 C | 1.657 to 1.840 ns | schematic, extracted tile and slice |
-| write, clk to all four storage nodes of the slowest cell, slow corner | at most 4 ns | 2.147 ns | ss, 125 C | 2.012 to 2.147 ns | schematic, extracted tile and slice |
+| write, clk to all four storage nodes of the slowest cell, slow corner | at most 4 ns | 2.203 ns | ss, 125 C | 2.073 to 2.203 ns | schematic, extracted tile and slice |
 | lowest single-node critical charge, Nwise over 6T | at least 1.5 | 7.68 | ss, -40 C | 7.68 to 9.74 | schematic |
 | the same, drawn tile's cell at row 3, column 3 against the drawn 6T cell | at least 1.5 | 6.04 | ss, -40 C | 6.04 to 7.97 at both ends of every corner (`signoff/nwise_tile.toml`) | extracted |
 | RSNM, mean less 4 sigma of 50 samples, ss, 1.08 V | at least 60 mV | 262.5 mV at -40 C, 202.4 mV at 125 C | | | schematic |
 | write margin, mean less 4 sigma of 50 samples, ss, 1.08 V, with the write margin deck's release of 0.88 ns | at least 100 mV | 281.0 mV at -40 C, 359.0 mV at 125 C | | | schematic cell |
 | the same, drawn cell | at least 100 mV | 167.1 mV at -40 C, 240.9 mV at 125 C | | | extracted cell (`signoff/nwise_cell.toml`) |
-| power at 100 MHz, alternating read and write, typical | at most 0.4 mW | 0.273 mW | tt | | schematic, extracted tile and slice |
+| power at 100 MHz, alternating read and write, typical | at most 0.4 mW | 0.276 mW | tt | | schematic, extracted tile and slice |
 | model read access against the transistors | at most 10% | 0.62% | fs | 0.16 to 0.62% | model against schematic, extracted tile and slice |
 | self-test controller's testbench around the model | 0 failures | 0 | | | model and RTL |
 | controller outputs unknown after reset | 0 | 0 | | | RTL |
@@ -125,7 +125,7 @@ The write margin is searched on one cell with its row's real assist, its wordlin
 
 The double-node stretch row is missed at every corner. Half of the lowest single-node charge on Q and QB together writes the main pair outright in both states, Q-P storing 1 upsets too, and at some corners QB-P storing 0 (`doc/design_notes.md`). The pair charges below give the margin of each pair.
 
-The project's own rows in the same run: the smallest bitline split at sense enable over the reads of word 31 is 263.6 mV (sf, pattern 0; at least 120 mV), a different byte in each word reads back with 256 bits at tt, and no cell of a row line upsets when the line's far cell takes 100 fC at any node or the gate of the line's footer and pull-up is struck. The far-end cell holds and writes at every corner and both ends, with and without 4-sigma threshold shifts against it (worst 1.246 ns from the wordline, at most 1.4 ns). Its backup pair flips at least 0.348 ns before its line's release ends (ff, -40 C; 0.346 ns with the shifts; at least 0.2 ns), no cell of the row's other word or of another row on the written column changes in either write, and the released line reaches at least 615.3 mV at its far end (at least 450 mV). The unwritten cells' lowest critical charge during a write is 3.99 times the 6T cell's lowest in hold at ss, 125 C and 7.53 to 9.55 times elsewhere (at least 1.5). The read margin goals, the split scaled to a mean less 4 sigma cell current less the drawn sense amplifier's 4-sigma offset, are 164.6 mV at worst (fs) and 168.4 to 173.5 mV at tt, ss at both ends, ff and sf, against at least 0 mV (184.1 to 189.8 mV with the schematic amplifier, CI run of b5fd56c). The split at sense enable is 263.6 to 539.4 mV over the corners' checkerboard runs (sf lowest), because sense enable follows the clock by a fixed delay while the extracted wordline load delays the far-end wordline. The input window's setup is 0.117 to 0.271 ns (worst at ss, 125 C; at most 1.0 ns) and its hold 0.027 to 0.059 ns (worst at sf, 125 C; at most 0.3 ns) over both temperature ends of every corner. The model's read-failing point, clk to sense enable, lies 5.97% from the transistors' at tt and 6.81 and 9.08% at ss, 125 C and -40 C (at most 10%). The sense rows, on the drawn amplifier and output latch: both reads correct from 120 mV of split, sense enable to `dout` within 0.444 ns, the amplifier's resolve within 0.283 ns and the latch within 0.162 ns at ss (at most 0.5, 0.3 and 0.2 ns), and the losing output peaking at 136 mV (at most 300 mV).
+The project's own rows in the same run: the smallest bitline split at sense enable over the reads of word 31 is 263.6 mV (sf, pattern 0; at least 120 mV), a different byte in each word reads back with 256 bits at tt, and no cell of a row line upsets when the line's far cell takes 100 fC at any node or the gate of the line's footer and pull-up is struck. The far-end cell holds and writes at every corner and both ends, with and without 4-sigma threshold shifts against it (worst 1.296 ns from the wordline, at most 1.4 ns). Its backup pair flips at least 0.364 ns before its line's release ends (ff, -40 C; 0.362 ns with the shifts; at least 0.2 ns), its line's release ends at least 0.908 ns after its wordline at ss (-40 C; at least 0.89 ns), no cell of the row's other word or of another row on the written column changes in either write, and the released line reaches at least 1048.6 mV at its far end (fs, 125 C; at least 450 mV). The unwritten cells' lowest critical charge during a write is 3.98 times the 6T cell's lowest in hold at ss, 125 C and 7.53 to 9.55 times elsewhere (at least 1.5). The read margin goals, the split scaled to a mean less 4 sigma cell current less the drawn sense amplifier's 4-sigma offset, are 164.6 mV at worst (fs) and 168.4 to 173.5 mV at tt, ss at both ends, ff and sf, against at least 0 mV (184.1 to 189.8 mV with the schematic amplifier, CI run of b5fd56c). The split at sense enable is 263.6 to 539.4 mV over the corners' checkerboard runs (sf lowest), because sense enable follows the clock by a fixed delay while the extracted wordline load delays the far-end wordline. The input window's setup is 0.117 to 0.271 ns (worst at ss, 125 C; at most 1.0 ns) and its hold 0.027 to 0.059 ns (worst at sf, 125 C; at most 0.3 ns) over both temperature ends of every corner. The model's read-failing point, clk to sense enable, lies 5.97% from the transistors' at tt and 6.81 and 9.08% at ss, 125 C and -40 C (at most 10%). The sense rows, on the drawn amplifier and output latch: both reads correct from 120 mV of split, sense enable to `dout` within 0.444 ns, the amplifier's resolve within 0.283 ns and the latch within 0.162 ns at ss (at most 0.5, 0.3 and 0.2 ns), and the losing output peaking at 136 mV (at most 300 mV).
 
 ## Critical charge
 
@@ -153,13 +153,13 @@ A write releases only the written word's line. The cells of the written word are
 
 | Node, stored state | tt -40 / 125 C | ss -40 / 125 C | ff -40 / 125 C | sf -40 / 125 C | fs -40 / 125 C |
 |---|---|---|---|---|---|
-| half-selected, Q storing 1 | ≥100 / ≥100 | 81.7 / 26.3 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
-| half-selected, Q storing 0 | ≥100 / 74.5 | 63.6 / 53.5 | ≥100 / ≥100 | 67.5 / 55.1 | 78.7 / 59.0 |
-| half-selected, QB storing 1 | ≥100 / 74.5 | 63.6 / 53.5 | ≥100 / ≥100 | 67.5 / 55.1 | 78.7 / 59.0 |
-| half-selected, QB storing 0 | ≥100 / ≥100 | 81.7 / 26.3 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
+| half-selected, Q storing 1 | ≥100 / ≥100 | 81.8 / 26.2 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
+| half-selected, Q storing 0 | ≥100 / 74.4 | 63.6 / 53.5 | ≥100 / ≥100 | 67.6 / 55.0 | 78.7 / 59.0 |
+| half-selected, QB storing 1 | ≥100 / 74.4 | 63.6 / 53.5 | ≥100 / ≥100 | 67.6 / 55.0 | 78.7 / 59.0 |
+| half-selected, QB storing 0 | ≥100 / ≥100 | 81.8 / 26.2 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
 | half-selected, P storing 1 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
-| half-selected, P storing 0 | ≥100 / 90.3 | 71.0 / 61.6 | ≥100 / ≥100 | 76.0 / 65.9 | 90.5 / 74.6 |
-| half-selected, PB storing 1 | ≥100 / 90.3 | 71.0 / 61.6 | ≥100 / ≥100 | 76.0 / 65.9 | 90.5 / 74.6 |
+| half-selected, P storing 0 | ≥100 / 90.4 | 71.0 / 61.6 | ≥100 / ≥100 | 76.1 / 65.9 | 90.6 / 74.7 |
+| half-selected, PB storing 1 | ≥100 / 90.4 | 71.0 / 61.6 | ≥100 / ≥100 | 76.1 / 65.9 | 90.6 / 74.7 |
 | half-selected, PB storing 0 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
 | other row, Q storing 1 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
 | other row, Q storing 0 | 99.3 / 77.0 | 65.0 / 55.4 | ≥100 / 94.7 | 69.4 / 58.4 | 81.5 / 64.4 |
@@ -169,9 +169,9 @@ A write releases only the written word's line. The cells of the written word are
 | other row, P storing 0 | ≥100 / 90.5 | 70.6 / 61.4 | ≥100 / ≥100 | 75.8 / 65.9 | 90.1 / 74.7 |
 | other row, PB storing 1 | ≥100 / 90.5 | 70.6 / 61.4 | ≥100 / ≥100 | 75.8 / 65.9 | 90.1 / 74.7 |
 | other row, PB storing 0 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
-| ratio of the lowest to the 6T cell's lowest in hold | 9.54 / 8.92 | 7.53 / 3.99 | 7.73 / 8.70 | 7.56 / 7.68 | 9.42 / 8.70 |
+| ratio of the lowest to the 6T cell's lowest in hold | 9.54 / 8.91 | 7.53 / 3.98 | 7.73 / 8.70 | 7.57 / 7.67 | 9.42 / 8.70 |
 
-All in fC, schematic, same CI run. The cell of another row on the written column is as hard as in hold. The half-selected cell keeps its hold figures within 2 to 12 fC except at ss, 125 C, where Q storing 1, struck down while the wordline is high and its bitline floats, upsets at 26.3 fC: the access device on the QB side then helps the strike as a read disturb. The ratio there, 3.99, meets the row and misses the design target of 5 (`doc/design_notes.md`).
+All in fC, schematic, same CI run. The cell of another row on the written column is as hard as in hold. The half-selected cell keeps its hold figures within 2 to 12 fC except at ss, 125 C, where Q storing 1, struck down while the wordline is high and its bitline floats, upsets at 26.2 fC: the access device on the QB side then helps the strike as a read disturb. The ratio there, 3.98, meets the row and misses the design target of 5 (`doc/design_notes.md`).
 
 The model bench searches the double-node charges at each corner's own temperature (charge on each node, fC, schematic, same CI run):
 
@@ -193,24 +193,24 @@ The pair Q-QB is the cell's weakness in bulk silicon: a strike that drives Q dow
 | Figure | tt | ss, 125 C | ff, -40 C | sf, -40 C | fs, 125 C | Source |
 |---|---|---|---|---|---|---|
 | read access of word 31, clk to `dout` | 1.121 | 1.812 | 0.744 | 1.310 | 1.497 | schematic, extracted tile and slice |
-| write of word 31, clk to the last storage node | 1.332 | 2.103 | 0.899 | 1.613 | 1.781 | schematic, extracted tile and slice |
+| write of word 31, clk to the last storage node | 1.369 | 2.157 | 0.922 | 1.662 | 1.820 | schematic, extracted tile and slice |
 | model read access | 1.118 | 1.802 | 0.740 | 1.308 | 1.488 | model |
 
-All in ns, from the model bench's run of the macro's access deck at reltol=3e-4 in the same CI run. The `access` bench, at the function decks' reltol=1e-3, gives the specification's rows at ss: read 1.657 ns at -40 C and 1.840 ns at 125 C, write 2.012 and 2.147 ns. At ff, 125 C and -40 C and fs, 125 C, `make characterise` (runs at commit cd08e79, the circuits of a4b7325) read 0.927, 0.749 and 1.505 ns and wrote 1.155, 0.916 and 1.812 ns. With the drawn slice the read is 0.07 to 0.22 ns slower than with the schematic periphery (CI run of b5fd56c): sense enable now drives the tails' 40 um of gate (16 um before), and the drawn amplifier and latch resolve later; the write is within 5 ps. The latch enables taken from the clock pin made the read 7 to 15 ps slower at ss than in the CI run of 1463a56, through the clock pin's larger load (`doc/design_notes.md`). Against the column lines (CI run of 1970c71) the write is 0.18 to 0.26 ns longer, because the release now ends on a chain from the wordline enable and P falls only once the line is grounded again, and the read is 0.01 to 0.03 ns longer with the extracted wordline load.
+All in ns, from the model bench's run of the macro's access deck at reltol=3e-4 in the same CI run. The `access` bench, at the function decks' reltol=1e-3, gives the specification's rows at ss: read 1.657 ns at -40 C and 1.840 ns at 125 C, write 2.073 and 2.203 ns. At ff, 125 C and -40 C and fs, 125 C, `make characterise` (runs at commit a5e204b) read 0.928, 0.749 and 1.505 ns and wrote 1.183, 0.940 and 1.853 ns. With the drawn slice the read is 0.07 to 0.22 ns slower than with the schematic periphery (CI run of b5fd56c): sense enable now drives the tails' 40 um of gate (16 um before), and the drawn amplifier and latch resolve later; the write was within 5 ps of it (CI run of a4b7325), and the pull-up assist has since added 0.02 to 0.05 ns to the write, since the released line now falls from vdd. The latch enables taken from the clock pin made the read 7 to 15 ps slower at ss than in the CI run of 1463a56, through the clock pin's larger load (`doc/design_notes.md`). Against the column lines (CI run of 1970c71) the write was 0.18 to 0.26 ns longer before the pull-up assist, because the release now ends on a chain from the wordline enable and P falls only once the line is grounded again, and the read is 0.01 to 0.03 ns longer with the extracted wordline load.
 
 ## Energy and standby current
 
 | Figure | Corner | Value | Source | Run |
 |---|---|---|---|---|
-| power at 100 MHz, alternating write and read | tt | 0.273 mW | schematic, extracted tile and slice | CI of a4b7325 |
-| energy per read | tt | 2.88 pJ | schematic, extracted tile and slice | `make characterise`, commit cd08e79 |
-| energy per write | tt | 2.42 pJ | schematic, extracted tile and slice | `make characterise`, commit cd08e79 |
-| supply current, clock running, `cs` low | tt | 31.7 uA | schematic, extracted tile and slice | `make characterise`, commit cd08e79 |
-| standby current, clock high, no access | tt | 0.985 uA | schematic, extracted tile and slice | CI of a4b7325 (model bench) |
-| standby current, clock high, no access | ff, 1.32 V, 125 C | 13.2 uA | schematic, extracted tile and slice | `make characterise`, commit cd08e79 |
-| standby current, clock high, no access | fs, 1.08 V, 125 C | 4.33 uA | schematic, extracted tile and slice | `make characterise`, commit cd08e79 |
+| power at 100 MHz, alternating write and read | tt | 0.276 mW | schematic, extracted tile and slice | CI of 9345712 |
+| energy per read | tt | 2.88 pJ | schematic, extracted tile and slice | `make characterise`, commit a5e204b |
+| energy per write | tt | 2.47 pJ | schematic, extracted tile and slice | `make characterise`, commit a5e204b |
+| supply current, clock running, `cs` low | tt | 31.7 uA | schematic, extracted tile and slice | `make characterise`, commit a5e204b |
+| standby current, clock high, no access | tt | 0.979 uA | schematic, extracted tile and slice | CI of 9345712 (model bench) |
+| standby current, clock high, no access | ff, 1.32 V, 125 C | 12.5 uA | schematic, extracted tile and slice | `make characterise`, commit a5e204b |
+| standby current, clock high, no access | fs, 1.08 V, 125 C | 3.48 uA | schematic, extracted tile and slice | `make characterise`, commit a5e204b |
 
-The standby figures are averages of the supply current in the last idle cycle of the access deck, with the clock high, from 3 ns after the rising edge to 0.5 ns before the falling one, after writes and reads of word 31, never an operating point. At ss, 125 C the same deck gives 1.67 uA at reltol=1e-3 (`access` bench, CI run of a4b7325). The 16 row assists hold 32 pull-ups off, which adds their leakage. With the drawn slice the standby current at tt rose from 0.278 to 0.985 uA. The devices that grew and sit off in standby are the amplifiers' tails (40 um of NMOS, 16 um before) and the output inverters' PMOS (16 um, 9.6 um before); how the rise splits between them and the slice's wiring was not measured. A write lifts and grounds one line and costs 2.42 pJ; a read costs 2.88 pJ against 2.25 pJ with the schematic periphery, most of it the larger tails' gates on sense enable and the drawn slice's wiring.
+The standby figures are averages of the supply current in the last idle cycle of the access deck, with the clock high, from 3 ns after the rising edge to 0.5 ns before the falling one, after writes and reads of word 31, never an operating point. At ss, 125 C the same deck gives 1.65 uA at reltol=1e-3 (`access` bench, CI run of 9345712). The 16 row assists hold 32 pull-ups off, which adds their leakage. With the drawn slice the standby current at tt rose from 0.278 to 0.985 uA (CI runs of b5fd56c and a4b7325, with the follower assist). The devices that grew and sit off in standby are the amplifiers' tails (40 um of NMOS, 16 um before) and the output inverters' PMOS (16 um, 9.6 um before); how the rise splits between them and the slice's wiring was not measured. A write lifts and grounds one line and costs 2.47 pJ; a read costs 2.88 pJ against 2.25 pJ with the schematic periphery, most of it the larger tails' gates on sense enable and the drawn slice's wiring.
 
 ## Strike campaigns
 
@@ -236,7 +236,7 @@ Wrong bits / words with more than one wrong bit, after 1,280 random strikes at e
 
 The register-file workload gives the same figures within 1 bit, and standby within 5 bits, because the same seed draws the same cells, targets and charges and only about one strike in seven lands on a cell that is not in hold. Single-node strikes left one Nwise word with two wrong bits at ss, sf and fs, from two strikes on the same word within a run, while the 6T macro held 56 to 89 such words.
 
-All figures in this section come from the model (`make campaigns` at commit d072fc5, with the parameters that `make model-params` wrote from the sources of commit 047c966, committed in 6b48a3c). The campaigns were not run again with the parameters of cd08e79: their 60 critical charges a corner are the same to the last digit, and the strikes use nothing else of them. The half-selected and written-column charges of the Nwise cell come from the model bench's own write searches (`lazel.qcrit`'s decks). No bench searches the 6T cell during a write, so the 6T model takes its hold charges in every activity; a one-off run found them to be no bound for a half-selected 6T cell (`doc/campaigns.md`). Every cell of the model carries the same critical charges, so these figures hold no spread between cells, and a double-node strike is taken inside one cell. The interleave of `addr[0]` puts the two cells of a row pair in different words, so a strike across two neighbouring cells leaves one wrong bit in each of two words.
+All figures in this section come from the model (`make campaigns` at commit c83c010, with the parameters that `make model-params` wrote from the sources of commit af47203, committed in a5e204b). The half-selected and written-column charges of the Nwise cell come from the model bench's own write searches (`lazel.qcrit`'s decks). No bench searches the 6T cell during a write, so the 6T model takes its hold charges in every activity; a one-off run found them to be no bound for a half-selected 6T cell (`doc/campaigns.md`). Every cell of the model carries the same critical charges, so these figures hold no spread between cells, and a double-node strike is taken inside one cell. The interleave of `addr[0]` puts the two cells of a row pair in different words, so a strike across two neighbouring cells leaves one wrong bit in each of two words.
 
 ## Real-number model
 
@@ -247,7 +247,7 @@ All figures in this section come from the model (`make campaigns` at commit d072
 - a strike upsets a bit when its charge reaches the struck node's critical charge in the stored state and in what the cell is doing (hold, half-selected in a selected row, or on a written column), or each node's charge reaches the pair's critical charge;
 - an input that moves within the setup before or the hold after a rising edge that starts an access makes that access's word unknown, with the input-window bench's setup and hold at the corner.
 
-The parameters come from block runs at each corner by the model bench (CI run of a4b7325, with the drawn slice's extraction in its read-path decks; `model/params/` holds the same figures from `make model-params` at cd08e79). The read-path deck's column periphery is the drawn slice, whose leaves carry the control lines across the periphery; the deck keeps the macro's wire estimates for the other lines. Without those estimates the model read 3.6% fast at tt (scratch run with the schematic periphery).
+The parameters come from block runs at each corner by the model bench (CI run of 9345712, with the drawn slice's extraction in its read-path decks; `model/params/` holds the same figures from `make model-params` on the sources of af47203, committed in a5e204b). The read-path deck's column periphery is the drawn slice, whose leaves carry the control lines across the periphery; the deck keeps the macro's wire estimates for the other lines. Without those estimates the model read 3.6% fast at tt (scratch run with the schematic periphery).
 
 | Parameter | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -318,8 +318,8 @@ The rest of the array, the row periphery and the input latches are schematics wi
 
 ## Runs
 
-- CI: `.ci/run` on a clean clone of commit a4b7325, 8 cores, all seven configurations SIGNOFF PASS. Every row above without another run named comes from it. The schematic amplifier's figures quoted beside the drawn one's come from the CI run of b5fd56c.
-- `make characterise` on the sources of commit cd08e79 (collected at 40ff5c9, as its header says), whose circuits and benches are those of a4b7325: energy per access, read access at ff and ss at both ends and fs, 125 C, and the input window at every corner and both ends (`doc/characterisation.csv`, `doc/energy.md`). The window figures equal the CI run's.
-- `make model-params` at commit cd08e79 (`model/params/`, committed in 62bb05d), and `make campaigns` at commit d072fc5 on the parameters of commit 047c966, whose critical charges are the same (`doc/campaigns.md`).
+- CI: `.ci/run` on a clean clone of commit 9345712, 8 cores, all eight configurations SIGNOFF PASS. Every row above without another run named comes from it. The schematic amplifier's figures quoted beside the drawn one's come from the CI run of b5fd56c.
+- `make characterise` on the sources of commit a5e204b, whose circuits are those of the CI run: energy per access, read access at ff and ss at both ends and fs, 125 C, and the input window at every corner and both ends (`doc/characterisation.csv`, `doc/energy.md`). The window figures equal the CI run's.
+- `make model-params` on the sources of commit af47203 (`model/params/`, committed in a5e204b), and `make campaigns` at commit c83c010 on those parameters (`doc/campaigns.md`).
 - `make constraints` from that characterisation (`flow/lazel_bist_macro.sdc`), used by the flow of the CI run.
 - The plots are drawn by `doc/plot_datasheet.py` (`make plots RUN=...`), `model/campaigns.py` and `doc/plot_layout.py`.

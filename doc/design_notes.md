@@ -325,6 +325,12 @@ Three ways to a larger margin were tried on the drawn cell's nominal devices in 
 - Sizes: P3 and P4 at 0.5 and 0.6 um gave 193 and 227 mV, N5 and N6 at 0.8 and 0.6 um 160 and 199 mV, and at 1.2 um 41 mV; access devices at 0.5 and 0.6 um gave 73 and 49 mV, because QB then rises less against N2. Every size that helps moves the ratio of P3 to N6 that the strike at Q rests on.
 - Less wiring on P and PB: halving it gave 196 mV. The backup nodes' wires are already short, between the storage diffusions that the cell keeps apart.
 
-The assist now pulls the released line to vdd with a 6 um PMOS, gated by the footer's gate, in place of the NMOS follower and the inverter that drove it. N6 is then off while the line is released, whatever P does, so P3 lifts PB alone and PB stands near vdd when the line is grounded again. The race at the end then goes the right way with the bitline well above ground. With the drawn cell over the 50 samples the goals came out at 167.1 mV at -40 C (mean 228.2, sigma 15.3 mV) and 240.9 mV at 125 C (304.5 and 15.9 mV), and the schematic's at 281.0 mV (320.0 and 9.7 mV) and 359.0 mV (405.1 and 11.5 mV), all from `signoff sim` on the working tree. The spread fell with the mean because the flip no longer waits on N6's threshold. In hold the pull-up is off and the footer holds the line, as before. The cell write bench held every row at every corner and both temperature ends, both 4-sigma runs included: the release margin grew (0.364 ns at worst, ff, -40 C), the write time at ss, 125 C rose from 1.246 to 1.296 ns because the line now falls from vdd, and the line's 90% time, a stretch row, from 0.255 to 0.266 ns. The critical-charge searches gave the same hold charges, and the half-selected cell's lowest moved from 26.32 to 26.22 fC at ss, 125 C (ratio 3.978). A 100 fC strike on the gate of the footer and pull-up, now one net, took it down to 0.53 V at worst and upset no cell of the line. A 4 um pull-up wrote as well but took 0.305 ns to bring the line to 90%.
+The assist now pulls the released line to vdd with a 6 um PMOS, gated by the footer's gate, in place of the NMOS follower and the inverter that drove it. N6 is then off while the line is released, whatever P does, so P3 lifts PB alone and PB stands near vdd when the line is grounded again. The race at the end then goes the right way with the bitline well above ground. With the drawn cell over the 50 samples the goals came out at 167.1 mV at -40 C (mean 228.2, sigma 15.3 mV) and 240.9 mV at 125 C (304.5 and 15.9 mV), and the schematic's at 281.0 mV (320.0 and 9.7 mV) and 359.0 mV (405.1 and 11.5 mV), from `signoff sim` on the working tree and the same in the CI runs of 9388c51 and 9345712. The spread fell with the mean because the flip no longer waits on N6's threshold. In hold the pull-up is off and the footer holds the line, as before. The cell write bench held every row at every corner and both temperature ends, both 4-sigma runs included: the release margin grew (0.364 ns at worst, ff, -40 C), the write time at ss, 125 C rose from 1.246 to 1.296 ns because the line now falls from vdd, and the line's 90% time, a stretch row, from 0.255 to 0.266 ns. The critical-charge searches gave the same hold charges, and the half-selected cell's lowest moved from 26.32 to 26.22 fC at ss, 125 C (ratio 3.978). A 100 fC strike on the gate of the footer and pull-up, now one net, took it down to 0.53 V at worst and upset no cell of the line. A 4 um pull-up wrote as well but took 0.305 ns to bring the line to 90%.
+
+In the CI run of 9345712 the checkerboard at fs, pattern 0 stopped with 'timestep too small' at 162.2 ns and ran through at reltol=5e-4 on its second run, with 256 bits and a split of 441.3 mV against 433.7 mV in the run of a4b7325 with the follower; the other nine ran through at their first run.
 
 The cell write bench now prints the release window, the far-end wordline at 50% to the footer's gate back at 50%: 0.908 ns at ss, -40 C and 1.170 ns at 125 C. The write margin deck gives its cell 0.88 ns, and the row `release_window` holds the macro's to at least 0.89 ns at ss, so that the deck never has a longer release than the macro.
+
+## Two ngspice threads a run
+
+`ngspice -b` on one of the write margin deck's run folders from the CI run of 9388c51 started a second thread that ran at 100% beside the first: 9.9 s of user time in 5.3 s of wall time, against 5.8 s in 5.9 s with `set num_threads=1`, the same margin to the last digit. signoff runs eight decks at once for each configuration, and CI runs the eight configurations side by side, so a second thread only takes a core from another deck. `benches/wm.sp` now sets one thread, and the drawn cell's whole configuration, DRC and extraction included, took 13.2 minutes of user time and 1.8 minutes of wall time alone on the host, with the same figures over all 102 runs. The run folders' file times in CI (32.2 minutes for those 102 runs in the run of 9388c51, 48.0 in that of 9345712 on one thread and a slower host) are wall times on shared cores and overstate core time. The other signoff decks do not set one thread and were not changed here.
