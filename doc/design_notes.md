@@ -334,3 +334,7 @@ The cell write bench now prints the release window, the far-end wordline at 50% 
 ## Two ngspice threads a run
 
 `ngspice -b` on one of the write margin deck's run folders from the CI run of 9388c51 started a second thread that ran at 100% beside the first: 9.9 s of user time in 5.3 s of wall time, against 5.8 s in 5.9 s with `set num_threads=1`, the same margin to the last digit. signoff runs eight decks at once for each configuration, and CI runs the eight configurations side by side, so a second thread only takes a core from another deck. `benches/wm.sp` now sets one thread, and the drawn cell's whole configuration, DRC and extraction included, took 13.2 minutes of user time and 1.8 minutes of wall time alone on the host, with the same figures over all 102 runs. The run folders' file times in CI (32.2 minutes for those 102 runs in the run of 9388c51, 48.0 in that of 9345712 on one thread and a slower host) are wall times on shared cores and overstate core time. The other signoff decks do not set one thread and were not changed here.
+
+## CI over 60 minutes
+
+The CI runs of 9345712 and 567fb41 took 81.4 and 81.3 minutes of wall time, against 59.0 for 9388c51 with the same circuits and the same checkerboard decks. In both, the checkerboard's first eight runs took 27.8 to 30.2 minutes (about 20 in the run of 9388c51), the two fs runs started only when they ended, and fs, pattern 0 stopped with 'timestep too small' at 162.2 ns and ran again at reltol=5e-4, so the checkerboard held the macro's configuration for about 66 minutes. The unchanged tests took 9.7 and 8.4 minutes against 6.9, so the host was slower, but why the checkerboard runs took about 45% longer was not found. The cut to try next is the fs, pattern 0 stop, which puts a second run on the critical path.
