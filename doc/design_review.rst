@@ -187,3 +187,8 @@ The plan was reviewed before design work began, and a second reading of the plan
      - major
      - A PMOS pulls the released line to vdd, replacing the follower of cases 16 and 31.
      - ``signoff/nwise_cell.toml`` goals; row ``release_window``
+   * - 36
+     - A half-selected Q storing 1 struck as the wordline rises upsets far below the documented figures, which come from strikes 0.5 ns later.
+     - minor
+     - The documents limit them to that strike time.
+     - None; no bench strikes that instant.

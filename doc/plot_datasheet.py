@@ -195,7 +195,8 @@ def plot_qcrit_write(charges, run, out):
     plot_charges(charges, WRITE_ROWS, [("half-selected, written row", len(WRITE_NODES)),
                                        ("other row, written column", len(WRITE_NODES))],
                  f"Critical charge of the unwritten Nwise cells during a write, run {run}\n"
-                 "schematic, pale bars at -40 C and solid bars at 125 C", out)
+                 "one strike 0.5 ns after the wordline rises, schematic, pale bars at -40 C and solid bars at 125 C",
+                 out)
 
 
 def plot_timing(times, run, out):

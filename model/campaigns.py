@@ -400,8 +400,9 @@ def workload_section():
         "of the 16 by 16 array are in four activities:",
         "",
         "- hold: wordline low, bitlines precharged or floating near vdd, the cell's own line grounded.",
-        "- half-selected: wordline high, bitlines precharged and then floating, the cell's own line grounded. This "
-        "is the row's other word in a write, and every cell of the row in a read, the read word included.",
+        "- half-selected: wordline high, bitlines precharged and then floating, the cell's own line grounded. The "
+        "model puts the row's other word in a write in this activity, and every cell of the row in a read, the read "
+        "word included, although no bench strikes a cell during a read.",
         "- written column: another row on one of the 8 columns that a write drives, wordline low and one bitline "
         "pulled low through the mux.",
         "- being written: the 8 cells of the written word. No bench judges a strike on them, because the write "
@@ -435,9 +436,11 @@ def workload_section():
     lines += [
         "",
         "March C- writes and reads in half its cycles each, so a register file that is read in the cycles between "
-        "its writes has the march figures. The half-selected and written-column charges come from strikes 0.5 ns "
-        "into the written word's release (`lazel.qcrit`), and the campaigns take them for the whole selected "
-        "half-cycle, a read included.",
+        "its writes has the march figures. The half-selected and written-column charges come from one strike 0.5 ns "
+        "after the wordline rises (`lazel.qcrit`), and the campaigns take them for the whole selected half-cycle, a "
+        "read included. A strike while the wordline rises upsets the half-selected Q storing 1 at far lower charge, "
+        "and no bench strikes that instant. The half-selected charges, and with them the half-selected upset counts "
+        "below, are therefore optimistic for strikes near the wordline's rise.",
     ]
     return lines
 

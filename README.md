@@ -2,7 +2,7 @@
 
 Lazel is a 32-word by 8-bit radiation-hardened SRAM macro for the register file of a space processor, on IHP SG13G2 with sg13_lv devices at 1.2 V. Its 256 cells are Nwise 10T cells adapted to bulk CMOS, in a 16 by 16 array with hand-written periphery. A plain 6T cell with the same main pair, loads and access devices stands beside it as the baseline for critical charge.
 
-The cell's backup pair N5 and N6 takes its sources from one of two lines, `vsb0` and `vsb1`, that run along each row, one for each of the row's two words. A `backup_assist` block beside each wordline driver holds both lines at ground in hold and read, and pulls the written word's line up to vdd only while the row's wordline and that line's release (`rel0` or `rel1`) are high. That lets the cell be sized for the strike alone: P3 and P4 are weak against N5 and N6, so in hold a strike at a main node cannot lift a backup node, and the write flips the backup pair only while the released line holds N6 off. No cell outside the written word is ever on a released line. The lowest single-node critical charge, on the schematic, is 7.68 to 9.74 times the 6T cell's lowest in hold for a cell in hold, and 3.98 to 9.55 times for the two cells that a write leaves unwritten: the half-selected cell of the written row (wordline high, bitlines floating, its own line grounded, which is also the state of every cell of a row being read, apart from the read column's mux) and a cell of another row on the written column. The lowest of those, 3.98 at ss, 125 C, is the half-selected cell. Those two cells are struck at one time only, 0.5 ns into the release; no bench strikes them earlier, while the wordline rises, so these figures are not shown to hold for such a strike. A 100 fC strike on any node of a line's far cell, or on the gate of the line's footer and pull-up, changes no cell of the line. The drawn tile's cell in hold is 6.04 to 7.97 times the drawn 6T cell. The cells being written are not struck by any bench, since a strike there belongs to the write. A cell of another row on a read column sees one bitline fall by up to 0.63 V with its own access devices off; no bench strikes that state on its own, and the nearest state struck is the written column's, with that bitline at ground. The strike campaigns of `doc/campaigns.md` give each struck cell the charges of what it is doing, drawn from the time that it spends in hold, half-selected and on a written column under a stated workload.
+The cell's backup pair N5 and N6 takes its sources from one of two lines, `vsb0` and `vsb1`, that run along each row, one for each of the row's two words. A `backup_assist` block beside each wordline driver holds both lines at ground in hold and read, and pulls the written word's line up to vdd only while the row's wordline and that line's release (`rel0` or `rel1`) are high. That lets the cell be sized for the strike alone: P3 and P4 are weak against N5 and N6, so in hold a strike at a main node cannot lift a backup node, and the write flips the backup pair only while the released line holds N6 off. No cell outside the written word is ever on a released line. The lowest single-node critical charge, on the schematic, is 7.68 to 9.74 times the 6T cell's lowest in hold for a cell in hold, and 3.98 to 9.55 times for the two cells that a write leaves unwritten, struck 0.5 ns after the wordline rises: the half-selected cell of the written row (wordline high, bitlines floating, its own line grounded) and a cell of another row on the written column. The lowest of those, 3.98 at ss, 125 C, is the half-selected cell. These figures hold for that strike time only. A strike while the wordline rises upsets the half-selected cell's Q storing 1 at far lower charge and fails them. No bench strikes that instant, so the project has no figure for it. The cells of a row being read also have their wordline high and their bitlines floating, but no bench strikes them during a read. A 100 fC strike on any node of a line's far cell, or on the gate of the line's footer and pull-up, changes no cell of the line. The drawn tile's cell in hold is 6.04 to 7.97 times the drawn 6T cell. The cells being written are not struck by any bench, since a strike there belongs to the write. A cell of another row on a read column sees one bitline fall by up to 0.63 V with its own access devices off; no bench strikes that state on its own, and the nearest state struck is the written column's, with that bitline at ground. The strike campaigns of `doc/campaigns.md` give each struck cell the charges of what it is doing, drawn from the time that it spends in hold, half-selected and on a written column under a stated workload.
 
 Every block is a SPICE subcircuit in `spice/`. The 4 by 4 corner tile that holds the slowest cell (rows 12 to 15, columns 12 to 15) is drawn by `layout/lazel_layout.py` with its dummy ring, and its extraction replaces the tile's schematic in every macro bench. The column periphery of one bit (precharge, mux, write driver, sense amplifier and output latch) is drawn by `layout/column_slice.py`, and its leaves' extractions stand in all eight bits of every macro bench. The rest of the array, the row periphery and the input latches are simulated as schematics with estimated wire loads. A real-number SystemVerilog model in `model/` takes its figures from block runs at each corner, a March C- self-test controller in `rtl/` goes through the kit's stock OpenROAD flow, and `doc/datasheet.md` gathers the figures. What is open stands in `signoff/pending`.
 
@@ -200,7 +200,7 @@ The drawn cell's own configuration, `signoff/nwise_cell.toml`, ran in the same C
 
 signoff's figures give the two goals, mean minus 4 sigma, as 167.09 mV at -40 C and 240.86 mV at 125 C, both met. The schematic cell in the same deck gives 281.0 and 359.0 mV (the Goal table above).
 
-The critical-charge ratio in hold is 7.68 to 9.74 over both temperature ends of every corner, against the limit of 1.5. The Nwise cell's Q node storing 1 survives the full 100 fC in hold everywhere, and its lowest node is a main node storing 0 struck up, at 55 to 100 fC. During a write the unwritten cells keep 53 to 100 fC everywhere but at ss, 125 C, where the half-selected cell's Q storing 1 upsets at 26.2 fC: the ratio to the 6T cell's hold charge is 3.98 there and 7.53 to 9.55 elsewhere, so the row (at least 1.5) is met and the design target of 5 is missed at that one point (`doc/design_notes.md`). The double-node stretch row counts 3 or 4 upsets at every corner, because half of the lowest charge on Q and QB writes the main pair outright. Power at tt is 0.276 mW (0.240 mW with the schematic periphery and the follower assist, CI run of b5fd56c), with the drawn slice's wiring and the amplifier's larger tail and output inverters. Read access at ss is 1.84 ns (1.62 ns with the schematic periphery): the amplifier's tail loads sense enable with 40 um of gate in place of 16, and the drawn amplifier takes 0.07 ns more to resolve. Write at ss is 2.20 ns, 0.06 ns longer than with the follower assist (CI run of a4b7325), because the released line now falls from vdd when the release ends. The split at sense enable is 264 to 539 mV over the corners, lowest at sf, because the extracted wordline (3.05 fF a cell against the estimate of 1.9) delays the far-end wordline while sense enable keeps its delay from the clock. The input window is 0.117 to 0.271 ns of setup and 0.027 to 0.059 ns of hold over both ends of every corner, against 1.0 and 0.3 ns, and the model's read-failing point lies within 6.0 to 9.1% of the transistors' (at most 10%, worst at ss, -40 C; 3.7 to 4.5% with the schematic amplifier), on the safe side. The controller's flow meets timing with the measured window and reads as its constraints.
+The critical-charge ratio in hold is 7.68 to 9.74 over both temperature ends of every corner, against the limit of 1.5. The Nwise cell's Q node storing 1 survives the full 100 fC in hold everywhere, and its lowest node is a main node storing 0 struck up, at 55 to 100 fC. Struck 0.5 ns after the wordline rises, the unwritten cells keep 53 to 100 fC everywhere but at ss, 125 C, where the half-selected cell's Q storing 1 upsets at 26.2 fC: the ratio to the 6T cell's hold charge is 3.98 there and 7.53 to 9.55 elsewhere, so the row (at least 1.5) is met and the design target of 5 is missed at that one point (`doc/design_notes.md`). The double-node stretch row counts 3 or 4 upsets at every corner, because half of the lowest charge on Q and QB writes the main pair outright. Power at tt is 0.276 mW (0.240 mW with the schematic periphery and the follower assist, CI run of b5fd56c), with the drawn slice's wiring and the amplifier's larger tail and output inverters. Read access at ss is 1.84 ns (1.62 ns with the schematic periphery): the amplifier's tail loads sense enable with 40 um of gate in place of 16, and the drawn amplifier takes 0.07 ns more to resolve. Write at ss is 2.20 ns, 0.06 ns longer than with the follower assist (CI run of a4b7325), because the released line now falls from vdd when the release ends. The split at sense enable is 264 to 539 mV over the corners, lowest at sf, because the extracted wordline (3.05 fF a cell against the estimate of 1.9) delays the far-end wordline while sense enable keeps its delay from the clock. The input window is 0.117 to 0.271 ns of setup and 0.027 to 0.059 ns of hold over both ends of every corner, against 1.0 and 0.3 ns, and the model's read-failing point lies within 6.0 to 9.1% of the transistors' (at most 10%, worst at ss, -40 C; 3.7 to 4.5% with the schematic amplifier), on the safe side. The controller's flow meets timing with the measured window and reads as its constraints.
 
 ![Lowest single-node critical charge at each corner](doc/qcrit.png)
 

@@ -125,7 +125,7 @@ The write margin is searched on one cell with its row's real assist, its wordlin
 
 The double-node stretch row is missed at every corner. Half of the lowest single-node charge on Q and QB together writes the main pair outright in both states, Q-P storing 1 upsets too, and at some corners QB-P storing 0 (`doc/design_notes.md`). The pair charges below give the margin of each pair.
 
-The project's own rows in the same run: the smallest bitline split at sense enable over the reads of word 31 is 263.6 mV (sf, pattern 0; at least 120 mV), a different byte in each word reads back with 256 bits at tt, and no cell of a row line upsets when the line's far cell takes 100 fC at any node or the gate of the line's footer and pull-up is struck. The far-end cell holds and writes at every corner and both ends, with and without 4-sigma threshold shifts against it (worst 1.296 ns from the wordline, at most 1.4 ns). Its backup pair flips at least 0.364 ns before its line's release ends (ff, -40 C; 0.362 ns with the shifts; at least 0.2 ns), its line's release ends at least 0.908 ns after its wordline at ss (-40 C; at least 0.89 ns), no cell of the row's other word or of another row on the written column changes in either write, and the released line reaches at least 1048.6 mV at its far end (fs, 125 C; at least 450 mV). The unwritten cells' lowest critical charge during a write is 3.98 times the 6T cell's lowest in hold at ss, 125 C and 7.53 to 9.55 times elsewhere (at least 1.5). The read margin goals, the split scaled to a mean less 4 sigma cell current less the drawn sense amplifier's 4-sigma offset, are 164.6 mV at worst (fs) and 168.4 to 173.5 mV at tt, ss at both ends, ff and sf, against at least 0 mV (184.1 to 189.8 mV with the schematic amplifier, CI run of b5fd56c). The split at sense enable is 263.6 to 539.4 mV over the corners' checkerboard runs (sf lowest), because sense enable follows the clock by a fixed delay while the extracted wordline load delays the far-end wordline. The input window's setup is 0.117 to 0.271 ns (worst at ss, 125 C; at most 1.0 ns) and its hold 0.027 to 0.059 ns (worst at sf, 125 C; at most 0.3 ns) over both temperature ends of every corner. The model's read-failing point, clk to sense enable, lies 5.97% from the transistors' at tt and 6.81 and 9.08% at ss, 125 C and -40 C (at most 10%). The sense rows, on the drawn amplifier and output latch: both reads correct from 120 mV of split, sense enable to `dout` within 0.444 ns, the amplifier's resolve within 0.283 ns and the latch within 0.162 ns at ss (at most 0.5, 0.3 and 0.2 ns), and the losing output peaking at 136 mV (at most 300 mV).
+The project's own rows in the same run: the smallest bitline split at sense enable over the reads of word 31 is 263.6 mV (sf, pattern 0; at least 120 mV), a different byte in each word reads back with 256 bits at tt, and no cell of a row line upsets when the line's far cell takes 100 fC at any node or the gate of the line's footer and pull-up is struck. The far-end cell holds and writes at every corner and both ends, with and without 4-sigma threshold shifts against it (worst 1.296 ns from the wordline, at most 1.4 ns). Its backup pair flips at least 0.364 ns before its line's release ends (ff, -40 C; 0.362 ns with the shifts; at least 0.2 ns), its line's release ends at least 0.908 ns after its wordline at ss (-40 C; at least 0.89 ns), no cell of the row's other word or of another row on the written column changes in either write, and the released line reaches at least 1048.6 mV at its far end (fs, 125 C; at least 450 mV). The unwritten cells' lowest critical charge during a write, struck 0.5 ns after the wordline rises, is 3.98 times the 6T cell's lowest in hold at ss, 125 C and 7.53 to 9.55 times elsewhere (at least 1.5). The read margin goals, the split scaled to a mean less 4 sigma cell current less the drawn sense amplifier's 4-sigma offset, are 164.6 mV at worst (fs) and 168.4 to 173.5 mV at tt, ss at both ends, ff and sf, against at least 0 mV (184.1 to 189.8 mV with the schematic amplifier, CI run of b5fd56c). The split at sense enable is 263.6 to 539.4 mV over the corners' checkerboard runs (sf lowest), because sense enable follows the clock by a fixed delay while the extracted wordline load delays the far-end wordline. The input window's setup is 0.117 to 0.271 ns (worst at ss, 125 C; at most 1.0 ns) and its hold 0.027 to 0.059 ns (worst at sf, 125 C; at most 0.3 ns) over both temperature ends of every corner. The model's read-failing point, clk to sense enable, lies 5.97% from the transistors' at tt and 6.81 and 9.08% at ss, 125 C and -40 C (at most 10%). The sense rows, on the drawn amplifier and output latch: both reads correct from 120 mV of split, sense enable to `dout` within 0.444 ns, the amplifier's resolve within 0.283 ns and the latch within 0.162 ns at ss (at most 0.5, 0.3 and 0.2 ns), and the losing output peaking at 136 mV (at most 300 mV).
 
 ## Critical charge
 
@@ -147,7 +147,7 @@ All in fC, schematic, from the `qcrit` bench of the same CI run. The search stri
 
 ### During a write
 
-A write releases only the written word's line. The cells of the written word are not struck, since a strike there belongs to the write, and a cell of another row on a read column (one bitline down by up to 0.63 V, access devices off) is not struck on its own; the written column's cell, with its bitline at ground, is the nearest state struck. The same bench strikes the two cells that the write leaves unwritten while that line is released: the half-selected cell of the written row (wordline high for 4 ns, bitlines precharged and then floating, its own line grounded, the row's other line released for 2 ns) and a cell of another row on the written column (wordline low, its bitline driven low through the mux's write device). Every storage node is struck in both states, 0.5 ns into the release, and judged 5 ns later. The half-selected cell is symmetric, so its state 0 takes state 1's charges with Q and QB, and P and PB, swapped.
+A write releases only the written word's line. The cells of the written word are not struck, since a strike there belongs to the write, and a cell of another row on a read column (one bitline down by up to 0.63 V, access devices off) is not struck on its own; the written column's cell, with its bitline at ground, is the nearest state struck. The same bench strikes the two cells that the write leaves unwritten while that line is released: the half-selected cell of the written row (wordline high for 4 ns, bitlines precharged and then floating, its own line grounded, the row's other line released for 2 ns) and a cell of another row on the written column (wordline low, its bitline driven low through the mux's write device). Every storage node is struck in both states at one instant only, 0.5 ns after the wordline's edge at its driver's input, and judged 5 ns later. The half-selected cell is symmetric, so its state 0 takes state 1's charges with Q and QB, and P and PB, swapped.
 
 ![Critical charge of the unwritten cells during a write](qcrit_write.png)
 
@@ -171,7 +171,9 @@ A write releases only the written word's line. The cells of the written word are
 | other row, PB storing 0 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 | ≥100 / ≥100 |
 | ratio of the lowest to the 6T cell's lowest in hold | 9.54 / 8.91 | 7.53 / 3.98 | 7.73 / 8.70 | 7.57 / 7.67 | 9.42 / 8.70 |
 
-All in fC, schematic, same CI run. The cell of another row on the written column is as hard as in hold. The half-selected cell keeps its hold figures within 2 to 12 fC except at ss, 125 C, where Q storing 1, struck down while the wordline is high and its bitline floats, upsets at 26.2 fC: the access device on the QB side then helps the strike as a read disturb. The ratio there, 3.98, meets the row and misses the design target of 5 (`doc/design_notes.md`).
+All in fC, schematic, same CI run, for a strike 0.5 ns after the wordline rises. The cell of another row on the written column is as hard as in hold. The half-selected cell keeps its hold figures within 5.3 fC except Q storing 1 at ss, which upsets at 81.8 fC at -40 C and 26.2 fC at 125 C. There Q is struck down while the wordline is high and its bitline floats, and the access device on the QB side helps the strike as a read disturb. The ratio at ss, 125 C, 3.98, meets the row and misses the design target of 5 (`doc/design_notes.md`).
+
+The half-selected figures hold for that strike time only. A strike while the wordline rises upsets the half-selected Q storing 1 at far lower charge than the table gives, and fails these figures. No bench strikes that instant, so the project has no figure for it. No bench strikes a cell of a row being read either, although its wordline is high and its bitlines float as in the half-selected cell.
 
 The model bench searches the double-node charges at each corner's own temperature (charge on each node, fC, schematic, same CI run):
 
@@ -214,7 +216,7 @@ The standby figures are averages of the supply current in the last idle cycle of
 
 ## Strike campaigns
 
-The strike campaigns run on the model (`make campaigns`, `doc/campaigns.md`), with the parameters of every corner in `model/params/`, over every address and bit of the Nwise and the 6T macros. A struck cell takes the critical charges of what it is doing: hold, half-selected in a selected row (the row's other word in a write, every cell of the row in a read), or on a written column in another row. The cells of the written word itself are not struck, since the write sets them again. At each charge from 1 to 100 fC every cell is struck once at every node or characterised pair, in both states and in each activity. A seeded random campaign of 20 runs of 64 strikes, with exponentially distributed charge of mean 20 fC, draws each strike's activity from the time that a cell spends in it under a workload, and counts wrong bits and words with more than one wrong bit, without scrubbing. Charges above 100 fC, the top of the critical-charge searches, are drawn again, so the campaigns say nothing of larger charges.
+The strike campaigns run on the model (`make campaigns`, `doc/campaigns.md`), with the parameters of every corner in `model/params/`, over every address and bit of the Nwise and the 6T macros. A struck cell takes the critical charges of what it is doing: hold, half-selected in a selected row (the row's other word in a write, every cell of the row in a read), or on a written column in another row. The half-selected and written-column charges are those of a strike 0.5 ns after the wordline rises, and the model gives them to the whole selected half-cycle, reads included, so the half-selected upset counts are optimistic for strikes near the wordline's rise. The cells of the written word itself are not struck, since the write sets them again. At each charge from 1 to 100 fC every cell is struck once at every node or characterised pair, in both states and in each activity. A seeded random campaign of 20 runs of 64 strikes, with exponentially distributed charge of mean 20 fC, draws each strike's activity from the time that a cell spends in it under a workload, and counts wrong bits and words with more than one wrong bit, without scrubbing. Charges above 100 fC, the top of the critical-charge searches, are drawn again, so the campaigns say nothing of larger charges.
 
 | Workload | hold | half-selected | written column | being written |
 |---|---|---|---|---|

@@ -223,7 +223,7 @@ Over five runs (tt at two tolerances, ss at both ends, sf -40 C) form (b) took -
 
 The first write deck held the written row's wordline high for 2 ns around the strike. In the macro it stays high for the whole high phase, and with the wordline held to 5 ns the half-selected cell's Q storing 1 fell from 94.7 to 86.5 fC at ss, -40 C, while the lowest node (QB storing 0, 63.2 fC) did not move (scratch `signoff sim` runs). The deck now holds the wordline and keeps the bitlines floating for 4 ns, and releases the other word's line for 2 ns, longer than the macro's 0.7 to 1.2 ns.
 
-With the wordline held for 2 ns the half-selected cell was weaker than in hold at ss, 125 C (45.95 fC against 55.42 fC, QB storing 0), because the strike lands while the bitline on its 0 side is still high and works with the read disturb. With the wordline held for the whole phase the CI run of 1463a56 found Q storing 1 of the half-selected cell upset at 26.3 fC there (81.7 fC at ss, -40 C, and at least 100 fC at every other corner and end): struck down while the wordline stays high, Q is not restored by the precharged bitline, and the access device on the QB side lifts QB from its floating bitline. The ratio to the 6T cell's hold charge is 3.99 there, which meets the row's 1.5 and misses the design target of 5. Not yet mended: a shorter wordline pulse for writes, or a stronger pull-down against the access device on the half-selected word, are the candidates, and each moves the write and read rows. The figure depends on the strike's instant: at fs, 125 C strikes at 1.2, 1.3, 1.5, 2.0 and 2.6 ns gave 63.2, 59.2, 61.0, 78.1 and 78.8 fC, so the 1.5 ns strike of the bench is within about 2 fC of the lowest instant sampled.
+With the wordline held for 2 ns the half-selected cell was weaker than in hold at ss, 125 C (45.95 fC against 55.42 fC, QB storing 0), because the strike lands while the bitline on its 0 side is still high and works with the read disturb. With the wordline held for the whole phase the CI run of 1463a56 found Q storing 1 of the half-selected cell upset at 26.3 fC there (81.7 fC at ss, -40 C, and at least 100 fC at every other corner and end): struck down while the wordline stays high, Q is not restored by the precharged bitline, and the access device on the QB side lifts QB from its floating bitline. The ratio to the 6T cell's hold charge is 3.99 there, which meets the row's 1.5 and misses the design target of 5. Not yet mended: a shorter wordline pulse for writes, or a stronger pull-down against the access device on the half-selected word, are the candidates, and each moves the write and read rows. The figure depends on the strike's instant: at fs, 125 C strikes at 1.2, 1.3, 1.5, 2.0 and 2.6 ns gave 63.2, 59.2, 61.0, 78.1 and 78.8 fC, so the 1.5 ns strike of the bench is within about 2 fC of the lowest of those instants. The earliest of them starts 0.2 ns after the wordline's edge at its driver's input. A strike while the wordline rises upsets the half-selected Q storing 1 at far lower charge, and no bench strikes that instant.
 
 A second ngspice session in one Python process that loads the OSDI models again reports them unknown ("Unknown model type pspnqs103va"), so the kit tests of the critical-charge search share one session.
 
