@@ -9,7 +9,7 @@ The Nwise charges in hold and during a write come from the model bench's searche
 Bit b of a word sits in row word[4:1] and column 2b + word[0]. While a row's wordline is high, the cells of the 16 by 16 array are in four activities:
 
 - hold: wordline low, bitlines precharged or floating near vdd, the cell's own line grounded.
-- half-selected: wordline high, bitlines precharged and then floating, the cell's own line grounded. This is the row's other word in a write, and every cell of the row in a read, the read word included.
+- half-selected: wordline high, bitlines precharged and then floating, the cell's own line grounded. The model puts the row's other word in a write in this activity, and every cell of the row in a read, the read word included, although no bench strikes a cell during a read.
 - written column: another row on one of the 8 columns that a write drives, wordline low and one bitline pulled low through the mux.
 - being written: the 8 cells of the written word. No bench judges a strike on them, because the write sets them again, so a random strike that lands there is counted and not applied, and the sweep leaves them out.
 
@@ -28,11 +28,11 @@ The selected wordline follows the clock's high phase and the write driver holds 
 | march: the self-test controller's March C-, solid and checkerboard backgrounds | 640 (320 writes, 320 reads) | 85.16 | 2.34 | 11.72 | 0.78 |
 | regfile: a register file written every other cycle at 100 MHz, each word in turn, idle between | 64 (32 writes, 0 reads) | 86.72 | 0.78 | 11.72 | 0.78 |
 
-March C- writes and reads in half its cycles each, so a register file that is read in the cycles between its writes has the march figures. The half-selected and written-column charges come from strikes 0.5 ns into the written word's release (`lazel.qcrit`), and the campaigns take them for the whole selected half-cycle, a read included.
+March C- writes and reads in half its cycles each, so a register file that is read in the cycles between its writes has the march figures. The half-selected and written-column charges come from one strike 0.5 ns after the wordline rises (`lazel.qcrit`), and the campaigns take them for the whole selected half-cycle, a read included. A strike while the wordline rises upsets the half-selected Q storing 1 at far lower charge, and no bench strikes that instant. The half-selected charges, and with them the half-selected upset counts below, are therefore optimistic for strikes near the wordline's rise.
 
 ## Run
 
-- `make campaigns` (`model/campaigns.py`) on commit c83c010, with a clean working tree, with Icarus Verilog version 13.0 (stable) (v13_0).
+- `make campaigns` (`model/campaigns.py`) on commit 1e071eb, with a clean working tree, with Icarus Verilog version 13.0 (stable) (v13_0).
 - Sweep: each of the 256 cells struck once at every node and every characterised pair, in both stored states (every word written 0x00 or 0xFF through the port) and in each of hold, half-selected and written column, at 1 fC steps up to the params file's QCRIT_RANGE_FC. The upsets that the model reported were checked against the bits read back wrong through the port, and agreed.
 - Random: for each workload, 20 runs of 64 strikes each on a physical checkerboard, with no scrubbing inside a run and every word read back at its end. Cell and node (or pair) are uniform, the struck cell's activity is drawn from the workload's fractions, and the charge is exponential with a mean of 20 fC. Charges above QCRIT_RANGE_FC (100 fC) are drawn again, so the spectrum is the exponential cut at 100 fC and the campaigns say nothing of larger charges. The seed is 1 for every workload, so the workloads share their cells, targets and charges and differ only in the activities drawn.
 

@@ -238,7 +238,7 @@ Wrong bits / words with more than one wrong bit, after 1,280 random strikes at e
 
 The register-file workload gives the same figures within 1 bit, and standby within 5 bits, because the same seed draws the same cells, targets and charges and only about one strike in seven lands on a cell that is not in hold. Single-node strikes left one Nwise word with two wrong bits at ss, sf and fs, from two strikes on the same word within a run, while the 6T macro held 56 to 89 such words.
 
-All figures in this section come from the model (`make campaigns` at commit c83c010, with the parameters that `make model-params` wrote from the sources of commit af47203, committed in a5e204b). The half-selected and written-column charges of the Nwise cell come from the model bench's own write searches (`lazel.qcrit`'s decks). No bench searches the 6T cell during a write, so the 6T model takes its hold charges in every activity; a one-off run found them to be no bound for a half-selected 6T cell (`doc/campaigns.md`). Every cell of the model carries the same critical charges, so these figures hold no spread between cells, and a double-node strike is taken inside one cell. The interleave of `addr[0]` puts the two cells of a row pair in different words, so a strike across two neighbouring cells leaves one wrong bit in each of two words.
+All figures in this section come from the model (`make campaigns` at commit 1e071eb, with the parameters that `make model-params` wrote from the sources of commit af47203, committed in a5e204b). The half-selected and written-column charges of the Nwise cell come from the model bench's own write searches (`lazel.qcrit`'s decks). No bench searches the 6T cell during a write, so the 6T model takes its hold charges in every activity; a one-off run found them to be no bound for a half-selected 6T cell (`doc/campaigns.md`). Every cell of the model carries the same critical charges, so these figures hold no spread between cells, and a double-node strike is taken inside one cell. The interleave of `addr[0]` puts the two cells of a row pair in different words, so a strike across two neighbouring cells leaves one wrong bit in each of two words.
 
 ## Real-number model
 
@@ -322,6 +322,6 @@ The rest of the array, the row periphery and the input latches are schematics wi
 
 - CI: `.ci/run` on a clean clone of commit 9345712, 8 cores, all eight configurations SIGNOFF PASS. Every row above without another run named comes from it. The schematic amplifier's figures quoted beside the drawn one's come from the CI run of b5fd56c.
 - `make characterise` on the sources of commit a5e204b, whose circuits are those of the CI run: energy per access, read access at ff and ss at both ends and fs, 125 C, and the input window at every corner and both ends (`doc/characterisation.csv`, `doc/energy.md`). The window figures equal the CI run's.
-- `make model-params` on the sources of commit af47203 (`model/params/`, committed in a5e204b), and `make campaigns` at commit c83c010 on those parameters (`doc/campaigns.md`).
+- `make model-params` on the sources of commit af47203 (`model/params/`, committed in a5e204b), and `make campaigns` at commit 1e071eb on those parameters (`doc/campaigns.md`).
 - `make constraints` from that characterisation (`flow/lazel_bist_macro.sdc`), used by the flow of the CI run.
 - The plots are drawn by `doc/plot_datasheet.py` (`make plots RUN=...`), `model/campaigns.py` and `doc/plot_layout.py`.
