@@ -173,7 +173,7 @@ A write releases only the written word's line. The cells of the written word are
 
 All in fC, schematic, same CI run, for a strike 0.5 ns after the wordline rises. The cell of another row on the written column is as hard as in hold. The half-selected cell keeps its hold figures within 5.3 fC except Q storing 1 at ss, which upsets at 81.8 fC at -40 C and 26.2 fC at 125 C. There Q is struck down while the wordline is high and its bitline floats, and the access device on the QB side helps the strike as a read disturb. The ratio at ss, 125 C, 3.98, meets the row and misses the design target of 5 (`doc/design_notes.md`).
 
-The half-selected figures hold for that strike time only. A strike while the wordline rises upsets the half-selected Q storing 1 at far lower charge than the table gives, and fails these figures. No bench strikes that instant, so the project has no figure for it. No bench strikes a cell of a row being read either, although its wordline is high and its bitlines float as in the half-selected cell.
+A strike while the wordline rises upsets the half-selected Q storing 1 at far lower charge than the table gives, and fails its half-selected figures. No bench strikes that instant, so the project has no figure for it. No bench strikes a cell of a row being read either, although its wordline is high and its bitlines float as in the half-selected cell.
 
 The model bench searches the double-node charges at each corner's own temperature (charge on each node, fC, schematic, same CI run):
 
