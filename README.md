@@ -324,7 +324,8 @@ PB and the pairs `qb-pb` and `q-pb` have their own searches. On the schematic th
 
 ## Run times
 
-- The whole of `.ci/run` on the clean clone of fc80eb8, the last commit run (documents and the campaigns note after 567fb41, no circuit or bench changed), took 63.0 minutes of wall time and 393.4 core-minutes (391.3 user, 2.1 system, measured with `time`) on 8 cores with an empty HOME, exit status 0, 540 tests passed in 5.7 minutes and SIGNOFF PASS for all eight configurations, with the macro's `values.csv` the same as in the run of 9345712 byte for byte. The checkerboard's first eight runs took 23.6 to 25.6 minutes each. fs, pattern 0 and 1 started when the first two of them ended, fs, pattern 1 took 18.0 minutes, and fs, pattern 0 again stopped with 'timestep too small' at 162.2 ns after 6.2 minutes and ran a second time (29.0 minutes in all), so the checkerboard held the macro's configuration for 52.6 minutes. Wall time is over the 60 minutes kept so far, and under the bound of 120 (`signoff/pending`).
+- The whole of `.ci/run` on the clean clone of 8ebf799, the last commit run (one datasheet sentence after fc80eb8), took 60.3 minutes of wall time and 365.4 core-minutes (363.2 user, 2.2 system, measured with `time`) on 8 cores with an empty HOME, exit status 0, 540 tests passed in 6.0 minutes and SIGNOFF PASS for all eight configurations, with the macro's `values.csv` the same as in the run of 9345712 byte for byte. The checkerboard's first eight runs took 19.7 to 21.5 minutes each, fs, pattern 1 took 17.6, and fs, pattern 0 stopped with 'timestep too small' at 162.2 ns after 5.4 minutes and ran a second time (29.4 minutes in all), so the checkerboard held the macro's configuration for 49.1 minutes. Wall time is 0.3 minutes over the 60 kept so far, and under the bound of 120 (`signoff/pending`).
+- The whole of `.ci/run` on the clean clone of fc80eb8 (documents and the campaigns note after 567fb41, no circuit or bench changed) took 63.0 minutes of wall time and 393.4 core-minutes (391.3 user, 2.1 system, measured with `time`) on 8 cores with an empty HOME, exit status 0, 540 tests passed in 5.7 minutes and SIGNOFF PASS for all eight configurations, with the macro's `values.csv` the same as in the run of 9345712 byte for byte. The checkerboard's first eight runs took 23.6 to 25.6 minutes each. fs, pattern 0 and 1 started when the first two of them ended, fs, pattern 1 took 18.0 minutes, and fs, pattern 0 again stopped with 'timestep too small' at 162.2 ns after 6.2 minutes and ran a second time (29.0 minutes in all), so the checkerboard held the macro's configuration for 52.6 minutes. Wall time is over the 60 minutes kept so far, and under the bound of 120 (`signoff/pending`).
 - The whole of `.ci/run` on the clean clone of 567fb41 (documents after 9345712) took 81.3 minutes of wall time and 496.2 core-minutes (493.4 user, 2.9 system, measured with `time`) on 8 cores with an empty HOME, exit status 0, 540 tests passed in 8.4 minutes and SIGNOFF PASS for all eight configurations, with the macro's table and values the same as in the run of 9345712 to the last digit. The checkerboard's first eight runs took 27.8 to 30.1 minutes each; fs, pattern 0 and 1 started when they ended, and fs, pattern 0 stopped with 'timestep too small' after 7 minutes and ran again (37.5 minutes in all), so the checkerboard alone held the macro's configuration for 66 minutes. The same decks took about 20 minutes a run in the run of 9388c51; why they ran about 45% longer in the two later runs was not found (only the write margin deck changed between them). Wall time is over the 60 minutes kept so far, and under the bound of 120 (`signoff/pending`).
 - The whole of `.ci/run` on the clean clone of 9345712 (the write margin deck on one ngspice thread; the pull-up assist and the drawn cell's configuration before it) took 81.4 minutes of wall time and 497.6 core-minutes (494.6 user, 3.0 system, measured with `time`) on 8 cores with an empty HOME, exit status 0, 540 tests passed and SIGNOFF PASS for all eight configurations. The tables above quote it. The tests took 9.7 minutes against 6.9 in the run of 9388c51 started 75 minutes before, with the same tests, so the host ran slower, and the benches took 17 to 107% longer by their run folders' file times: the checkerboard 291.4 core-minutes (27.6 to 30.2 minutes a first run; fs, pattern 0 37.9 with its second run), the model bench 58.0, the distinct deck 25.0, the cells' critical-charge search 16.5, the offset search 16.4, the cell write bench 15.7, the input window 13.0, the failing-point bench 12.9 and the write margin 10.1; the drawn cell's write margin 48.0 and the tile's search 62.4, which run while all eight configurations share the cores. Wall time is over the 60 minutes kept so far and under the bound of 120.
 - The whole of `.ci/run` on the clean clone of 9388c51 (the pull-up assist and the drawn cell's configuration, with the write margin deck on ngspice's default of two threads) took 59.0 minutes of wall time and 350.9 core-minutes (348.7 user, 2.1 system, measured with `time`) on 8 cores with an empty HOME, exit status 0, 540 tests passed and SIGNOFF PASS for all eight configurations, and its log's notes and figures, the stretch rows' values, the goals and the read margins among them, were the same line for line as in the run of 9345712; its tables were not kept. By the run folders' file times the checkerboard took 204.4 core-minutes, the model bench 37.5, the distinct deck 17.8, the offset search 14.0, the cells' critical-charge search 12.1, the failing-point bench 10.1, the write margin 8.6 (13.2 on the circuit before), the cell write bench 7.6 and the input window 7.2; the drawn cell's write margin 32.2 and the tile's search 42.5. The drawn cell's configuration alone, on one thread and with nothing else on the host, took 13.2 minutes of user time, DRC and extraction included, over the 10 core-minutes allowed a new bench (`signoff/pending`).
