@@ -337,4 +337,4 @@ The cell write bench now prints the release window, the far-end wordline at 50% 
 
 ## CI over 60 minutes
 
-The CI runs of 9345712 and 567fb41 took 81.4 and 81.3 minutes of wall time, against 59.0 for 9388c51 with the same circuits and the same checkerboard decks. In both, the checkerboard's first eight runs took 27.8 to 30.2 minutes (about 20 in the run of 9388c51), the two fs runs started only when they ended, and fs, pattern 0 stopped with 'timestep too small' at 162.2 ns and ran again at reltol=5e-4, so the checkerboard held the macro's configuration for about 66 minutes. The unchanged tests took 9.7 and 8.4 minutes against 6.9, so the host was slower, but why the checkerboard runs took about 45% longer was not found. The CI run of fc80eb8, with the same decks and figures, took 63.0 minutes, with first runs of 23.6 to 25.6 minutes and the tests in 5.7 minutes. fs, pattern 0 stopped at 162.2 ns again and held the checkerboard for 52.6 minutes, The run of 8ebf799 took 60.3 minutes, with first runs of 19.7 to 21.5 minutes and the same stop, 49.1 minutes of checkerboard. So the stop repeats from run to run, and the host's speed sets the rest. The cut to try next is the fs, pattern 0 stop, which puts a second run on the critical path.
+The CI runs of 9345712 and 567fb41 took 81.4 and 81.3 minutes of wall time, against 59.0 for 9388c51 with the same circuits and the same checkerboard decks. In both, the checkerboard's first eight runs took 27.8 to 30.2 minutes (about 20 in the run of 9388c51), the two fs runs started only when they ended, and fs, pattern 0 stopped with 'timestep too small' at 162.2 ns and ran again at reltol=5e-4, so the checkerboard held the macro's configuration for about 66 minutes. The unchanged tests took 9.7 and 8.4 minutes against 6.9, so the host was slower, but why the checkerboard runs took about 45% longer was not found. The CI run of fc80eb8, with the same decks and figures, took 63.0 minutes, with first runs of 23.6 to 25.6 minutes and the tests in 5.7 minutes. fs, pattern 0 stopped at 162.2 ns again and held the checkerboard for 52.6 minutes. The run of 8ebf799 took 60.3 minutes, with first runs of 19.7 to 21.5 minutes and the same stop, 49.1 minutes of checkerboard. So the stop repeats from run to run, and the host's speed sets the rest. The cut to try next is the fs, pattern 0 stop, which puts a second run on the critical path.
